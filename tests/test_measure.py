@@ -1,0 +1,195 @@
+"""Tests of am_measure on waveforms with known answers."""
+
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+import am_measure  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+SCRIPT = os.path.join(HERE, "..", "tools", "am_measure.py")
+PERIOD = 1e-6
+VDDA = 3.3
+
+
+def synthetic(state_currents, overlap_ns=None, first_state=0, step=1, crossed_group=None, start=0.5e-6,
+              vg=None):
+    """A rotation with known state means, switch codes and handover overlaps.
+
+    state_currents[s][j] is output j's current in state s; edges fall at start + s * PERIOD.
+    overlap_ns[g] is the overlap of group g's handovers (default 5 ns).
+    """
+    states = len(state_currents)
+    overlap_ns = overlap_ns or [5.0] * 4
+    grid = np.arange(0, start + (states + 0.5) * PERIOD, 0.05e-9)
+    waves = {"time": grid, "vdda": np.full_like(grid, VDDA)}
+    clock = np.zeros_like(grid)
+    for n in range(states + 2):
+        edge = start + (n - 1) * PERIOD
+        clock[(grid >= edge) & (grid < edge + PERIOD / 2)] = 1.2
+    waves["clk"] = clock
+    edges = [start + s * PERIOD for s in range(states + 1)]
+    for j in range(4):
+        current = np.full_like(grid, state_currents[0][j])
+        for s in range(states):
+            current[grid >= edges[s]] = state_currents[s][j]
+        waves[f"iout{j}"] = current
+    for g in range(4):
+        for j in range(4):
+            line = np.full_like(grid, VDDA)
+            for s in range(-1, states + 1):
+                k = (first_state + step * s) % 4
+                target = (g + k) % 4
+                if crossed_group == g:
+                    target = {0: 1, 1: 0}.get(target, target)
+                if target != j:
+                    continue
+                on = start + s * PERIOD + 0.5e-9
+                off = on + PERIOD + overlap_ns[g] * 1e-9
+                line[(grid >= on) & (grid < off)] = 0.0
+            waves[f"selb{4 * g + j}"] = line
+    waves["ivdda"] = np.full_like(grid, 40e-6)
+    waves["vg"] = np.full_like(grid, 2.1) if vg is None else vg(grid)
+    return waves
+
+
+def flat(currents_ua, states=4):
+    return [[c * 1e-6 for c in currents_ua] for _ in range(states)]
+
+
+class WindowMean(unittest.TestCase):
+    def test_ramp_average(self):
+        print("window mean of a ramp")
+        time = np.linspace(0, 1, 11)
+        self.assertAlmostEqual(am_measure.window_mean(time, 2 * time, 0.25, 0.75), 1.0, places=9)
+
+    def test_window_outside_fails(self):
+        time = np.linspace(0, 1, 11)
+        with self.assertRaises(am_measure.MeasureError):
+            am_measure.window_mean(time, time, 0.5, 1.5)
+
+    def test_crossing_direction(self):
+        print("crossings keep their direction")
+        time = np.array([0.0, 1.0, 2.0, 3.0])
+        value = np.array([0.0, 2.0, 2.0, 0.0])
+        self.assertEqual(list(am_measure.crossings(time, value, 1.0, rising=True)), [0.5])
+        self.assertEqual(list(am_measure.crossings(time, value, 1.0, rising=False)), [2.5])
+
+
+class Func(unittest.TestCase):
+    def test_known_answer(self):
+        print("func: known currents and overlaps")
+        waves = synthetic(flat([5.0, 5.5, 4.5, 5.0]), overlap_ns=[6.0, 9.0, 7.0, 8.0])
+        figures = am_measure.func_figures(waves, 0.4e-6)
+        self.assertAlmostEqual(figures["iout_min_ua"], 4.5, places=3)
+        self.assertAlmostEqual(figures["iout_max_ua"], 5.5, places=3)
+        self.assertAlmostEqual(figures["iavg_dev_pct"], 10.0, places=2)
+        self.assertAlmostEqual(figures["overlap_min_ns"], 6.0, delta=0.1)
+        self.assertAlmostEqual(figures["overlap_max_ns"], 9.0, delta=0.1)
+        self.assertAlmostEqual(figures["ivdda_ua"], 40.0, places=3)
+        self.assertAlmostEqual(figures["rot_dev_pct"], 10.0, places=2)
+        self.assertEqual(figures["errors"], 4)
+
+    def test_worst_in_both_orders(self):
+        print("func: the worst output in either order")
+        for order in ([5.0, 5.2, 4.9, 5.05], [5.05, 4.9, 5.2, 5.0]):
+            figures = am_measure.func_figures(synthetic(flat(order)), 0.4e-6)
+            self.assertAlmostEqual(figures["iout_max_ua"], 5.2, places=3)
+            self.assertAlmostEqual(figures["iout_min_ua"], 4.9, places=3)
+            self.assertAlmostEqual(figures["iavg_dev_pct"], 4.0, places=2)
+            self.assertEqual(figures["errors"], 0)
+
+    def test_state_deviation(self):
+        print("func: within-state deviation against the rotation average")
+        states = [[5.1e-6, 4.9e-6, 5.0e-6, 5.0e-6], [4.9e-6, 5.0e-6, 5.0e-6, 5.1e-6],
+                  [5.0e-6, 5.0e-6, 5.1e-6, 4.9e-6], [5.0e-6, 5.1e-6, 4.9e-6, 5.0e-6]]
+        figures = am_measure.func_figures(synthetic(states), 0.4e-6)
+        self.assertAlmostEqual(figures["state_dev_pct"], 2.0, places=2)
+        self.assertAlmostEqual(figures["rot_dev_pct"], 0.0, places=6)
+
+    def test_overlap_order(self):
+        print("func: the smallest overlap in either group order")
+        for overlap in ([3.0, 12.0, 5.0, 5.0], [12.0, 5.0, 5.0, 3.0]):
+            figures = am_measure.func_figures(synthetic(flat([5.0] * 4), overlap_ns=overlap), 0.4e-6)
+            self.assertAlmostEqual(figures["overlap_min_ns"], 3.0, delta=0.1)
+            self.assertAlmostEqual(figures["overlap_max_ns"], 12.0, delta=0.1)
+
+    def test_crossed_select_lines(self):
+        print("func: crossed select lines are errors")
+        figures = am_measure.func_figures(synthetic(flat([5.0] * 4), crossed_group=2), 0.4e-6)
+        self.assertGreaterEqual(figures["errors"], 2)
+
+    def test_backward_rotation(self):
+        print("func: a rotation that steps backwards is an error")
+        figures = am_measure.func_figures(synthetic(flat([5.0] * 4), step=-1), 0.4e-6)
+        self.assertGreaterEqual(figures["errors"], 2)
+
+    def test_too_short(self):
+        with self.assertRaises(am_measure.MeasureError):
+            am_measure.func_figures(synthetic(flat([5.0] * 4, states=2)), 0.4e-6)
+
+
+class Standby(unittest.TestCase):
+    def test_known_shift(self):
+        print("standby: known shift of the enabled outputs")
+        states = flat([5.0] * 4) + flat([0.0, 5.0, 5.02, 4.99])
+        waves = synthetic(states, vg=lambda t: 2.1 + 0.003 * (t > 4.6e-6))
+        figures = am_measure.standby_figures(waves, 0.4e-6, 4.4e-6)
+        self.assertAlmostEqual(figures["shift_pct"], 0.4, places=3)
+        self.assertAlmostEqual(figures["vg_step_mv"], 3.0, places=3)
+        self.assertAlmostEqual(figures["idisabled_ua"], 0.0, delta=1e-3)
+
+
+class Line(unittest.TestCase):
+    def test_known_change(self):
+        print("line: known change, worst output in either order")
+        for high in ([5.05, 5.0, 5.0, 5.0], [5.0, 5.0, 4.95, 5.0]):
+            waves = synthetic(flat([5.0] * 4) + flat(high))
+            figures = am_measure.line_figures(waves, 0.4e-6, 4.4e-6)
+            self.assertAlmostEqual(figures["dline_pct"], 1.0, places=3)
+
+
+class Files(unittest.TestCase):
+    def run_script(self, *args):
+        return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True)
+
+    def test_missing_file_fails(self):
+        print("a missing waveform fails")
+        self.assertNotEqual(self.run_script("func", "--after", "0", "--wave", "/nonexistent/wave.txt").returncode, 0)
+
+    def test_garbled_file_fails(self):
+        print("a garbled waveform fails")
+        result = self.run_script("func", "--after", "0", "--wave", os.path.join(CASES, "garbled_wave.txt"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("not a number", result.stderr)
+
+    def test_missing_vector_fails(self):
+        print("a waveform without the output currents fails")
+        result = self.run_script("func", "--after", "0", "--wave", os.path.join(CASES, "clock_only_wave.txt"))
+        self.assertNotEqual(result.returncode, 0)
+
+    def test_missing_argument_fails(self):
+        self.assertNotEqual(self.run_script("func", "--wave", os.path.join(CASES, "clock_only_wave.txt")).returncode, 0)
+
+    def test_round_trip(self):
+        print("a written waveform reads back to the same figures")
+        waves = synthetic(flat([5.0, 5.1, 4.9, 5.0]))
+        names = list(waves)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "wave.txt")
+            step = 20
+            np.savetxt(path, np.column_stack([waves[name][::step] for name in names]), header=" ".join(names),
+                       comments="")
+            result = self.run_script("func", "--after", "0.4e-6", "--wave", path)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("iout_max_ua = 5.1", result.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)

@@ -1,0 +1,277 @@
+#!/usr/bin/env python3
+"""am_measure: figures of the ankle_mirror benches from their waveform files."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+OUTPUTS = 4
+GROUPS = 4
+STATES = 4
+NOMINAL_UA = 5.0
+STATE_ERROR_PCT = 5.0
+HANDOVER_WINDOW = 100e-9
+
+
+class MeasureError(Exception):
+    """A waveform that can't give the figure asked for."""
+
+
+def load(path):
+    # read a wrdata file written with wr_singlescale and wr_vecnames
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}")
+    if not header or len(rows) < 3:
+        raise MeasureError(f"{path}: no waveform")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    waves = {name.lower(): data[:, column] for column, name in enumerate(header)}
+    if "time" not in waves:
+        raise MeasureError(f"{path}: no time column")
+    if np.any(np.diff(waves["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return waves
+
+
+def wave(waves, name):
+    if name not in waves:
+        raise MeasureError(f"no vector {name} in the waveform")
+    return waves[name]
+
+
+def crossings(time, value, level, rising):
+    # find interpolated times where value crosses level in one direction
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def interpolate(time, value, at):
+    return float(np.interp(at, time, value))
+
+
+def window_mean(time, value, start, stop):
+    # trapezoidal average between two instants, ends interpolated
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g}..{stop:.4g} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([interpolate(time, value, start)], value[inside], [interpolate(time, value, stop)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def clock_edges(waves, after):
+    time, clock = wave(waves, "time"), wave(waves, "clk")
+    level = 0.5 * (clock.max() + clock.min())
+    if clock.max() - clock.min() < 0.3:
+        raise MeasureError("the clock does not toggle")
+    edges = crossings(time, clock, level, rising=True)
+    return edges[edges >= after]
+
+
+def rotation(waves, after):
+    """State means of every output over the first whole rotation after a given instant."""
+    edges = clock_edges(waves, after)
+    if len(edges) < STATES + 1:
+        raise MeasureError(f"fewer than {STATES + 1} clock edges after {after:.4g} s")
+    edges = edges[:STATES + 1]
+    time = wave(waves, "time")
+    currents = [wave(waves, f"iout{j}") for j in range(OUTPUTS)]
+    means = np.array([[window_mean(time, current, edges[s], edges[s + 1]) for current in currents]
+                      for s in range(STATES)])
+    return edges, means
+
+
+def state_deviation_pct(means):
+    # largest deviation of an output from the four-output mean within a state
+    centre = means.mean(axis=1, keepdims=True)
+    return float(np.max(np.abs(means / centre - 1)) * 100)
+
+
+def rotation_deviation_pct(means):
+    average = means.mean(axis=0)
+    return float(np.max(np.abs(average / average.mean() - 1)) * 100)
+
+
+def switch_codes(waves, edges):
+    # drain-switch code of each group at the middle of each state: True = switch on
+    time, supply = wave(waves, "time"), wave(waves, "vdda")
+    codes = []
+    for s in range(len(edges) - 1):
+        middle = 0.5 * (edges[s] + edges[s + 1])
+        level = 0.5 * interpolate(time, supply, middle)
+        codes.append([[interpolate(time, wave(waves, f"selb{4 * g + j}"), middle) < level
+                       for j in range(OUTPUTS)] for g in range(GROUPS)])
+    return codes
+
+
+def state_errors(codes, means):
+    """States whose codes are not output (g + k) mod 4 for a k that steps by one, or whose means stray."""
+    best = None
+    for first in range(STATES):
+        wrong = 0
+        for s, code in enumerate(codes):
+            k = (first + s) % STATES
+            expected = [[j == (g + k) % OUTPUTS for j in range(OUTPUTS)] for g in range(GROUPS)]
+            stray = np.any(np.abs(means[s] / means[s].mean() - 1) * 100 > STATE_ERROR_PCT)
+            wrong += int(code != expected or stray)
+        best = wrong if best is None else min(best, wrong)
+    return best
+
+
+def overlaps(waves, edges):
+    """Make-before-break overlap of every handover: outgoing switch's off minus incoming switch's on."""
+    time, supply = wave(waves, "time"), wave(waves, "vdda")
+    found = []
+    for edge in edges:
+        level = 0.5 * interpolate(time, supply, edge)
+        for g in range(GROUPS):
+            on, off = [], []
+            for j in range(OUTPUTS):
+                line = wave(waves, f"selb{4 * g + j}")
+                falls = crossings(time, line, level, rising=False)
+                rises = crossings(time, line, level, rising=True)
+                on += [t for t in falls if edge - 1e-9 <= t <= edge + HANDOVER_WINDOW]
+                off += [t for t in rises if edge - 1e-9 <= t <= edge + HANDOVER_WINDOW]
+            if len(on) == 1 and len(off) == 1:
+                found.append((off[0] - on[0]) * 1e9)
+    if not found:
+        raise MeasureError("no handover found")
+    return found
+
+
+def ripple_pp_pct(waves, edges):
+    time = wave(waves, "time")
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    worst = 0.0
+    for j in range(OUTPUTS):
+        current = wave(waves, f"iout{j}")[inside]
+        worst = max(worst, float((current.max() - current.min()) / abs(current.mean()) * 100))
+    return worst
+
+
+def func_figures(waves, after):
+    edges, means = rotation(waves, after)
+    average = means.mean(axis=0) * 1e6
+    found = overlaps(waves, edges)
+    time = wave(waves, "time")
+    return {
+        "iout_min_ua": float(average.min()),
+        "iout_max_ua": float(average.max()),
+        "iavg_dev_pct": float(np.max(np.abs(average / NOMINAL_UA - 1)) * 100),
+        "errors": state_errors(switch_codes(waves, edges), means),
+        "ivdda_ua": window_mean(time, wave(waves, "ivdda"), edges[0], edges[-1]) * 1e6,
+        "ripple_pp_pct": ripple_pp_pct(waves, edges),
+        "overlap_min_ns": min(found),
+        "overlap_max_ns": max(found),
+        "overlap_spread_ns": max(found) - min(found),
+        "state_dev_pct": state_deviation_pct(means),
+        "rot_dev_pct": rotation_deviation_pct(means),
+        **{f"iout{j}_ua": float(average[j]) for j in range(OUTPUTS)},
+    }
+
+
+def standby_figures(waves, before, after, disabled=0):
+    """Enabled outputs' rotation averages with one output disabled against all enabled."""
+    edges_a, means_a = rotation(waves, before)
+    edges_b, means_b = rotation(waves, after)
+    if edges_b[0] < edges_a[-1]:
+        raise MeasureError("the two rotations overlap")
+    average_a, average_b = means_a.mean(axis=0), means_b.mean(axis=0)
+    enabled = [j for j in range(OUTPUTS) if j != disabled]
+    shift = max(abs(average_b[j] / average_a[j] - 1) * 100 for j in enabled)
+    time, gate = wave(waves, "time"), wave(waves, "vg")
+    reference = window_mean(time, gate, edges_a[0], edges_a[-1])
+    inside = (time >= edges_b[0]) & (time <= edges_b[-1])
+    return {
+        "shift_pct": float(shift),
+        "vg_step_mv": float(np.max(np.abs(gate[inside] - reference)) * 1e3),
+        "idisabled_ua": float(average_b[disabled] * 1e6),
+    }
+
+
+def line_figures(waves, low, high):
+    _, means_low = rotation(waves, low)
+    _, means_high = rotation(waves, high)
+    average_low, average_high = means_low.mean(axis=0), means_high.mean(axis=0)
+    change = np.abs(average_high / average_low - 1) * 100
+    return {
+        "dline_pct": float(change.max()),
+        "iout_low_ua": float(average_low.mean() * 1e6),
+        "iout_high_ua": float(average_high.mean() * 1e6),
+    }
+
+
+def pd_figures(waves, start, stop):
+    time = wave(waves, "time")
+    return {
+        "ivdda_na": window_mean(time, wave(waves, "ivdda"), start, stop) * 1e9,
+        "ivddl_na": window_mean(time, wave(waves, "ivddl"), start, stop) * 1e9,
+        "iout_pd_na": max(abs(window_mean(time, wave(waves, f"iout{j}"), start, stop)) for j in range(OUTPUTS)) * 1e9,
+    }
+
+
+def report(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["func", "standby", "line", "pd"])
+    parser.add_argument("--wave", default=None, help="waveform file (default: $SIGNOFF_DIR/wave.txt)")
+    parser.add_argument("--after", type=float, help="func: the rotation starts at the first clock edge after this")
+    parser.add_argument("--before", type=float, help="standby: all outputs enabled")
+    parser.add_argument("--low", type=float, help="line: rotation at 2.4 V")
+    parser.add_argument("--high", type=float, help="line: rotation at 3.6 V")
+    parser.add_argument("--start", type=float, help="pd: window start")
+    parser.add_argument("--stop", type=float, help="pd: window end")
+    args = parser.parse_args(argv)
+    path = args.wave or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wave.txt")
+    needed = {"func": ["after"], "standby": ["before", "after"], "line": ["low", "high"], "pd": ["start", "stop"]}
+    missing = [name for name in needed[args.bench] if getattr(args, name) is None]
+    if missing:
+        parser.error(f"{args.bench} needs --{' --'.join(missing)}")
+    try:
+        waves = load(path)
+        if args.bench == "func":
+            figures = func_figures(waves, args.after)
+        elif args.bench == "standby":
+            figures = standby_figures(waves, args.before, args.after)
+        elif args.bench == "line":
+            figures = line_figures(waves, args.low, args.high)
+        else:
+            figures = pd_figures(waves, args.start, args.stop)
+        report(figures)
+    except MeasureError as error:
+        print(f"am_measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
