@@ -1,0 +1,354 @@
+#!/usr/bin/env python3
+"""am_cases: the start-up and aging benches, each a set of whole-circuit transients."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+import am_measure
+from am_measure import MeasureError
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+DEVICES = ("sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_lv_nmos")
+NGSPICE_MINUTES = 30
+
+# threshold magnitudes at 27 C that define overdrive in the aging case (kit process specification)
+VTH0 = {"sg13_hv_pmos": 0.70, "sg13_hv_nmos": 0.69, "sg13_lv_pmos": 0.47, "sg13_lv_nmos": 0.50}
+
+# current-carrying devices: units, master and replica, cascodes and their bias, reference core and sinks
+CARRYING = (r"\.xarray\.xmu\d+$", r"\.xmaster\.x(mm|mp)\d+$", r"\.xmaster\.x(cm|cp|b\d)$",
+            r"\.xfiltcas\.xc[0-3]$", r"\.xref\.x(p|m|s|n)\w*$")
+
+AGING_MV = 30.0
+
+
+# ---- netlists ----------------------------------------------------------------------
+
+def read_subckts(text):
+    """Subcircuits of a SPICE text: name -> (ports, [(instance, nodes, model)])."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    subckts, current = {}, None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1].lower()
+            subckts[current] = ([port.lower() for port in words[2:] if "=" not in port], [])
+        elif head.startswith(".ends"):
+            current = None
+        elif current and head.startswith("x"):
+            positional = [word.lower() for word in words[1:] if "=" not in word]
+            if not positional:
+                raise MeasureError(f"instance without a model: {line}")
+            subckts[current][1].append((head, positional[:-1], positional[-1]))
+    return subckts
+
+
+def devices(subckts, top, connections, path):
+    """Every transistor under an instance of top: (path, model, {d, g, s, b: net})."""
+    ports, instances = subckts[top]
+    if len(ports) != len(connections):
+        raise MeasureError(f"{path}: {len(connections)} nodes for the {len(ports)} ports of {top}")
+    nets = dict(zip(ports, connections))
+
+    def net(node):
+        if node in nets:
+            return nets[node]
+        return "0" if node in ("0", "gnd") else f"{path}.{node}"
+
+    found = []
+    for name, nodes, model in instances:
+        if model in subckts:
+            found += devices(subckts, model, [net(node) for node in nodes], f"{path}.{name}")
+        elif model in DEVICES:
+            if len(nodes) != 4:
+                raise MeasureError(f"{path}.{name}: a transistor needs four nodes")
+            found.append((f"{path}.{name}", model, dict(zip("dgsb", map(net, nodes)))))
+    return found
+
+
+def top_devices(netlist_paths):
+    text = "\n".join(open(path).read() for path in netlist_paths)
+    subckts = read_subckts(text)
+    if "ankle_mirror" not in subckts:
+        raise MeasureError("no subcircuit ankle_mirror in the netlists")
+    ports = subckts["ankle_mirror"][0]
+    bench = {"vdda": "vdda", "vddl": "vddl", "vss": "0"}
+    connections = [bench.get(port, port) for port in ports]
+    return devices(subckts, "ankle_mirror", connections, "xtop")
+
+
+# ---- decks and runs -----------------------------------------------------------------
+
+def deck(title, body, control):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    sequencer = open(os.path.join(ROOT, "benches", "sequencer.inc")).read().replace("$ROOT", ROOT)
+    return "\n".join([
+        f"* {title}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/cells/ankle_mirror.spice",
+        sequencer,
+        open(os.path.join(ROOT, "benches", "top.inc")).read(),
+        body,
+        ".control",
+        "set num_threads=1",
+        control,
+        "echo am_cases: finished",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run(folder, name, text):
+    """Run one deck in its own folder; any error or a missing end mark fails."""
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    print(f"am_cases: running {name}", file=sys.stderr, flush=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=NGSPICE_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{name}: ngspice ran out of time")
+    log = done.stdout + done.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line, re.I)]
+    if done.returncode != 0 or bad or "am_cases: finished" not in log:
+        raise MeasureError(f"{name}: ngspice failed ({done.returncode}): {' | '.join(bad[:3])}")
+    return log
+
+
+def params(**values):
+    return ".param " + " ".join(f"{name}={value}" for name, value in values.items())
+
+
+RUNNING = dict(t_rst="0.2u", pd_a=0, pd_b=0, t_pd=1, hold_a=0, hold_b=0, t_hold=1, en0_a=1, en0_b=1, t_en0=1)
+SUPPLIES = "vdda VDDA 0 {vdd}\nvddl VDDL 0 {vddl}"
+
+
+# ---- start-up ------------------------------------------------------------------------
+
+# name: (supplies, parameters, release time, measurement start) in seconds
+START_CASES = {
+    "pd_release": (SUPPLIES, dict(RUNNING, pd_a=1, t_pd="5u", hold_a=1), 5e-6, 55e-6),
+    "ramp_1us": ("vdda VDDA 0 PWL(0 0 1u 0 2u {vdd})\nvddl VDDL 0 {vddl}", dict(RUNNING, hold_a=1), 2e-6, 52e-6),
+    "ramp_100us": ("vdda VDDA 0 PWL(0 0 1u 0 101u {vdd})\nvddl VDDL 0 {vddl}", dict(RUNNING, hold_a=1),
+                   101e-6, 151e-6),
+    "vddl_late": ("vdda VDDA 0 PWL(0 0 1u 0 2u {vdd})\nvddl VDDL 0 PWL(0 0 20u 0 21u {vddl})",
+                  dict(RUNNING, hold_a=1, t_rst="22u"), 21e-6, 71e-6),
+}
+MEASURE_WINDOW = 1e-6
+SETTLE_BAND = 0.01
+
+
+def settle_time(time, currents, release, final):
+    """Time after release until every output stays within 1% of its final value."""
+    settled = release
+    for current, target in zip(currents, final):
+        outside = np.nonzero((np.abs(current / target - 1) > SETTLE_BAND) & (time >= release))[0]
+        if len(outside):
+            last = outside[-1]
+            settled = max(settled, float(time[min(last + 1, len(time) - 1)]))
+    return settled - release
+
+
+def start_case(folder, name):
+    supplies, values, release, measure = START_CASES[name]
+    stop = measure + MEASURE_WINDOW
+    control = "\n".join([
+        f"tran 10n {stop:.6g}",
+        "let iout0 = vout0#branch",
+        "let iout1 = vout1#branch",
+        "let iout2 = vout2#branch",
+        "let iout3 = vout3#branch",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata wave.txt iout0 iout1 iout2 iout3",
+    ])
+    body = "\n".join(["* supplies", supplies, "", "* HOLD keeps the rotation still", params(**values)])
+    run(folder, name, deck(f"start: {name}", body, control))
+    os.replace(os.path.join(folder, "wave.txt"), os.path.join(folder, f"{name}.txt"))
+    waves = am_measure.load(os.path.join(folder, f"{name}.txt"))
+    time = waves["time"]
+    final = [am_measure.window_mean(time, am_measure.wave(waves, f"iout{j}"), measure, stop) for j in range(4)]
+    if min(final) <= 0:
+        return min(final), float("inf")
+    return min(final), settle_time(time, [waves[f"iout{j}"] for j in range(4)], release, final)
+
+
+def start(folder):
+    lowest, settle = None, None
+    for name in START_CASES:
+        current, time = start_case(folder, name)
+        print(f"iout_min_{name}_ua = {current * 1e6:.6g}")
+        lowest = current if lowest is None else min(lowest, current)
+        if name == "pd_release":
+            settle = time
+    print(f"iout_min_ua = {lowest * 1e6:.6g}")
+    print(f"t_settle_us = {settle * 1e6:.6g}")
+
+
+# ---- aging -------------------------------------------------------------------------
+
+def stress(waves, found, start, stop):
+    """Mean on-state overdrive of every transistor over a window: mean of max(0, |V_GS| - |V_th0|)."""
+    time = am_measure.wave(waves, "time")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("the stress window holds no waveform")
+    t = time[inside]
+
+    def volts(net):
+        return np.zeros_like(t) if net == "0" else am_measure.wave(waves, net)[inside]
+
+    result = {}
+    for path, model, nodes in found:
+        gate, one, other = volts(nodes["g"]), volts(nodes["s"]), volts(nodes["d"])
+        if "pmos" in model:
+            drive = np.maximum(one, other) - gate
+        else:
+            drive = gate - np.minimum(one, other)
+        overdrive = np.maximum(0.0, drive - VTH0[model])
+        result[path] = float(np.sum((overdrive[1:] + overdrive[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+    return result
+
+
+def scale(duty, among):
+    """The instance with the largest stress among some, and the shift per volt that gives it 30 mV."""
+    chosen = [path for path in duty if among(path)]
+    if not chosen:
+        raise MeasureError("no instance to set the aging scale")
+    worst = max(chosen, key=lambda path: duty[path])
+    if duty[worst] <= 0:
+        raise MeasureError(f"{worst} carries no stress")
+    return worst, AGING_MV * 1e-3 / duty[worst]
+
+
+def carrying(path):
+    return any(re.search(pattern, path) for pattern in CARRYING)
+
+
+def alters(found, duty, per_volt):
+    # raise every threshold magnitude; for both kinds a positive delvto weakens the device
+    lines = []
+    for path, model, _ in found:
+        shift = duty[path] * per_volt
+        if shift > 0:
+            lines.append(f"alter n.{path}.n{model} delvto={shift:.6g}")
+    return "\n".join(lines)
+
+
+def ratios(means):
+    average = means.mean(axis=0)
+    return average / average.mean()
+
+
+def drift_pct(before, after):
+    return float(np.max(np.abs(after - before)) * 100)
+
+
+def nets_to_save(found):
+    nets = sorted({net for _, _, nodes in found for net in nodes.values() if net != "0"})
+    return nets
+
+
+def aging_run(folder, name, values, stop, saves=(), alter_lines="", start=None):
+    lets = "\n".join(f"let iout{j} = vout{j}#branch" for j in range(4))
+    vectors = ["clk", "vdda", "iout0", "iout1", "iout2", "iout3", *saves]
+    control = "\n".join([
+        alter_lines,
+        f"tran 2n {stop:.6g}" + (f" {start:.6g}" if start else ""),
+        lets,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata wave.txt " + " ".join(vectors),
+    ])
+    body = "\n".join(["* supplies", SUPPLIES, "", params(**values)])
+    if saves:
+        body += "\n.save " + " ".join(f"v({net})" for net in saves)
+    run(folder, name, deck(f"aging: {name}", body, control))
+    os.replace(os.path.join(folder, "wave.txt"), os.path.join(folder, f"{name}.txt"))
+    return am_measure.load(os.path.join(folder, f"{name}.txt"))
+
+
+def frozen_means(waves, start, stop):
+    time = waves["time"]
+    return np.array([[am_measure.window_mean(time, am_measure.wave(waves, f"iout{j}"), start, stop)
+                      for j in range(4)]])
+
+
+def aging(folder):
+    found = top_devices([os.environ["SIGNOFF_NETLIST"], os.path.join(ROOT, "cells", "ankle_mirror.spice")])
+    print(f"am_cases: {len(found)} transistors", file=sys.stderr)
+    saves = nets_to_save(found)
+    disabled = dict(RUNNING, en0_a=0, en0_b=0)
+    frozen = dict(RUNNING, hold_a=1)
+    rotate_after, rotate_stop = 4.4e-6, 8.6e-6
+    frozen_window = (6e-6, 8e-6)
+
+    # stress: output 0 disabled, rotating and frozen
+    duty = {}
+    for case, values in (("rotating", disabled), ("frozen", dict(disabled, hold_a=1))):
+        waves = aging_run(folder, f"stress_{case}", values, rotate_stop, saves)
+        edges = am_measure.clock_edges(waves, rotate_after)[:5]
+        if len(edges) < 5:
+            raise MeasureError("stress run shorter than one rotation")
+        duty[case] = stress(waves, found, edges[0], edges[-1])
+
+    # re-measure with all outputs enabled
+    base = ratios(am_measure.rotation(aging_run(folder, "base_rotating", RUNNING, rotate_stop,
+                                                start=4e-6), rotate_after)[1])
+    base_frozen = ratios(frozen_means(aging_run(folder, "base_frozen", frozen, frozen_window[1]), *frozen_window))
+    for label, among in (("", lambda path: True), ("_analog", carrying)):
+        for case in ("rotating", "frozen"):
+            worst, per_volt = scale(duty[case], among)
+            lines = alters(found, duty[case], per_volt)
+            if case == "rotating":
+                waves = aging_run(folder, f"aged{label}_rotating", RUNNING, rotate_stop, alter_lines=lines, start=4e-6)
+                drift = drift_pct(base, ratios(am_measure.rotation(waves, rotate_after)[1]))
+                prefix = "drift"
+            else:
+                waves = aging_run(folder, f"aged{label}_frozen", frozen, frozen_window[1], alter_lines=lines)
+                drift = drift_pct(base_frozen, ratios(frozen_means(waves, *frozen_window)))
+                prefix = "frozen_drift"
+            print(f"{prefix}{label}_pct = {drift:.6g}")
+            print(f"{prefix}{label}_mv_per_v = {per_volt * 1e3:.6g}")
+            print(f"scale{label} {case}: 30 mV on {worst} (stress {duty[case][worst]:.4g} V)")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["start", "aging"])
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("am_cases: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        start(folder) if args.bench == "start" else aging(folder)
+    except (MeasureError, OSError, KeyError) as error:
+        print(f"am_cases: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
