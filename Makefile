@@ -1,0 +1,45 @@
+# ankle_mirror
+SIGNOFF ?= signoff
+CONFIG := signoff/ankle_mirror.toml
+RTL := rtl/am_seq.sv rtl/am_seq_cosim.sv
+VVP := build/rtl/am_seq_cosim.vvp
+
+.PHONY: all rtl sim mc aged test check layout model-check flow clean
+
+all: rtl
+
+# sequencer for ngspice's d_cosim
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $(RTL)
+
+# whole circuit at typical
+sim: rtl
+	$(SIGNOFF) sim $(CONFIG) func --corner tt
+
+# mismatch: 30 fixed seeds at typical
+mc: rtl
+	$(SIGNOFF) sim $(CONFIG) mc --corner tt --samples 30
+
+# aging case at typical
+aged: rtl
+	$(SIGNOFF) sim $(CONFIG) aging --corner tt
+
+# measurement scripts
+test:
+	python3 -m unittest discover -s tests -v
+
+# every configuration in signoff/, whole, and the project's own tests
+check: rtl test
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; \
+	done
+
+layout model-check flow:
+	@echo "$@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

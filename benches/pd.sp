@@ -1,0 +1,18 @@
+* pd: power-down after running, rail currents from a transient
+.include $ROOT/cells/ankle_mirror.spice
+.include $ROOT/benches/sequencer.inc
+.include $ROOT/benches/top.inc
+
+* supplies
+vdda VDDA 0 {vdd}
+vddl VDDL 0 {vddl}
+
+* PD rises at 4.2 us; the rotation stops two clocks later
+.param t_rst=0.2u pd_a=0 pd_b=1 t_pd=4.2u hold_a=0 hold_b=0 t_hold=1 en0_a=1 en0_b=1 t_en0=1
+
+.control
+* currents averaged from 10 to 12 us, once the bias lines have discharged
+tran 2n 12u 9.9u
+.include $ROOT/benches/wave.inc
+.endc
+.end
