@@ -11,8 +11,8 @@ vddl VDDL 0 {vddl}
 .param t_rst=0.2u pd_a=0 pd_b=1 t_pd=4.2u hold_a=0 hold_b=0 t_hold=1 en0_a=1 en0_b=1 t_en0=1
 
 .control
-* currents averaged from 10 to 12 us, once the bias lines have discharged
-tran 2n 12u 9.9u
+* currents averaged from 30 to 35 us: the PD translator and the bias lines settle for microseconds
+tran 2n 35u 29.9u
 .include $ROOT/benches/wave.inc
 .endc
 .end

@@ -1,0 +1,63 @@
+* am_lsel: overlap of two select shifters, power-down and leakage
+.include $ROOT/cells/am_lsel.spice
+* supplies, one ammeter source per cell
+vdda1 VDDA1 0 {vdd}
+vdda2 VDDA2 0 {vdd}
+* VDDL drops to 0 during power-down (6 to 7 us) and returns (10 to 10.2 us)
+vddl VDDL 0 PWL(0 {vddl} 6u {vddl} 7u 0 10u 0 10.2u {vddl})
+* PDB: VDDA level, low from 2 us to 10.5 us
+vpdb PDBS 0 PWL(0 {vdd} 2.0u {vdd} 2.0002u 0 10.5u 0 10.5002u {vdd})
+rpdb PDBS PDB 2k
+* select drivers: 0.2 ns edges through 2 kohm
+* instance 1 rises at 200 ns, falls at 1200 ns; instance 2 the reverse;
+* instance 2's high input follows VDDL in power-down
+va1 AS1 0 PWL(0 0 200n 0 200.2n {vddl} 1200n {vddl} 1200.2n 0)
+va2 AS2 0 PWL(0 {vddl} 200n {vddl} 200.2n 0 1200n 0 1200.2n {vddl} 6u {vddl} 7u 0 10u 0 10.2u {vddl})
+ra1 AS1 A1 2k
+ra2 AS2 A2 2k
+x1 VDDA1 VDDL 0 PDB A1 YB1 am_lsel
+x2 VDDA2 VDDL 0 PDB A2 YB2 am_lsel
+* four drain-switch gates and wire
+cl1 YB1 0 40f
+cl2 YB2 0 40f
+.ic v(YB1)={vdd} v(YB2)=0 v(x1.X)={vdd} v(x1.Y)=0 v(x2.X)=0 v(x2.Y)={vdd}
+.control
+set num_threads=1
+save v(A1) v(A2) v(YB1) v(YB2) v(VDDA1) v(VDDL) i(vdda1) i(vdda2) i(vddl)
+tran 10p 11.5u 0 0.5n
+let vh = v(VDDA1)[0]/2
+let vlh = v(VDDL)[0]/2
+* edge 1: A1 rises (switch on), A2 falls (switch off)
+meas tran ton1 trig v(A1) val=$&vlh rise=1 targ v(YB1) val=$&vh fall=1
+meas tran toff1 trig v(A2) val=$&vlh fall=1 targ v(YB2) val=$&vh rise=1
+meas tran ov1 trig v(YB1) val=$&vh fall=1 targ v(YB2) val=$&vh rise=1
+* edge 2: the reverse
+meas tran ton2 trig v(A2) val=$&vlh rise=1 targ v(YB2) val=$&vh fall=1
+meas tran toff2 trig v(A1) val=$&vlh fall=1 targ v(YB1) val=$&vh rise=1
+meas tran ov2 trig v(YB2) val=$&vh fall=1 targ v(YB1) val=$&vh rise=1
+* static VDDA current in run (both states), in PD with VDDL (A low, A high), in PD without VDDL
+meas tran irun1 avg i(vdda1) from=1.9u to=2.0u
+meas tran irun2 avg i(vdda2) from=1.9u to=2.0u
+meas tran irunl avg i(vddl) from=1.9u to=2.0u
+meas tran ipd1 avg i(vdda1) from=5u to=6u
+meas tran ipd2 avg i(vdda2) from=5u to=6u
+meas tran ipd3 avg i(vdda1) from=9u to=10u
+meas tran ipd4 avg i(vdda2) from=9u to=10u
+* wake: YB2 (A high) low again, YB1 (A low) high
+meas tran ywake1 find v(YB1) at=11.5u
+meas tran ywake2 find v(YB2) at=11.5u
+let t_on_ns = max(ton1, ton2)*1e9
+let t_off_ns = min(toff1, toff2)*1e9
+let t_off_max_ns = max(toff1, toff2)*1e9
+let overlap_ns = min(ov1, ov2)*1e9
+let overlap_max_ns = max(ov1, ov2)*1e9
+let ileak_na = max(-irun1, -irun2)*1e9
+let ileak_vddl_na = -irunl*1e9/2
+let ipdw = max(-ipd1, -ipd2)
+let ipdo = max(-ipd3, -ipd4)
+let ipd_na = max(ipdw, ipdo)*1e9
+let ipd_novddl_na = ipdo*1e9
+let wake_ok = (ywake1 gt 1.8*vh) * (ywake2 lt 0.2*vh)
+print t_on_ns t_off_ns t_off_max_ns overlap_ns overlap_max_ns ileak_na ileak_vddl_na ipd_na ipd_novddl_na wake_ok
+.endc
+.end

@@ -1,0 +1,99 @@
+* path: am_master, am_filtcas and am_array in state k = 0, all groups run; group 0 rejoins
+.include $ROOT/cells/am_master.spice
+.include $ROOT/cells/am_filtcas.spice
+.include $ROOT/cells/am_array.spice
+
+* supplies: the master on its own ammeter
+vdd VDDA 0 {vdd}
+vmm VDDA VDDAM 0
+
+* am_ref stand-ins: IREF and IREFP sinks, VBN from a 1.25 uA NMOS diode
+iref VGM 0 5u
+irefp VGP 0 5u
+vdb VDDB 0 {vdd}
+ibn VDDB VBN 1.25u
+XNBD VBN VBN 0 0 sg13_hv_nmos w=2u l=4u ng=1
+
+xm VDDAM 0 VBN VGM VGP VC am_master
+xf VDDA 0 VGM VG VGP VC S0 S1 S2 S3 SD OUT0 OUT1 OUT2 OUT3 am_filtcas
+xa VDDA 0 VG VGP S0 S1 S2 S3 SD
++ g0s0 VDDA VDDA VDDA  VDDA 0 VDDA VDDA  VDDA VDDA 0 VDDA  VDDA VDDA VDDA 0
++ g0dmpb VDDA VDDA VDDA
++ g0run VDDA VDDA VDDA
++ g0runb 0 0 0
++ g0pch 0 0 0
++ g0pchb VDDA VDDA VDDA
++ g0prkb VDDA VDDA VDDA
++ am_array
+
+* outputs into diode loads through ammeters
+vam0 OUT0 L0 0
+vam1 OUT1 L1 0
+vam2 OUT2 L2 0
+vam3 OUT3 L3 0
+XL0 L0 L0 0 0 sg13_hv_nmos w=2u l=1u ng=1
+XL1 L1 L1 0 0 sg13_hv_nmos w=2u l=1u ng=1
+XL2 L2 L2 0 0 sg13_hv_nmos w=2u l=1u ng=1
+XL3 L3 L3 0 0 sg13_hv_nmos w=2u l=1u ng=1
+
+* group 0 controls, 1 ns edges through 2 kohm
+* 1 us: park (drain off, then gate off VG, then park on); 3 us: pre-charge on VGP
+* with the dump on; 3.5 us: join S0, gate to VG, dump off 5 ns later
+vs0 s0d 0 pwl(0 0 1u 0 1.001u {vdd} 3.5u {vdd} 3.501u 0)
+vrn0 rnd 0 pwl(0 {vdd} 1.002u {vdd} 1.003u 0 3.502u 0 3.503u {vdd})
+vrb0 rbd 0 pwl(0 0 1.002u 0 1.003u {vdd} 3.502u {vdd} 3.503u 0)
+vpk0 pkd 0 pwl(0 {vdd} 1.005u {vdd} 1.006u 0 3u 0 3.001u {vdd})
+vpc0 pcd 0 pwl(0 0 3.002u 0 3.003u {vdd} 3.5u {vdd} 3.501u 0)
+vpb0 pbd 0 pwl(0 {vdd} 3.002u {vdd} 3.003u 0 3.5u 0 3.501u {vdd})
+vdm0 dmd 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 3.505u 0 3.506u {vdd})
+rs0 s0d g0s0 2k
+rrn0 rnd g0run 2k
+rrb0 rbd g0runb 2k
+rpk0 pkd g0prkb 2k
+rpc0 pcd g0pch 2k
+rpb0 pbd g0pchb 2k
+rdm0 dmd g0dmpb 2k
+* stand-in for the group that leaves S0 at a step: 5 uA while group 0 is off
+* S0, off 5 ns after the join; its charge is taken out of q_join exactly
+ifd VDDA fdm pwl(0 0 0.99u 0 0.991u 5u 3.505u 5u 3.506u 0)
+vfd fdm S0 0
+
+.control
+set num_threads=1
+save v(VDDA) v(VGM) v(VG) v(VGP) v(VC) v(S0) v(OUT0) v(xa.D0) v(xa.G0)
++ i(vmm) i(vam0) i(vam1) i(vam2) i(vam3) i(vfd)
++ @n.xa.xmu0.nsg13_hv_pmos[vdss] @n.xf.xc0.nsg13_hv_pmos[vdss] @n.xa.xmu0.nsg13_hv_pmos[vth]
++ @n.xf.xc0.nsg13_hv_pmos[gm] @n.xf.xc0.nsg13_hv_pmos[ids]
+op
+let iout0_ua = i(vam0)*1e6
+let iout1_ua = i(vam1)*1e6
+let iout2_ua = i(vam2)*1e6
+let iout3_ua = i(vam3)*1e6
+let ivdda_ua = i(vmm)*1e6 - 10
+let vsd_unit_v = v(VDDA) - v(xa.D0)
+let vsd_unit_margin_v = vsd_unit_v - @n.xa.xmu0.nsg13_hv_pmos[vdss]
+let vsd_casc_margin_v = v(S0) - v(OUT0) - @n.xf.xc0.nsg13_hv_pmos[vdss]
+let vsd_casc_margin_125_v = v(S0) - 1.25 - @n.xf.xc0.nsg13_hv_pmos[vdss]
+let vout0_v = v(OUT0)
+let vg_v = v(VG)
+let vgp_v = v(VGP)
+let vc_v = v(VC)
+let vsw_drop_mv = (v(xa.D0) - v(S0))*1e3
+let casc_gmid = @n.xf.xc0.nsg13_hv_pmos[gm]/@n.xf.xc0.nsg13_hv_pmos[ids]
+let unit_vov_v = (v(VDDA) - v(VG)) - @n.xa.xmu0.nsg13_hv_pmos[vth]
+print iout0_ua iout1_ua iout2_ua iout3_ua ivdda_ua
+print vsd_unit_v vsd_unit_margin_v vsd_casc_margin_v vsd_casc_margin_125_v
+print vout0_v vg_v vgp_v vc_v vsw_drop_mv casc_gmid unit_vov_v
+tran 0.5n 4u 0 0.5n
+meas tran qout integ i(vam0) from=3.5u to=3.7u
+meas tran qfd integ i(vfd) from=3.5u to=3.7u
+meas tran iss avg i(vam0) from=3.8u to=4u
+* unit gate against VG 100 ns after joining
+meas tran g0j find v(xa.G0) at=3.6u
+meas tran vgj find v(VG) at=3.6u
+let vgate_err_mv = (g0j - vgj)*1e3
+let q_join_fc = (qout - qfd - iss*200e-9)*1e15
+let iss_ua = iss*1e6
+print q_join_fc iss_ua vgate_err_mv
+.endc
+.end

@@ -1,0 +1,19 @@
+* am_filtcas: gate filter, pre-charge reservoir, output cascodes
+.subckt am_filtcas VDDA VSS VGM VG VGP VC S0 S1 S2 S3 SD OUT0 OUT1 OUT2 OUT3
+
+* R_F: about 10 kohm; the master's 1/gm (about 50 kohm) sets most of tau
+XRF VGM VG VSS rppd w=2u l=76u
+* C_F: about 10 pF, to VDDA so VG follows the rail
+XCF VG VDDA cap_cmim w=82u l=82u
+* C_P: about 2 pF on the pre-charge line
+XCPP VGP VDDA cap_cmim w=36u l=36u
+
+* output cascodes: W*L 24 um2
+XC0 OUT0 VC S0 VDDA sg13_hv_pmos w=8u l=3u ng=1
+XC1 OUT1 VC S1 VDDA sg13_hv_pmos w=8u l=3u ng=1
+XC2 OUT2 VC S2 VDDA sg13_hv_pmos w=8u l=3u ng=1
+XC3 OUT3 VC S3 VDDA sg13_hv_pmos w=8u l=3u ng=1
+* dummy cascode and dummy load: SD sits at the summing-node level
+XCD ND VC SD VDDA sg13_hv_pmos w=8u l=3u ng=1
+XLD ND ND VSS VSS sg13_hv_nmos w=2u l=1u ng=1
+.ends am_filtcas
