@@ -17,3 +17,14 @@ xload3 LOAD3 LOAD3 0 0 sg13_hv_nmos w=2u l=1u
 * vectors the measurements read
 .save v(clk) v(VDDA) i(vdda) i(vddl) i(vout0) i(vout1) i(vout2) i(vout3) v(xtop.vg)
 .save v(xtop.selb0) v(xtop.selb1) v(xtop.selb2) v(xtop.selb3) v(xtop.selb4) v(xtop.selb5) v(xtop.selb6) v(xtop.selb7) v(xtop.selb8) v(xtop.selb9) v(xtop.selb10) v(xtop.selb11) v(xtop.selb12) v(xtop.selb13) v(xtop.selb14) v(xtop.selb15)
+
+* park state of the gate-side drivers, a hint for the operating point
+* Their enable gates read each other's outputs, and Newton's method finds no start there at ss and -40 C.
+.nodeset v(xtop.xlpark0.ky)={vdd} v(xtop.xlpark0.rx)={vdd} v(xtop.xlpark0.frn)={vdd} v(xtop.xlpark0.fpc)={vdd} v(xtop.xlpark0.pkn)={vdd} v(xtop.xlpark0.ebr)={vdd} v(xtop.xlpark0.ebc)={vdd} v(xtop.xlpark0.ek)={vdd} v(xtop.xlpark0.kx)=0 v(xtop.xlpark0.ry)=0
+.nodeset v(xtop.xlpark0.fpk)=0 v(xtop.xlpark0.ebk)=0 v(xtop.xlpark0.er)=0 v(xtop.xlpark0.ec)=0 v(xtop.runb0)={vdd} v(xtop.pchb0)={vdd} v(xtop.prkb0)=0 v(xtop.run0)=0 v(xtop.pch0)=0
+.nodeset v(xtop.xlpark1.ky)={vdd} v(xtop.xlpark1.rx)={vdd} v(xtop.xlpark1.frn)={vdd} v(xtop.xlpark1.fpc)={vdd} v(xtop.xlpark1.pkn)={vdd} v(xtop.xlpark1.ebr)={vdd} v(xtop.xlpark1.ebc)={vdd} v(xtop.xlpark1.ek)={vdd} v(xtop.xlpark1.kx)=0 v(xtop.xlpark1.ry)=0
+.nodeset v(xtop.xlpark1.fpk)=0 v(xtop.xlpark1.ebk)=0 v(xtop.xlpark1.er)=0 v(xtop.xlpark1.ec)=0 v(xtop.runb1)={vdd} v(xtop.pchb1)={vdd} v(xtop.prkb1)=0 v(xtop.run1)=0 v(xtop.pch1)=0
+.nodeset v(xtop.xlpark2.ky)={vdd} v(xtop.xlpark2.rx)={vdd} v(xtop.xlpark2.frn)={vdd} v(xtop.xlpark2.fpc)={vdd} v(xtop.xlpark2.pkn)={vdd} v(xtop.xlpark2.ebr)={vdd} v(xtop.xlpark2.ebc)={vdd} v(xtop.xlpark2.ek)={vdd} v(xtop.xlpark2.kx)=0 v(xtop.xlpark2.ry)=0
+.nodeset v(xtop.xlpark2.fpk)=0 v(xtop.xlpark2.ebk)=0 v(xtop.xlpark2.er)=0 v(xtop.xlpark2.ec)=0 v(xtop.runb2)={vdd} v(xtop.pchb2)={vdd} v(xtop.prkb2)=0 v(xtop.run2)=0 v(xtop.pch2)=0
+.nodeset v(xtop.xlpark3.ky)={vdd} v(xtop.xlpark3.rx)={vdd} v(xtop.xlpark3.frn)={vdd} v(xtop.xlpark3.fpc)={vdd} v(xtop.xlpark3.pkn)={vdd} v(xtop.xlpark3.ebr)={vdd} v(xtop.xlpark3.ebc)={vdd} v(xtop.xlpark3.ek)={vdd} v(xtop.xlpark3.kx)=0 v(xtop.xlpark3.ry)=0
+.nodeset v(xtop.xlpark3.fpk)=0 v(xtop.xlpark3.ebk)=0 v(xtop.xlpark3.er)=0 v(xtop.xlpark3.ec)=0 v(xtop.runb3)={vdd} v(xtop.pchb3)={vdd} v(xtop.prkb3)=0 v(xtop.run3)=0 v(xtop.pch3)=0

@@ -2,6 +2,7 @@
 """am_cases: the start-up and aging benches, each a set of whole-circuit transients."""
 
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -15,6 +16,7 @@ from am_measure import MeasureError
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 DEVICES = ("sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_lv_nmos")
 NGSPICE_MINUTES = 30
+WORKERS = 4
 
 # threshold magnitudes at 27 C that define overdrive in the aging case (kit process specification)
 VTH0 = {"sg13_hv_pmos": 0.70, "sg13_hv_nmos": 0.69, "sg13_lv_pmos": 0.47, "sg13_lv_nmos": 0.50}
@@ -304,34 +306,56 @@ def aging(folder):
     rotate_after, rotate_stop = 4.4e-6, 8.6e-6
     frozen_window = (6e-6, 8e-6)
 
-    # stress: output 0 disabled, rotating and frozen
+    # stress with output 0 disabled, rotating and frozen; the unaged references beside them
+    first = {
+        "stress_rotating": (disabled, rotate_stop, dict(saves=saves)),
+        "stress_frozen": (dict(disabled, hold_a=1), rotate_stop, dict(saves=saves)),
+        "base_rotating": (RUNNING, rotate_stop, dict(start=4e-6)),
+        "base_frozen": (frozen, frozen_window[1], {}),
+    }
+    waves = parallel(folder, first)
     duty = {}
-    for case, values in (("rotating", disabled), ("frozen", dict(disabled, hold_a=1))):
-        waves = aging_run(folder, f"stress_{case}", values, rotate_stop, saves)
-        edges = am_measure.clock_edges(waves, rotate_after)[:5]
+    for case in ("rotating", "frozen"):
+        edges = am_measure.clock_edges(waves[f"stress_{case}"], rotate_after)[:5]
         if len(edges) < 5:
             raise MeasureError("stress run shorter than one rotation")
-        duty[case] = stress(waves, found, edges[0], edges[-1])
+        duty[case] = stress(waves[f"stress_{case}"], found, edges[0], edges[-1])
+    base = ratios(am_measure.rotation(waves["base_rotating"], rotate_after)[1])
+    base_frozen = ratios(frozen_means(waves["base_frozen"], *frozen_window))
 
-    # re-measure with all outputs enabled
-    base = ratios(am_measure.rotation(aging_run(folder, "base_rotating", RUNNING, rotate_stop,
-                                                start=4e-6), rotate_after)[1])
-    base_frozen = ratios(frozen_means(aging_run(folder, "base_frozen", frozen, frozen_window[1]), *frozen_window))
+    # shift every threshold by its stress, on two scales, and re-measure with all outputs enabled
+    scales, second = {}, {}
     for label, among in (("", lambda path: True), ("_analog", carrying)):
         for case in ("rotating", "frozen"):
             worst, per_volt = scale(duty[case], among)
+            scales[label, case] = (worst, per_volt)
             lines = alters(found, duty[case], per_volt)
             if case == "rotating":
-                waves = aging_run(folder, f"aged{label}_rotating", RUNNING, rotate_stop, alter_lines=lines, start=4e-6)
-                drift = drift_pct(base, ratios(am_measure.rotation(waves, rotate_after)[1]))
+                second[f"aged{label}_rotating"] = (RUNNING, rotate_stop, dict(alter_lines=lines, start=4e-6))
+            else:
+                second[f"aged{label}_frozen"] = (frozen, frozen_window[1], dict(alter_lines=lines))
+    waves = parallel(folder, second)
+    for label in ("", "_analog"):
+        for case in ("rotating", "frozen"):
+            aged = waves[f"aged{label}_{case}"]
+            if case == "rotating":
+                drift = drift_pct(base, ratios(am_measure.rotation(aged, rotate_after)[1]))
                 prefix = "drift"
             else:
-                waves = aging_run(folder, f"aged{label}_frozen", frozen, frozen_window[1], alter_lines=lines)
-                drift = drift_pct(base_frozen, ratios(frozen_means(waves, *frozen_window)))
+                drift = drift_pct(base_frozen, ratios(frozen_means(aged, *frozen_window)))
                 prefix = "frozen_drift"
+            worst, per_volt = scales[label, case]
             print(f"{prefix}{label}_pct = {drift:.6g}")
             print(f"{prefix}{label}_mv_per_v = {per_volt * 1e3:.6g}")
             print(f"scale{label} {case}: 30 mV on {worst} (stress {duty[case][worst]:.4g} V)")
+
+
+def parallel(folder, runs):
+    """Run several aging decks at once, each in its own folder, one ngspice thread each."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(aging_run, os.path.join(folder, name), name, values, stop, **options)
+                   for name, (values, stop, options) in runs.items()}
+        return {name: future.result() for name, future in futures.items()}
 
 
 def main(argv=None):
