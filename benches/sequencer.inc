@@ -4,7 +4,8 @@
 .param tclk=1u tedge=0.2n
 vclk clk 0 PULSE(0 {vddl} {0.5*tclk} {tedge} {tedge} {0.5*tclk-tedge} {tclk})
 vrstn rst_n 0 PWL(0 0 {t_rst} 0 {t_rst+tedge} {vddl})
-vpd pd_pin 0 PWL(0 {vddl*pd_a} {t_pd} {vddl*pd_a} {t_pd+tedge} {vddl*pd_b})
+.param t_pd2=2 pd_c=0
+vpd pd_pin 0 PWL(0 {vddl*pd_a} {t_pd} {vddl*pd_a} {t_pd+tedge} {vddl*pd_b} {t_pd2} {vddl*pd_b} {t_pd2+tedge} {vddl*pd_c})
 vhold hold 0 PWL(0 {vddl*hold_a} {t_hold} {vddl*hold_a} {t_hold+tedge} {vddl*hold_b})
 ven0 en0 0 PWL(0 {vddl*en0_a} {t_en0} {vddl*en0_a} {t_en0+tedge} {vddl*en0_b})
 ven1 en1 0 {vddl}

@@ -142,15 +142,16 @@ def params(**values):
     return ".param " + " ".join(f"{name}={value}" for name, value in values.items())
 
 
-RUNNING = dict(t_rst="0.2u", pd_a=0, pd_b=0, t_pd=1, hold_a=0, hold_b=0, t_hold=1, en0_a=1, en0_b=1, t_en0=1)
+RUNNING = dict(t_rst="0.2u", pd_a=0, pd_b=0, t_pd=1, pd_c=0, t_pd2=2, hold_a=0, hold_b=0, t_hold=1, en0_a=1, en0_b=1, t_en0=1)
 SUPPLIES = "vdda VDDA 0 {vdd}\nvddl VDDL 0 {vddl}"
 
 
 # ---- start-up ------------------------------------------------------------------------
 
 # name: (supplies, parameters, release time, measurement start) in seconds
+# PD is entered from a running state: an operating point taken in power-down has no unique answer
 START_CASES = {
-    "pd_release": (SUPPLIES, dict(RUNNING, pd_a=1, t_pd="5u", hold_a=1), 5e-6, 55e-6),
+    "pd_release": (SUPPLIES, dict(RUNNING, hold_a=1, pd_b=1, t_pd="1u", pd_c=0, t_pd2="12u"), 12e-6, 62e-6),
     "ramp_1us": ("vdda VDDA 0 PWL(0 0 1u 0 2u {vdd})\nvddl VDDL 0 {vddl}", dict(RUNNING, hold_a=1), 2e-6, 52e-6),
     "ramp_100us": ("vdda VDDA 0 PWL(0 0 1u 0 101u {vdd})\nvddl VDDL 0 {vddl}", dict(RUNNING, hold_a=1),
                    101e-6, 151e-6),

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut, by reading it against the
+specification and working concrete cases through it. Each fault that held is listed here with
+its failing case, its severity, the fix that the design carries and the bench or row that covers
+it. The state of each item in the circuit as built is tracked in ``docs/review.md``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Park and gate switches change make-before-break like the drain switches, so every park
+       edge ties VG to VDDA (0.2 to 4 pC per step, enabled outputs down about 10%).
+     - high
+     - am_lpark drives the three gate-side switches break-before-make, 1 ns dead time or more.
+     - lpark bench; standby bench
+   * - R2
+     - Unparking four gates from VDDA puts about 0.15 pC on VG, which only the master can
+       remove: 3 to 14% per state.
+     - high
+     - A pre-charge line VGP from its own replica; the gate sits on VGP for the half clock
+       before it joins VG.
+     - row standby_shift
+   * - R3
+     - A latched PD shifter keeps "run" when VDDL is missing.
+     - high
+     - PD translator with a weak always-on pull-up, so no VDDL reads as power-down.
+     - pdclamp bench; start bench, case vddl_late
+   * - R4
+     - An ungated start-up leg drives 0.1 to 1 uA into the PD clamp.
+     - medium
+     - PD cuts the leg's bias and injector.
+     - row pd_current; ref bench
+   * - R5
+     - A PMOS gate switch with its body at VDDA is at threshold at ss, -40 C, 2.4 V.
+     - medium
+     - Transmission gate with the PMOS well tied to the unit gate.
+     - path bench at slow
+   * - R6
+     - The reference sinks see the full supply swing and a stacked cascode does not fit 2.4 V.
+     - high
+     - Low-voltage cascodes from small bias legs; am_ref's own bench loads IREF with a master
+       replica.
+     - row line; ref bench
+   * - R7
+     - Ripple from state-to-state mismatch steps is not budgeted; the unit rule gives 1.07%.
+     - medium
+     - Units of W*L 16 um2 or more at 0.40 to 0.45 V overdrive; mc prints ripple as context.
+     - row state_match; mc bench
+   * - R8
+     - 21 shifters leak 60 to 200 nA at ff, 125 C, 3.6 V.
+     - high
+     - PD footer of L = 1 um in am_lsel, long-L devices where they block VDDA.
+     - row pd_current
+   * - R9
+     - A slow edge made by a near-balanced fight has 1.6 ns of delay sigma, 0.18% alone in the
+       rotation row's statistic.
+     - medium
+     - Slow edge from a starved long-L pull-up after the latch flips.
+     - row rotation_match
+   * - R10
+     - About 65 long runs fill a 30-minute CI before layout and flow.
+     - medium
+     - Benches budgeted by simulated time; HOLD during supply ramps; faults aimed at func.
+     - CI timing in the README
+   * - R11
+     - 30 mV on the most stressed instance of all lands on a logic device, and the units move
+       only about 3 mV.
+     - medium
+     - The aging bench prints a second scale set by the most stressed current-carrying device.
+     - rows aging_drift, aging_drift_analog
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - With output 0 disabled, a group pre-charges with its drains open. The units run into
+       triode with their drains at VDDA, and on joining they dump their channel and drain
+       charge into the next output, which reads about 1% high; no locked row sees it.
+     - high
+     - A fifth drain switch per unit joins the drain to a dummy summing node SD, held at the
+       summing-node level by a dummy cascode and diode, while PRE is high. It opens with the
+       slow edge of its own shifter after the drain switch has closed.
+     - row standby_shift (standby.shift_pct, at most 0.5%)
+   * - S2
+     - At the permitted 1 ns nominal overlap, an assumed 0.7 ns sigma of the handover breaks
+       about 8% of handovers before they make, and no row limits the overlap.
+     - high
+     - The overlap is held to 4 ns or more at every corner and to 20 ns or less, and the
+       mismatch run holds every sample to 4 ns.
+     - rows overlap_min, overlap_max, overlap_min_mc
