@@ -198,15 +198,13 @@ def start_case(folder, name):
 
 
 def start(folder):
-    lowest, settle = None, None
-    for name in START_CASES:
-        current, time = start_case(folder, name)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(start_case, os.path.join(folder, name), name) for name in START_CASES}
+        results = {name: future.result() for name, future in futures.items()}
+    for name, (current, _) in results.items():
         print(f"iout_min_{name}_ua = {current * 1e6:.6g}")
-        lowest = current if lowest is None else min(lowest, current)
-        if name == "pd_release":
-            settle = time
-    print(f"iout_min_ua = {lowest * 1e6:.6g}")
-    print(f"t_settle_us = {settle * 1e6:.6g}")
+    print(f"iout_min_ua = {min(current for current, _ in results.values()) * 1e6:.6g}")
+    print(f"t_settle_us = {results['pd_release'][1] * 1e6:.6g}")
 
 
 # ---- aging -------------------------------------------------------------------------
