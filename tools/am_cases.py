@@ -177,7 +177,7 @@ def start_case(folder, name):
     supplies, values, release, measure = START_CASES[name]
     stop = measure + MEASURE_WINDOW
     control = "\n".join([
-        f"tran 10n {stop:.6g}",
+        f"tran 20n {stop:.6g}",
         "let iout0 = vout0#branch",
         "let iout1 = vout1#branch",
         "let iout2 = vout2#branch",
@@ -276,7 +276,7 @@ def aging_run(folder, name, values, stop, saves=(), alter_lines="", start=None):
     vectors = ["clk", "vdda", "iout0", "iout1", "iout2", "iout3", *saves]
     control = "\n".join([
         alter_lines,
-        f"tran 2n {stop:.6g}" + (f" {start:.6g}" if start else ""),
+        f"tran 20n {stop:.6g}" + (f" {start:.6g}" if start else ""),
         lets,
         "set wr_singlescale",
         "set wr_vecnames",
@@ -303,22 +303,23 @@ def aging(folder):
     disabled = dict(RUNNING, en0_a=0, en0_b=0)
     frozen = dict(RUNNING, hold_a=1)
     rotate_after, rotate_stop = 4.4e-6, 8.6e-6
-    frozen_window = (6e-6, 8e-6)
+    # the frozen runs are static after the units join at 2.5 us: one clock of window is enough
+    frozen_window = (3.5e-6, 4.5e-6)
+    frozen_stop = 4.6e-6
 
     # stress with output 0 disabled, rotating and frozen; the unaged references beside them
     first = {
         "stress_rotating": (disabled, rotate_stop, dict(saves=saves)),
-        "stress_frozen": (dict(disabled, hold_a=1), rotate_stop, dict(saves=saves)),
+        "stress_frozen": (dict(disabled, hold_a=1), frozen_stop, dict(saves=saves)),
         "base_rotating": (RUNNING, rotate_stop, dict(start=4e-6)),
-        "base_frozen": (frozen, frozen_window[1], {}),
+        "base_frozen": (frozen, frozen_stop, {}),
     }
     waves = parallel(folder, first)
-    duty = {}
-    for case in ("rotating", "frozen"):
-        edges = am_measure.clock_edges(waves[f"stress_{case}"], rotate_after)[:5]
-        if len(edges) < 5:
-            raise MeasureError("stress run shorter than one rotation")
-        duty[case] = stress(waves[f"stress_{case}"], found, edges[0], edges[-1])
+    edges = am_measure.clock_edges(waves["stress_rotating"], rotate_after)[:5]
+    if len(edges) < 5:
+        raise MeasureError("stress run shorter than one rotation")
+    duty = {"rotating": stress(waves["stress_rotating"], found, edges[0], edges[-1]),
+            "frozen": stress(waves["stress_frozen"], found, *frozen_window)}
     base = ratios(am_measure.rotation(waves["base_rotating"], rotate_after)[1])
     base_frozen = ratios(frozen_means(waves["base_frozen"], *frozen_window))
 
@@ -332,7 +333,7 @@ def aging(folder):
             if case == "rotating":
                 second[f"aged{label}_rotating"] = (RUNNING, rotate_stop, dict(alter_lines=lines, start=4e-6))
             else:
-                second[f"aged{label}_frozen"] = (frozen, frozen_window[1], dict(alter_lines=lines))
+                second[f"aged{label}_frozen"] = (frozen, frozen_stop, dict(alter_lines=lines))
     waves = parallel(folder, second)
     for label in ("", "_analog"):
         for case in ("rotating", "frozen"):
