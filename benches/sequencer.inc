@@ -27,13 +27,17 @@ aseq [d_clk d_rst_n d_pd d_hold d_en3 d_en2 d_en1 d_en0]
 +  d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0] seq_model
 
 * out to the shifters: stdcell-like edges and drive
-.model seq_out dac_bridge out_low=0 out_high={vddl} out_undef={0.5*vddl} t_rise=0.1n t_fall=0.1n
-aseq_out [d_pre3 d_pre2 d_pre1 d_pre0 d_park3 d_park2 d_park1 d_park0
-+  d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8
+* Before the first event the bridges give their undefined level: set it to the reset state
+* (SEL and PRE low, PARK high), so the operating point is the reset state and no latch
+* starts from a half-level input.
+.model seq_out_low dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise=0.1n t_fall=0.1n
+.model seq_out_high dac_bridge out_low=0 out_high={vddl} out_undef={vddl} t_rise=0.1n t_fall=0.1n
+aseq_pre [d_pre3 d_pre2 d_pre1 d_pre0] [pre3_d pre2_d pre1_d pre0_d] seq_out_low
+aseq_park [d_park3 d_park2 d_park1 d_park0] [park3_d park2_d park1_d park0_d] seq_out_high
+aseq_sel [d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8
 +  d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0]
-+ [pre3_d pre2_d pre1_d pre0_d park3_d park2_d park1_d park0_d
-+  sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d
-+  sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d] seq_out
++ [sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d
++  sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d] seq_out_low
 rsel0 sel0_d SEL0 2k
 rsel1 sel1_d SEL1 2k
 rsel2 sel2_d SEL2 2k

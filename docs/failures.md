@@ -50,3 +50,14 @@ signoff's start-up file defines max and min as two-argument functions, so nested
 max() of a vector fail; vecmax() and intermediate let lines are used. meas results do not
 survive reset and are carried in set variables. A failed meas keeps no value, so measures that
 count edges name the edge (fall=1) from the state that .ic gives.
+
+## Whole circuit: no operating point at ss and -40 C
+The func bench at slow stopped before its transient: gmin stepping, source stepping and the
+transient operating point all failed, with Newton's iterations swinging a gate-side driver node
+by 5 V and the VDDA current by megamperes. Parked unit drains, the nodes inside off NAND stacks
+and the shifter latches have almost no conductance to anything at -40 C. The plain DC operating
+point converged, the transient one did not. The benches now hold the shifters and the
+gate-side drivers at their reset state with .ic while the operating point is found, the DAC
+bridges give the reset levels before the sequencer's first event, and every simulation carries
+rshunt = 100 Tohm from each node to ground (about 40 pA in all), with which the operating point
+converges by dynamic gmin stepping.
