@@ -30,6 +30,11 @@ AGING_MV = 30.0
 
 # ---- netlists ----------------------------------------------------------------------
 
+def read(path):
+    with open(path) as handle:
+        return handle.read()
+
+
 def read_subckts(text):
     """Subcircuits of a SPICE text: name -> (ports, [(instance, nodes, model)])."""
     lines = []
@@ -80,7 +85,7 @@ def devices(subckts, top, connections, path):
 
 
 def top_devices(netlist_paths):
-    text = "\n".join(open(path).read() for path in netlist_paths)
+    text = "\n".join(read(path) for path in netlist_paths)
     subckts = read_subckts(text)
     if "ankle_mirror" not in subckts:
         raise MeasureError("no subcircuit ankle_mirror in the netlists")
@@ -97,14 +102,14 @@ def deck(title, body, control):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    sequencer = open(os.path.join(ROOT, "benches", "sequencer.inc")).read().replace("$ROOT", ROOT)
+    sequencer = read(os.path.join(ROOT, "benches", "sequencer.inc")).replace("$ROOT", ROOT)
     return "\n".join([
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/cells/ankle_mirror.spice",
         sequencer,
-        open(os.path.join(ROOT, "benches", "top.inc")).read(),
+        read(os.path.join(ROOT, "benches", "top.inc")),
         body,
         ".control",
         "set num_threads=1",
@@ -152,11 +157,12 @@ SUPPLIES = "vdda VDDA 0 {vdd}\nvddl VDDL 0 {vddl}"
 # PD is entered from a running state: an operating point taken in power-down has no unique answer
 START_CASES = {
     "pd_release": (SUPPLIES, dict(RUNNING, hold_a=1, pd_b=1, t_pd="1u", pd_c=0, t_pd2="12u"), 12e-6, 62e-6),
-    "ramp_1us": ("vdda VDDA 0 PWL(0 0 1u 0 2u {vdd})\nvddl VDDL 0 {vddl}", dict(RUNNING, hold_a=1), 2e-6, 52e-6),
-    "ramp_100us": ("vdda VDDA 0 PWL(0 0 1u 0 101u {vdd})\nvddl VDDL 0 {vddl}", dict(RUNNING, hold_a=1),
+    "ramp_1us": ("vdda VDDA 0 PWL(0 0 1u 0 2u {vdd})\nvddl VDDL 0 {vddl}", dict(RUNNING, hold_a=1, ic_high=0),
+                 2e-6, 52e-6),
+    "ramp_100us": ("vdda VDDA 0 PWL(0 0 1u 0 101u {vdd})\nvddl VDDL 0 {vddl}", dict(RUNNING, hold_a=1, ic_high=0),
                    101e-6, 151e-6),
     "vddl_late": ("vdda VDDA 0 PWL(0 0 1u 0 2u {vdd})\nvddl VDDL 0 PWL(0 0 20u 0 21u {vddl})",
-                  dict(RUNNING, hold_a=1, t_rst="22u"), 21e-6, 71e-6),
+                  dict(RUNNING, hold_a=1, t_rst="22u", ic_high=0), 21e-6, 71e-6),
 }
 MEASURE_WINDOW = 1e-6
 SETTLE_BAND = 0.01

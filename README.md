@@ -39,7 +39,48 @@ clock edge it joins VG and its output.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic of every block (no block is drawn yet) with the
+estimated wire loads of cells/ankle_mirror.spice, simulated by `signoff run
+signoff/ankle_mirror.toml` in CI: typical (tt, 3.3 V, 27 C), slow (ss, 2.4 V, -40 C, resistors
+and capacitors wcs, VDDL 1.08 V) and fast (ff, 3.6 V, 125 C, bcs, VDDL 1.32 V). The mismatch
+figures are over 30 fixed seeds at typical, as mean plus three sigma.
+
+| row | bench | limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| out_min: lowest output, rotation average | func | >= 2 uA | 5.024 | 3.796 | 7.282 |
+| out_max: highest output, rotation average | func | <= 12 uA | 5.024 | 3.796 | 7.282 |
+| func_typical: deviation from 5 uA | func | <= 10% | 0.48 | | |
+| func_corners: wrong states in a rotation | func | 0 | 0 | 0 | 0 |
+| supply_current: VDDA, outputs included | func | <= 85 uA | 39.2 | (29.1) | (56.1) |
+| overlap_min / overlap_max: make-before-break | func | 4 to 20 ns | 6.30 | 8.31 | 6.90 |
+| state_match: within-state deviation | mc | <= 2% | 0.72 | | |
+| rotation_match: rotation-average deviation | mc | <= 0.2% | 0.011 | | |
+| overlap_min_mc: smallest overlap of any sample | mc | >= 4 ns | 6.24 | | |
+| line: 2.4 V against 3.6 V | line | <= 2% | 0.44 | 0.64 | 0.28 |
+| pd_current: VDDA in power-down | pd | <= 100 nA | 0.20 | 0.14 | 16.4 |
+| ref_startup: lowest output 50 us after release or ramp | start | >= 2 uA | START_TT | START_SLOW | START_FAST |
+| ref_stability: reference loop gain | refloop | <= 0.9 | 0.586 | 0.592 | 0.587 |
+| aging_drift: 30 mV on the most stressed instance | aging | <= 0.3% | 0.026 | 0.055 | 0.019 |
+| aging_drift_analog: 30 mV on the most stressed current-carrying device | aging | <= 0.3% | 0.056 | 0.090 | 0.035 |
+| standby_shift: enabled outputs with output 0 disabled | standby | <= 0.5% | 0.29 | 0.33 | 0.29 |
+| settle (stretch): within 1% after PD release | start | <= 20 us | SETTLE_TT | SETTLE_SLOW | SETTLE_FAST |
+| ripple (stretch): peak-to-peak into a diode load | func | <= 0.5% | 497 (unmet) | | |
+
+Figures in parentheses are printed at corners where the row does not apply. The aging bench
+also prints the frozen case, the same stress and shift with the rotation held (HOLD), as the
+known answer that the stress reaches the units: 1.55% (tt), 3.13% (slow) and 1.04% (fast) on
+the first scale, and 3.26%, 5.04% and 1.90% on the second. On the first scale the most
+stressed instance is a shifter's power-down footer (2.6 V of overdrive at tt), so the units
+move about 5 mV; on the second it is the triode device of the cascode bias in am_master (1.24 V
+at tt), and the units move about 11 mV. Repeated runs of the aging bench agree to about 0.01%,
+which is its numerical floor.
+
+The ripple row is far from met. At every handover the current into the receiving load spikes
+to about 30 uA for a fraction of a nanosecond, dips to about 2 uA during the overlap and
+recovers over about 40 ns. The cause has not been separated yet: the drain switches' gate charge
+and the tie of two summing nodes during the overlap are the candidates. The rotation averages
+are unaffected.
+The architecture's own target for standby_shift is 0.2%; the first cut reaches 0.29 to 0.33%.
 
 ## Ports
 
@@ -90,7 +131,22 @@ shifters through DAC bridges with 0.1 ns edges and 2 kohm series resistors, like
 output. The outputs drive sg13_hv NMOS diode loads (W/L = 2/1). tools/am_measure.py reads the
 waveforms that the decks write and prints the figures; it has its own tests in tests/.
 
-BENCH_TABLE
+| bench | what it runs | simulated per run | runs in CI | wall time per run in CI |
+|---|---|---|---|---|
+| func | whole circuit, settle, one rotation | 8.6 us | 3 corners, and 3 more for the planted fault | 1.5 min (tt), 3 min (slow) |
+| mc | func with mismatch | 8.6 us | 30 samples at tt | 1.9 min |
+| standby | one rotation all enabled, one with EN0 low | 14.6 us | 3 | 4 to 7 min |
+| line | one rotation at 2.4 V, one at 3.6 V | 14.6 us | 3 | 4 to 9 min |
+| pd | run, power-down, currents 26 to 31 us after PD | 35 us | 3 | 3 to 7 min |
+| start | PD release, 1 us and 100 us VDDA ramps, VDDL late, rotation held | 53 to 152 us, four runs at once | 3 | 3.5 to 8 min |
+| aging | stress rotating and frozen with EN0 low, references, four aged runs | 53 us in eight runs, four at once | 3 | 8 to 15 min |
+| refloop | am_ref_core, loop broken at the mirror gate, .ac | | 3 | under 1 s |
+
+The rate measured on func at tt is about 10 s of CPU per simulated microsecond with the whole
+circuit switching, and about half that while the rotation is held. The whole of CI took 26
+minutes on 8 cores (172 CPU minutes), with the wall times above taken under that load.
+ref, pdclamp, lsel, lpark and path are block benches that no row uses, for work on one block:
+`signoff sim signoff/ankle_mirror.toml lsel --corner slow` runs one of them.
 
 ## Status
 

@@ -61,3 +61,9 @@ gate-side drivers at their reset state with .ic while the operating point is fou
 bridges give the reset levels before the sequencer's first event, and every simulation carries
 rshunt = 100 Tohm from each node to ground (about 40 pA in all), with which the operating point
 converges by dynamic gmin stepping.
+
+## Start bench: ramp cases failed at fast once latch states were held
+With the latch states held by .ic at the corner's VDDA while the supplies start at 0 V, the
+1 us ramp case stopped at 0.2 ns with 'timestep too small': every held node was released at
+once into an unpowered circuit. The held level is now a parameter, 0 V in the cases that start
+with the supplies off.
