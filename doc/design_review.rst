@@ -100,11 +100,13 @@ Second review
      - A fifth drain switch per unit joins the drain to a dummy summing node SD, held at the
        summing-node level by a dummy cascode and diode, while PRE is high. It opens with the
        slow edge of its own shifter after the drain switch has closed.
-     - row standby_shift (standby.shift_pct, at most 0.5%)
+     - row standby_shift (standby.shift_pct, at most 0.5%). The standby bench at tt reads
+       0.97% with the dump switches held open and 0.29% with them working.
    * - S2
      - At the permitted 1 ns nominal overlap, an assumed 0.7 ns sigma of the handover breaks
        about 8% of handovers before they make, and no row limits the overlap.
      - high
      - The overlap is held to 4 ns or more at every corner and to 20 ns or less, and the
        mismatch run holds every sample to 4 ns.
-     - rows overlap_min, overlap_max, overlap_min_mc
+     - rows overlap_min, overlap_max, overlap_min_mc. The lsel bench over 30 seeds gives an
+       overlap sigma of 0.015 ns at tt, and the smallest overlap of the mc run is 6.24 ns.
