@@ -12,17 +12,17 @@ rpd PDS PD 10k
 rpdb PDBS PDB 10k
 xref VDR 0 PD PDB IREF IREFP VBN VBP am_ref
 
-* master replicas: four 2.3u/7u PMOS diodes per pin, ammeters in series
+* master replicas: four 2.8u/7u PMOS diodes per pin, the array unit, ammeters in series
 via VDDA MA 0
-xma0 IREF IREF MA MA sg13_hv_pmos w=2.3u l=7u ng=1
-xma1 IREF IREF MA MA sg13_hv_pmos w=2.3u l=7u ng=1
-xma2 IREF IREF MA MA sg13_hv_pmos w=2.3u l=7u ng=1
-xma3 IREF IREF MA MA sg13_hv_pmos w=2.3u l=7u ng=1
+xma0 IREF IREF MA MA sg13_hv_pmos w=2.8u l=7u ng=1
+xma1 IREF IREF MA MA sg13_hv_pmos w=2.8u l=7u ng=1
+xma2 IREF IREF MA MA sg13_hv_pmos w=2.8u l=7u ng=1
+xma3 IREF IREF MA MA sg13_hv_pmos w=2.8u l=7u ng=1
 vib VDDA MB 0
-xmb0 IREFP IREFP MB MB sg13_hv_pmos w=2.3u l=7u ng=1
-xmb1 IREFP IREFP MB MB sg13_hv_pmos w=2.3u l=7u ng=1
-xmb2 IREFP IREFP MB MB sg13_hv_pmos w=2.3u l=7u ng=1
-xmb3 IREFP IREFP MB MB sg13_hv_pmos w=2.3u l=7u ng=1
+xmb0 IREFP IREFP MB MB sg13_hv_pmos w=2.8u l=7u ng=1
+xmb1 IREFP IREFP MB MB sg13_hv_pmos w=2.8u l=7u ng=1
+xmb2 IREFP IREFP MB MB sg13_hv_pmos w=2.8u l=7u ng=1
+xmb3 IREFP IREFP MB MB sg13_hv_pmos w=2.8u l=7u ng=1
 
 .control
 set num_threads=1
