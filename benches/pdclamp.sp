@@ -14,14 +14,14 @@ rpd PDS PD 1k
 xpc VDB VDDL 0 PD PDA PDAB VGM VG VGP VC VBN VBP am_pdclamp
 xref VDB 0 PDA PDAB IREF IREFP VBN VBP am_ref
 * master replicas on IREF and IREFP
-xma0 IREF IREF VDDA VDDA sg13_hv_pmos w=2.3u l=7u ng=1
-xma1 IREF IREF VDDA VDDA sg13_hv_pmos w=2.3u l=7u ng=1
-xma2 IREF IREF VDDA VDDA sg13_hv_pmos w=2.3u l=7u ng=1
-xma3 IREF IREF VDDA VDDA sg13_hv_pmos w=2.3u l=7u ng=1
-xmb0 IREFP IREFP VDDA VDDA sg13_hv_pmos w=2.3u l=7u ng=1
-xmb1 IREFP IREFP VDDA VDDA sg13_hv_pmos w=2.3u l=7u ng=1
-xmb2 IREFP IREFP VDDA VDDA sg13_hv_pmos w=2.3u l=7u ng=1
-xmb3 IREFP IREFP VDDA VDDA sg13_hv_pmos w=2.3u l=7u ng=1
+xma0 IREF IREF VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
+xma1 IREF IREF VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
+xma2 IREF IREF VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
+xma3 IREF IREF VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
+xmb0 IREFP IREFP VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
+xmb1 IREFP IREFP VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
+xmb2 IREFP IREFP VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
+xmb3 IREFP IREFP VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
 * the master's bias lines at their run levels (VDDA in PD), through 1 Mohm
 vbl VBL 0 pwl(0 {vdd} 5u {vdd} 5.01u {vdd-1.2} 40u {vdd-1.2} 40.01u {vdd} 70u {vdd} 70.01u {vdd-1.2})
 vbc VBC 0 pwl(0 {vdd} 5u {vdd} 5.01u {vdd-1.6} 40u {vdd-1.6} 40.01u {vdd} 70u {vdd} 70.01u {vdd-1.6})
