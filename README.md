@@ -41,7 +41,8 @@ clock edge it joins VG and its output.
 
 Every figure below is from the schematic of every block (no block is drawn yet) with the
 estimated wire loads of cells/ankle_mirror.spice, simulated by `signoff run
-signoff/ankle_mirror.toml` in CI: typical (tt, 3.3 V, 27 C), slow (ss, 2.4 V, -40 C, resistors
+signoff/ankle_mirror.toml` in a CI run on a clean clone (verdict SIGNOFF OPEN, the open items
+being those in signoff/pending), at three corners: typical (tt, 3.3 V, 27 C), slow (ss, 2.4 V, -40 C, resistors
 and capacitors wcs, VDDL 1.08 V) and fast (ff, 3.6 V, 125 C, bcs, VDDL 1.32 V). The mismatch
 figures are over 30 fixed seeds at typical, as mean plus three sigma.
 
@@ -58,12 +59,12 @@ figures are over 30 fixed seeds at typical, as mean plus three sigma.
 | overlap_min_mc: smallest overlap of any sample | mc | >= 4 ns | 6.24 | | |
 | line: 2.4 V against 3.6 V | line | <= 2% | 0.44 | 0.64 | 0.28 |
 | pd_current: VDDA in power-down | pd | <= 100 nA | 0.20 | 0.14 | 16.4 |
-| ref_startup: lowest output 50 us after release or ramp | start | >= 2 uA | START_TT | START_SLOW | START_FAST |
+| ref_startup: lowest output 50 us after release or ramp | start | >= 2 uA | 5.02 | 3.80 | 7.28 |
 | ref_stability: reference loop gain | refloop | <= 0.9 | 0.586 | 0.592 | 0.587 |
 | aging_drift: 30 mV on the most stressed instance | aging | <= 0.3% | 0.026 | 0.055 | 0.019 |
 | aging_drift_analog: 30 mV on the most stressed current-carrying device | aging | <= 0.3% | 0.056 | 0.090 | 0.035 |
 | standby_shift: enabled outputs with output 0 disabled | standby | <= 0.5% | 0.29 | 0.33 | 0.29 |
-| settle (stretch): within 1% after PD release | start | <= 20 us | SETTLE_TT | SETTLE_SLOW | SETTLE_FAST |
+| settle (stretch): within 1% after PD release | start | <= 20 us | 3.97 | 5.09 | 3.41 |
 | ripple (stretch): peak-to-peak into a diode load | func | <= 0.5% | 497 (unmet) | | |
 
 Figures in parentheses are printed at corners where the row does not apply. The aging bench
@@ -143,8 +144,8 @@ waveforms that the decks write and prints the figures; it has its own tests in t
 | refloop | am_ref_core, loop broken at the mirror gate, .ac | | 3 | under 1 s |
 
 The rate measured on func at tt is about 10 s of CPU per simulated microsecond with the whole
-circuit switching, and about half that while the rotation is held. The whole of CI took 26
-minutes on 8 cores (172 CPU minutes), with the wall times above taken under that load.
+circuit switching, and about half that while the rotation is held. The whole of CI took 27
+minutes on 8 cores (175 CPU minutes), with the wall times above taken under that load.
 ref, pdclamp, lsel, lpark and path are block benches that no row uses, for work on one block:
 `signoff sim signoff/ankle_mirror.toml lsel --corner slow` runs one of them.
 
