@@ -67,7 +67,10 @@ figures are over 30 fixed seeds at typical, as mean plus three sigma.
 | settle (stretch): within 1% after PD release | start | <= 20 us | 3.97 | 5.09 | 3.41 |
 | ripple (stretch): peak-to-peak into a diode load | func | <= 0.5% | 497 (unmet) | | |
 
-Figures in parentheses are printed at corners where the row does not apply. The aging bench
+Figures in parentheses are printed at corners where the row does not apply. The start bench
+holds the rotation (HOLD high), so its settle figure is the time from PD release until every
+output's current stays within 1% of its value 50 us after release, not a state mean against a
+rotation average. The aging bench
 also prints the frozen case, the same stress and shift with the rotation held (HOLD), as the
 known answer that the stress reaches the units: 1.55% (tt), 3.13% (slow) and 1.04% (fast) on
 the first scale, and 3.26%, 5.04% and 1.90% on the second. On the first scale the most
