@@ -10,9 +10,6 @@ vddl VDDL 0 {vddl}
 
 .param t_rst=0.2u pd_a=0 pd_b=0 t_pd=1 hold_a=0 hold_b=0 t_hold=1 en0_a=1 en0_b=1 t_en0=1
 
-* held latch nodes start at the rail's low end
-.param ic_high={vline_low}
-
 .control
 * a 20 ns print step lets quiet stretches take long steps; the edges are resolved by the truncation-error control
 * rotations measured from 4.5 us (2.4 V) and 10.5 us (3.6 V)

@@ -67,3 +67,11 @@ With the latch states held by .ic at the corner's VDDA while the supplies start 
 1 us ramp case stopped at 0.2 ns with 'timestep too small': every held node was released at
 once into an unpowered circuit. The held level is now a parameter, 0 V in the cases that start
 with the supplies off.
+
+## line bench: held latch level at the low rail stopped the fast corner
+The line bench starts at 2.4 V whatever the corner, so the latch levels held for the operating
+point were set to 2.4 V instead of the corner's VDDA. At fast the transient then stopped at
+0.2 ns with 'timestep too small' on a gate-side driver node, while the corner's own level (3.6 V,
+above the starting rail) had run cleanly in two CI runs. The change was reverted. The operating
+point of the whole circuit still depends on these held levels, so a robust start (for example
+latches that settle to the reset state by construction) is worth a later change.
