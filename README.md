@@ -147,8 +147,8 @@ waveforms that the decks write and prints the figures; it has its own tests in t
 | refloop | am_ref_core, loop broken at the mirror gate, .ac | | 3 | under 1 s |
 
 The rate measured on func at tt is about 10 s of CPU per simulated microsecond with the whole
-circuit switching, and about half that while the rotation is held. The whole of CI took 27
-minutes on 8 cores (175 CPU minutes), with the wall times above taken under that load.
+circuit switching, and about half that while the rotation is held. The whole of CI took 27 to 28
+minutes on 8 cores (175 to 182 CPU minutes) in two clean-clone runs, with the wall times above taken under that load.
 ref, pdclamp, lsel, lpark and path are block benches that no row uses, for work on one block:
 `signoff sim signoff/ankle_mirror.toml lsel --corner slow` runs one of them.
 
