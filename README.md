@@ -76,8 +76,8 @@ known answer that the stress reaches the units: 1.55% (tt), 3.13% (slow) and 1.0
 the first scale, and 3.26%, 5.04% and 1.90% on the second. On the first scale the most
 stressed instance is a shifter's power-down footer (2.6 V of overdrive at tt), so the units
 move about 5 mV; on the second it is the triode device of the cascode bias in am_master (1.24 V
-at tt), and the units move about 11 mV. Repeated runs of the aging bench agree to about 0.01%,
-which is its numerical floor.
+at tt), and the units move about 11 mV. Runs of the aging bench with a 2 ns and a 20 ns print step differ by up to
+0.013%, which is taken as its numerical floor.
 
 The ripple row is far from met. At every handover the current into the receiving load spikes
 to about 30 uA for a fraction of a nanosecond, dips to about 2 uA during the overlap and

@@ -33,8 +33,8 @@ the LV PMOS 0.3 to 1 um.
 ## am_lpark: operating point fails at slow
 At ss and -40 C the block bench's operating point stopped with 'timestep too small' on a latch
 node, and a larger gmin did not help. The block bench sets .ic to the park state that its
-inputs call for. The whole-circuit benches reach their operating point with the sequencer's
-reset state and need no .ic.
+inputs call for. The whole-circuit benches hold the same nodes (see the entry on the operating
+point at ss and -40 C below).
 
 ## am_master: first cascode bias left the units short of headroom
 The triode device under the VC bias (2.8/14) was too strong: unit V_SD was 0.28 V, 0.05 V

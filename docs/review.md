@@ -7,7 +7,7 @@ that shows it, and its state. Figures are from the schematic (no block is drawn 
 
 | id | finding | shown by | state |
 |---|---|---|---|
-| R1 | park and gate switches conducting together | lpark bench (dead_min_ns); standby bench (vg_step_mv, shift_pct) | met at block level: dead time 2.5 ns (tt), 2.0 to 4.9 ns over corners and crossings; VG moves 0.74 mV (tt) in the standby bench, which bounds the park-edge charge at about 7 fC on 10 pF |
+| R1 | park and gate switches conducting together | lpark bench (dead_min_ns); standby bench (vg_step_mv, shift_pct) | met at block level: dead time 2.5 ns (tt), 2.0 to 4.9 ns over corners and crossings; VG moves at most 0.74 mV (tt) in the standby bench; the charge drawn from VDDA per park edge (limit 10 fC) is not measured directly yet |
 | R2 | unparking charge passing through the master | standby bench, row standby_shift | met against the project's row (0.5%): 0.29% (tt), 0.33% (slow), 0.29% (fast); the architecture's 0.2% target is not reached yet |
 | R3 | PD shifter holding "run" without VDDL | pdclamp bench (pda_novddl_v); start bench, case vddl_late | met: PDA reads 3.30 V (tt) with VDDL at 0; outputs start after VDDL arrives 20 us after VDDA |
 | R4 | start-up leg fighting the PD clamp | ref bench (istart_pd_na); pd bench at fast, row pd_current | met: start-up leg 2e-5 nA in PD at tt, 0.03 nA at fast; pd_current 16.4 nA at fast |
@@ -16,8 +16,8 @@ that shows it, and its state. Figures are from the schematic (no block is drawn 
 | R7 | ripple budget and unit sizing | unit W*L 19.6 um2 in am_array; mc bench (ripple_pp_pct as context); row ripple | units at 0.44 V overdrive (tt); state_match 0.72% (limit 2%); ripple measured but unmet (497% peak-to-peak at tt, a stretch row) |
 | R8 | shifters leaking past the PD row | lsel bench (ipd_na); pd bench at fast, row pd_current | met: one am_lsel draws 0.70 nA in PD at fast; whole circuit 16.4 nA at fast |
 | R9 | edge skew in the rotation budget | lsel bench with mismatch (midpoint sigma); mc bench, row rotation_match | met: switch-off midpoint sigma 0.023 ns in the lsel bench (30 seeds); rotation_match 0.011% |
-| R10 | CI time | bench timings in the README | met at block level: dead time 2.5 ns (tt), 2.0 to 4.9 ns over corners and crossings; VG moves 0.74 mV (tt) in the standby bench, which bounds the park-edge charge at about 7 fC on 10 pF0 |
-| R11 | aging scale set by logic devices | aging bench: drift_pct, drift_analog_pct, frozen figures and the instance behind each scale; rows aging_drift and aging_drift_analog | met at block level: dead time 2.5 ns (tt), 2.0 to 4.9 ns over corners and crossings; VG moves 0.74 mV (tt) in the standby bench, which bounds the park-edge charge at about 7 fC on 10 pF1 |
+| R10 | CI time | bench timings in the README | measured: the whole of CI in 27 to 28 minutes on 8 cores, within the 30-minute aim |
+| R11 | aging scale set by logic devices | aging bench: drift_pct, drift_analog_pct, frozen figures and the instance behind each scale; rows aging_drift and aging_drift_analog | met: drift 0.026% and 0.056% (tt), worst 0.055% and 0.090% (slow); frozen 1.55% and 3.26% (tt); both scales and their instances printed |
 
 ## Port changes against the architecture
 
