@@ -4,7 +4,7 @@ CONFIG := signoff/ankle_mirror.toml
 RTL := rtl/am_seq.sv rtl/am_seq_cosim.sv
 VVP := build/rtl/am_seq_cosim.vvp
 
-.PHONY: all rtl sim mc aged test check layout model-check flow clean
+.PHONY: all rtl sim mc aged crossings test check layout model-check flow clean
 
 all: rtl
 
@@ -19,13 +19,18 @@ $(VVP): $(RTL)
 sim: rtl
 	$(SIGNOFF) sim $(CONFIG) func --corner tt
 
-# mismatch: 30 fixed seeds at typical
+# mismatch at typical: 30 fixed seeds, as CI runs it, or SAMPLES=100
+SAMPLES ?= 30
 mc: rtl
-	$(SIGNOFF) sim $(CONFIG) mc --corner tt --samples 30
+	$(SIGNOFF) sim $(CONFIG) mc --corner tt --samples $(SAMPLES)
 
 # aging case at typical
 aged: rtl
 	$(SIGNOFF) sim $(CONFIG) aging --corner tt
+
+# whole circuit and each block's shortest bench at the four crossings, outside CI
+crossings: rtl
+	python3 tools/crossings.py
 
 # measurement scripts
 test:

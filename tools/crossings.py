@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Write the scratch configuration for the crossings and run the benches there."""
+
+import argparse
+import os
+import subprocess
+import sys
+import tomllib
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+SOURCE = "signoff/ankle_mirror.toml"
+SCRATCH = "build/crossings/crossings.toml"
+
+# the four crossings that the ranges allow beside the corners of the lock
+CROSSINGS = [
+    dict(name="x_ss_cold_hv", process="ss", vdd=3.6, temp=-40, res="wcs", cap="wcs", hbt="wcs", vddl=1.08),
+    dict(name="x_ff_hot_lv", process="ff", vdd=2.4, temp=125, res="bcs", cap="bcs", hbt="bcs", vddl=1.32),
+    dict(name="x_ff_cold_wcs", process="ff", vdd=3.3, temp=-40, res="wcs", cap="wcs", hbt="wcs", vddl=1.2),
+    dict(name="x_ss_hot_bcs", process="ss", vdd=3.3, temp=125, res="bcs", cap="bcs", hbt="bcs", vddl=1.2),
+]
+
+# whole circuit, then each block's shortest bench
+BENCHES = ["func", "ref", "refloop", "pdclamp", "lsel", "lpark", "path"]
+
+
+def value(item):
+    if isinstance(item, bool):
+        return "true" if item else "false"
+    if isinstance(item, (int, float)):
+        return repr(item)
+    if isinstance(item, list):
+        return "[" + ", ".join(value(entry) for entry in item) + "]"
+    if isinstance(item, dict):
+        return "{" + ", ".join(f"{key} = {value(entry)}" for key, entry in item.items()) + "}"
+    text = str(item).replace("\\", "\\\\").replace('"', '\\"')
+    return f'"{text}"'
+
+
+def table(header, entries):
+    lines = [header]
+    lines += [f"{key} = {value(entry)}" for key, entry in entries.items()]
+    return "\n".join(lines) + "\n"
+
+
+def scratch():
+    """The project's configuration without its locked include, with the crossings as corners."""
+    with open(os.path.join(ROOT, SOURCE), "rb") as handle:
+        config = tomllib.load(handle)
+    parts = ["# Scratch configuration for the crossings; written by tools/crossings.py, never committed.\n",
+             'kind = "models"\nkit = "ihp-sg13g2"\n',
+             table("[models]", {"no_liberty": "crossings: block benches and the whole circuit only"})]
+    for section in ("library", "spice"):
+        if section in config:
+            parts.append(table(f"[{section}]", config[section]))
+    for cell in config.get("cell", []):
+        parts.append(table("[[cell]]", cell))
+    for bench in config.get("bench", []):
+        parts.append(table("[[bench]]", bench))
+    for corner in CROSSINGS:
+        entries = {key: entry for key, entry in corner.items() if key != "vddl"}
+        entries["params"] = {"vddl": corner["vddl"]}
+        parts.append(table("[[corner]]", entries))
+    return "\n".join(parts)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("benches", nargs="*", default=BENCHES)
+    parser.add_argument("-j", "--jobs", default="4")
+    parser.add_argument("--write-only", action="store_true")
+    args = parser.parse_args(argv)
+    path = os.path.join(ROOT, SCRATCH)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(scratch())
+    print(f"crossings: wrote {SCRATCH}", flush=True)
+    if args.write_only:
+        return 0
+    corners = ",".join(corner["name"] for corner in CROSSINGS)
+    failed = 0
+    for bench in args.benches:
+        command = ["signoff", "sim", SCRATCH, bench, "--corner", corners, "-j", args.jobs,
+                   "--out", f"build/crossings/{bench}"]
+        print("crossings: " + " ".join(command), flush=True)
+        failed += subprocess.run(command, cwd=ROOT).returncode != 0
+    print(f"crossings: {len(args.benches) - failed} benches ran, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
