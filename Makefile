@@ -32,13 +32,24 @@ test:
 	python3 -m unittest discover -s tests -v
 
 # every configuration in signoff/, whole, and the project's own tests
-check: rtl test
+check: rtl layout test
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; \
 	done
 
-layout model-check flow:
+# the unit array from the kit's PCells, driven by its schematic
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+GDS := build/gds/am_array.gds
+
+layout: $(GDS)
+
+$(GDS): layout/am_array.py layout/am_units.py cells/am_array.spice
+	mkdir -p $(dir $@)
+	klayout -zz -r layout/am_array.py
+
+model-check flow:
 	@echo "$@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
