@@ -13,18 +13,49 @@ import am_cases  # noqa: E402
 from am_measure import MeasureError  # noqa: E402
 
 NETLIST = os.path.join(HERE, "cases", "small_top.spice")
+EXTRACTED = os.path.join(HERE, "cases", "extracted_top.spice")
 
 
 class Netlist(unittest.TestCase):
     def test_walk(self):
         print("netlist: transistors and their nets through two levels")
         found = am_cases.top_devices([NETLIST])
-        paths = {path: (model, nodes) for path, model, nodes in found}
+        paths = {path: (model, nodes) for path, model, nodes, _ in found}
         self.assertEqual(len(found), 3)
         model, nodes = paths["xtop.xarray.xmu0"]
         self.assertEqual(model, "sg13_hv_pmos")
         self.assertEqual(nodes, {"d": "xtop.d0", "g": "xtop.vg", "s": "vdda", "b": "vdda"})
         self.assertEqual(paths["xtop.xload"][1]["s"], "0")
+
+    def test_sizes(self):
+        print("netlist: gate area of each transistor, continued lines too")
+        areas = {path: area for path, _, _, area in am_cases.top_devices([NETLIST])}
+        self.assertAlmostEqual(areas["xtop.xarray.xmu0"], 19.6)
+        self.assertAlmostEqual(areas["xtop.xarray.xsw0"], 0.5)
+        self.assertAlmostEqual(areas["xtop.xload"], 2.0)
+
+    def test_units_schematic(self):
+        self.assertEqual(am_cases.array_units(am_cases.top_devices([NETLIST])), {"xtop.xarray.xmu0"})
+
+    def test_units_extracted(self):
+        print("netlist: units of the extracted array by size, dummies (gate on the rail) left out")
+        found = am_cases.top_devices([EXTRACTED])
+        self.assertEqual(am_cases.array_units(found), {"xtop.xarray.x1", "xtop.xarray.x3"})
+        nodes = {path: nodes for path, _, nodes, _ in found}
+        self.assertEqual(nodes["xtop.xarray.x1"]["g"], "xtop.xarray.well_14_52_32_76_dw")
+        self.assertEqual(nodes["xtop.xarray.x5"]["s"], "xtop.vg")
+        lines = am_cases.alters(found, {path: 0.0 for path, *_ in found} | {"xtop.xarray.x3": 0.5}, 0.06)
+        self.assertEqual(lines, "alter n.xtop.xarray.x3.nsg13_hv_pmos delvto=0.03")
+
+    def test_units_missing_fails(self):
+        found = [("xtop.xref.xp1", "sg13_hv_pmos", {"d": "a", "g": "b", "s": "vdda", "b": "vdda"}, 1.0)]
+        with self.assertRaises(MeasureError):
+            am_cases.array_units(found)
+
+    def test_size_missing_fails(self):
+        text = ".subckt ankle_mirror VDDA VSS\nxm VDDA VSS VSS VSS sg13_hv_nmos l=1u\n.ends\n"
+        with self.assertRaises(MeasureError):
+            am_cases.devices(am_cases.read_subckts(text), "ankle_mirror", ["vdda", "0"], "xtop")
 
     def test_port_count_fails(self):
         text = ".subckt a x y\nxm x x y y sg13_hv_nmos w=1u l=1u\n.ends\n.subckt ankle_mirror VDDA VSS\nxa VDDA a\n.ends\n"
@@ -45,19 +76,19 @@ class Stress(unittest.TestCase):
 
     def test_known_duty(self):
         print("stress: on half the time at 0.5 V overdrive gives 0.25 V")
-        found = [("p", "sg13_hv_pmos", {"d": "d", "g": "g", "s": "vdda", "b": "vdda"}),
-                 ("n", "sg13_hv_nmos", {"d": "vdda", "g": "n", "s": "0", "b": "0"})]
+        found = [("p", "sg13_hv_pmos", {"d": "d", "g": "g", "s": "vdda", "b": "vdda"}, 1.0),
+                 ("n", "sg13_hv_nmos", {"d": "vdda", "g": "n", "s": "0", "b": "0"}, 1.0)]
         duty = am_cases.stress(self.waves(), found, 0, 4e-6)
         self.assertAlmostEqual(duty["p"], 0.25, delta=0.01)
         self.assertAlmostEqual(duty["n"], 0.31, delta=0.001)
 
     def test_pmos_sign(self):
         print("stress: a PMOS with its gate above its source is not stressed")
-        found = [("p", "sg13_hv_pmos", {"d": "n", "g": "vdda", "s": "n", "b": "vdda"})]
+        found = [("p", "sg13_hv_pmos", {"d": "n", "g": "vdda", "s": "n", "b": "vdda"}, 1.0)]
         self.assertEqual(am_cases.stress(self.waves(), found, 0, 4e-6)["p"], 0.0)
 
     def test_missing_net_fails(self):
-        found = [("p", "sg13_hv_pmos", {"d": "d", "g": "nowhere", "s": "vdda", "b": "vdda"})]
+        found = [("p", "sg13_hv_pmos", {"d": "d", "g": "nowhere", "s": "vdda", "b": "vdda"}, 1.0)]
         with self.assertRaises(MeasureError):
             am_cases.stress(self.waves(), found, 0, 4e-6)
 
@@ -76,12 +107,11 @@ class Stress(unittest.TestCase):
             am_cases.scale({"a": 0.0}, lambda path: True)
 
     def test_alter_lines(self):
-        found = [("xtop.xarray.xmu0", "sg13_hv_pmos", {}), ("xtop.xa.xm1", "sg13_lv_nmos", {})]
+        found = [("xtop.xarray.xmu0", "sg13_hv_pmos", {}, 19.6), ("xtop.xa.xm1", "sg13_lv_nmos", {}, 1.0)]
         lines = am_cases.alters(found, {"xtop.xarray.xmu0": 0.5, "xtop.xa.xm1": 0.0}, 0.06)
         self.assertEqual(lines, "alter n.xtop.xarray.xmu0.nsg13_hv_pmos delvto=0.03")
 
     def test_carrying(self):
-        self.assertTrue(am_cases.carrying("xtop.xarray.xmu12"))
         self.assertFalse(am_cases.carrying("xtop.xarray.xsw0_1"))
         self.assertTrue(am_cases.carrying("xtop.xfiltcas.xc3"))
         self.assertFalse(am_cases.carrying("xtop.xlsel3.xmp1"))

@@ -21,9 +21,12 @@ WORKERS = 4
 # threshold magnitudes at 27 C that define overdrive in the aging case (kit process specification)
 VTH0 = {"sg13_hv_pmos": 0.70, "sg13_hv_nmos": 0.69, "sg13_lv_pmos": 0.47, "sg13_lv_nmos": 0.50}
 
-# current-carrying devices: units, master and replica, cascodes and their bias, reference core and sinks
-CARRYING = (r"\.xarray\.xmu\d+$", r"\.xmaster\.x(mm|mp)\d+$", r"\.xmaster\.x(cm|cp|b\d)$",
+# current-carrying devices besides the array's units: master and replica, cascodes and their
+# bias, reference core and sinks; the units are found by size (array_units), since the
+# extracted array renumbers its devices
+CARRYING = (r"\.xmaster\.x(mm|mp)\d+$", r"\.xmaster\.x(cm|cp|b\d)$",
             r"\.xfiltcas\.xc[0-3]$", r"\.xref\.x(p|m|s|n)\w*$")
+ARRAY = ".xarray."
 
 AGING_MV = 30.0
 
@@ -57,12 +60,28 @@ def read_subckts(text):
             positional = [word.lower() for word in words[1:] if "=" not in word]
             if not positional:
                 raise MeasureError(f"instance without a model: {line}")
-            subckts[current][1].append((head, positional[:-1], positional[-1]))
+            values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            subckts[current][1].append((head, positional[:-1], positional[-1], values))
     return subckts
 
 
+def size(values, name):
+    """Gate area in um2 of a transistor's w and l."""
+    try:
+        return microns(values["w"]) * microns(values["l"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{name}: no w or l")
+
+
+def microns(text):
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    if text and text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text) * 1e6
+
+
 def devices(subckts, top, connections, path):
-    """Every transistor under an instance of top: (path, model, {d, g, s, b: net})."""
+    """Every transistor under an instance of top: (path, model, {d, g, s, b: net}, area um2)."""
     ports, instances = subckts[top]
     if len(ports) != len(connections):
         raise MeasureError(f"{path}: {len(connections)} nodes for the {len(ports)} ports of {top}")
@@ -74,14 +93,28 @@ def devices(subckts, top, connections, path):
         return "0" if node in ("0", "gnd") else f"{path}.{node}"
 
     found = []
-    for name, nodes, model in instances:
+    for name, nodes, model, values in instances:
         if model in subckts:
             found += devices(subckts, model, [net(node) for node in nodes], f"{path}.{name}")
         elif model in DEVICES:
             if len(nodes) != 4:
                 raise MeasureError(f"{path}.{name}: a transistor needs four nodes")
-            found.append((f"{path}.{name}", model, dict(zip("dgsb", map(net, nodes)))))
+            found.append((f"{path}.{name}", model, dict(zip("dgsb", map(net, nodes))),
+                          size(values, f"{path}.{name}")))
     return found
+
+
+def array_units(found):
+    """The array's units, drawn or not: its largest PMOS, less the dummies (gate on the rail)."""
+    inside = [entry for entry in found if ARRAY in entry[0] and "pmos" in entry[1]]
+    if not inside:
+        raise MeasureError("no transistor in the array")
+    largest = max(area for _, _, _, area in inside)
+    units = {path for path, _, nodes, area in inside
+             if area > 0.99 * largest and nodes["g"] not in (nodes["s"], nodes["b"])}
+    if not units:
+        raise MeasureError("no unit in the array")
+    return units
 
 
 def top_devices(netlist_paths):
@@ -227,7 +260,7 @@ def stress(waves, found, start, stop):
         return np.zeros_like(t) if net == "0" else am_measure.wave(waves, net)[inside]
 
     result = {}
-    for path, model, nodes in found:
+    for path, model, nodes, _ in found:
         gate, one, other = volts(nodes["g"]), volts(nodes["s"]), volts(nodes["d"])
         if "pmos" in model:
             drive = np.maximum(one, other) - gate
@@ -256,7 +289,7 @@ def carrying(path):
 def alters(found, duty, per_volt):
     # raise every threshold magnitude; for both kinds a positive delvto weakens the device
     lines = []
-    for path, model, _ in found:
+    for path, model, *_ in found:
         shift = duty[path] * per_volt
         if shift > 0:
             lines.append(f"alter n.{path}.n{model} delvto={shift:.6g}")
@@ -273,7 +306,7 @@ def drift_pct(before, after):
 
 
 def nets_to_save(found):
-    nets = sorted({net for _, _, nodes in found for net in nodes.values() if net != "0"})
+    nets = sorted({net for _, _, nodes, _ in found for net in nodes.values() if net != "0"})
     return nets
 
 
@@ -331,7 +364,9 @@ def aging(folder):
 
     # shift every threshold by its stress, on two scales, and re-measure with all outputs enabled
     scales, second = {}, {}
-    for label, among in (("", lambda path: True), ("_analog", carrying)):
+    units = array_units(found)
+    print(f"am_cases: {len(units)} array units", file=sys.stderr)
+    for label, among in (("", lambda path: True), ("_analog", lambda path: path in units or carrying(path))):
         for case in ("rotating", "frozen"):
             worst, per_volt = scale(duty[case], among)
             scales[label, case] = (worst, per_volt)
