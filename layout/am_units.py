@@ -42,7 +42,8 @@ class Device:
 def read_array(path, name="am_array"):
     """Ports and transistors of the subcircuit, in the order written."""
     try:
-        text = open(path).read()
+        with open(path) as handle:
+            text = handle.read()
     except OSError as error:
         raise NetlistError(f"{path}: {error}")
     lines = []

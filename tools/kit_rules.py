@@ -107,7 +107,8 @@ def gates(layout, top):
 def transistors(path):
     if not os.path.isfile(path):
         raise RuleError(f"{path}: no such file")
-    found = re.findall(r"^x\S*\s.*\bsg13_\w+mos\b", open(path).read(), re.M | re.I)
+    with open(path) as handle:
+        found = re.findall(r"^x\S*\s.*\bsg13_\w+mos\b", handle.read(), re.M | re.I)
     return len(found)
 
 
@@ -138,7 +139,9 @@ def read_caps(path):
     if not os.path.isfile(path):
         raise RuleError(f"{path}: no such file")
     caps = []
-    for raw in open(path).read().splitlines():
+    with open(path) as handle:
+        text = handle.read()
+    for raw in text.splitlines():
         words = raw.split()
         if not words or not words[0][0] in "cC":
             continue
