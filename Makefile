@@ -4,7 +4,7 @@ CONFIG := signoff/ankle_mirror.toml
 RTL := rtl/am_seq.sv rtl/am_seq_cosim.sv
 VVP := build/rtl/am_seq_cosim.vvp
 
-.PHONY: all rtl sim mc aged test check layout model-check flow clean
+.PHONY: all rtl sim mc aged test check layout plot model-check flow clean
 
 all: rtl
 
@@ -48,6 +48,10 @@ layout: $(GDS)
 $(GDS): layout/am_array.py layout/am_units.py cells/am_array.spice
 	mkdir -p $(dir $@)
 	klayout -zz -r layout/am_array.py
+
+# the layout picture in doc/, generated from the GDS
+plot: $(GDS)
+	klayout -zz -r layout/plot.py
 
 model-check flow:
 	@echo "$@: not built yet (listed in signoff/pending)"; exit 1
