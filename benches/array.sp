@@ -22,6 +22,8 @@ xa VDDA 0 VG VGP S0 S1 S2 S3 SD
 + b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15
 + dmpb dmpb dmpb dmpb run run run run runb runb runb runb
 + pch pch pch pch pchb pchb pchb pchb prkb prkb prkb prkb
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ dmpt dmpt dmpt dmpt
 + am_array
 
 * outputs into diode loads through ammeters
@@ -34,19 +36,21 @@ XL1 L1 L1 0 0 sg13_hv_nmos w=2u l=1u ng=1
 XL2 L2 L2 0 0 sg13_hv_nmos w=2u l=1u ng=1
 XL3 L3 L3 0 0 sg13_hv_nmos w=2u l=1u ng=1
 
-* static controls through 2 kohm: gates on VG, no pre-charge, no park, no dump
+* static controls through 2 kohm: gates on VG, no pre-charge, no park, no dump (DMPT low)
 vrun rund 0 {vdd}
 vrunb runbd 0 0
 vpch pchd 0 0
 vpchb pchbd 0 {vdd}
 vprkb prkbd 0 {vdd}
 vdmpb dmpbd 0 {vdd}
+vdmpt dmptd 0 0
 rrun rund run 2k
 rrunb runbd runb 2k
 rpch pchd pch 2k
 rpchb pchbd pchb 2k
 rprkb prkbd prkb 2k
 rdmpb dmpbd dmpb 2k
+rdmpt dmptd dmpt 2k
 * drain switch SELB[4g+j] low when group g feeds S_j; state 0: j = g
 vs0 s0d 0 0
 vs1 s1d 0 {vdd}
@@ -80,6 +84,39 @@ rs12 s12d b12 2k
 rs13 s13d b13 2k
 rs14 s14d b14 2k
 rs15 s15d b15 2k
+* compensating lines SELT[n]: the complement of SELB[n]
+vt0 t0d 0 {vdd}
+vt1 t1d 0 0
+vt2 t2d 0 0
+vt3 t3d 0 0
+vt4 t4d 0 0
+vt5 t5d 0 {vdd}
+vt6 t6d 0 0
+vt7 t7d 0 0
+vt8 t8d 0 0
+vt9 t9d 0 0
+vt10 t10d 0 {vdd}
+vt11 t11d 0 0
+vt12 t12d 0 0
+vt13 t13d 0 0
+vt14 t14d 0 0
+vt15 t15d 0 {vdd}
+rt0 t0d t0 2k
+rt1 t1d t1 2k
+rt2 t2d t2 2k
+rt3 t3d t3 2k
+rt4 t4d t4 2k
+rt5 t5d t5 2k
+rt6 t6d t6 2k
+rt7 t7d t7 2k
+rt8 t8d t8 2k
+rt9 t9d t9 2k
+rt10 t10d t10 2k
+rt11 t11d t11 2k
+rt12 t12d t12 2k
+rt13 t13d t13 2k
+rt14 t14d t14 2k
+rt15 t15d t15 2k
 
 .control
 set num_threads=1
@@ -101,13 +138,21 @@ set avg0 = "$&avg"
 echo state 0: $&cur
 * state 1: group g feeds S((g+1) mod 4)
 alter vs0 dc = $vhigh
+alter vt0 dc = 0
 alter vs5 dc = $vhigh
+alter vt5 dc = 0
 alter vs10 dc = $vhigh
+alter vt10 dc = 0
 alter vs15 dc = $vhigh
+alter vt15 dc = 0
 alter vs1 dc = 0
+alter vt1 dc = $vhigh
 alter vs6 dc = 0
+alter vt6 dc = $vhigh
 alter vs11 dc = 0
+alter vt11 dc = $vhigh
 alter vs12 dc = 0
+alter vt12 dc = $vhigh
 op
 * state 1 measured
 let cur = vector(4)
@@ -122,13 +167,21 @@ set avg1 = "$&avg"
 echo state 1: $&cur
 * state 2: group g feeds S((g+2) mod 4)
 alter vs1 dc = $vhigh
+alter vt1 dc = 0
 alter vs6 dc = $vhigh
+alter vt6 dc = 0
 alter vs11 dc = $vhigh
+alter vt11 dc = 0
 alter vs12 dc = $vhigh
+alter vt12 dc = 0
 alter vs2 dc = 0
+alter vt2 dc = $vhigh
 alter vs7 dc = 0
+alter vt7 dc = $vhigh
 alter vs8 dc = 0
+alter vt8 dc = $vhigh
 alter vs13 dc = 0
+alter vt13 dc = $vhigh
 op
 * state 2 measured
 let cur = vector(4)
@@ -143,13 +196,21 @@ set avg2 = "$&avg"
 echo state 2: $&cur
 * state 3: group g feeds S((g+3) mod 4)
 alter vs2 dc = $vhigh
+alter vt2 dc = 0
 alter vs7 dc = $vhigh
+alter vt7 dc = 0
 alter vs8 dc = $vhigh
+alter vt8 dc = 0
 alter vs13 dc = $vhigh
+alter vt13 dc = 0
 alter vs3 dc = 0
+alter vt3 dc = $vhigh
 alter vs4 dc = 0
+alter vt4 dc = $vhigh
 alter vs9 dc = 0
+alter vt9 dc = $vhigh
 alter vs14 dc = 0
+alter vt14 dc = $vhigh
 op
 * state 3 measured
 let cur = vector(4)

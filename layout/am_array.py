@@ -112,6 +112,12 @@ class Placed:
         return db.Box(a.left + self.x, a.bottom + self.y, a.right + self.x, a.top + self.y)
 
 
+def paired(net):
+    """Control tracks by index first: a line and its complement (SELB3, SELT3) side by side."""
+    head, n = natural(net)
+    return (n, head)
+
+
 def natural(net):
     head = net.rstrip("0123456789")
     tail = net[len(head):]
@@ -238,7 +244,7 @@ class Array:
                     for piece in self.pieces(p):
                         if piece[0] == "gate" and self.is_control(piece[2]):
                             nets.add(piece[2])
-        return sorted(nets, key=natural)
+        return sorted(nets, key=paired)
 
     # ---- drawing ------------------------------------------------------------------------
 
