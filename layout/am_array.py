@@ -32,6 +32,9 @@ TAP_GAP = 800        # MOS to tie: pSD 0.18 um each side and room
 WELL = 620           # n-well over P+ and N+ (thick oxide)
 WELL_TO_N = 1200     # n-well edge to thick-oxide N+ outside
 TRACK_W, TRACK_P = 300, 600
+# control tracks and their straps 0.9 um apart: at 0.3 um two Metal4 neighbours couple about
+# 0.15 fF/um, which made each line about 260 fF and slowed the select edges
+CTL_P = 1200
 PLATE_CLEAR = 880    # plate edge to the first control track
 CH_MARGIN = 1300     # device edge to the first bus track
 CTL_MARGIN = 1500    # device edge to the first control track
@@ -276,14 +279,14 @@ class Array:
         h2 = max(h2s) if h2s else 0
         # y levels in a row
         y = TRACK_P // 2
-        self.lo_y = [y + k * TRACK_P for k in range(len(self.lo_ctl))]
+        self.lo_y = [y + k * CTL_P for k in range(len(self.lo_ctl))]
         lo_top = self.lo_y[-1] if self.lo_y else 0
         self.l1_top = lo_top + CTL_MARGIN + h1
         first = self.l1_top + CH_MARGIN
         self.ch_y = [first + k * TRACK_P for k in range(len(self.tracks))]
         self.l2_bot = self.ch_y[-1] + CH_MARGIN
         first = self.l2_bot + h2 + CTL_MARGIN
-        self.hi_y = [first + k * TRACK_P for k in range(len(self.hi_ctl))]
+        self.hi_y = [first + k * CTL_P for k in range(len(self.hi_ctl))]
         self.row_h = (self.hi_y[-1] if self.hi_y else self.l2_bot + h2) + 2 * CTL_MARGIN
         self.h1, self.h2 = h1, h2
 
@@ -291,6 +294,7 @@ class Array:
         dummies = {"A": (self.dummies[0], self.dummies[1]), "B": (self.dummies[2], self.dummies[3])}
         self.row_span = {}
         self.global_pads = []   # (row y, net, x) of every via onto a global track
+        self.ctl_start = {}     # (row y, track y) -> leftmost via onto that control track
         x_end = 0
         for r, row in enumerate(("A", "B")):
             y0 = r * self.row_h
@@ -306,7 +310,7 @@ class Array:
                     placed, wells, width = dummy_plan[item.name]
                     name = f"am_array_dummy_{item.name}"
                 cell = d.layout.create_cell(name)
-                self.draw_tile(cell, placed, wells, y0)
+                self.draw_tile(cell, placed, wells, y0, x)
                 self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y0)))
                 xs.append((x, placed))
                 x += width
@@ -316,7 +320,7 @@ class Array:
         self.draw_rows()
         self.draw_straps()
 
-    def draw_tile(self, cell, placed, wells, y0):
+    def draw_tile(self, cell, placed, wells, y0, tx):
         """Devices, their risers and the local bus tracks of one tile (tile frame, row y0)."""
         L = self.drawing.layer
         pads = {}     # bus track index -> [(x0, x1)] of Metal1 via pads
@@ -345,6 +349,8 @@ class Array:
                         ty = ys[lines.index(net)]
                         rect(cell, L["Metal1"], gx - RISER_W // 2, start, gx + RISER_W // 2, ty)
                         self.stack(cell, gx, ty, ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3"])
+                        first = self.ctl_start.get((y0, ty), tx + gx)
+                        self.ctl_start[(y0, ty)] = min(first, tx + gx)
                         continue
                     x0, x1 = gx - RISER_W // 2, gx + RISER_W // 2
                     cx = gx
@@ -433,7 +439,7 @@ class Array:
             self.strap_nets.append("VDDA")
         self.left_x = [-STRAP_GAP - k * TRACK_P for k in range(len(self.strap_nets))]
         self.ctl_nets = sorted(set(self.lo_ctl) | set(self.hi_ctl), key=natural)
-        self.right_x = [self.x_end + STRAP_GAP + k * TRACK_P for k in range(len(self.ctl_nets))]
+        self.right_x = [self.x_end + STRAP_GAP + k * CTL_P for k in range(len(self.ctl_nets))]
         left_end = min(self.left_x) - 400
         right_end = max(self.right_x) + 400 if self.right_x else self.x_end
         for row, (x0, x1, y0, xs) in self.row_span.items():
@@ -466,10 +472,12 @@ class Array:
                 for b in l2[1:]:
                     box += b
                 rect(top, L["ThickGateOx"], box.left - WELL, box.bottom - 800, box.right + WELL, box.top + 800)
-            # control tracks
+            # control tracks, from their first via to the straps
             for lines, ys in ((self.lo_ctl, self.lo_y), (self.hi_ctl, self.hi_y)):
                 for net, y in zip(lines, ys):
-                    rect(top, L["Metal4"], x0, y0 + y - TRACK_W // 2, right_end, y0 + y + TRACK_W // 2)
+                    start = self.ctl_start[(y0, y)] - 400
+                    end = self.right_x[self.ctl_nets.index(net)] + 400
+                    rect(top, L["Metal4"], start, y0 + y - TRACK_W // 2, end, y0 + y + TRACK_W // 2)
 
     def draw_straps(self):
         L = self.drawing.layer
