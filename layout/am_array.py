@@ -44,6 +44,7 @@ V = 190              # via side
 M1_PAD, MX_PAD = 290, 390
 RISER_W = 260
 TAP = {"w": "1u", "l": "1u"}  # 1 um ties (NBL.a)
+TAP_EVERY = 16000    # n-well tie spacing along line 1
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
           "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
@@ -162,8 +163,16 @@ class Array:
             line1.insert(0, main)
         placed = []
         x = 0
+        last_tap = 0   # the tile before ends with a tie
         for dev in line1:
             pcell, shape = d.pcell(am_units.PCELLS[dev.model], params(dev))
+            if x + shape["activ"].width() - last_tap > TAP_EVERY:
+                # an n-well tie within reach of every P+ (LU.a, 20 um)
+                x += TAP_GAP - GAP
+                tap, tshape = d.pcell("ntap1", TAP)
+                placed.append(Placed(None, tap, tshape, x - tshape["activ"].left, 0, 1, self.well, unit))
+                x += tshape["activ"].width() + TAP_GAP
+                last_tap = x
             placed.append(Placed(dev, pcell, shape, x - shape["activ"].left, 0, 1, None, unit))
             x += shape["activ"].width() + GAP
         x += TAP_GAP - GAP
@@ -404,9 +413,12 @@ class Array:
         edge = self.gate_edge(p, toward_channel)
         sign = 1 if edge == p.activ.top else -1
         fingers = p.shape["poly"]
-        left = p.x + fingers[0].left
-        right = p.x + fingers[-1].right
-        rect(cell, L["GatPoly"], left, edge, right, edge + sign * POLY_EXT)
+        for finger in fingers:
+            rect(cell, L["GatPoly"], p.x + finger.left, edge, p.x + finger.right, edge + sign * POLY_EXT)
+        if len(fingers) > 1:
+            # fingers joined clear of the diffusion between them (Gat.d, Cnt.f)
+            rect(cell, L["GatPoly"], p.x + fingers[0].left, edge + sign * (POLY_EXT - 300),
+                 p.x + fingers[-1].right, edge + sign * POLY_EXT)
         cy = edge + sign * CONT_Y
         square(cell, L["Cont"], gx, cy, 160)
         square(cell, L["Metal1"], gx, cy, RISER_W)
