@@ -31,12 +31,13 @@ aged: rtl
 test:
 	python3 -m unittest discover -s tests -v
 
-# every configuration in signoff/, whole, and the project's own tests
+# every configuration in signoff/, whole, and the project's own tests; a failing
+# configuration does not stop the ones after it, and fails the target at the end
 check: rtl layout test
-	@set -e; for config in signoff/*.toml; do \
+	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; \
-	done
+	  echo "== signoff run $$config"; $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 # the unit array from the kit's PCells, driven by its schematic
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
