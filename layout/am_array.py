@@ -150,6 +150,31 @@ class Array:
 
     # ---- the tile template ------------------------------------------------------------
 
+    @staticmethod
+    def switch_groups(devices):
+        """Each switch with the devices that follow it in the schematic with drain and source
+        on one net (its compensating devices): those on the switch's source strip to its
+        left, those on its drain strip to its right, so each shares a net with its side."""
+        groups = []
+        for dev in devices:
+            if dev.d == dev.s and groups:
+                groups[-1].append(dev)
+            else:
+                groups.append([dev])
+        ordered = []
+        for switch, *extra in groups:
+            left = [e for e in extra if e.d == switch.s]
+            right = [e for e in extra if e.d != switch.s]
+            ordered.append(left + [switch] + right)
+        return ordered
+
+    def on_drain(self, dev, main, line1):
+        """A device of a switch group whose switch touches the unit's drain."""
+        for group in self.switch_groups([d for d in line1]):
+            if dev in group:
+                return any(main.d in (g.d, g.s) for g in group)
+        return main.d in (dev.d, dev.s)
+
     def plan_tile(self, devices, unit):
         """x places of the devices and ties of a tile, lines 1 and 2, in tile frame."""
         d = self.drawing
@@ -158,8 +183,10 @@ class Array:
         if unit is not None:
             main = unit.main
             line1.remove(main)
-            # drain side first: devices on the unit's drain, then the rest
-            line1.sort(key=lambda dev: 0 if main.d in (dev.d, dev.s) else 1)
+            line1 = [dev for group in self.switch_groups(line1)
+                     for dev in group]
+            # drain side first: groups on the unit's drain, then the rest
+            line1.sort(key=lambda dev: 0 if self.on_drain(dev, main, line1) else 1)
             line1.insert(0, main)
         placed = []
         x = 0

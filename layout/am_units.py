@@ -96,7 +96,8 @@ class Unit:
 
 
 def units(ports, found):
-    """(units, dummies): units are the groups of devices joined by internal nets."""
+    """(units, dummies): units are the groups of devices joined by internal nets; a device on
+    ports only goes with the unit written above it, unless gate, drain and source share a net."""
     parent = {}
 
     def root(net):
@@ -109,10 +110,16 @@ def units(ports, found):
         for net in local[1:]:
             parent[root(net)] = root(local[0])
     members, dummies, order = {}, [], []
+    key = None
     for device in found:
         local = [n for n in (device.d, device.g, device.s, device.b) if n not in ports]
         if not local:
-            dummies.append(device)
+            if device.d == device.g == device.s or key is None:
+                # an edge dummy: gate, drain and source on one net
+                dummies.append(device)
+                continue
+            # on ports only (a device across a bus): it belongs to the unit written above it
+            members[key].append(device)
             continue
         key = root(local[0])
         if key not in members:
