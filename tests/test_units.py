@@ -43,6 +43,16 @@ class Units(unittest.TestCase):
         self.assertAlmostEqual(found[-1].l, 0.6)
         self.assertEqual(am_units.channel_nets(ports, found), ["VDDA", "VSS", "VG", "S0"])
 
+    def test_ports_only_device(self):
+        print("units: a device on ports only goes with the unit above it, an edge dummy does not")
+        text = SMALL.replace("XNG0 G0", "XSW0CS S0 SELB1 S0 VDDA sg13_hv_pmos w=0.5u l=0.5u ng=1\nXNG0 G0")
+        text = text.replace("XNG1 G1", "XSW1CS S0 SELB0 S0 VDDA sg13_hv_pmos w=0.5u l=0.5u ng=1\nXNG1 G1")
+        text = text.replace(".ends", "XDUM1 VDDA VDDA VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1\n.ends")
+        units, dummies = am_units.units(*am_units.read_array(write(text)))
+        self.assertEqual([d.name for d in dummies], ["XDUM0", "XDUM1"])
+        self.assertIn("XSW0CS", [d.name for d in units[0].devices])
+        self.assertIn("XSW1CS", [d.name for d in units[1].devices])
+
     def test_schematic(self):
         ports, found = am_units.read_array(SCHEMATIC)
         units, dummies = am_units.units(ports, found)
