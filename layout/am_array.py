@@ -45,6 +45,7 @@ M1_PAD, MX_PAD = 290, 390
 RISER_W = 260
 TAP = {"w": "1u", "l": "1u"}  # 1 um ties (NBL.a)
 TAP_EVERY = 16000    # n-well tie spacing along line 1
+GROUP_GAP = 1600     # between a switch and its compensators and the next switch
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
           "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
@@ -180,19 +181,24 @@ class Array:
         d = self.drawing
         line1 = [dev for dev in devices if self.line_of(dev) == 1]
         line2 = [dev for dev in devices if self.line_of(dev) == 2]
+        starts = set()
         if unit is not None:
             main = unit.main
             line1.remove(main)
-            line1 = [dev for group in self.switch_groups(line1)
-                     for dev in group]
+            groups = self.switch_groups(line1)
+            starts = {group[0].name for group in groups}
+            line1 = [dev for group in groups for dev in group]
             # drain side first: groups on the unit's drain, then the rest
             line1.sort(key=lambda dev: 0 if self.on_drain(dev, main, line1) else 1)
             line1.insert(0, main)
         placed = []
         x = 0
         last_tap = 0   # the tile before ends with a tie
-        for dev in line1:
+        for k, dev in enumerate(line1):
             pcell, shape = d.pcell(am_units.PCELLS[dev.model], params(dev))
+            if k > 1 and dev.name in starts:
+                # switch groups apart: a summing-node strip far from the next group's gates
+                x += GROUP_GAP - GAP
             if x + shape["activ"].width() - last_tap > TAP_EVERY:
                 # an n-well tie within reach of every P+ (LU.a, 20 um)
                 x += TAP_GAP - GAP
