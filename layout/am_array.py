@@ -50,7 +50,7 @@ GROUP_GAP = 1600     # between a switch and its compensators and the next switch
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
           "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
           "Via4": (66, 0), "Metal5": (67, 0), "NWell": (31, 0), "ThickGateOx": (44, 0)}
-TEXT = {"Metal3": (30, 25), "Metal5": (67, 25)}
+TEXT = {"Metal2": (10, 25), "Metal3": (30, 25), "Metal5": (67, 25)}
 PIN = {"Metal3": (30, 2), "Metal5": (67, 2)}
 
 
@@ -337,6 +337,7 @@ class Array:
         self.row_span = {}
         self.global_pads = []   # (row y, net, x) of every via onto a global track
         self.ctl_start = {}     # (row y, track y) -> leftmost via onto that control track
+        self.net_labels = []    # (name, x, y) of the units' internal nets
         x_end = 0
         for r, row in enumerate(("A", "B")):
             y0 = r * self.row_h
@@ -361,12 +362,16 @@ class Array:
         self.x_end = x_end
         self.draw_rows()
         self.draw_straps()
+        text = d.layout.layer(*TEXT["Metal2"])
+        for name, x, y in self.net_labels:
+            self.top.shapes(text).insert(db.Text(name, db.Trans(x, y)))
 
     def draw_tile(self, cell, placed, wells, y0, tx):
         """Devices, their risers and the local bus tracks of one tile (tile frame, row y0)."""
         L = self.drawing.layer
         pads = {}     # bus track index -> [(x0, x1)] of Metal1 via pads
         local = {}    # bus track index -> [x]
+        names = {}    # bus track index -> the unit's own name of that local net
         for p in placed:
             if p.line == 1:
                 y = self.l1_top - p.shape["activ"].top
@@ -413,6 +418,7 @@ class Array:
                     self.global_pads.append((net, cx))
                 else:
                     local.setdefault(k, []).append(cx)
+                    names[k] = net
         # pads on one track close together: join them on Metal1
         for k, xs in pads.items():
             xs.sort()
@@ -427,6 +433,9 @@ class Array:
         for k, xs in local.items():
             rect(cell, L["Metal2"], min(xs) - 300, self.ch_y[k] - TRACK_W // 2,
                  max(xs) + 300, self.ch_y[k] + TRACK_W // 2)
+            # the schematic's name of the net, as text in the top cell, so that the
+            # extracted netlist keeps it (probes such as xarray.G0)
+            self.net_labels.append((names[k], tx + (min(xs) + max(xs)) // 2, y0 + self.ch_y[k]))
         for body, x0, x1 in wells:
             items = [p for p in placed if p.line == 2 and (p.device is not None and p.device.pmos
                                                             and p.device.b == body or p.ports == body)]
