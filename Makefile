@@ -4,7 +4,7 @@ CONFIG := signoff/ankle_mirror.toml
 RTL := rtl/am_seq.sv rtl/am_seq_cosim.sv
 VVP := build/rtl/am_seq_cosim.vvp
 
-.PHONY: all rtl sim mc aged crossings test check layout model-check flow clean
+.PHONY: all rtl sim mc aged crossings test check layout plot model-check flow clean
 
 all: rtl
 
@@ -36,14 +36,30 @@ crossings: rtl
 test:
 	python3 -m unittest discover -s tests -v
 
-# every configuration in signoff/, whole, and the project's own tests
-check: rtl test
-	@set -e; for config in signoff/*.toml; do \
+# every configuration in signoff/, whole, and the project's own tests; a failing
+# configuration does not stop the ones after it, and fails the target at the end
+check: rtl layout test
+	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; \
-	done
+	  echo "== signoff run $$config"; $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
-layout model-check flow:
+# the unit array from the kit's PCells, driven by its schematic
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+GDS := build/gds/am_array.gds
+
+layout: $(GDS)
+
+$(GDS): layout/am_array.py layout/am_units.py cells/am_array.spice
+	mkdir -p $(dir $@)
+	klayout -zz -r layout/am_array.py
+
+# the layout picture in doc/, generated from the GDS
+plot: $(GDS)
+	klayout -zz -r layout/plot.py
+
+model-check flow:
 	@echo "$@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
