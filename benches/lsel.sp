@@ -15,11 +15,14 @@ va1 AS1 0 PWL(0 0 200n 0 200.2n {vddl} 1200n {vddl} 1200.2n 0)
 va2 AS2 0 PWL(0 {vddl} 200n {vddl} 200.2n 0 1200n 0 1200.2n {vddl} 6u {vddl} 7u 0 10u 0 10.2u {vddl})
 ra1 AS1 A1 2k
 ra2 AS2 A2 2k
-x1 VDDA1 VDDL 0 PDB A1 YB1 am_lsel
-x2 VDDA2 VDDL 0 PDB A2 YB2 am_lsel
+x1 VDDA1 VDDL 0 PDB A1 YB1 YT1 am_lsel
+x2 VDDA2 VDDL 0 PDB A2 YB2 YT2 am_lsel
 * four drain-switch gates and wire
 cl1 YB1 0 40f
 cl2 YB2 0 40f
+* four compensating-device gates and wire
+clt1 YT1 0 40f
+clt2 YT2 0 40f
 .ic v(YB1)={vdd} v(YB2)=0 v(x1.X)={vdd} v(x1.Y)=0 v(x2.X)=0 v(x2.Y)={vdd}
 .control
 set num_threads=1

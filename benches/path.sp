@@ -24,6 +24,8 @@ xa VDDA 0 VG VGP S0 S1 S2 S3 SD
 + g0pch 0 0 0
 + g0pchb VDDA VDDA VDDA
 + g0prkb VDDA VDDA VDDA
++ g0s0t 0 0 0  0 VDDA 0 0  0 0 VDDA 0  0 0 0 VDDA
++ g0dmpt 0 0 0
 + am_array
 
 * outputs into diode loads through ammeters
@@ -47,12 +49,16 @@ vpc0 pcd 0 pwl(0 0 3.002u 0 3.003u {vdd} 3.5u {vdd} 3.501u 0)
 vpb0 pbd 0 pwl(0 {vdd} 3.002u {vdd} 3.003u 0 3.5u 0 3.501u {vdd})
 vdm0 dmd 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 3.505u 0 3.506u {vdd})
 rs0 s0d g0s0 2k
+es0t s0td 0 VDDA s0d 1
+rs0t s0td g0s0t 2k
 rrn0 rnd g0run 2k
 rrb0 rbd g0runb 2k
 rpk0 pkd g0prkb 2k
 rpc0 pcd g0pch 2k
 rpb0 pbd g0pchb 2k
 rdm0 dmd g0dmpb 2k
+edm0t dmtd 0 VDDA dmd 1
+rdm0t dmtd g0dmpt 2k
 * stand-in for the group that leaves S0 at a step: 5 uA while group 0 is off
 * S0, off 5 ns after the join; its charge is taken out of q_join exactly
 ifd VDDA fdm pwl(0 0 0.99u 0 0.991u 5u 3.505u 5u 3.506u 0)

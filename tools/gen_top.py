@@ -8,9 +8,40 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 # wire loads, estimated for a 16-unit array about 120 um long: Metal2 at about 0.2 fF/um plus taps
 WIRE_FF = {"VG": 40, "VGP": 30, "SD": 30, "S": 30, "SELB": 15, "GATE_SIDE": 15}
 
+# coupling from the control lines into the analog nets, the extracted budget of the drawn array
+COUPLING_FF = {"VG": 0.3, "VGP": 0.3, "S0": 0.75, "S1": 0.75, "S2": 0.75, "S3": 0.75, "SD": 0.75, "VC": 0.75}
+
 
 def names(stem, count):
     return " ".join(f"{stem}{index}" for index in range(count))
+
+
+def control_lines():
+    # every switching line that crosses the array
+    lines = [f"SELB{line}" for line in range(16)] + [f"SELT{line}" for line in range(16)]
+    for net in ("DMPB", "DMPT", "RUN", "RUNB", "PCH", "PCHB", "PRKB"):
+        lines += [f"{net}{group}" for group in range(4)]
+    return lines
+
+
+def array_wire_loads():
+    """Estimated loads and couplings of the array's nets, dropped once the drawn array is extracted."""
+    lines = ["* array wire loads, lumped at the far end until the array is drawn and extracted"]
+    lines += [f"cw_{net.lower()} {net} VSS {WIRE_FF[net]}f" for net in ("VG", "VGP", "SD")]
+    lines += [f"cw_s{j} S{j} VSS {WIRE_FF['S']}f" for j in range(4)]
+    lines += [f"cw_selb{line} SELB{line} VSS {WIRE_FF['SELB']}f" for line in range(16)]
+    lines += [f"cw_selt{line} SELT{line} VSS {WIRE_FF['SELB']}f" for line in range(16)]
+    for group in range(4):
+        lines += [f"cw_{net.lower()}{group} {net}{group} VSS {WIRE_FF['GATE_SIDE']}f"
+                  for net in ("DMPB", "DMPT", "RUN", "RUNB", "PCH", "PCHB", "PRKB")]
+
+    # Each analog net takes its whole coupling budget, shared equally by the lines that cross it.
+    lines += ["", "* control-line coupling at the extracted budget, shared equally by the crossing lines"]
+    crossing = control_lines()
+    for net, total in COUPLING_FF.items():
+        each = total / len(crossing)
+        lines += [f"ck_{net.lower()}_{line.lower()} {net} {line} {each * 1000:.2f}a" for line in crossing]
+    return lines
 
 
 def top():
@@ -37,23 +68,18 @@ def top():
         f"+ {names('SELB', 16)}",
         f"+ {names('DMPB', 4)} {names('RUN', 4)} {names('RUNB', 4)}",
         f"+ {names('PCH', 4)} {names('PCHB', 4)} {names('PRKB', 4)}",
+        f"+ {names('SELT', 16)} {names('DMPT', 4)}",
         "+ am_array",
         "",
         "* select shifters, one per drain-switch line",
     ]
-    lines += [f"xlsel{line} VDDA VDDL VSS PDAB SEL{line} SELB{line} am_lsel" for line in range(16)]
+    lines += [f"xlsel{line} VDDA VDDL VSS PDAB SEL{line} SELB{line} SELT{line} am_lsel" for line in range(16)]
     lines += ["", "* dump shifters, one per group"]
-    lines += [f"xldump{group} VDDA VDDL VSS PDAB PRE{group} DMPB{group} am_lsel" for group in range(4)]
+    lines += [f"xldump{group} VDDA VDDL VSS PDAB PRE{group} DMPB{group} DMPT{group} am_lsel" for group in range(4)]
     lines += ["", "* gate-side shifters, one per group"]
     lines += [f"xlpark{group} VDDA VDDL VSS PARK{group} PRE{group} RUN{group} RUNB{group} PCH{group} PCHB{group} "
               f"PRKB{group} am_lpark" for group in range(4)]
-    lines += ["", "* wire loads, lumped at the far end until the array is drawn and extracted"]
-    lines += [f"cw_{net.lower()} {net} VSS {WIRE_FF[net]}f" for net in ("VG", "VGP", "SD")]
-    lines += [f"cw_s{j} S{j} VSS {WIRE_FF['S']}f" for j in range(4)]
-    lines += [f"cw_selb{line} SELB{line} VSS {WIRE_FF['SELB']}f" for line in range(16)]
-    for group in range(4):
-        lines += [f"cw_{net.lower()}{group} {net}{group} VSS {WIRE_FF['GATE_SIDE']}f"
-                  for net in ("DMPB", "RUN", "RUNB", "PCH", "PCHB", "PRKB")]
+    lines += [""] + array_wire_loads()
     lines += ["", ".ends ankle_mirror"]
     return "\n".join(lines) + "\n"
 
