@@ -1,9 +1,11 @@
 * am_lsel: select level shifter
-* A (VDDL logic, high = drain switch on) -> YB (VDDA, low = switch on).
-* Switch-on edge fast: A drives the latch pull-down directly, YB pulled low hard.
-* Switch-off edge slow: after the latch flips, YB rises through a starved
-* long-L pull-up only (make-before-break of the drain switches).
-* PDB low: footer opens the latch, X held high, YB high (switches open).
+* A (VDDL logic, high = drain switch on) -> YB (VDDA, low = switch on) and its
+* complement YT for the switches' compensating devices.
+* Switch-on edge fast: A drives the latch pull-down directly, W pulled low hard.
+* Switch-off edge delayed: after the latch flips, W rises through a starved
+* long-L pull-up (make-before-break of the drain switches); YB and YT switch
+* fast on both edges, so each switch's charge meets its compensation in time.
+* PDB low: footer opens the latch, X held high, YB high and YT low (switches open).
 .subckt am_lsel VDDA VDDL VSS PDB A YB YT
 * input inverter, VDDL
 XMI1 AB A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   ; L 0.13u: least LV leakage
@@ -23,12 +25,17 @@ XM4 Z X VDDA VDDA sg13_hv_pmos w=3u l=0.5u ng=1      ; fast Z rise (switch-on)
 XM5 W Z VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1        ; W down in 0.2 ns
 XM6 P Z VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1        ; pull-up switch, W*L 2
 XM7 W VSS P VDDA sg13_hv_pmos w=1.6u l=2.6u ng=1     ; starved: about 10 uA; W*L 4.2
-XCW W VSS cap_cmim w=5u l=5u                         ; 40 fF: the switch-off delay
-* complementary outputs, both edges fast; the falling output leads
+XCW VSS W VSS VSS sg13_hv_nmos w=3u l=3u ng=1        ; about 40 fF: the switch-off delay
+* sharpen W, then two matched paths: an inverter and a pass gate
 XM8 WB W VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XM9 WB W VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1
-XM10 YT W VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
-XM11 YT W VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1
-XM12 YB WB VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
-XM13 YB WB VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1
+XM9 WB W VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1
+XM10 W2 WB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XM11 W2 WB VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1
+XM12 WT VDDA WB VSS sg13_hv_nmos w=0.7u l=0.6u ng=1   ; pass gate sized to the inverter delay
+XM13 WT VSS WB VDDA sg13_hv_pmos w=1.4u l=0.5u ng=1
+* outputs: strong pull-down, weaker pull-up, so the falling line leads
+XM14 YB WT VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XM15 YB WT VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1
+XM16 YT W2 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XM17 YT W2 VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1
 .ends

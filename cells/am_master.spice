@@ -1,7 +1,8 @@
 * am_master: cascoded master diode, pre-charge replica, cascode bias
 * VGM: master diode node, IREF (5 uA) sinks from it: 1.25 uA per unit.
 * VGP: the same from IREFP: the pre-charge line, a replica of VGM.
-* VC: output cascode gate, referred to VDDA (unit V_SD set by XB1 below).
+* VC: output cascode gate, referred to VDDA (unit V_SD set by XB1 below),
+* driven by a 5 uA NMOS follower so the handover charge barely moves it.
 .subckt am_master VDDA VSS VBN VGM VGP VC
 
 * master: four unit-size PMOS, same size as the array unit
@@ -30,8 +31,21 @@ XCP VGP VC SP VDDA sg13_hv_pmos w=8u l=3u ng=1
 
 * cascode bias: XB2 copies the cascode at a quarter of its current,
 * XB1 sits in triode under it; its V_SD is the unit's V_SD
-XB1 VX VC VDDA VDDA sg13_hv_pmos w=1u l=16u ng=1
-XB2 VC VC VX VDDA sg13_hv_pmos w=2u l=3u ng=1
-* 1.25 uA sink from am_ref's VBN
-XNB VC VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XB1 VX VCR VDDA VDDA sg13_hv_pmos w=1u l=16u ng=1
+XB2 VCR VCR VX VDDA sg13_hv_pmos w=2u l=3u ng=1
+* level up by one NMOS V_GS: a unit-size source from VGM into XN3
+XSH VH VGM VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
+XN3 VH VH VCR VSS sg13_hv_nmos w=4u l=1u ng=1
+* 2.5 uA sink from am_ref's VBN: XB2's 1.25 uA and XSH's
+XNB1 VCR VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XNB2 VCR VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+* VC follower: XNF is four XN3 at four times the current, so VC sits at VCR;
+* about 10 kohm out, cut with the sinks when PD pulls VBN to VSS
+XNF VDDA VH VC VSS sg13_hv_nmos w=16u l=1u ng=1
+XNF1 VC VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XNF2 VC VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XNF3 VC VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XNF4 VC VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+* C_VC: PMOS in inversion to VDDA, about 1.8 pF: the fast part of the cascodes' gate charge
+XCVC VDDA VC VDDA VDDA sg13_hv_pmos w=20u l=20u ng=1
 .ends am_master

@@ -56,6 +56,8 @@ def synthetic(state_currents, overlap_ns=None, first_state=0, step=1, crossed_gr
             waves[f"selb{4 * g + j}"] = line
     waves["ivdda"] = np.full_like(grid, 40e-6)
     waves["vg"] = np.full_like(grid, 2.1) if vg is None else vg(grid)
+    waves["vc"] = np.full_like(grid, 1.3)
+    waves["vgate0"] = np.full_like(grid, 2.1)
     return waves
 
 
@@ -153,6 +155,62 @@ class Line(unittest.TestCase):
             waves = synthetic(flat([5.0] * 4) + flat(high))
             figures = am_measure.line_figures(waves, 0.4e-6, 4.4e-6)
             self.assertAlmostEqual(figures["dline_pct"], 1.0, places=3)
+
+
+def with_swings(waves, vc_pp, vgate_pp, glitch_at=None):
+    """Add a VC and a unit-gate vector: triangles of known peak-to-peak inside the rotation."""
+    time = waves["time"]
+    phase = (time / 0.25e-6) % 1.0
+    triangle = np.abs(2 * phase - 1) - 0.5
+    waves["vc"] = 1.3 + vc_pp * triangle
+    waves["vgate0"] = 2.1 + vgate_pp * triangle
+    if glitch_at is not None:
+        waves["vc"] = waves["vc"] + np.where(np.abs(time - glitch_at) < 0.2e-9, 0.05, 0.0)
+    return waves
+
+
+class Swings(unittest.TestCase):
+    def test_known_answer(self):
+        print("VC and unit-gate swings of known peak-to-peak")
+        waves = with_swings(synthetic(flat([5, 5, 5, 5])), 2e-3, 0.1e-3)
+        figures = am_measure.handover_figures(waves, 0.4e-6)
+        self.assertAlmostEqual(figures["vc_pp_mv"], 2.0, delta=0.01)
+        self.assertAlmostEqual(figures["vg_pp_mv"], 0.1, delta=0.001)
+
+    def test_factor_two_and_no_swap(self):
+        print("a doubled swing reads double; VC and the gate are not swapped")
+        waves = with_swings(synthetic(flat([5, 5, 5, 5])), 1e-3, 4e-3)
+        figures = am_measure.handover_figures(waves, 0.4e-6)
+        self.assertAlmostEqual(figures["vc_pp_mv"], 1.0, delta=0.01)
+        self.assertAlmostEqual(figures["vg_pp_mv"], 4.0, delta=0.01)
+
+    def test_glitch_inside_and_outside(self):
+        print("a 50 mV glitch counts inside the rotation, not before it")
+        inside = with_swings(synthetic(flat([5, 5, 5, 5])), 1e-3, 0.1e-3, glitch_at=1.7e-6)
+        outside = with_swings(synthetic(flat([5, 5, 5, 5])), 1e-3, 0.1e-3, glitch_at=0.2e-6)
+        self.assertGreater(am_measure.handover_figures(inside, 0.4e-6)["vc_pp_mv"], 45)
+        self.assertAlmostEqual(am_measure.handover_figures(outside, 0.4e-6)["vc_pp_mv"], 1.0, delta=0.01)
+
+    def test_both_orders(self):
+        print("a rise then a fall and a fall then a rise read the same")
+        up = with_swings(synthetic(flat([5, 5, 5, 5])), 1e-3, 0.1e-3)
+        down = with_swings(synthetic(flat([5, 5, 5, 5])), 1e-3, 0.1e-3)
+        down["vc"] = 2.6 - down["vc"]
+        self.assertAlmostEqual(am_measure.handover_figures(up, 0.4e-6)["vc_pp_mv"],
+                               am_measure.handover_figures(down, 0.4e-6)["vc_pp_mv"], places=6)
+
+    def test_missing_vector_fails(self):
+        print("no VC or no unit-gate vector fails")
+        for name in ("vc", "vgate0"):
+            waves = with_swings(synthetic(flat([5, 5, 5, 5])), 1e-3, 0.1e-3)
+            del waves[name]
+            with self.assertRaises(am_measure.MeasureError):
+                am_measure.handover_figures(waves, 0.4e-6)
+
+    def test_empty_window_fails(self):
+        waves = with_swings(synthetic(flat([5, 5, 5, 5])), 1e-3, 0.1e-3)
+        with self.assertRaises(am_measure.MeasureError):
+            am_measure.swing_pp_mv(waves, "vc", [1e-6, 1e-6 + 1e-12])
 
 
 class Files(unittest.TestCase):

@@ -193,6 +193,24 @@ def func_figures(waves, after):
     }
 
 
+def swing_pp_mv(waves, name, edges):
+    """Peak-to-peak of a node voltage over the measured rotation, in mV."""
+    time, value = wave(waves, "time"), wave(waves, name)
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"{name}: fewer than three points in the rotation")
+    return float((value[inside].max() - value[inside].min()) * 1e3)
+
+
+def handover_figures(waves, after):
+    """func's figures with the swings of the cascode gate line VC and of unit 0's gate."""
+    figures = func_figures(waves, after)
+    edges, _ = rotation(waves, after)
+    figures["vc_pp_mv"] = swing_pp_mv(waves, "vc", edges)
+    figures["vg_pp_mv"] = swing_pp_mv(waves, "vgate0", edges)
+    return figures
+
+
 def standby_figures(waves, before, after, disabled=0):
     """Enabled outputs' rotation averages with one output disabled against all enabled."""
     edges_a, means_a = rotation(waves, before)
@@ -259,7 +277,7 @@ def main(argv=None):
     try:
         waves = load(path)
         if args.bench == "func":
-            figures = func_figures(waves, args.after)
+            figures = handover_figures(waves, args.after)
         elif args.bench == "standby":
             figures = standby_figures(waves, args.before, args.after)
         elif args.bench == "line":
