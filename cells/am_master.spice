@@ -33,8 +33,12 @@ XCP VGP VC SP VDDA sg13_hv_pmos w=8u l=3u ng=1
 * XB1 sits in triode under it; its V_SD is the unit's V_SD
 XB1 VX VCR VDDA VDDA sg13_hv_pmos w=1u l=16u ng=1
 XB2 VCR VCR VX VDDA sg13_hv_pmos w=2u l=3u ng=1
-* level up by one NMOS V_GS: a unit-size source from VGM into XN3
-XSH VH VGM VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
+* level up by one NMOS V_GS: a 1.25 uA source into XN3, mirrored from VBN
+* A source gated by VGM would close a positive loop (VC up, VGM down, more
+* current into VH) that latched VC high at ff, 125 C, 2.4 V.
+XNPB VPB VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XPD VPB VPB VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
+XSH VH VPB VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
 XN3 VH VH VCR VSS sg13_hv_nmos w=4u l=1u ng=1
 * 2.5 uA sink from am_ref's VBN: XB2's 1.25 uA and XSH's
 XNB1 VCR VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
