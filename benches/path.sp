@@ -1,5 +1,7 @@
 * path: am_master, am_filtcas and am_array in state k = 0, all groups run; group 0 rejoins
 .include $ROOT/cells/am_master.spice
+.include $ROOT/cells/am_lpark.spice
+.include $ROOT/cells/am_lsel.spice
 .include $ROOT/cells/am_filtcas.spice
 .include $ROOT/cells/am_array.spice
 
@@ -16,7 +18,10 @@ XNBD VBN VBN 0 0 sg13_hv_nmos w=2u l=4u ng=1
 
 xm VDDAM 0 VBN VGM VGP VC am_master
 xf VDDA 0 VGM VG VGP VC S0 S1 S2 S3 SD OUT0 OUT1 OUT2 OUT3 am_filtcas
-xa VDDA 0 VG VGP S0 S1 S2 S3 SD
+* ammeters into the array's VG and VGP ports: charge per park and unpark pair
+vqg VG VGA 0
+vqp VGP VGPA 0
+xa VDDA 0 VGA VGPA S0 S1 S2 S3 SD
 + g0s0 VDDA VDDA VDDA  VDDA 0 VDDA VDDA  VDDA VDDA 0 VDDA  VDDA VDDA VDDA 0
 + g0dmpb VDDA VDDA VDDA
 + g0run VDDA VDDA VDDA
@@ -36,23 +41,25 @@ XL1 L1 L1 0 0 sg13_hv_nmos w=2u l=1u ng=1
 XL2 L2 L2 0 0 sg13_hv_nmos w=2u l=1u ng=1
 XL3 L3 L3 0 0 sg13_hv_nmos w=2u l=1u ng=1
 
-* group 0 controls, 1 ns edges through 2 kohm
-* 1 us: park (drain off, then gate off VG, then park on); 3 us: pre-charge on VGP
-* with the dump on; 3.5 us: join S0, gate to VG, dump off 5 ns later
-vs0 s0d 0 pwl(0 0 1u 0 1.001u {vdd} 3.5u {vdd} 3.501u 0)
-vrn0 rnd 0 pwl(0 {vdd} 1.002u {vdd} 1.003u 0 3.502u 0 3.503u {vdd})
-vrb0 rbd 0 pwl(0 0 1.002u 0 1.003u {vdd} 3.502u {vdd} 3.503u 0)
-vpk0 pkd 0 pwl(0 {vdd} 1.005u {vdd} 1.006u 0 3u 0 3.001u {vdd})
-vpc0 pcd 0 pwl(0 0 3.002u 0 3.003u {vdd} 3.5u {vdd} 3.501u 0)
-vpb0 pbd 0 pwl(0 {vdd} 3.002u {vdd} 3.003u 0 3.5u 0 3.501u {vdd})
-vdm0 dmd 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 3.505u 0 3.506u {vdd})
-rs0 s0d g0s0 2k
-rrn0 rnd g0run 2k
-rrb0 rbd g0runb 2k
-rpk0 pkd g0prkb 2k
-rpc0 pcd g0pch 2k
-rpb0 pbd g0pchb 2k
-rdm0 dmd g0dmpb 2k
+* group 0 from its own drivers, VDDL inputs with 0.2 ns edges through 2 kohm, as in the top:
+* 1 us: SEL0 low, PARK high (park); 3 us: PRE high (pre-charge, dump on);
+* 3.5 us: PARK and PRE low, SEL0 high (join S0; the dump opens on the shifter's slow edge)
+vddl VDDL 0 {vddl}
+xls VDDA VDDL 0 VDDA SEL g0s0 am_lsel
+xld VDDA VDDL 0 VDDA PRE g0dmpb am_lsel
+xlp VDDA VDDL 0 PARK PRE g0run g0runb g0pch g0pchb g0prkb am_lpark
+* wire on each gate-side line
+cr0 g0run 0 40f
+crb0 g0runb 0 40f
+cp0 g0pch 0 40f
+cpb0 g0pchb 0 40f
+ck0 g0prkb 0 40f
+vsl sls 0 pwl(0 {vddl} 1u {vddl} 1.0002u 0 3.5u 0 3.5002u {vddl})
+vpk pks 0 pwl(0 0 1u 0 1.0002u {vddl} 3.5u {vddl} 3.5002u 0)
+vpr prs 0 pwl(0 0 3u 0 3.0002u {vddl} 3.5u {vddl} 3.5002u 0)
+rsl sls SEL 2k
+rpk pks PARK 2k
+rpr prs PRE 2k
 * stand-in for the group that leaves S0 at a step: 5 uA while group 0 is off
 * S0, off 5 ns after the join; its charge is taken out of q_join exactly
 ifd VDDA fdm pwl(0 0 0.99u 0 0.991u 5u 3.505u 5u 3.506u 0)
@@ -61,7 +68,7 @@ vfd fdm S0 0
 .control
 set num_threads=1
 save v(VDDA) v(VGM) v(VG) v(VGP) v(VC) v(S0) v(OUT0) v(xa.D0) v(xa.G0)
-+ i(vmm) i(vam0) i(vam1) i(vam2) i(vam3) i(vfd)
++ i(vqg) i(vqp) i(vmm) i(vam0) i(vam1) i(vam2) i(vam3) i(vfd)
 + @n.xa.xmu0.nsg13_hv_pmos[vdss] @n.xf.xc0.nsg13_hv_pmos[vdss] @n.xa.xmu0.nsg13_hv_pmos[vth]
 + @n.xf.xc0.nsg13_hv_pmos[gm] @n.xf.xc0.nsg13_hv_pmos[ids]
 op
@@ -95,5 +102,12 @@ let vgate_err_mv = (g0j - vgj)*1e3
 let q_join_fc = (qout - qfd - iss*200e-9)*1e15
 let iss_ua = iss*1e6
 print q_join_fc iss_ua vgate_err_mv
+* net charge into VG over the park and unpark pair, and at each half
+meas tran qa_park integ i(vqg) from=0.9u to=2.9u
+meas tran qa_unpark integ i(vqg) from=2.9u to=3.9u
+let q_vg_park_fc = -qa_park*1e15
+let q_vg_unpark_fc = -qa_unpark*1e15
+let q_vg_pair_fc = q_vg_park_fc + q_vg_unpark_fc
+print q_vg_park_fc q_vg_unpark_fc q_vg_pair_fc
 .endc
 .end

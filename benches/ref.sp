@@ -26,7 +26,7 @@ xmb3 IREFP IREFP MB MB sg13_hv_pmos w=2.8u l=7u ng=1
 
 .control
 set num_threads=1
-save i(vcore) i(via) i(vib) v(IREF) v(IREFP) v(VBN) v(VBP) @n.xref.xcore.xpcut.nsg13_hv_pmos[ids] @n.xref.xcore.xpm.nsg13_hv_pmos[ids]
+save i(vcore) i(via) i(vib) v(IREF) v(IREFP) v(VBN) v(VBP) @n.xref.xcore.xpcut.nsg13_hv_pmos[ids] @n.xref.xcore.xpm.nsg13_hv_pmos[ids] @n.xref.xcore.xqc.nsg13_hv_pmos[ids]
 * at the corner's supply: run, then power-down
 tran 20n 60u
 meas tran m_iref avg i(via) from=30u to=40u
@@ -35,7 +35,8 @@ meas tran m_icore avg i(vcore) from=30u to=40u
 let icore_ua = m_icore*1e6
 let iref_ua = m_iref*1e6
 let irefp_ua = m_irefp*1e6
-let istart = abs(@n.xref.xcore.xpcut.nsg13_hv_pmos[ids]) + abs(@n.xref.xcore.xpm.nsg13_hv_pmos[ids])
+* start-up: injector supply, S pull-up, re-arm pull-up
+let istart = abs(@n.xref.xcore.xpcut.nsg13_hv_pmos[ids]) + abs(@n.xref.xcore.xpm.nsg13_hv_pmos[ids]) + abs(@n.xref.xcore.xqc.nsg13_hv_pmos[ids])
 meas tran m_istart avg istart from=30u to=40u
 let istart_na = m_istart*1e9
 meas tran m_istpd avg istart from=55u to=60u
