@@ -1,6 +1,7 @@
 * am_lpark: park -> pre-charge -> run -> park -> run, dead times and leakage
 .include $ROOT/cells/am_lpark.spice
-vdda VDDA 0 {vdd}
+* the analog rail ramps up from 0 V in 0.1 us: the latches find the park state from their inputs
+vdda VDDA 0 PWL(0 0 0.1u {vdd})
 vddl VDDL 0 {vddl}
 * 1 MHz clock: PRE rises on the falling edge at 0.5 us; PARK and PRE fall at 1 us;
 * PARK rises at 2 us (run -> park) and falls at 3 us (park -> run)
@@ -15,30 +16,29 @@ c2 RUNB 0 40f
 c3 PCH 0 40f
 c4 PCHB 0 40f
 c5 PRKB 0 40f
-* start in park, as the inputs say (the operating point alone does not converge at slow)
-.ic v(x1.KX)=0 v(x1.KY)={vdd} v(x1.RX)={vdd} v(x1.RY)=0 v(PRKB)=0 v(RUN)=0 v(PCH)=0 v(RUNB)={vdd} v(PCHB)={vdd}
 .control
 set num_threads=1
 save v(RUN) v(RUNB) v(PCH) v(PCHB) v(PRKB) v(VDDA) i(vdda) i(vddl)
 tran 10p 3.6u 0 0.5n
-let vh = v(VDDA)[0]/2
+* edges counted from 0.2 us, after the ramp
+let vh = v(VDDA)[length(v(VDDA))-1]/2
 * park -> pre-charge: park off (PRKB rises), then PCHB falls / PCH rises
-meas tran a_off when v(PRKB)=$&vh rise=1
-meas tran a_on1 when v(PCHB)=$&vh fall=1
-meas tran a_on2 when v(PCH)=$&vh rise=1
+meas tran a_off when v(PRKB)=$&vh rise=1 td=0.2u
+meas tran a_on1 when v(PCHB)=$&vh fall=1 td=0.2u
+meas tran a_on2 when v(PCH)=$&vh rise=1 td=0.2u
 * pre-charge -> run: PCH falls / PCHB rises, then RUNB falls / RUN rises
-meas tran b_off1 when v(PCH)=$&vh fall=1
-meas tran b_off2 when v(PCHB)=$&vh rise=1
-meas tran b_on1 when v(RUNB)=$&vh fall=1
-meas tran b_on2 when v(RUN)=$&vh rise=1
+meas tran b_off1 when v(PCH)=$&vh fall=1 td=0.2u
+meas tran b_off2 when v(PCHB)=$&vh rise=1 td=0.2u
+meas tran b_on1 when v(RUNB)=$&vh fall=1 td=0.2u
+meas tran b_on2 when v(RUN)=$&vh rise=1 td=0.2u
 * run -> park: RUN falls / RUNB rises, then PRKB falls
-meas tran c_off1 when v(RUN)=$&vh fall=1
-meas tran c_off2 when v(RUNB)=$&vh rise=1
-meas tran c_on when v(PRKB)=$&vh fall=1
+meas tran c_off1 when v(RUN)=$&vh fall=1 td=0.2u
+meas tran c_off2 when v(RUNB)=$&vh rise=1 td=0.2u
+meas tran c_on when v(PRKB)=$&vh fall=1 td=0.2u
 * park -> run: PRKB rises, then RUNB falls / RUN rises
-meas tran d_off when v(PRKB)=$&vh rise=2
-meas tran d_on1 when v(RUNB)=$&vh fall=2
-meas tran d_on2 when v(RUN)=$&vh rise=2
+meas tran d_off when v(PRKB)=$&vh rise=2 td=0.2u
+meas tran d_on1 when v(RUNB)=$&vh fall=2 td=0.2u
+meas tran d_on2 when v(RUN)=$&vh rise=2 td=0.2u
 let dead_a = min(a_on1, a_on2) - a_off
 let dead_b = min(b_on1, b_on2) - max(b_off1, b_off2)
 let dead_c = c_on - max(c_off1, c_off2)

@@ -102,12 +102,16 @@ let vgate_err_mv = (g0j - vgj)*1e3
 let q_join_fc = (qout - qfd - iss*200e-9)*1e15
 let iss_ua = iss*1e6
 print q_join_fc iss_ua vgate_err_mv
-* net charge into VG over the park and unpark pair, and at each half
+* net charge into VG over the park and unpark pair, and at each half, beyond the running
+* leakage (the park switches' off current, 0.9 us before the park); it includes the
+* parked units' leakage from their gates at VDDA into VG
+meas tran ia_run avg i(vqg) from=0.1u to=0.9u
 meas tran qa_park integ i(vqg) from=0.9u to=2.9u
 meas tran qa_unpark integ i(vqg) from=2.9u to=3.9u
-let q_vg_park_fc = -qa_park*1e15
-let q_vg_unpark_fc = -qa_unpark*1e15
+let q_vg_park_fc = -(qa_park - ia_run*2u)*1e15
+let q_vg_unpark_fc = -(qa_unpark - ia_run*1u)*1e15
 let q_vg_pair_fc = q_vg_park_fc + q_vg_unpark_fc
-print q_vg_park_fc q_vg_unpark_fc q_vg_pair_fc
+let i_vg_run_pa = -ia_run*1e12
+print q_vg_park_fc q_vg_unpark_fc q_vg_pair_fc i_vg_run_pa
 .endc
 .end

@@ -2,15 +2,22 @@
 
 * logic rail and pins, with real edges
 .param tclk=1u tedge=0.2n
-vclk clk 0 PULSE(0 {vddl} {0.5*tclk} {tedge} {tedge} {0.5*tclk-tedge} {tclk})
+* clk_pulses: number of clock pulses, 0 = no end (a held rotation needs none after it settles)
+.param clk_pulses=0
+vclk clk 0 PULSE(0 {vddl} {0.5*tclk} {tedge} {tedge} {0.5*tclk-tedge} {tclk} {clk_pulses})
 vrstn rst_n 0 PWL(0 0 {t_rst} 0 {t_rst+tedge} {vddl})
 .param t_pd2=2 pd_c=0
 vpd pd_pin 0 PWL(0 {vddl*pd_a} {t_pd} {vddl*pd_a} {t_pd+tedge} {vddl*pd_b} {t_pd2} {vddl*pd_b} {t_pd2+tedge} {vddl*pd_c})
 vhold hold 0 PWL(0 {vddl*hold_a} {t_hold} {vddl*hold_a} {t_hold+tedge} {vddl*hold_b})
-ven0 en0 0 PWL(0 {vddl*en0_a} {t_en0} {vddl*en0_a} {t_en0+tedge} {vddl*en0_b})
-ven1 en1 0 {vddl}
-ven2 en2 0 {vddl}
-ven3 en3 0 {vddl}
+* each enable: level a, level b from t_en<k>, level c from t_en<k>c (2 s: never, by default)
+.param en0_c=1 t_en0c=2
+.param en1_a=1 en1_b=1 t_en1=1 en1_c=1 t_en1c=2
+.param en2_a=1 en2_b=1 t_en2=1 en2_c=1 t_en2c=2
+.param en3_a=1 en3_b=1 t_en3=1 en3_c=1 t_en3c=2
+ven0 en0 0 PWL(0 {vddl*en0_a} {t_en0} {vddl*en0_a} {t_en0+tedge} {vddl*en0_b} {t_en0c} {vddl*en0_b} {t_en0c+tedge} {vddl*en0_c})
+ven1 en1 0 PWL(0 {vddl*en1_a} {t_en1} {vddl*en1_a} {t_en1+tedge} {vddl*en1_b} {t_en1c} {vddl*en1_b} {t_en1c+tedge} {vddl*en1_c})
+ven2 en2 0 PWL(0 {vddl*en2_a} {t_en2} {vddl*en2_a} {t_en2+tedge} {vddl*en2_b} {t_en2c} {vddl*en2_b} {t_en2c+tedge} {vddl*en2_c})
+ven3 en3 0 PWL(0 {vddl*en3_a} {t_en3} {vddl*en3_a} {t_en3+tedge} {vddl*en3_b} {t_en3c} {vddl*en3_b} {t_en3c+tedge} {vddl*en3_c})
 
 * PD reaches the block through a stdcell-like driver too
 rpd pd_pin PD 2k

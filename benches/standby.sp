@@ -1,4 +1,4 @@
-* standby: output 0 disabled after one rotation with all outputs enabled
+* standby: one rotation with all outputs enabled, then one under each enable pattern
 .include $ROOT/cells/ankle_mirror.spice
 .include $ROOT/benches/sequencer.inc
 .include $ROOT/benches/top.inc
@@ -7,13 +7,19 @@
 vdda VDDA 0 {vdd}
 vddl VDDL 0 {vddl}
 
-* EN0 falls at 7.6 us; after two synchronising flops its groups park from 10.5 us
-.param t_rst=0.2u pd_a=0 pd_b=0 t_pd=1 hold_a=0 hold_b=0 t_hold=1 en0_a=1 en0_b=0 t_en0=7.6u
+* EN[3:0]: 1111, then 1110 (EN0 low) at 5.6 us, 1010 at 9.6 us, 0101 at 13.6 us; each change
+* reaches the groups three rising edges later (two synchronising flops, then the state step)
+.param t_rst=0.2u pd_a=0 pd_b=0 t_pd=1 hold_a=0 hold_b=0 t_hold=1
+.param en0_a=1 en0_b=0 t_en0=5.6u en0_c=1 t_en0c=13.6u
+.param en1_a=1 en1_b=1 t_en1=1 en1_c=0 t_en1c=13.6u
+.param en2_a=1 en2_b=0 t_en2=9.6u en2_c=1 t_en2c=13.6u
+.param en3_a=1 en3_b=1 t_en3=1 en3_c=0 t_en3c=13.6u
 
 .control
 * a 20 ns print step lets quiet stretches take long steps; the edges are resolved by the truncation-error control
-* rotations measured from 4.5 us (all enabled) and 10.5 us (output 0 disabled)
-tran 20n 14.6u 4.4u
+* rotations measured from 4.5 us (all enabled), 8.5 us (1110), 12.5 us (1010) and 16.5 us (0101);
+* the first state of each pattern has one park or unpark less than the rest (the change arrives)
+tran 20n 20.6u 4.4u
 .include $ROOT/benches/wave.inc
 .endc
 .end

@@ -136,14 +136,60 @@ class Func(unittest.TestCase):
 
 
 class Standby(unittest.TestCase):
-    def test_known_shift(self):
-        print("standby: known shift of the enabled outputs")
-        states = flat([5.0] * 4) + flat([0.0, 5.0, 5.02, 4.99])
-        waves = synthetic(states, vg=lambda t: 2.1 + 0.003 * (t > 4.6e-6))
-        figures = am_measure.standby_figures(waves, 0.4e-6, 4.4e-6)
+    """Three enable patterns after one all-enabled rotation, each its own rotation."""
+
+    AFTER = {"en0": 4.4e-6, "1010": 8.4e-6, "0101": 12.4e-6}
+
+    def waves(self, en0, p1010, p0101, vg=None):
+        return synthetic(flat([5.0] * 4) + flat(en0) + flat(p1010) + flat(p0101), vg=vg)
+
+    def test_known_shifts(self):
+        print("standby: known shift of every pattern, disabled outputs left out")
+        waves = self.waves([0.0, 5.0, 5.02, 4.99], [0.0, 5.01, 0.0, 5.0], [5.0, 0.0, 4.985, 0.0],
+                           vg=lambda t: 2.1 + 0.003 * (t > 8.6e-6) * (t < 12.4e-6))
+        figures = am_measure.standby_figures(waves, 0.4e-6, self.AFTER)
+        self.assertAlmostEqual(figures["shift_en0_pct"], 0.4, places=3)
+        self.assertAlmostEqual(figures["shift_1010_pct"], 0.2, places=3)
+        self.assertAlmostEqual(figures["shift_0101_pct"], 0.3, places=3)
         self.assertAlmostEqual(figures["shift_pct"], 0.4, places=3)
+        self.assertAlmostEqual(figures["vg_step_1010_mv"], 3.0, places=3)
+        self.assertAlmostEqual(figures["vg_step_en0_mv"], 0.0, places=3)
         self.assertAlmostEqual(figures["vg_step_mv"], 3.0, places=3)
         self.assertAlmostEqual(figures["idisabled_ua"], 0.0, delta=1e-3)
+
+    def test_worst_in_both_orders(self):
+        print("standby: the worst pattern, first or last")
+        first = self.waves([0.0, 5.0, 5.04, 5.0], [0.0, 5.01, 0.0, 5.0], [5.0, 0.0, 5.0, 5.0])
+        last = self.waves([0.0, 5.0, 5.01, 5.0], [0.0, 5.0, 0.0, 5.0], [4.96, 0.0, 5.0, 0.0])
+        self.assertAlmostEqual(am_measure.standby_figures(first, 0.4e-6, self.AFTER)["shift_pct"], 0.8, places=3)
+        self.assertAlmostEqual(am_measure.standby_figures(last, 0.4e-6, self.AFTER)["shift_pct"], 0.8, places=3)
+
+    def test_disabled_current_reported(self):
+        print("standby: a disabled output that still conducts shows, and does not count as a shift")
+        waves = self.waves([0.0, 5.0, 5.0, 5.0], [0.0, 5.0, 0.25, 5.0], [5.0, 0.0, 5.0, 0.0])
+        figures = am_measure.standby_figures(waves, 0.4e-6, self.AFTER)
+        self.assertAlmostEqual(figures["idisabled_ua"], 0.25, places=4)
+        self.assertAlmostEqual(figures["shift_pct"], 0.0, delta=1e-3)
+
+    def test_missing_pattern_fails(self):
+        print("standby: a missing or unknown pattern fails")
+        waves = self.waves([0.0, 5.0, 5.0, 5.0], [0.0, 5.0, 0.0, 5.0], [5.0, 0.0, 5.0, 0.0])
+        with self.assertRaises(am_measure.MeasureError):
+            am_measure.standby_figures(waves, 0.4e-6, {"en0": 4.4e-6, "1010": 8.4e-6})
+        with self.assertRaises(am_measure.MeasureError):
+            am_measure.standby_figures(waves, 0.4e-6, dict(self.AFTER, p0011=1e-6))
+
+    def test_overlapping_rotations_fail(self):
+        waves = self.waves([0.0, 5.0, 5.0, 5.0], [0.0, 5.0, 0.0, 5.0], [5.0, 0.0, 5.0, 0.0])
+        with self.assertRaises(am_measure.MeasureError):
+            am_measure.standby_figures(waves, 0.4e-6, dict(self.AFTER, en0=2.4e-6))
+
+    def test_pattern_items(self):
+        print("standby: pattern times from the command line; garbled or repeated items fail")
+        self.assertEqual(am_measure.pattern_times(["en0=1e-6", "0101=2e-6"]), {"en0": 1e-6, "0101": 2e-6})
+        for items in (["en0:1e-6"], ["en0=soon"], ["en0=1e-6", "en0=2e-6"]):
+            with self.assertRaises(am_measure.MeasureError):
+                am_measure.pattern_times(items)
 
 
 class Line(unittest.TestCase):
@@ -176,6 +222,26 @@ class Files(unittest.TestCase):
 
     def test_missing_argument_fails(self):
         self.assertNotEqual(self.run_script("func", "--wave", os.path.join(CASES, "clock_only_wave.txt")).returncode, 0)
+
+    def test_standby_without_vg_fails(self):
+        print("standby: a waveform without VG fails")
+        waves = synthetic(flat([5.0] * 4) + flat([0.0, 5.0, 5.0, 5.0]) + flat([0.0, 5.0, 0.0, 5.0])
+                          + flat([5.0, 0.0, 5.0, 0.0]))
+        del waves["vg"]
+        names = list(waves)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "wave.txt")
+            np.savetxt(path, np.column_stack([waves[name][::20] for name in names]), header=" ".join(names),
+                       comments="")
+            result = self.run_script("standby", "--before", "0.4e-6", "--after", "en0=4.4e-6", "1010=8.4e-6",
+                                     "0101=12.4e-6", "--wave", path)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no vector vg", result.stderr)
+
+    def test_standby_garbled_pattern_fails(self):
+        result = self.run_script("standby", "--before", "0.4e-6", "--after", "en0", "--wave",
+                                 os.path.join(CASES, "clock_only_wave.txt"))
+        self.assertNotEqual(result.returncode, 0)
 
     def test_round_trip(self):
         print("a written waveform reads back to the same figures")

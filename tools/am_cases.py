@@ -153,19 +153,35 @@ SUPPLIES = "vdda VDDA 0 {vdd}\nvddl VDDL 0 {vddl}"
 
 # ---- start-up ------------------------------------------------------------------------
 
-# name: (supplies, parameters, release time, measurement start) in seconds
-# PD is entered from a running state: an operating point taken in power-down has no unique answer
+# name: (supplies, parameters, bench lines, event time, clock pulses) in seconds; the outputs are
+# measured 50 us after the event. HOLD is high throughout, so the clock only has to run until the
+# units have joined after the event; it then stops and quiet stretches take long steps.
+VDDA_1US = "vdda VDDA 0 PWL(0 0 1u 0 2u {vdd})"
+HELD = dict(RUNNING, hold_a=1)
+# rails from 0 V: the operating point is all zero, Newton needs no mid-rail start
+RAMPED = dict(HELD, nodeset_level=0)
+# forced collapse: a bench NMOS (2u/1u, gate through 10 kohm) pulls the core's NMOS gate N1 to
+# VSS for 3 us with the rail up, then lets go
+COLLAPSE = """vcol colg 0 PWL(0 0 10u 0 10.02u {vdd} 13u {vdd} 13.02u 0)
+rcol colg colgi 10k
+xcol xtop.xref.xcore.n1 colgi 0 0 sg13_hv_nmos w=2u l=1u ng=1"""
 START_CASES = {
-    "pd_release": (SUPPLIES, dict(RUNNING, hold_a=1, pd_b=1, t_pd="1u", pd_c=0, t_pd2="12u"), 12e-6, 62e-6),
-    "ramp_1us": ("vdda VDDA 0 PWL(0 0 1u 0 2u {vdd})\nvddl VDDL 0 {vddl}", dict(RUNNING, hold_a=1, ic_high=0),
-                 2e-6, 52e-6),
-    "ramp_100us": ("vdda VDDA 0 PWL(0 0 1u 0 101u {vdd})\nvddl VDDL 0 {vddl}", dict(RUNNING, hold_a=1, ic_high=0),
-                   101e-6, 151e-6),
-    "vddl_late": ("vdda VDDA 0 PWL(0 0 1u 0 2u {vdd})\nvddl VDDL 0 PWL(0 0 20u 0 21u {vddl})",
-                  dict(RUNNING, hold_a=1, t_rst="22u", ic_high=0), 21e-6, 71e-6),
+    # PD is entered from a running state at 1 us and released at 12 us
+    "pd_release": (SUPPLIES, dict(HELD, pd_b=1, t_pd="1u", pd_c=0, t_pd2="12u"), "", 12e-6, 18),
+    "ramp_1us": (VDDA_1US + "\nvddl VDDL 0 {vddl}", RAMPED, "", 2e-6, 6),
+    "ramp_100us": ("vdda VDDA 0 PWL(0 0 1u 0 101u {vdd})\nvddl VDDL 0 {vddl}", RAMPED, "", 101e-6, 6),
+    "vddl_late": (VDDA_1US + "\nvddl VDDL 0 PWL(0 0 20u 0 21u {vddl})", dict(RAMPED, t_rst="22u"), "", 21e-6, 26),
+    # brown-out while running: VDDA to 0.5 V from 10 to 15 us, 0.5 us edges
+    "brownout": ("vdda VDDA 0 PWL(0 {vdd} 10u {vdd} 10.5u 0.5 15u 0.5 15.5u {vdd})\nvddl VDDL 0 {vddl}",
+                 HELD, "", 15.5e-6, 6),
+    "collapse": (SUPPLIES, HELD, COLLAPSE, 13e-6, 6),
 }
+MEASURE_AFTER = 50e-6
 MEASURE_WINDOW = 1e-6
 SETTLE_BAND = 0.01
+# print step and largest step: the edges are resolved by the truncation-error control
+START_STEP = "20n"
+START_MAX_STEP = "200n"
 
 
 def settle_time(time, currents, release, final):
@@ -180,10 +196,11 @@ def settle_time(time, currents, release, final):
 
 
 def start_case(folder, name):
-    supplies, values, release, measure = START_CASES[name]
+    supplies, values, lines, release, pulses = START_CASES[name]
+    measure = release + MEASURE_AFTER
     stop = measure + MEASURE_WINDOW
     control = "\n".join([
-        f"tran 20n {stop:.6g}",
+        f"tran {START_STEP} {stop:.6g} 0 {START_MAX_STEP}",
         "let iout0 = vout0#branch",
         "let iout1 = vout1#branch",
         "let iout2 = vout2#branch",
@@ -192,7 +209,8 @@ def start_case(folder, name):
         "set wr_vecnames",
         "wrdata wave.txt iout0 iout1 iout2 iout3",
     ])
-    body = "\n".join(["* supplies", supplies, "", "* HOLD keeps the rotation still", params(**values)])
+    body = "\n".join(["* supplies", supplies, "", "* HOLD keeps the rotation still", params(**values, clk_pulses=pulses),
+                      lines])
     run(folder, name, deck(f"start: {name}", body, control))
     os.replace(os.path.join(folder, "wave.txt"), os.path.join(folder, f"{name}.txt"))
     waves = am_measure.load(os.path.join(folder, f"{name}.txt"))
@@ -204,13 +222,21 @@ def start_case(folder, name):
 
 
 def start(folder):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
         futures = {name: pool.submit(start_case, os.path.join(folder, name), name) for name in START_CASES}
         results = {name: future.result() for name, future in futures.items()}
     for name, (current, _) in results.items():
         print(f"iout_min_{name}_ua = {current * 1e6:.6g}")
     print(f"iout_min_ua = {min(current for current, _ in results.values()) * 1e6:.6g}")
     print(f"t_settle_us = {results['pd_release'][1] * 1e6:.6g}")
+
+
+def workers():
+    """Parallel ngspice runs: AM_CASES_WORKERS, else WORKERS."""
+    value = os.environ.get("AM_CASES_WORKERS", str(WORKERS))
+    if not value.isdigit() or int(value) < 1:
+        raise MeasureError(f"AM_CASES_WORKERS must be a positive whole number, not {value!r}")
+    return int(value)
 
 
 # ---- aging -------------------------------------------------------------------------

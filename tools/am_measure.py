@@ -193,23 +193,68 @@ def func_figures(waves, after):
     }
 
 
-def standby_figures(waves, before, after, disabled=0):
-    """Enabled outputs' rotation averages with one output disabled against all enabled."""
-    edges_a, means_a = rotation(waves, before)
+# standby patterns: name -> outputs disabled (EN[j] low); the bench visits them in this order
+STANDBY_PATTERNS = {"en0": (0,), "1010": (0, 2), "0101": (1, 3)}
+
+
+def pattern_shift(waves, reference, after, disabled):
+    """One enable pattern's rotation against the all-enabled one: worst enabled shift, VG step, disabled current."""
+    edges_a, means_a = reference
     edges_b, means_b = rotation(waves, after)
     if edges_b[0] < edges_a[-1]:
         raise MeasureError("the two rotations overlap")
     average_a, average_b = means_a.mean(axis=0), means_b.mean(axis=0)
-    enabled = [j for j in range(OUTPUTS) if j != disabled]
+    enabled = [j for j in range(OUTPUTS) if j not in disabled]
+    if not enabled or len(enabled) == OUTPUTS:
+        raise MeasureError(f"a standby pattern disables {len(disabled)} of {OUTPUTS} outputs")
     shift = max(abs(average_b[j] / average_a[j] - 1) * 100 for j in enabled)
     time, gate = wave(waves, "time"), wave(waves, "vg")
-    reference = window_mean(time, gate, edges_a[0], edges_a[-1])
+    level = window_mean(time, gate, edges_a[0], edges_a[-1])
     inside = (time >= edges_b[0]) & (time <= edges_b[-1])
-    return {
-        "shift_pct": float(shift),
-        "vg_step_mv": float(np.max(np.abs(gate[inside] - reference)) * 1e3),
-        "idisabled_ua": float(average_b[disabled] * 1e6),
-    }
+    return float(shift), float(np.max(np.abs(gate[inside] - level)) * 1e3), \
+        float(max(abs(average_b[j]) for j in disabled) * 1e6)
+
+
+def standby_figures(waves, before, after):
+    """Enabled outputs' rotation averages under each enable pattern against all enabled.
+
+    after maps a pattern name of STANDBY_PATTERNS to the instant its rotation starts after;
+    every pattern must be there. The worst of the patterns is the row's figure.
+    """
+    missing = [name for name in STANDBY_PATTERNS if name not in after]
+    unknown = [name for name in after if name not in STANDBY_PATTERNS]
+    if missing or unknown:
+        raise MeasureError(f"standby patterns: missing {missing}, unknown {unknown}")
+    reference = rotation(waves, before)
+    figures = {}
+    for name, disabled in STANDBY_PATTERNS.items():
+        shift, step, idle = pattern_shift(waves, reference, after[name], disabled)
+        figures[f"shift_{name}_pct"] = shift
+        figures[f"vg_step_{name}_mv"] = step
+        figures[f"idisabled_{name}_ua"] = idle
+    names = list(STANDBY_PATTERNS)
+    figures["shift_pct"] = max(figures[f"shift_{name}_pct"] for name in names)
+    figures["vg_step_mv"] = max(figures[f"vg_step_{name}_mv"] for name in names)
+    figures["idisabled_ua"] = max(figures[f"idisabled_{name}_ua"] for name in names)
+    return figures
+
+
+def pattern_times(items):
+    """NAME=SECONDS items of the command line -> {name: seconds}; garbled or repeated items fail."""
+    times = {}
+    for item in items:
+        name, sep, value = item.partition("=")
+        if not sep or name in times:
+            raise MeasureError(f"standby: bad or repeated pattern item {item!r}")
+        times[name] = seconds(value)
+    return times
+
+
+def seconds(text):
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"not a time: {text!r}")
 
 
 def line_figures(waves, low, high):
@@ -244,7 +289,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["func", "standby", "line", "pd"])
     parser.add_argument("--wave", default=None, help="waveform file (default: $SIGNOFF_DIR/wave.txt)")
-    parser.add_argument("--after", type=float, help="func: the rotation starts at the first clock edge after this")
+    parser.add_argument("--after", nargs="+", help="func: the rotation starts at the first clock edge after this; "
+                        "standby: NAME=SECONDS for each pattern (en0, 1010, 0101)")
     parser.add_argument("--before", type=float, help="standby: all outputs enabled")
     parser.add_argument("--low", type=float, help="line: rotation at 2.4 V")
     parser.add_argument("--high", type=float, help="line: rotation at 3.6 V")
@@ -259,9 +305,11 @@ def main(argv=None):
     try:
         waves = load(path)
         if args.bench == "func":
-            figures = func_figures(waves, args.after)
+            if len(args.after) != 1:
+                raise MeasureError("func takes one --after")
+            figures = func_figures(waves, seconds(args.after[0]))
         elif args.bench == "standby":
-            figures = standby_figures(waves, args.before, args.after)
+            figures = standby_figures(waves, args.before, pattern_times(args.after))
         elif args.bench == "line":
             figures = line_figures(waves, args.low, args.high)
         else:
