@@ -104,6 +104,39 @@ class Settle(unittest.TestCase):
         self.assertAlmostEqual(settle, 2e-6 * np.log(100), delta=0.05e-6)
 
 
+class StartCases(unittest.TestCase):
+    def test_workers(self):
+        print("start: parallel runs from AM_CASES_WORKERS; garbled values fail")
+        saved = os.environ.pop("AM_CASES_WORKERS", None)
+        try:
+            self.assertEqual(am_cases.workers(), am_cases.WORKERS)
+            os.environ["AM_CASES_WORKERS"] = "2"
+            self.assertEqual(am_cases.workers(), 2)
+            for bad in ("0", "two", "-1", ""):
+                os.environ["AM_CASES_WORKERS"] = bad
+                with self.assertRaises(MeasureError):
+                    am_cases.workers()
+        finally:
+            os.environ.pop("AM_CASES_WORKERS", None)
+            if saved is not None:
+                os.environ["AM_CASES_WORKERS"] = saved
+
+    def test_clock_covers_the_logic(self):
+        print("start: every case's clock runs three edges past its last reset or PD release")
+
+        def seconds(value):
+            text = str(value)
+            return float(text[:-1]) * 1e-6 if text.endswith("u") else float(text)
+
+        for name, (supplies, values, lines, event, pulses) in am_cases.START_CASES.items():
+            last_logic = seconds(values["t_rst"])
+            if values["pd_b"] == 1 and values["pd_c"] == 0:
+                last_logic = max(last_logic, seconds(values["t_pd2"]))
+            last_edge = (pulses - 0.5) * 1e-6
+            self.assertGreater(last_edge, last_logic + 3e-6, name)
+            self.assertEqual(values["hold_a"], 1, name)
+
+
 class Command(unittest.TestCase):
     def test_without_signoff_dir_fails(self):
         print("a command bench outside signoff fails")
