@@ -20,8 +20,8 @@ vddl VDDL 0 {vddl}
 .control
 * a 20 ns print step lets quiet stretches take long steps; the edges are resolved by the truncation-error control
 * rotations measured from 3.5 us (all enabled, a clock after the units join), 8.5 us (1110),
-* 13.5 us (1010) and 18.5 us (0101); largest step 100 ns
-tran 20n 22.6u 3.4u 100n
+* 13.5 us (1010) and 18.5 us (0101)
+tran 20n 22.6u 3.4u
 .include $ROOT/benches/wave.inc
 .endc
 .end

@@ -179,9 +179,9 @@ START_CASES = {
 MEASURE_AFTER = 50e-6
 MEASURE_WINDOW = 1e-6
 SETTLE_BAND = 0.01
-# print step and largest step: the edges are resolved by the truncation-error control
+# print step (and so the largest step, 20 ns): a larger largest step (100 or 200 ns) stops the
+# ramp cases with 'timestep too small' at a select input once the clock has stopped
 START_STEP = "20n"
-START_MAX_STEP = "200n"
 
 
 def settle_time(time, currents, release, final):
@@ -200,7 +200,7 @@ def start_case(folder, name):
     measure = release + MEASURE_AFTER
     stop = measure + MEASURE_WINDOW
     control = "\n".join([
-        f"tran {START_STEP} {stop:.6g} 0 {START_MAX_STEP}",
+        f"tran {START_STEP} {stop:.6g}",
         "let iout0 = vout0#branch",
         "let iout1 = vout1#branch",
         "let iout2 = vout2#branch",
