@@ -162,7 +162,7 @@ HELD = dict(RUNNING, hold_a=1)
 RAMPED = dict(HELD, nodeset_level=0)
 # forced collapse: a bench NMOS (2u/1u, gate through 10 kohm) pulls the core's NMOS gate N1 to
 # VSS for 3 us with the rail up, then lets go
-COLLAPSE = """vcol colg 0 PWL(0 0 10u 0 10.02u {vdd} 13u {vdd} 13.02u 0)
+COLLAPSE = """vcol colg 0 PWL(0 0 5u 0 5.02u {vdd} 8u {vdd} 8.02u 0)
 rcol colg colgi 10k
 xcol xtop.xref.xcore.n1 colgi 0 0 sg13_hv_nmos w=2u l=1u ng=1"""
 START_CASES = {
@@ -171,10 +171,10 @@ START_CASES = {
     "ramp_1us": (VDDA_1US + "\nvddl VDDL 0 {vddl}", RAMPED, "", 2e-6, 6),
     "ramp_100us": ("vdda VDDA 0 PWL(0 0 1u 0 101u {vdd})\nvddl VDDL 0 {vddl}", RAMPED, "", 101e-6, 6),
     "vddl_late": (VDDA_1US + "\nvddl VDDL 0 PWL(0 0 20u 0 21u {vddl})", dict(RAMPED, t_rst="22u"), "", 21e-6, 26),
-    # brown-out while running: VDDA to 0.5 V from 10 to 15 us, 0.5 us edges
-    "brownout": ("vdda VDDA 0 PWL(0 {vdd} 10u {vdd} 10.5u 0.5 15u 0.5 15.5u {vdd})\nvddl VDDL 0 {vddl}",
-                 HELD, "", 15.5e-6, 6),
-    "collapse": (SUPPLIES, HELD, COLLAPSE, 13e-6, 6),
+    # brown-out while running: VDDA to 0.5 V from 5 to 10 us, 0.5 us edges
+    "brownout": ("vdda VDDA 0 PWL(0 {vdd} 5u {vdd} 5.5u 0.5 10u 0.5 10.5u {vdd})\nvddl VDDL 0 {vddl}",
+                 HELD, "", 10.5e-6, 6),
+    "collapse": (SUPPLIES, HELD, COLLAPSE, 8e-6, 6),
 }
 MEASURE_AFTER = 50e-6
 MEASURE_WINDOW = 1e-6
