@@ -39,16 +39,16 @@ XNS   S    PD  VSS  VSS  sg13_hv_nmos w=0.5u l=2u ng=1
 * holds S low through a VDDA ramp: 0.34 pF against about 15 fF to VDDA
 XCS   S    VSS cap_cmim w=15u l=15u
 * re-arm: Q rises whenever the core current is gone (N1 low), with the rail up or not, and
-* pulls S low; the weak pull-up is the start-up's only current while running (8 to 40 nA)
-* and is cut in PD at its low end, so the long stack stays charged at VDDA (S is held low by NS)
-XQW1  QW1  VSS VDDA VDDA sg13_hv_pmos w=0.15u l=120u ng=1   ; 6 x 0.15u/120u: 14 to 40 nA; narrow: little gate charge to settle after PD
-XQW2  QW2  VSS QW1  VDDA sg13_hv_pmos w=0.15u l=120u ng=1
-XQW3  QW3  VSS QW2  VDDA sg13_hv_pmos w=0.15u l=120u ng=1
-XQW4  QW4  VSS QW3  VDDA sg13_hv_pmos w=0.15u l=120u ng=1
-XQW5  QW5  VSS QW4  VDDA sg13_hv_pmos w=0.15u l=120u ng=1
-XQW6  QW6  VSS QW5  VDDA sg13_hv_pmos w=0.15u l=120u ng=1
+* pulls S low; the weak pull-up is the start-up's only current while running (15 to 40 nA)
+* and is cut in PD at its low end, so the long stack rests at VDDA (S is held low by NS)
+XQW1  QW1  VSS VDDA VDDA sg13_hv_pmos w=0.3u l=200u ng=1   ; 6 x 200u: <= 40 nA at ff, -40 C, 3.6 V
+XQW2  QW2  VSS QW1  VDDA sg13_hv_pmos w=0.3u l=200u ng=1
+XQW3  QW3  VSS QW2  VDDA sg13_hv_pmos w=0.3u l=200u ng=1
+XQW4  QW4  VSS QW3  VDDA sg13_hv_pmos w=0.3u l=200u ng=1
+XQW5  QW5  VSS QW4  VDDA sg13_hv_pmos w=0.3u l=200u ng=1
+XQW6  QW6  VSS QW5  VDDA sg13_hv_pmos w=0.3u l=200u ng=1
 XQC   Q    PD  QW6  VDDA sg13_hv_pmos w=0.5u l=1u ng=1    ; PD cut, small gate on PD
-* N1 sense: a quarter of M1's current, 6x the pull-up at the core's 0.16 uA at slow
+* N1 sense: a quarter of M1's current, over 5x the pull-up at every corner
 XQN   Q    N1  VSS  VSS  sg13_hv_nmos w=1u l=4u ng=1
 * S pull-down: beats PM, which is off or weak while Q is high
 XMS   S    Q   VSS  VSS  sg13_hv_nmos w=0.5u l=2u ng=1
