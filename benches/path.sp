@@ -48,7 +48,7 @@ XL3 L3 L3 0 0 sg13_hv_nmos w=2u l=1u ng=1
 * 3.5 us: PARK and PRE low, SEL0 high (join S0; the dump opens on the shifter's slow edge)
 vddl VDDL 0 {vddl}
 xls VDDA VDDL 0 VDDA SEL g0s0 g0s0t am_lsel
-xld VDDA VDDL 0 VDDA PRE g0dmpb g0dmpt am_lsel
+xld VDDA VDDL 0 VDDA PARK g0dmpb g0dmpt am_lsel
 xlp VDDA VDDL 0 PARK PRE g0run g0runb g0pch g0pchb g0prkb am_lpark
 * wire on each gate-side line
 cr0 g0run 0 40f

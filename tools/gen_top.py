@@ -5,11 +5,11 @@ import os
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
-# wire loads, estimated for a 16-unit array about 120 um long: Metal2 at about 0.2 fF/um plus taps
-WIRE_FF = {"VG": 40, "VGP": 30, "SD": 30, "S": 30, "SELB": 15, "GATE_SIDE": 15}
-
-# coupling from the control lines into the analog nets, the extracted budget of the drawn array
-COUPLING_FF = {"VG": 0.3, "VGP": 0.3, "S0": 0.75, "S1": 0.75, "S2": 0.75, "S3": 0.75, "SD": 0.75, "VC": 0.75}
+# wiring outside the drawn array, whose own wires and couplings come from its extraction:
+# the runs from the array's edge to the shifters, the filter and the cascodes beside it,
+# 25 to 50 um of Metal2 at about 0.2 fF/um
+OUTSIDE_FF = {"analog": 10, "control": 5}
+ANALOG_NETS = ("VG", "VGP", "SD", "S0", "S1", "S2", "S3")
 
 
 def names(stem, count):
@@ -17,30 +17,18 @@ def names(stem, count):
 
 
 def control_lines():
-    # every switching line that crosses the array
+    # every switching line that enters the array
     lines = [f"SELB{line}" for line in range(16)] + [f"SELT{line}" for line in range(16)]
     for net in ("DMPB", "DMPT", "RUN", "RUNB", "PCH", "PCHB", "PRKB"):
         lines += [f"{net}{group}" for group in range(4)]
     return lines
 
 
-def array_wire_loads():
-    """Estimated loads and couplings of the array's nets, dropped once the drawn array is extracted."""
-    lines = ["* array wire loads, lumped at the far end until the array is drawn and extracted"]
-    lines += [f"cw_{net.lower()} {net} VSS {WIRE_FF[net]}f" for net in ("VG", "VGP", "SD")]
-    lines += [f"cw_s{j} S{j} VSS {WIRE_FF['S']}f" for j in range(4)]
-    lines += [f"cw_selb{line} SELB{line} VSS {WIRE_FF['SELB']}f" for line in range(16)]
-    lines += [f"cw_selt{line} SELT{line} VSS {WIRE_FF['SELB']}f" for line in range(16)]
-    for group in range(4):
-        lines += [f"cw_{net.lower()}{group} {net}{group} VSS {WIRE_FF['GATE_SIDE']}f"
-                  for net in ("DMPB", "DMPT", "RUN", "RUNB", "PCH", "PCHB", "PRKB")]
-
-    # Each analog net takes its whole coupling budget, shared equally by the lines that cross it.
-    lines += ["", "* control-line coupling at the extracted budget, shared equally by the crossing lines"]
-    crossing = control_lines()
-    for net, total in COUPLING_FF.items():
-        each = total / len(crossing)
-        lines += [f"ck_{net.lower()}_{line.lower()} {net} {line} {each * 1000:.2f}a" for line in crossing]
+def outside_wire_loads():
+    """Loads of the wires between the drawn array and the blocks beside it."""
+    lines = ["* wiring outside the drawn array (the array's own comes from its extraction)"]
+    lines += [f"cw_{net.lower()} {net} VSS {OUTSIDE_FF['analog']}f" for net in ANALOG_NETS]
+    lines += [f"cw_{line.lower()} {line} VSS {OUTSIDE_FF['control']}f" for line in control_lines()]
     return lines
 
 
@@ -74,12 +62,14 @@ def top():
         "* select shifters, one per drain-switch line",
     ]
     lines += [f"xlsel{line} VDDA VDDL VSS PDAB SEL{line} SELB{line} SELT{line} am_lsel" for line in range(16)]
-    lines += ["", "* dump shifters, one per group"]
-    lines += [f"xldump{group} VDDA VDDL VSS PDAB PRE{group} DMPB{group} DMPT{group} am_lsel" for group in range(4)]
+    # A parking group hands its current to SD make-before-break, as a normal handover does, and
+    # its drains stay on SD through park and pre-charge (PRE only comes while PARK is high).
+    lines += ["", "* dump shifters, one per group, on while the group is parked"]
+    lines += [f"xldump{group} VDDA VDDL VSS PDAB PARK{group} DMPB{group} DMPT{group} am_lsel" for group in range(4)]
     lines += ["", "* gate-side shifters, one per group"]
     lines += [f"xlpark{group} VDDA VDDL VSS PARK{group} PRE{group} RUN{group} RUNB{group} PCH{group} PCHB{group} "
               f"PRKB{group} am_lpark" for group in range(4)]
-    lines += [""] + array_wire_loads()
+    lines += [""] + outside_wire_loads()
     lines += ["", ".ends ankle_mirror"]
     return "\n".join(lines) + "\n"
 
