@@ -110,3 +110,71 @@ Second review
        mismatch run holds every sample to 4 ns.
      - rows overlap_min, overlap_max, overlap_min_mc. The lsel bench over 30 seeds gives an
        overlap sigma of 0.015 ns at tt, and the smallest overlap of the mc run is 6.24 ns.
+
+After the first cut
+-------------------
+
+The first cut was read and run at cases that its benches did not cover, and the plan's new
+sections (handover charge, start-up, layout of the array) were read against the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - Each handover took about 11 fC out of each output between the switch-on and switch-off
+       edges; the output spiked to 30 uA and dipped to 2 uA, ripple 497% at tt.
+     - high
+     - Two 0.48u compensating devices on each drain and dump switch, one on each side, driven
+       by the complementary line (SELT, DMPT) from a second, edge-matched output of am_lsel;
+       C_S of 1.84 pF (MOS) on each summing node. The charge per handover is -0.02 fC; the
+       ripple left comes from the 100 to 200 ps skew of the two lines.
+     - rows ripple (stretch), rotation_match; func ripple_pp_pct at every corner
+   * - H2
+     - VC, shared by every output cascode and the master's, swung 120 mV at each handover.
+     - high
+     - VC from a 5 uA NMOS follower with a level shift fed from a VBN mirror, and 1.8 pF (MOS)
+       to VDDA; PD stops every new leg.
+     - row vc_swing (func.vc_pp_mv, at most 1 mV)
+   * - H3
+     - Control lines that run along the rows couple into the analog buses once drawn, and the
+       schematic's wire loads go to VSS.
+     - high
+     - Complementary lines routed in pairs over a VDDA plate, buses between VDDA shields; the
+       whole-circuit benches simulate the extracted array.
+     - row vg_swing; am_array rows coupling_vg and coupling_summing
+   * - H4
+     - Two outputs asleep in alternate positions: two park and unpark pairs a state, the
+       enabled outputs shift 0.6 to 0.7%; the row ran EN0 low only.
+     - high
+     - The standby bench runs EN0 low, 1010 and 0101; the dump shifters follow PARK, so a
+       parking group hands over make-before-break. The charge per park and unpark pair is
+       1.2 fC (tt) against 4 fC. The dump node's level still follows the number of groups it
+       carries, and the row is not met (signoff/pending).
+     - row standby_shift (worst of three patterns); path bench q_vg_pair_fc
+   * - H5
+     - func stopped at 0.2 ns at ff, 125 C, 2.4 V and at ff, -40 C, wcs: the benches held latch
+       nodes with .ic at the corner's VDDA.
+     - high
+     - No held levels: the operating point is the reset state that the inputs force, from
+       mid-rail Newton guesses (.nodeset). Every crossing runs.
+     - func and the block benches at the four crossings (docs/crossings.md)
+   * - H6
+     - Capacitance-only extraction and the mismatch cards do not see placement, so a layout
+       fault could only show as a DRC or LVS slip.
+     - medium
+     - A gradient bench: threshold offsets of 0.05 mV/um in x and y over the drawn positions
+       read from the GDS; a planted fault swaps two tiles of different groups.
+     - row gradient_match; fault swapped_tiles
+   * - H7
+     - A core that collapses with the rail up keeps the start-up node high and never restarts
+       until PD toggles.
+     - high
+     - A sense device on the core's NMOS gate and a weak PMOS stack re-arm the start-up
+       whenever the core current is gone; one small device cuts it in PD.
+     - row ref_startup over the brown-out and forced-collapse cases of the start bench

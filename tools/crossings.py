@@ -22,6 +22,9 @@ CROSSINGS = [
 # whole circuit, then each block's shortest bench
 BENCHES = ["func", "ref", "refloop", "pdclamp", "lsel", "lpark", "path"]
 
+# benches that probe a unit's operating point by device name, which the extracted array renumbers
+SCHEMATIC = {"path"}
+
 
 def value(item):
     if isinstance(item, bool):
@@ -80,7 +83,7 @@ def main(argv=None):
     failed = 0
     for bench in args.benches:
         command = ["signoff", "sim", SCRATCH, bench, "--corner", corners, "-j", args.jobs,
-                   "--out", f"build/crossings/{bench}"]
+                   "--out", f"build/crossings/{bench}"] + (["--schematic"] if bench in SCHEMATIC else [])
         print("crossings: " + " ".join(command), flush=True)
         failed += subprocess.run(command, cwd=ROOT).returncode != 0
     print(f"crossings: {len(args.benches) - failed} benches ran, {failed} failed")

@@ -75,3 +75,105 @@ point were set to 2.4 V instead of the corner's VDDA. At fast the transient then
 above the starting rail) had run cleanly in two CI runs. The change was reverted. The operating
 point of the whole circuit still depends on these held levels, so a robust start (for example
 latches that settle to the reset state by construction) is worth a later change.
+
+## Handover charge: smaller switches alone cannot reach the budget
+Every handover took about 11 fC out of each output between the switch-on and switch-off edges,
+and the ripple read 497% at tt. The charge of a switch with a given on-resistance goes as
+L^2 / (mu R_on), so even at L = 0.5 um and 20 kohm at slow it is about 2 fC a switch, 8 fC a
+node, against about 1 fC. The charge is cancelled instead: each drain switch has two 0.48u/0.5u
+devices with drain and source shorted, one on each side, driven by the complementary line.
+
+## Handover charge: compensating device on the unit drain only
+One full-width compensating device on the unit drain gave all of the switch's charge back to
+the drain, while the switch had taken half of it from the summing node. At the off edge that half
+left through the other switch, so charge moved between outputs and the drain jumped 140 mV.
+The device is now split, one near-half-width device on each side of the switch.
+
+## am_lsel: complementary output from an inverter on the starved node
+With YT taken from an inverter on the slow node and YB from two, the two thresholds were
+crossed about 1 ns apart at the off edge, YT fell before YB rose and the summing node fell
+80 mV (ripple 246%). The slow node is now sharpened first and split into an inverter path and a
+pass-gate path of matched delay (0.7u/1.4u), so both outputs are fast on both edges. The falling
+line of the pair must lead the rising one, because a PMOS channel forms in the low part of the
+gate swing; the pass-gate size was chosen from a sweep of 0.3u to 1u.
+
+## cap_cmim on many small nodes: no operating point
+With cap_cmim on the four summing nodes, SD, VC and the shifter's delay node, gmin and source
+stepping failed and ngspice fell back on a transient operating point (func at tt 9 min instead
+of 1.5 min). Each cap_cmim carries a 55 mohm series resistor to an inner node that only a
+capacitor loads, and with gmin at 1e-15 those nodes spoil the matrix. These capacitors are HV
+MOS capacitors now (20u x 20u NMOS on each summing node, 20u x 20u PMOS from VC to VDDA, 3u x 3u
+NMOS in the shifter), each in inversion at every corner.
+
+## am_master: VC latched high at ff, 125 C, 2.4 V
+The first VC follower took its level-shift current from a unit-size PMOS on VGM. VC high starves
+the master's cascode, VGM falls, the source gives more current and VC rises further: a positive
+loop, which latched at that crossing (VG at -0.46 V, unit V_SD 47 mV). The source is now a PMOS
+mirror of a 1.25 uA VBN sink, and the path bench there reads VC 0.47 V and V_SD 0.70 V.
+
+## Standby: a parking group had no make-before-break partner
+With EN0 low the output that a parking group leaves kept the whole group current for the 6 ns
+overlap, because the dump switch turned on only with PRE: about 15 fC a state, +0.3%. The dump
+shifters now take PARK, so a parking group hands its current to SD with the same
+make-before-break as any handover and its drains stay on SD through park and pre-charge (PRE
+only comes while PARK is high). In a scratch run on the first cut's drain side this took EN0 low
+from +0.32% to +0.08%.
+
+## Standby: the dump node's level follows the number of groups it carries
+With two outputs asleep (EN = 1010 or 0101) two groups pre-charge into SD at once, and the
+enabled outputs read 2.0% high at tt (scratch bench: func with EN = 1010 from reset, extracted
+array). SD carries 0 to 15 uA while a summing node carries 5 uA, so SD sits at another level,
+and with 1.84 pF on SD and on each summing node every unpark carried the difference into the
+summing node (about 100 fC a state). Attempts, same bench at tt:
+
+| attempt | enabled outputs against all enabled |
+|---|---|
+| dump node per group (SD0 to SD3, each with its own dummy cascode, load and 1.75 pF) | -3.9%: an idle dump node sits at the zero-current level and a parking group ties it to its summing node |
+| one SD with no capacitor on it (kept) | +1.26%; the standby bench reads 0.25% (EN0 low), 1.28% (1010), 1.32% (0101) |
+| one SD held by a flipped voltage follower (a cascode at 5 uA, a 6.25 uA source, an NMOS shunt) | -0.65% and 59 uA of supply, but the run took about three times as long; not kept |
+
+The row standby_shift is not met and stays listed in signoff/pending.
+
+## Benches: no held latch levels
+Without the .ic lines the operating point at slow failed and ngspice fell back on its transient
+operating point (16 min for func). A start from a VDDA ramp worked but cost 7.8 min for func at
+slow and left the bias unsettled at 4.5 us. The benches now start from the reset state that the
+inputs force, with the former .ic nodes as .nodeset at mid-rail, which implies no state and is
+released after the first iterations. At slow the operating point from mid-rail guesses, from the
+old park levels and from their inverse agree to 1 mV on every saved node.
+
+## Standby bench: a pattern measured from the state that brings it
+That state has an unpaired park or unpark; for 0101, where all four enables flip, it sits 0.93%
+off the pattern's own steady states and hid the shift. Each pattern is measured from the state
+after it. The all-enabled reference rotation was first moved to 3.5 us to pay for that, but with
+C_S its first state still read 0.17% low there, so it is measured from 4.5 us, as func is.
+
+## am_ref: re-arming start-up
+The first re-arm stack had its six gates on PD, 0.8 pF that PDA charges through a 150 nA
+pull-up: PD entry would take tens of microseconds and the ref bench stopped at PD release. A cut
+at the stack's VDDA end left the stack floating in PD and also stopped the bench. The stack's
+gates are at VSS now and one small device cuts it at its low end. A narrower stack (0.15u/120u)
+halved the charge that settles after PD entry but stopped the vddl_late start case at tt, and was
+not kept. The cost is a slow tail after PD entry: pd_current 14.4 nA at tt and 31.7 nA at fast
+(first cut 0.2 and 16.4 nA), under the 100 nA row.
+
+## Path and lpark benches: charge per park and unpark pair
+With the drain line from an ideal 1 ns PWL the drain switch opened before the VG gate and the
+unit drain's rise pushed 11 to 12 fC into VG at park. The path bench now drives group 0 from its
+own am_lpark and am_lsel, as the top does, and subtracts the running leakage into VG (about
+1.4 nA over the array at fast). The pair then reads 1.20 fC (tt), 0.83 fC (slow) and 1.66 fC
+(fast) against 4 fC.
+
+## am_array layout
+- pSD.b: neighbouring PMOS 0.6 um apart left 0.24 um between their pSD; the gap is 0.7 um.
+- Slt.c.M3: every unit's local nets had their own bus track and the plate grew 55 um tall.
+  Local nets are keyed by their place in the unit, the same track in every tile.
+- V1.b: two pads of one net 0.15 um apart each had a Via1; close pads are joined on Metal1.
+- Control tracks at minimum pitch gave each select line about 260 fF, 100 fF of it to the
+  neighbouring track; at 0.9 um pitch and cut at their first via they are 75 to 103 fF.
+- The extracted netlist renamed the units' internal nets, and func's probe of unit 0's gate
+  failed; the internal nets are labelled in the top cell.
+- coupling_vg is 0.78 fF against 0.3 fF: 0.775 fF of it is the kit PCell's contact strip
+  0.11 um from its own gate, about 24 aF per um of switch width on each of the 32 gate-side
+  terminals on VG. Moving the gate contacts 0.5 um out changed nothing, and doubling XNG and
+  XPG doubled it. Not fixed.

@@ -1,9 +1,11 @@
 # Design review status
 
-The architecture was reviewed before any circuit was drawn, and findings R1 to R11 were folded
-into it. This table tracks each finding in the first cut of the circuit: the bench, row or run
-that shows it, and its state. Figures are from the schematic (no block is drawn yet), from
-`signoff sim` runs of the named bench at the named corner.
+The architecture was reviewed before any circuit was drawn (findings R1 to R11), again during
+the first cut (S1, S2) and after it (H1 to H7). This table tracks each finding: the bench, row
+or run that shows it, and its state. The R and S rows give the first cut's figures, from the
+schematic; the H rows give the figures of the present design, with the unit array drawn and
+extracted and the rest schematic, from `signoff sim` runs of the named bench at the named corner
+unless a CI run is named.
 
 | id | finding | shown by | state |
 |---|---|---|---|
@@ -29,3 +31,15 @@ that shows it, and its state. Figures are from the schematic (no block is drawn 
 | am_lpark | ports VDDA VDDL VSS PARK PRE RUN RUNB PCH PCHB PRKB | the gate-side controls of one group, as the array takes them |
 | am_ref | second subcircuit am_ref_core with the mirror gate split into DIO and GATE | the refloop bench breaks the loop there |
 | ankle_mirror | 20 am_lsel: 16 select lines and 4 dump lines driven from PRE | the dump switch opens with the same slow edge as a drain switch |
+
+## After the first cut
+
+| id | finding | shown by | state |
+|---|---|---|---|
+| H1 | handover charge | func ripple_pp_pct at every corner; mc rot_dev_pct | charge per handover -0.02 fC (first cut -11.4 fC); ripple 15.5% (tt), 11.6% (slow), 10.1% (fast) on the extracted array, against the stretch row's 0.5% at tt: unmet, six attempts in docs/failures.md; the mismatch run with a 20 ns overlap was not run |
+| H2 | VC unbypassed and shared | row vc_swing | met: 0.79 mV (tt), 0.29 mV (slow), 0.40 mV (fast), extracted array |
+| H3 | control-line coupling once drawn | row vg_swing; am_array rows coupling_vg, coupling_summing | unmet: unit gate 0.85 mV p-p (tt) against 0.1 mV; coupling into VG 0.78 fF against 0.3 fF and into S0 0.97 fF against 0.75 fF (extracted) |
+| H4 | standby shift depends on the enable pattern | row standby_shift over EN0 low, 1010 and 0101; path bench q_vg_pair_fc | charge per park and unpark pair met (1.20 fC tt, 0.83 slow, 1.66 fast, against 4 fC); standby_shift unmet with two outputs asleep (1.32% at tt), see docs/failures.md |
+| H5 | simulation started only from held levels | func and block benches at the four crossings | met: every whole-circuit bench starts from the reset state the inputs force; func runs at every crossing (docs/crossings.md) |
+| H6 | the array's own configuration cannot see placement | row gradient_match; fault swapped_tiles | met: 0.0026% (tt), 0.0033% (slow), 0.0021% (fast) against 0.05%; two tiles three apart swapped read 0.77% and are caught |
+| H7 | start-up not re-armed by a collapse with the rail up | start bench cases brownout and collapse, row ref_startup | met at tt (every case 5.02 uA); start-up leg 29 nA running and at most 0.05 nA in PD |
