@@ -20,22 +20,26 @@ feeds the sequencer and the level shifters' inputs.
                                              |
                          am_filtcas: R_F, C_F (10 pF) VGM -> VG;  C_P on VGP
                                              |
-  am_array: 16 units, gate to VG / VGP / VDDA (park), drain to S0..S3 or SD (dump)
+  am_array (drawn): 16 units, gate to VG / VGP / VDDA (park), drain to S0..S3 or SD (dump);
+                    each drain switch with two compensating devices on its complement line
                                              |
-  am_filtcas: output cascodes (gate VC) S_j -> OUT_j;  dummy cascode SD -> dummy load
+  am_filtcas: C_S on S_j, output cascodes (gate VC) S_j -> OUT_j;  dummy cascode SD -> load
                                              |
                                       OUT0 .. OUT3 -> loads
 
   am_seq (SystemVerilog, 1 MHz) -> SEL[15:0], PARK[3:0], PRE[3:0] (VDDL logic)
-      -> 20 x am_lsel (drain and dump switches: fast on, slow off, make-before-break)
+      -> 20 x am_lsel (SELB and SELT for the drain switches from SEL, DMPB and DMPT for the
+         dump switches from PARK: on fast, off after a delay, make-before-break)
       -> 4 x am_lpark (gate-side switches: break-before-make)
   am_pdclamp: PD translator (missing VDDL reads as power-down) and the bias-line clamps
 ```
 
 In state k, unit i feeds output (i + k) mod 4. The four units of group g = i mod 4 share their
-controls. A group whose output is disabled is parked; half a clock before it unparks (PRE), its
-gates settle on the replica line VGP while its drains run into the dummy node SD, and at the
-clock edge it joins VG and its output.
+controls. A group whose output is disabled is parked: its drains hand over to the dummy node SD
+make-before-break, as in any handover, and stay there. Half a clock before it unparks (PRE), its
+gates settle on the replica line VGP, and at the clock edge it joins VG and its output. Each
+drain switch carries two half-width devices driven by the complementary line, one on each side,
+so that the channel charge of a switch edge is given back where it was taken.
 
 ## Results
 
@@ -86,6 +90,24 @@ and the tie of two summing nodes during the overlap are the candidates. The rota
 are unaffected.
 The architecture's own target for standby_shift is 0.2%; the first cut reaches 0.29 to 0.33%.
 
+## Layout of the unit array
+
+![am_array](doc/am_array_layout.png)
+
+The unit array is drawn by layout/am_array.py from the kit's PCells: two rows of eight tiles
+with the groups in a common centroid (row A g0 g1 g2 g3 g3 g2 g1 g0, row B g3 g2 g1 g0 g0 g1 g2
+g3) and a dummy unit at each end of each row. Every tile holds the unit, its five drain-side
+switches with their compensating devices in the unit's n-well, and its gate-side switches, whose
+PMOS sit in a small n-well tied to the unit's gate. The analog buses (S0 to S3, SD, VG, VGP) run
+on Metal2 between VDDA shield tracks, a Metal3 VDDA plate covers the buses and the units, and the
+60 control lines run on Metal4 above it, each beside its complement. The array is 497 by 186 um
+(92,500 um2, reported only). Its own configuration, signoff/am_array.toml, runs the kit's KLayout
+DRC deck, LVS and a capacitance-only extraction, the array bench (the extracted array alone in
+its four static states), the project's own measure of the kit's rules LU.b and wide-metal
+spacing (tools/kit_rules.py), and the extracted coupling from switching nets into VG and the
+summing nodes. Every whole-circuit bench simulates the extracted array; the top netlist's wire
+loads cover only the wiring outside it.
+
 ## Ports
 
 | port | direction | domain | function |
@@ -94,8 +116,8 @@ The architecture's own target for standby_shift is 0.2%; the first cut reaches 0
 | VDDL | supply | 1.2 V | logic rail of the shifters' inputs and the PD translator |
 | VSS | supply | 0 V | ground |
 | SEL0..SEL15 | input | VDDL | drain-switch selects from am_seq, SEL[4g + j] joins group g to output j |
-| PARK0..PARK3 | input | VDDL | park group g (gate at VDDA, drains open) |
-| PRE0..PRE3 | input | VDDL | pre-charge group g from VGP, drains to SD |
+| PARK0..PARK3 | input | VDDL | park group g (gate at VDDA, drains on SD) |
+| PRE0..PRE3 | input | VDDL | pre-charge group g's gates from VGP (drains on SD) |
 | PD | input | VDDL | power-down, high active; VDDL missing also powers down |
 | OUT0..OUT3 | output | VDDA | 5 uA sourced into a grounded load up to 1.25 V at 2.4 V |
 
@@ -106,9 +128,9 @@ leaves k = 0 with every group parked.
 
 ## Running it
 
-You need ngspice (45 or later, with d_cosim), Icarus Verilog, Python 3 with NumPy, the
-ihp-sg13g2 kit under PDK_ROOT, and `signoff`, the sign-off command that judges the project
-against its limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF
+You need ngspice (45 or later, with d_cosim), Icarus Verilog, Python 3 with NumPy and the
+klayout module, KLayout, the ihp-sg13g2 kit under PDK_ROOT, and `signoff`, the sign-off command
+that judges the project against its limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF
 OPEN means that every failure is on the pending list in signoff/pending.
 
 Run the whole circuit at the typical corner, with the sequencer in the loop, and print its
@@ -120,10 +142,14 @@ Run the project's tests and the whole sign-off on every configuration in signoff
 
     make check
 
-`make mc` runs the mismatch bench (30 fixed seeds at typical) and `make aged` the aging case.
-`make layout`, `make model-check` and `make flow` are not built yet and fail. CI runs
-`.ci/run`, which installs what is missing, builds everything from source, runs `make check` and
-prints the pending list.
+`make layout` draws the unit array (layout/am_array.py, a klayout.db script on the kit's
+PCells, which reads the devices of each unit from cells/am_array.spice) into
+build/gds/am_array.gds, and `make plot` renders it into doc/am_array_layout.png. `make mc` runs
+the mismatch bench (30 fixed seeds at typical, or `make mc SAMPLES=100`), `make aged` the aging
+case and `make crossings` the whole circuit and each block's shortest bench at the four
+crossings of the ranges (docs/crossings.md). `make model-check` and `make flow` are not built
+yet and fail. CI runs `.ci/run`, which installs what is missing, builds everything from source,
+runs `make check` and prints the pending list.
 
 ## Benches
 

@@ -15,8 +15,11 @@ whole circuit (func) and each block's shortest bench there:
 | x_ff_cold_wcs | ff | 3.3 V | -40 C | wcs | 1.2 V |
 | x_ss_hot_bcs | ss | 3.3 V | 125 C | bcs | 1.2 V |
 
-The figures below are from one run of `python3 tools/crossings.py -j 4` on the design of this
-revision: the unit array drawn and extracted (capacitance only), every other block schematic.
+The figures below are from one run of `python3 tools/crossings.py -j 4` on the design just
+before C_S was cut from 1.75 pF to 0.47 pF (20u x 20u to 10u x 10u MOS capacitors on the summing
+nodes), with the unit array drawn and extracted (capacitance only) and every other block
+schematic. The crossings were not run again after that change; at tt it raised the ripple from
+15.5% to 30.3% and VC's swing from 0.79 to 0.91 mV, and left the outputs within 0.01%.
 The path bench probes a unit's operating point by device name, which the extracted array
 renumbers, so it runs on the schematic array (`--schematic`).
 
