@@ -132,7 +132,7 @@ sections (handover charge, start-up, layout of the array) were read against the 
      - high
      - Two 0.48u compensating devices on each drain and dump switch, one on each side, driven
        by the complementary line (SELT, DMPT) from a second, edge-matched output of am_lsel;
-       C_S of 1.84 pF (MOS) on each summing node. The charge per handover is -0.02 fC; the
+       C_S of 0.47 pF (MOS) on each summing node. The charge per handover is -0.02 fC; the
        ripple left comes from the 100 to 200 ps skew of the two lines.
      - rows ripple (stretch), rotation_match; func ripple_pp_pct at every corner
    * - H2

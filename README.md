@@ -43,52 +43,62 @@ so that the channel charge of a switch edge is given back where it was taken.
 
 ## Results
 
-Every figure below is from the schematic of every block (no block is drawn yet) with the
-estimated wire loads of cells/ankle_mirror.spice, simulated by `signoff run
-signoff/ankle_mirror.toml` in a CI run on a clean clone (verdict SIGNOFF OPEN, the open items
-being those in signoff/pending), at three corners: typical (tt, 3.3 V, 27 C), slow (ss, 2.4 V, -40 C, resistors
-and capacitors wcs, VDDL 1.08 V) and fast (ff, 3.6 V, 125 C, bcs, VDDL 1.32 V). The mismatch
-figures are over 30 fixed seeds at typical, as mean plus three sigma.
+Every figure below is from a CI run of `signoff run signoff/ankle_mirror.toml` on a clean clone
+(verdict SIGNOFF OPEN, the open items being those in signoff/pending), with the unit array drawn
+and extracted (capacitance only) and every other block from its schematic with the estimated
+wire loads of the wiring outside the array. The corners are typical (tt, 3.3 V, 27 C), slow (ss,
+2.4 V, -40 C, resistors and capacitors wcs, VDDL 1.08 V) and fast (ff, 3.6 V, 125 C, bcs, VDDL
+1.32 V). The mismatch figures are over 30 fixed seeds at typical, as mean plus three sigma.
 
 | row | bench | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| out_min: lowest output, rotation average | func | >= 2 uA | 5.024 | 3.796 | 7.282 |
-| out_max: highest output, rotation average | func | <= 12 uA | 5.024 | 3.796 | 7.282 |
+| out_min: lowest output, rotation average | func | >= 2 uA | 5.023 | 3.794 | 7.281 |
+| out_max: highest output, rotation average | func | <= 12 uA | 5.024 | 3.795 | 7.282 |
 | func_typical: deviation from 5 uA | func | <= 10% | 0.48 | | |
 | func_corners: wrong states in a rotation | func | 0 | 0 | 0 | 0 |
-| supply_current: VDDA, outputs included | func | <= 85 uA | 39.2 | (29.1) | (56.1) |
-| overlap_min / overlap_max: make-before-break | func | 4 to 20 ns | 6.30 | 8.31 | 6.90 |
-| state_match: within-state deviation | mc | <= 2% | 0.72 | | |
-| rotation_match: rotation-average deviation | mc | <= 0.2% | 0.011 | | |
-| overlap_min_mc: smallest overlap of any sample | mc | >= 4 ns | 6.24 | | |
-| line: 2.4 V against 3.6 V | line | <= 2% | 0.44 | 0.64 | 0.28 |
-| pd_current: VDDA in power-down | pd | <= 100 nA | 0.20 | 0.14 | 16.4 |
-| ref_startup: lowest output 50 us after release or ramp | start | >= 2 uA | 5.02 | 3.80 | 7.28 |
+| supply_current: VDDA, outputs included | func | <= 85 uA | 53.3 | (39.1) | (74.8) |
+| overlap_min / overlap_max: make-before-break | func | 4 to 20 ns | 7.77 / 8.10 | 9.90 / 10.39 | 8.84 / 9.14 |
+| vc_swing: VC peak-to-peak | func | <= 1 mV | 0.91 | 0.64 | 0.91 |
+| vg_swing: unit gate peak-to-peak | func | <= 0.1 mV | 0.85 (unmet) | 0.82 (unmet) | 1.05 (unmet) |
+| state_match: within-state deviation | mc | <= 2% | 0.56 | | |
+| rotation_match: rotation-average deviation | mc | <= 0.2% | 0.050 | | |
+| overlap_min_mc: smallest overlap of any sample | mc | >= 4 ns | 7.73 | | |
+| line: 2.4 V against 3.6 V | line | <= 2% | 0.57 | 0.81 | 0.35 |
+| pd_current: VDDA in power-down | pd | <= 100 nA | 14.4 | 8.1 | 42.4 |
+| ref_startup: lowest output 50 us after release, ramps, brown-out, collapse | start | >= 2 uA | no figure (unmet) | no figure (unmet) | 7.28 |
 | ref_stability: reference loop gain | refloop | <= 0.9 | 0.586 | 0.592 | 0.587 |
-| aging_drift: 30 mV on the most stressed instance | aging | <= 0.3% | 0.026 | 0.055 | 0.019 |
-| aging_drift_analog: 30 mV on the most stressed current-carrying device | aging | <= 0.3% | 0.056 | 0.090 | 0.035 |
-| standby_shift: enabled outputs with output 0 disabled | standby | <= 0.5% | 0.29 | 0.33 | 0.29 |
-| settle (stretch): within 1% after PD release | start | <= 20 us | 3.97 | 5.09 | 3.41 |
-| ripple (stretch): peak-to-peak into a diode load | func | <= 0.5% | 497 (unmet) | | |
+| aging_drift: 30 mV on the most stressed instance | aging | <= 0.3% | 0.098 | 0.189 | 0.062 |
+| aging_drift_analog: 30 mV on the most stressed current-carrying device | aging | <= 0.3% | 0.207 | 0.305 (unmet) | 0.113 |
+| standby_shift: worst of EN = 1110, 1010, 0101 | standby | <= 0.5% | 1.05 (unmet) | 1.00 (unmet) | 1.10 (unmet) |
+| gradient_match: threshold gradient over the drawn positions | gradient | <= 0.05% | 0.0026 | 0.0033 | 0.0021 |
+| settle (stretch): within 1% after PD release | start | <= 20 us | no figure | no figure | 3.35 |
+| ripple (stretch): peak-to-peak into a diode load | func | <= 0.5% | 30.3 (unmet) | (21.9) | (20.0) |
+
+The drawn array's own configuration (signoff/am_array.toml, same CI run): DRC clean, LVS
+matched, array_match 0.68% (limit 2%, 3 sigma over 30 samples), LU.b and wide-metal spacing 0
+violations, coupling from switching nets 0.78 fF into VG (limit 0.3 fF, unmet) and 0.97 fF into
+S0 (limit 0.75 fF, unmet). Both planted faults (crossed select lines, swapped tiles) are caught.
 
 Figures in parentheses are printed at corners where the row does not apply. The start bench
 holds the rotation (HOLD high), so its settle figure is the time from PD release until every
-output's current stays within 1% of its value 50 us after release, not a state mean against a
-rotation average. The aging bench
-also prints the frozen case, the same stress and shift with the rotation held (HOLD), as the
-known answer that the stress reaches the units: 1.55% (tt), 3.13% (slow) and 1.04% (fast) on
-the first scale, and 3.26%, 5.04% and 1.90% on the second. On the first scale the most
-stressed instance is a shifter's power-down footer (2.6 V of overdrive at tt), so the units
-move about 5 mV; on the second it is the triode device of the cascode bias in am_master (1.24 V
-at tt), and the units move about 11 mV. Runs of the aging bench with a 2 ns and a 20 ns print step differ by up to
-0.013%, which is taken as its numerical floor.
+output's current stays within 1% of its value 50 us after release. The start case vddl_late
+(VDDL 20 us after VDDA) stops with 'timestep too small' at the PD pin just after the VDDA ramp
+at tt and at slow, so ref_startup and settle have no figure there; it runs at fast. The aging
+bench also prints the frozen case, the same stress and shift with the rotation held (HOLD), as
+the known answer that the stress reaches the units: 1.49% (tt), 2.95% (slow) and 1.03% (fast) on the first scale, and 3.28%, 5.08% and 1.91% on the second. On the first scale the most
+stressed instance is a shifter's output device (2.6 V of overdrive at tt); on the second it is
+the triode device of the cascode bias in am_master (1.23 V at tt).
 
-The ripple row is far from met. At every handover the current into the receiving load spikes
-to about 30 uA for a fraction of a nanosecond, dips to about 2 uA during the overlap and
-recovers over about 40 ns. The cause has not been separated yet: the drain switches' gate charge
-and the tie of two summing nodes during the overlap are the candidates. The rotation averages
-are unaffected.
-The architecture's own target for standby_shift is 0.2%; the first cut reaches 0.29 to 0.33%.
+The handover charge is cancelled at its source: each drain switch carries two 0.48u devices on
+its complementary line, one on each side, and the charge that a handover moves into an output
+fell from -11.4 fC to -0.02 fC (func at tt, schematic). The ripple stretch row is still far from
+met. What is left are spikes of a few picoseconds at each edge from the 100 to 200 ps by which
+the two lines of a pair miss each other, which the summing node's capacitance C_S (0.47 pF)
+does not absorb. With C_S at 1.75 pF the ripple read 15.5% at tt, but the aged cascodes' offset,
+traded at every overlap, then moved aging_drift_analog to 0.36%. The standby shift with two
+outputs asleep is not met either: the dump node SD carries the current of every group that
+pre-charges, so its level differs from a summing node's, and every unpark carries the
+difference into the output (docs/failures.md).
 
 ## Layout of the unit array
 
@@ -161,26 +171,36 @@ shifters through DAC bridges with 0.1 ns edges and 2 kohm series resistors, like
 output. The outputs drive sg13_hv NMOS diode loads (W/L = 2/1). tools/am_measure.py reads the
 waveforms that the decks write and prints the figures; it has its own tests in tests/.
 
-| bench | what it runs | simulated per run | runs in CI | wall time per run in CI |
-|---|---|---|---|---|
-| func | whole circuit, settle, one rotation | 8.6 us | 3 corners, and 3 more for the planted fault | 1.5 min (tt), 3 min (slow) |
-| mc | func with mismatch | 8.6 us | 30 samples at tt | 1.9 min |
-| standby | one rotation all enabled, one with EN0 low | 14.6 us | 3 | 4 to 7 min |
-| line | one rotation at 2.4 V, one at 3.6 V | 14.6 us | 3 | 4 to 9 min |
-| pd | run, power-down, currents 26 to 31 us after PD | 35 us | 3 | 3 to 7 min |
-| start | PD release, 1 us and 100 us VDDA ramps, VDDL late, rotation held | 53 to 152 us, four runs at once | 3 | 3.5 to 8 min |
-| aging | stress rotating and frozen with EN0 low, references, four aged runs | 53 us in eight runs, four at once | 3 | 8 to 15 min |
-| refloop | am_ref_core, loop broken at the mirror gate, .ac | | 3 | under 1 s |
+| bench | what it runs | simulated per run | runs in CI |
+|---|---|---|---|
+| func | whole circuit, settle, one rotation | 8.6 us | 3 corners, and 3 more for the planted fault |
+| mc | func with mismatch | 8.6 us | 30 samples at tt |
+| standby | one rotation all enabled, then one each with EN = 1110, 1010 and 0101 | 23.6 us | 3 |
+| line | one rotation at 2.4 V, one at 3.6 V | 14.6 us | 3 |
+| pd | run, power-down, currents 26 to 31 us after PD | 35 us | 3 |
+| start | PD release, 1 us and 100 us VDDA ramps, VDDL late, a brown-out to 0.5 V and a forced collapse of the reference, rotation held, four runs at once | six runs | 3 |
+| aging | stress rotating and frozen with EN0 low, references, four aged runs, four at once | eight runs | 3 |
+| refloop | am_ref_core, loop broken at the mirror gate, .ac | | 3 |
+| gradient | the extracted array alone in its four static states with a threshold gradient over the drawn positions | operating points | 3, and 3 more for the planted layout fault |
+| array (signoff/am_array.toml) | the extracted array alone in its four static states with the master and cascodes | operating points | 30 samples at tt |
+| kit_rules, coupling (signoff/am_array.toml) | the project's measure of LU.b and wide-metal spacing on the GDS; extracted coupling into VG and the summing nodes | | once |
 
-The rate measured on func at tt is about 10 s of CPU per simulated microsecond with the whole
-circuit switching, and about half that while the rotation is held. The whole of CI took 27 to 28
-minutes on 8 cores (175 to 182 CPU minutes) in two clean-clone runs, with the wall times above taken under that load.
-ref, pdclamp, lsel, lpark and path are block benches that no row uses, for work on one block:
-`signoff sim signoff/ankle_mirror.toml lsel --corner slow` runs one of them.
+func takes about 2.5 min of CPU at each corner with the drawn array and the compensated
+switches (1 min 42 s for the first cut at tt); the sparse solver KLU saves about a fifth of that.
+The whole of CI took 35 and 36.5 minutes on 8 cores and 222 and 245 CPU-minutes in two clean-clone runs, over the
+200 CPU-minutes that a two-core machine allows within CI's 120 minutes; mc (about 75
+CPU-minutes), start and aging are the largest parts. ref, pdclamp, lsel, lpark and path are
+block benches that no row uses, for work on one block: `signoff sim signoff/ankle_mirror.toml
+lsel --corner slow` runs one of them. `make crossings` runs them with func at the four
+crossings (docs/crossings.md).
 
 ## Status
 
-The figures above are from the schematic with estimated wire loads; no block is drawn yet. What
-is not met or not built yet is listed, with its reason, in signoff/pending. The design review
-and its cases are in doc/design_review.rst, their state in docs/review.md, and each design
-failure met on the way in docs/failures.md.
+The unit array is drawn and extracted; every other block is schematic. What is not met or not
+built yet is listed, with its reason, in signoff/pending: the standby shift with two outputs
+asleep, the unit gate's swing, the start case with VDDL late at tt and slow, the analog aging
+scale at slow, the array's extracted coupling into VG and the summing nodes, the ripple stretch
+row, the 100-sample and the stretched-overlap mismatch runs, and the model, the sequencer's
+bench, reset test and flow, the model and logic faults and the datasheet. The design review and
+its cases are in doc/design_review.rst, their state in docs/review.md, the crossings in
+docs/crossings.md, and each design failure met on the way in docs/failures.md.

@@ -177,3 +177,19 @@ own am_lpark and am_lsel, as the top does, and subtracts the running leakage int
   0.11 um from its own gate, about 24 aF per um of switch width on each of the 32 gate-side
   terminals on VG. Moving the gate contacts 0.5 um out changed nothing, and doubling XNG and
   XPG doubled it. Not fixed.
+
+## Aging: C_S trades the aged cascodes' offset between outputs
+With C_S at 1.75 pF (20u x 20u) on each summing node the ripple read 15.5% at tt, but
+aging_drift_analog rose to 0.36% at tt (0.056% for the first cut). Output 0's cascode carries
+no current while output 0 is disabled, so it ages less than the others, and at every overlap
+two summing nodes at levels that differ by that offset are tied and trade C_S times it as
+charge. At 0.47 pF (10u x 10u) the row reads 0.21% at tt and 0.11% at fast, but 0.305% at slow,
+just over its 0.3%, and the ripple reads 30.3% at tt. The slow figure is listed as unmet.
+
+## Start bench: the case vddl_late stops after the drain side was merged
+With VDDL arriving 20 us after VDDA the transient stops at tt and at slow with 'timestep too
+small' at the PD pin, 10 ns after the 1 us VDDA ramp ends (2.01 us), with and without the KLU
+solver and with 20 fF of wire on the pin. The same case ran at tt on the re-arming start-up
+before the compensated drain side and the VC follower were merged, and it runs at fast now.
+A narrower re-arm stack had stopped the same case at the same node earlier. The cause has not
+been found; ref_startup is listed as unmet.
