@@ -43,3 +43,15 @@ unless a CI run is named.
 | H5 | simulation started only from held levels | func and block benches at the four crossings | met: every whole-circuit bench starts from the reset state the inputs force; func runs at every crossing (docs/crossings.md) |
 | H6 | the array's own configuration cannot see placement | row gradient_match; fault swapped_tiles | met: 0.0026% (tt), 0.0033% (slow), 0.0021% (fast) against 0.05%; two tiles three apart swapped read 0.77% and are caught |
 | H7 | start-up not re-armed by a collapse with the rail up | start bench cases brownout and collapse, row ref_startup | the brown-out (VDDA to 0.5 V for 5 us) and forced-collapse cases restart: 7.28 uA at fast in CI, and 5.02 uA at tt before the drain side was merged; the case vddl_late now stops at tt and slow (signoff/pending); start-up leg 15 to 38 nA running and at most 0.05 nA in PD (ref bench, corners and crossings) |
+
+## Code read after the last CI run
+
+Read once more: benches/array.sp, benches/top.inc, tools/am_gradient.py, tests/test_measure.py
+(the Swings tests), cells/am_lsel.spice and cells/am_master.spice. Left as they are, because each
+mend changes code that the last clean-clone CI run exercised and no second run fitted:
+- tools/am_gradient.py opens the GDS with the same checks as tools/kit_rules.py's load(); the
+  gradient bench could call load() instead.
+- layout/am_units.py joins SPICE continuation lines with the same loop as
+  tools/am_cases.py's read_subckts(); one reader would serve both.
+- Two Swings tests in tests/test_measure.py build the same waveform with different swings and
+  could share one helper call with a loop over the two cases.
