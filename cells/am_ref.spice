@@ -40,14 +40,15 @@ XNS   S    PD  VSS  VSS  sg13_hv_nmos w=0.5u l=2u ng=1
 XCS   S    VSS cap_cmim w=15u l=15u
 * re-arm: Q rises whenever the core current is gone (N1 low), with the rail up or not, and
 * pulls S low; the weak pull-up is the start-up's only current while running (15 to 40 nA)
-* and is cut in PD at its low end, so the long stack rests at VDDA (S is held low by NS)
-XQW1  QW1  VSS VDDA VDDA sg13_hv_pmos w=0.3u l=200u ng=1   ; 6 x 200u: <= 40 nA at ff, -40 C, 3.6 V
-XQW2  QW2  VSS QW1  VDDA sg13_hv_pmos w=0.3u l=200u ng=1
-XQW3  QW3  VSS QW2  VDDA sg13_hv_pmos w=0.3u l=200u ng=1
-XQW4  QW4  VSS QW3  VDDA sg13_hv_pmos w=0.3u l=200u ng=1
-XQW5  QW5  VSS QW4  VDDA sg13_hv_pmos w=0.3u l=200u ng=1
-XQW6  QW6  VSS QW5  VDDA sg13_hv_pmos w=0.3u l=200u ng=1
-XQC   Q    PD  QW6  VDDA sg13_hv_pmos w=0.5u l=1u ng=1    ; PD cut, small gate on PD
+* and is cut in PD at its low end by QC, while QH ties QW to VDDA, so QW has no current in PD
+* One long device, not a stack: a stack's inner nodes (about 1 fF, no other path) fell to -18 V
+* on a VDDA ramp in PD, as the channel charge model drew its drain share from them
+XQW   QW   VSS VDDA VDDA sg13_hv_pmos w=0.3u l=1200u ng=1  ; <= 40 nA at ff, -40 C, 3.6 V
+* QW follows a VDDA ramp: 0.15 pF against the channel's drain share before QH conducts
+XCQW  VDDA QW  cap_cmim w=10u l=10u
+XQC   Q    PD  QW   VDDA sg13_hv_pmos w=0.5u l=1u ng=1    ; PD cut, small gate on PD
+XQH   QW   PDB VDDA VDDA sg13_hv_pmos w=0.5u l=1u ng=1    ; QW to VDDA in PD
+XQL   Q    PD  VSS  VSS  sg13_hv_nmos w=0.5u l=2u ng=1    ; Q defined low in PD
 * N1 sense: a quarter of M1's current, over 5x the pull-up at every corner
 XQN   Q    N1  VSS  VSS  sg13_hv_nmos w=1u l=4u ng=1
 * S pull-down: beats PM, which is off or weak while Q is high
