@@ -39,13 +39,8 @@ class Device:
         return (self.model, round(self.w, 4), round(self.l, 4), self.ng)
 
 
-def read_array(path, name="am_array"):
-    """Ports and transistors of the subcircuit, in the order written."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise NetlistError(f"{path}: {error}")
+def spice_lines(text):
+    """A SPICE text's statements: continuations joined, comments and blank lines dropped."""
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].rstrip()
@@ -53,8 +48,18 @@ def read_array(path, name="am_array"):
             lines[-1] += " " + line[1:]
         elif line.strip() and not line.lstrip().startswith("*"):
             lines.append(line.strip())
+    return lines
+
+
+def read_array(path, name="am_array"):
+    """Ports and transistors of the subcircuit, in the order written."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise NetlistError(f"{path}: {error}")
     ports, found, inside = None, [], False
-    for line in lines:
+    for line in spice_lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt" and len(words) > 1 and words[1].lower() == name:

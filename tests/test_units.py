@@ -32,6 +32,13 @@ def write(text):
 
 
 class Units(unittest.TestCase):
+    def test_spice_lines(self):
+        print("units: continuations joined, comments and blank lines dropped")
+        text = "* title\nXA d g s b sg13_hv_pmos w=1u ; inline\n\n+ l=2u\n  * indented comment\n+ ng=1\n.ends\n"
+        self.assertEqual(am_units.spice_lines(text),
+                         ["XA d g s b sg13_hv_pmos w=1u  l=2u  ng=1", ".ends"])
+        self.assertEqual(am_units.spice_lines(""), [])
+
     def test_small(self):
         print("units: devices joined by internal nets, the largest PMOS as the unit, dummies apart")
         ports, found = am_units.read_array(write(SMALL))

@@ -13,6 +13,9 @@ import numpy as np
 import am_measure
 from am_measure import MeasureError
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
+import am_units  # noqa: E402
+
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 DEVICES = ("sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_lv_nmos")
 NGSPICE_MINUTES = 30
@@ -40,15 +43,8 @@ def read(path):
 
 def read_subckts(text):
     """Subcircuits of a SPICE text: name -> (ports, [(instance, nodes, model)])."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
     subckts, current = {}, None
-    for line in lines:
+    for line in am_units.spice_lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
