@@ -85,6 +85,13 @@ class Gradient(unittest.TestCase):
         with self.assertRaises(am_gradient.GradientError):
             am_gradient.positions(os.path.join(self.folder, "none.gds"), self.units)
 
+    def test_garbled_gds_fails(self):
+        path = os.path.join(self.folder, "garbled.gds")
+        with open(path, "wb") as handle:
+            handle.write(b"not a stream file")
+        with self.assertRaises(am_gradient.GradientError):
+            am_gradient.positions(path, self.units)
+
     def test_offsets_by_group(self):
         print("gradient: each renumbered unit gets a shift of its own group, 0.05 mV/um from the centre")
         gds = write_gds(self.folder, self.places())

@@ -17,6 +17,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, ".."))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 import am_units  # noqa: E402
+import kit_rules  # noqa: E402
 
 GDS = os.path.join(ROOT, "build", "gds", "am_array.gds")
 DECK = os.path.join(ROOT, "benches", "array.sp")
@@ -31,19 +32,14 @@ class GradientError(Exception):
 
 def positions(path, units):
     """{unit device name: (x, y) um} of the unit cells drawn in the GDS."""
-    import klayout.db as db
     if not os.path.isfile(path):
         raise GradientError(f"{path}: no such file (make layout)")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise GradientError(f"{path}: {error}")
-    top = layout.top_cells()
-    if len(top) != 1:
-        raise GradientError(f"{path}: {len(top)} top cells")
+        layout, top = kit_rules.load(path)
+    except kit_rules.RuleError as error:
+        raise GradientError(str(error))
     found = {}
-    for inst in top[0].each_inst():
+    for inst in top.each_inst():
         name = layout.cell(inst.cell_index).name
         if not name.startswith(CELL_PREFIX):
             continue
