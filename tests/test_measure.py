@@ -216,19 +216,14 @@ def with_swings(waves, vc_pp, vgate_pp, glitch_at=None):
 
 
 class Swings(unittest.TestCase):
-    def test_known_answer(self):
-        print("VC and unit-gate swings of known peak-to-peak")
-        waves = with_swings(synthetic(flat([5, 5, 5, 5])), 2e-3, 0.1e-3)
-        figures = am_measure.handover_figures(waves, 0.4e-6)
-        self.assertAlmostEqual(figures["vc_pp_mv"], 2.0, delta=0.01)
-        self.assertAlmostEqual(figures["vg_pp_mv"], 0.1, delta=0.001)
-
-    def test_factor_two_and_no_swap(self):
-        print("a doubled swing reads double; VC and the gate are not swapped")
-        waves = with_swings(synthetic(flat([5, 5, 5, 5])), 1e-3, 4e-3)
-        figures = am_measure.handover_figures(waves, 0.4e-6)
-        self.assertAlmostEqual(figures["vc_pp_mv"], 1.0, delta=0.01)
-        self.assertAlmostEqual(figures["vg_pp_mv"], 4.0, delta=0.01)
+    def test_known_answer_both_orders(self):
+        print("VC and unit-gate swings of known peak-to-peak, each the larger once (a factor of 2 or a swap)")
+        for vc_pp, vgate_pp in ((2e-3, 0.1e-3), (1e-3, 4e-3)):
+            with self.subTest(vc_pp=vc_pp, vgate_pp=vgate_pp):
+                waves = with_swings(synthetic(flat([5, 5, 5, 5])), vc_pp, vgate_pp)
+                figures = am_measure.handover_figures(waves, 0.4e-6)
+                self.assertAlmostEqual(figures["vc_pp_mv"], vc_pp * 1e3, delta=0.0025 * vc_pp * 1e3)
+                self.assertAlmostEqual(figures["vg_pp_mv"], vgate_pp * 1e3, delta=0.0025 * vgate_pp * 1e3)
 
     def test_glitch_inside_and_outside(self):
         print("a 50 mV glitch counts inside the rotation, not before it")
