@@ -4,7 +4,7 @@ CONFIG := signoff/ankle_mirror.toml
 RTL := rtl/am_seq.sv rtl/am_seq_cosim.sv
 VVP := build/rtl/am_seq_cosim.vvp
 
-.PHONY: all rtl sim mc aged crossings test check layout plot model-check flow clean
+.PHONY: all rtl sim mc aged crossings overlap test check layout plot model-check flow clean
 
 all: rtl
 
@@ -31,6 +31,11 @@ aged: rtl
 # whole circuit and each block's shortest bench at the four crossings, outside CI
 crossings: rtl
 	python3 tools/crossings.py
+
+# the overlap stretched to about 20 ns by a scratch am_lsel (wider XCW only): func at tt,
+# then mc with 30 samples, outside CI; results in build/overlap/
+overlap: rtl layout
+	python3 tools/overlap.py func mc --samples $(SAMPLES) -j 4
 
 # measurement scripts
 test:

@@ -45,25 +45,42 @@ def table(header, entries):
     return "\n".join(lines) + "\n"
 
 
+def project_tables(config, title, no_liberty, cells=None):
+    """A scratch configuration's head and the project's library, spice, cells and benches."""
+    parts = [f"# {title}, never committed.\n",
+             'kind = "models"\nkit = "ihp-sg13g2"\n',
+             table("[models]", {"no_liberty": no_liberty})]
+    for section in ("library", "spice"):
+        if section in config:
+            parts.append(table(f"[{section}]", config[section]))
+    for cell in config.get("cell", []) if cells is None else cells:
+        parts.append(table("[[cell]]", cell))
+    for bench in config.get("bench", []):
+        parts.append(table("[[bench]]", bench))
+    return parts
+
+
 def scratch():
     """The project's configuration without its locked include, with the crossings as corners."""
     with open(os.path.join(ROOT, SOURCE), "rb") as handle:
         config = tomllib.load(handle)
-    parts = ["# Scratch configuration for the crossings; written by tools/crossings.py, never committed.\n",
-             'kind = "models"\nkit = "ihp-sg13g2"\n',
-             table("[models]", {"no_liberty": "crossings: block benches and the whole circuit only"})]
-    for section in ("library", "spice"):
-        if section in config:
-            parts.append(table(f"[{section}]", config[section]))
-    for cell in config.get("cell", []):
-        parts.append(table("[[cell]]", cell))
-    for bench in config.get("bench", []):
-        parts.append(table("[[bench]]", bench))
+    parts = project_tables(config, "Scratch configuration for the crossings; written by tools/crossings.py",
+                           "crossings: block benches and the whole circuit only")
     for corner in CROSSINGS:
         entries = {key: entry for key, entry in corner.items() if key != "vddl"}
         entries["params"] = {"vddl": corner["vddl"]}
         parts.append(table("[[corner]]", entries))
     return "\n".join(parts)
+
+
+def run_all(label, commands):
+    """Each signoff command in turn, from the project's root; 1 if any failed."""
+    failed = 0
+    for command in commands:
+        print(f"{label}: " + " ".join(command), flush=True)
+        failed += subprocess.run(command, cwd=ROOT).returncode != 0
+    print(f"{label}: {len(commands) - failed} benches ran, {failed} failed")
+    return 1 if failed else 0
 
 
 def main(argv=None):
@@ -80,14 +97,10 @@ def main(argv=None):
     if args.write_only:
         return 0
     corners = ",".join(corner["name"] for corner in CROSSINGS)
-    failed = 0
-    for bench in args.benches:
-        command = ["signoff", "sim", SCRATCH, bench, "--corner", corners, "-j", args.jobs,
-                   "--out", f"build/crossings/{bench}"] + (["--schematic"] if bench in SCHEMATIC else [])
-        print("crossings: " + " ".join(command), flush=True)
-        failed += subprocess.run(command, cwd=ROOT).returncode != 0
-    print(f"crossings: {len(args.benches) - failed} benches ran, {failed} failed")
-    return 1 if failed else 0
+    commands = [["signoff", "sim", SCRATCH, bench, "--corner", corners, "-j", args.jobs,
+                 "--out", f"build/crossings/{bench}"] + (["--schematic"] if bench in SCHEMATIC else [])
+                for bench in args.benches]
+    return run_all("crossings", commands)
 
 
 if __name__ == "__main__":
