@@ -19,13 +19,13 @@ class Overlap(unittest.TestCase):
 
     def test_only_xcw_changes(self):
         print("overlap: the scratch cell differs from the product's in XCW's width alone")
-        stretched = overlap.stretched_cell(self.text, 11).splitlines()
+        stretched = overlap.stretched_cell(self.text, 24).splitlines()
         product = self.text.splitlines()
         self.assertEqual(len(stretched), len(product))
         changed = [(a, b) for a, b in zip(product, stretched) if a != b]
         self.assertEqual(len(changed), 1)
         self.assertTrue(changed[0][0].startswith("XCW VSS W VSS VSS sg13_hv_nmos w=3u l=3u"))
-        self.assertTrue(changed[0][1].startswith("XCW VSS W VSS VSS sg13_hv_nmos w=11u l=3u ng=1"))
+        self.assertTrue(changed[0][1].startswith("XCW VSS W VSS VSS sg13_hv_nmos w=24u l=3u ng=1"))
 
     def test_missing_or_doubled_xcw_fails(self):
         line = next(line for line in self.text.splitlines() if line.startswith("XCW"))

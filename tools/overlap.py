@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Stretched-overlap variant: the rotation's share of the summing-node tie, outside CI.
+"""overlap: the drain-switch overlap stretched to about 20 ns at tt, outside CI.
 
 The drain switches hand over make-before-break; am_lsel sets the overlap by the delay
-capacitor XCW on its node W, charged by the starved pull-up XM7. This script writes a scratch
+capacitor XCW on its node W, charged by the starved pull-up XM7. Stretching the overlap
+gives the summing-node tie's share of the rotation mismatch, against the product's own mc with
+the same seeds. This script writes a scratch
 copy of am_lsel under build/overlap/ with XCW wider, and only that changed, and a scratch
 configuration (the project's cells and benches, tt from the lock as a plain corner, the mc
 rows with their samples, no locked include) that simulates the scratch cell in place of the
@@ -33,9 +35,10 @@ LIMITS = "signoff/ankle_mirror.limits.toml"
 CELL = "cells/am_lsel.spice"
 FOLDER = "build/overlap"
 
-# XCW w in um (l = 3 um as drawn): the product's 3 um gives 7 to 8 ns at tt; 11 um gives
-# about 20 ns (func at tt, extracted array)
-XCW_W_UM = 11.0
+# XCW w in um (l = 3 um as drawn); overlap min to max over a rotation, func at tt, extracted
+# array: 3 um 7.8 to 8.1 ns, 10 um 12.0 to 12.3, 13 um 13.8 to 14.1, 22 um 19.0 to 19.3,
+# 24 um 20.2 to 20.4
+XCW_W_UM = 24.0
 
 # the delay capacitor's line in cells/am_lsel.spice
 XCW = re.compile(r"^(XCW VSS W VSS VSS sg13_hv_nmos w=)([0-9.]+)u( l=3u ng=1)(.*)$", re.M)
