@@ -34,6 +34,12 @@ class Netlist(unittest.TestCase):
         self.assertAlmostEqual(areas["xtop.xarray.xsw0"], 0.5)
         self.assertAlmostEqual(areas["xtop.xload"], 2.0)
 
+    def test_saved_nets(self):
+        print("aging: the stress run saves drain, gate and source nets, not ground or a bulk alone")
+        found = [("xtop.xa", "sg13_hv_pmos", {"d": "xtop.d0", "g": "xtop.vg", "s": "vdda", "b": "xtop.nw"}, 1.0),
+                 ("xtop.xb", "sg13_hv_nmos", {"d": "xtop.d0", "g": "xtop.d0", "s": "0", "b": "0"}, 1.0)]
+        self.assertEqual(am_cases.nets_to_save(found), ["vdda", "xtop.d0", "xtop.vg"])
+
     def test_units_schematic(self):
         self.assertEqual(am_cases.array_units(am_cases.top_devices([NETLIST])), {"xtop.xarray.xmu0"})
 

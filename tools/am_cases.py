@@ -29,6 +29,10 @@ CARRYING = (r"\.xmaster\.x(mm|mp)\d+$", r"\.xmaster\.x(cm|cp|b\d)$",
 ARRAY = ".xarray."
 
 AGING_MV = 30.0
+# mean window of the frozen runs: the outputs still rise 0.1% a microsecond in common mode
+# after the units join at 2.5 us, but their ratios to the four-output mean hold within 1e-5
+# from 3 us on (base_frozen, tt)
+FROZEN_WINDOW = (3.0e-6, 3.5e-6)
 
 
 # ---- netlists ----------------------------------------------------------------------
@@ -332,8 +336,8 @@ def drift_pct(before, after):
 
 
 def nets_to_save(found):
-    nets = sorted({net for _, _, nodes, _ in found for net in nodes.values() if net != "0"})
-    return nets
+    """The nets that stress reads: drain, gate and source of every transistor (no bulk)."""
+    return sorted({nodes[pin] for _, _, nodes, _ in found for pin in "dgs" if nodes[pin] != "0"})
 
 
 def aging_run(folder, name, values, stop, saves=(), alter_lines="", start=None):
@@ -367,20 +371,24 @@ def aging(folder):
     saves = nets_to_save(found)
     disabled = dict(RUNNING, en0_a=0, en0_b=0)
     frozen = dict(RUNNING, hold_a=1)
+    # re-measured rotation from 4.5 us, as func (at slow the outputs still settle by 0.09%
+    # from 3.5 to 4.5 us); the stress rotation is the first after the units join at 2.5 us:
+    # its duty is an overdrive mean, which a settling of a few mV moves by well under 1%
     rotate_after, rotate_stop = 4.4e-6, 8.6e-6
-    # the frozen runs are static after the units join at 2.5 us: one clock of window is enough
-    frozen_window = (3.5e-6, 4.5e-6)
-    frozen_stop = 4.6e-6
+    stress_after, stress_stop = 2.4e-6, 6.6e-6
+    # frozen runs: one window, FROZEN_WINDOW
+    frozen_window = FROZEN_WINDOW
+    frozen_stop = FROZEN_WINDOW[1] + 0.1e-6
 
     # stress with output 0 disabled, rotating and frozen; the unaged references beside them
     first = {
-        "stress_rotating": (disabled, rotate_stop, dict(saves=saves)),
-        "stress_frozen": (dict(disabled, hold_a=1), frozen_stop, dict(saves=saves)),
-        "base_rotating": (RUNNING, rotate_stop, dict(start=4e-6)),
+        "stress_rotating": (disabled, stress_stop, dict(saves=saves, start=stress_after)),
+        "stress_frozen": (dict(disabled, hold_a=1), frozen_stop, dict(saves=saves, start=frozen_window[0] - 0.1e-6)),
+        "base_rotating": (RUNNING, rotate_stop, dict(start=rotate_after)),
         "base_frozen": (frozen, frozen_stop, {}),
     }
     waves = parallel(folder, first)
-    edges = am_measure.clock_edges(waves["stress_rotating"], rotate_after)[:5]
+    edges = am_measure.clock_edges(waves["stress_rotating"], stress_after)[:5]
     if len(edges) < 5:
         raise MeasureError("stress run shorter than one rotation")
     duty = {"rotating": stress(waves["stress_rotating"], found, edges[0], edges[-1]),
@@ -398,7 +406,7 @@ def aging(folder):
             scales[label, case] = (worst, per_volt)
             lines = alters(found, duty[case], per_volt)
             if case == "rotating":
-                second[f"aged{label}_rotating"] = (RUNNING, rotate_stop, dict(alter_lines=lines, start=4e-6))
+                second[f"aged{label}_rotating"] = (RUNNING, rotate_stop, dict(alter_lines=lines, start=rotate_after))
             else:
                 second[f"aged{label}_frozen"] = (frozen, frozen_stop, dict(alter_lines=lines))
     waves = parallel(folder, second)
@@ -418,8 +426,8 @@ def aging(folder):
 
 
 def parallel(folder, runs):
-    """Run several aging decks at once, each in its own folder, one ngspice thread each."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    """Run several aging decks at once (AM_CASES_WORKERS, else WORKERS), each in its own folder, one ngspice thread each."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
         futures = {name: pool.submit(aging_run, os.path.join(folder, name), name, values, stop, **options)
                    for name, (values, stop, options) in runs.items()}
         return {name: future.result() for name, future in futures.items()}
