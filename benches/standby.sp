@@ -17,8 +17,8 @@ vddl VDDL 0 {vddl}
 .param en2_a=1 en2_b=0 t_en2=10.6u en2_c=1 t_en2c=15.6u
 .param en3_a=1 en3_b=1 t_en3=10.6u en3_c=0 t_en3c=15.6u
 
-* the shift is a charge balance over the pattern changes: reltol 5e-4 moves it 0.012 points
-* against 1e-4 (tt), so this bench keeps a tighter reltol than [spice] options
+* the shift is a charge balance over the pattern changes: against reltol 1e-4 at tt, 5e-4
+* moves it 0.012 points and 3e-4 0.007, so this bench keeps 3e-4 over [spice] options
 .option reltol=3e-4
 
 .control
