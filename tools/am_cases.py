@@ -373,7 +373,7 @@ def aging(folder):
     frozen = dict(RUNNING, hold_a=1)
     # re-measured rotation from 4.5 us, as func (at slow the outputs still settle by 0.09%
     # from 3.5 to 4.5 us); the stress rotation is the first after the units join at 2.5 us:
-    # its duty is an overdrive mean, which a settling of a few mV moves by well under 1%
+    # its duty is an overdrive mean (tt: the drift figures moved under 0.003 points with it)
     rotate_after, rotate_stop = 4.4e-6, 8.6e-6
     stress_after, stress_stop = 2.4e-6, 6.6e-6
     # frozen runs: one window, FROZEN_WINDOW
@@ -426,7 +426,7 @@ def aging(folder):
 
 
 def parallel(folder, runs):
-    """Run several aging decks at once (AM_CASES_WORKERS, else WORKERS), each in its own folder, one ngspice thread each."""
+    """Run several aging decks at once (workers()), each in its own folder, one ngspice thread each."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
         futures = {name: pool.submit(aging_run, os.path.join(folder, name), name, values, stop, **options)
                    for name, (values, stop, options) in runs.items()}
