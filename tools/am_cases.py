@@ -371,11 +371,11 @@ def aging(folder):
     saves = nets_to_save(found)
     disabled = dict(RUNNING, en0_a=0, en0_b=0)
     frozen = dict(RUNNING, hold_a=1)
-    # re-measured rotation from 4.5 us, as func (at slow the outputs still settle by 0.09%
-    # from 3.5 to 4.5 us); the stress rotation is the first after the units join at 2.5 us:
-    # its duty is an overdrive mean (tt: the drift figures moved under 0.003 points with it)
+    # stress and re-measured rotations from 4.5 us, as func: at slow the outputs still settle
+    # by 0.09% from 3.5 to 4.5 us, and a stress rotation from the join at 2.5 us moved
+    # drift_analog at slow by -0.007 points, across its limit
     rotate_after, rotate_stop = 4.4e-6, 8.6e-6
-    stress_after, stress_stop = 2.4e-6, 6.6e-6
+    stress_after, stress_stop = rotate_after, rotate_stop
     # frozen runs: one window, FROZEN_WINDOW
     frozen_window = FROZEN_WINDOW
     frozen_stop = FROZEN_WINDOW[1] + 0.1e-6
