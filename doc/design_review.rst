@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before and during the first cut, by reading it against the
 specification and working concrete cases through it. Each fault that held is listed here with
 its failing case, its severity, the fix that the design carries and the bench or row that covers
-it. The state of each item in the circuit as built is tracked in ``docs/review.md``.
+it. The state of each item in the circuit as built is tracked in ``doc/review.md``.
 
 First review
 ------------
@@ -163,7 +163,7 @@ sections (handover charge, start-up, layout of the array) were read against the 
      - high
      - No held levels: the operating point is the reset state that the inputs force, from
        mid-rail Newton guesses (.nodeset). Every crossing runs.
-     - func and the block benches at the four crossings (docs/crossings.md)
+     - func and the block benches at the four crossings (doc/crossings.md)
    * - H6
      - Capacitance-only extraction and the mismatch cards do not see placement, so a layout
        fault could only show as a DRC or LVS slip.

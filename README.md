@@ -98,7 +98,7 @@ does not absorb. With C_S at 1.75 pF the ripple read 15.5% at tt, but the aged c
 traded at every overlap, then moved aging_drift_analog to 0.36%. The standby shift with two
 outputs asleep is not met either: the dump node SD carries the current of every group that
 pre-charges, so its level differs from a summing node's, and every unpark carries the
-difference into the output (docs/failures.md).
+difference into the output (doc/failures.md).
 
 ## Layout of the unit array
 
@@ -157,7 +157,7 @@ PCells, which reads the devices of each unit from cells/am_array.spice) into
 build/gds/am_array.gds, and `make plot` renders it into doc/am_array_layout.png. `make mc` runs
 the mismatch bench (30 fixed seeds at typical, or `make mc SAMPLES=100`), `make aged` the aging
 case and `make crossings` the whole circuit and each block's shortest bench at the four
-crossings of the ranges (docs/crossings.md). `make model-check` and `make flow` are not built
+crossings of the ranges (doc/crossings.md). `make model-check` and `make flow` are not built
 yet and fail. CI runs `.ci/run`, which installs what is missing, builds everything from source,
 runs `make check` and prints the pending list.
 
@@ -192,7 +192,7 @@ The whole of CI took 35 and 36.5 minutes on 8 cores and 222 and 245 CPU-minutes 
 CPU-minutes), start and aging are the largest parts. ref, pdclamp, lsel, lpark and path are
 block benches that no row uses, for work on one block: `signoff sim signoff/ankle_mirror.toml
 lsel --corner slow` runs one of them. `make crossings` runs them with func at the four
-crossings (docs/crossings.md).
+crossings (doc/crossings.md).
 
 ## Status
 
@@ -202,5 +202,5 @@ asleep, the unit gate's swing, the start case with VDDL late at tt and slow, the
 scale at slow, the array's extracted coupling into VG and the summing nodes, the ripple stretch
 row, the 100-sample and the stretched-overlap mismatch runs, and the model, the sequencer's
 bench, reset test and flow, the model and logic faults and the datasheet. The design review and
-its cases are in doc/design_review.rst, their state in docs/review.md, the crossings in
-docs/crossings.md, and each design failure met on the way in docs/failures.md.
+its cases are in doc/design_review.rst, their state in doc/review.md, the crossings in
+doc/crossings.md, and each design failure met on the way in doc/failures.md.

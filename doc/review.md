@@ -36,11 +36,11 @@ unless a CI run is named.
 
 | id | finding | shown by | state |
 |---|---|---|---|
-| H1 | handover charge | func ripple_pp_pct at every corner; mc rot_dev_pct | charge per handover -0.02 fC (first cut -11.4 fC, func at tt, schematic); ripple 30.3% (tt), 21.9% (slow), 20.0% (fast) in CI on the extracted array with C_S at 0.47 pF (15.5% at tt with 1.75 pF), against the stretch row's 0.5% at tt: unmet, the attempts in docs/failures.md; rotation_match 0.050% (3 sigma, CI); the mismatch run with a 20 ns overlap was not run |
+| H1 | handover charge | func ripple_pp_pct at every corner; mc rot_dev_pct | charge per handover -0.02 fC (first cut -11.4 fC, func at tt, schematic); ripple 30.3% (tt), 21.9% (slow), 20.0% (fast) in CI on the extracted array with C_S at 0.47 pF (15.5% at tt with 1.75 pF), against the stretch row's 0.5% at tt: unmet, the attempts in doc/failures.md; rotation_match 0.050% (3 sigma, CI); the mismatch run with a 20 ns overlap was not run |
 | H2 | VC unbypassed and shared | row vc_swing | met: 0.91 mV (tt), 0.64 mV (slow), 0.91 mV (fast) in CI, extracted array |
 | H3 | control-line coupling once drawn | row vg_swing; am_array rows coupling_vg, coupling_summing | unmet: unit gate 0.85 mV (tt), 0.82 mV (slow), 1.05 mV (fast) peak-to-peak in CI against 0.1 mV; coupling into VG 0.78 fF against 0.3 fF and into S0 0.97 fF against 0.75 fF (extracted) |
-| H4 | standby shift depends on the enable pattern | row standby_shift over EN0 low, 1010 and 0101; path bench q_vg_pair_fc | charge per park and unpark pair met (path bench: 1.20 fC tt, 0.83 slow, 1.66 fast, against 4 fC); standby_shift unmet with two outputs asleep: 1.00 to 1.10% over the corners in CI (EN0 low 0.13% at tt), see docs/failures.md |
-| H5 | simulation started only from held levels | func and block benches at the four crossings | met: every whole-circuit bench starts from the reset state the inputs force; func runs at every crossing (docs/crossings.md) |
+| H4 | standby shift depends on the enable pattern | row standby_shift over EN0 low, 1010 and 0101; path bench q_vg_pair_fc | charge per park and unpark pair met (path bench: 1.20 fC tt, 0.83 slow, 1.66 fast, against 4 fC); standby_shift unmet with two outputs asleep: 1.00 to 1.10% over the corners in CI (EN0 low 0.13% at tt), see doc/failures.md |
+| H5 | simulation started only from held levels | func and block benches at the four crossings | met: every whole-circuit bench starts from the reset state the inputs force; func runs at every crossing (doc/crossings.md) |
 | H6 | the array's own configuration cannot see placement | row gradient_match; fault swapped_tiles | met: 0.0026% (tt), 0.0033% (slow), 0.0021% (fast) against 0.05%; two tiles three apart swapped read 0.77% and are caught |
 | H7 | start-up not re-armed by a collapse with the rail up | start bench cases brownout and collapse, row ref_startup | the brown-out (VDDA to 0.5 V for 5 us) and forced-collapse cases restart: 7.28 uA at fast in CI, and 5.02 uA at tt before the drain side was merged; the case vddl_late now stops at tt and slow (signoff/pending); start-up leg 15 to 38 nA running and at most 0.05 nA in PD (ref bench, corners and crossings) |
 
