@@ -4,7 +4,7 @@ CONFIG := signoff/ankle_mirror.toml
 RTL := rtl/am_seq.sv rtl/am_seq_cosim.sv
 VVP := build/rtl/am_seq_cosim.vvp
 
-.PHONY: all rtl sim mc aged crossings overlap test check layout plot model-check flow clean
+.PHONY: all rtl sim mc aged sweep plots crossings overlap test check layout plot model-check flow clean
 
 all: rtl
 
@@ -27,6 +27,18 @@ mc: rtl
 # aging case at typical
 aged: rtl
 	$(SIGNOFF) sim $(CONFIG) aging --corner tt
+
+# whole circuit frozen in state 0, outputs against VDDA and temperature at the three
+# corners, outside CI; results in build/sim/sweep/
+sweep: rtl layout
+	$(SIGNOFF) sim $(CONFIG) sweep --corner tt,slow,fast -j 1 --out build/sim/sweep
+
+# the datasheet's plots in doc/ from the runs' own outputs: RUN holds func, start, mc and
+# aging (signoff run, or signoff sim runs named in PLOTS_FROM), build/sim/sweep the sweep
+RUN ?= build/signoff/ankle_mirror
+PLOTS_FROM ?=
+plots:
+	python3 doc/plots.py $(RUN) --sweep build/sim/sweep $(PLOTS_FROM)
 
 # whole circuit and each block's shortest bench at the four crossings, outside CI
 crossings: rtl
