@@ -250,7 +250,7 @@ def plot_mc(state, rotation, source, out):
     fig, (left, right) = figure(1, 2)
     for axis, values, limit, name in ((left, state, STATE_MATCH_PCT, "within-state deviation (%)"),
                                       (right, rotation, ROTATION_MATCH_PCT, "rotation-average deviation (%)")):
-        axis.hist(values, bins=20, color="tab:blue", alpha=0.8)
+        axis.hist(values, bins=np.linspace(0, limit * 1.1, 45), color="tab:blue", alpha=0.8)
         bound = three_sigma(values)
         axis.axvline(bound, color="tab:orange", label=f"mean + 3 sigma {bound:.3g}%")
         axis.axvline(limit, color="k", linestyle="--", label=f"limit {limit:g}%")

@@ -89,9 +89,10 @@ capacitors wcs, VDDL 1.08 V) and fast (ff, 3.6 V, 125 C, bcs, VDDL 1.32 V).
 ## How to use it
 
 **Power-up.** Ramp VDDA and VDDL in either order. While VDDL is missing, the PD translator
-reads power-down and holds every bias line at its rail. Note that the start case with VDDL
-arriving 20 us after VDDA has run to completion only at the fast corner; at tt and slow its
-simulation stops with 'timestep too small' just after the VDDA ramp (signoff/pending). Hold RST_N low until both rails are up
+reads power-down and holds every bias line at its rail. The start case with VDDL arriving
+20 us after VDDA gives 5.02 uA on every output 50 us after VDDL (start bench at tt, extracted
+array, `signoff sim` on the present design); the last CI run stopped in this case with
+'timestep too small' at tt and slow, and slow has not been rerun since. Hold RST_N low until both rails are up
 and the clock runs. Reset leaves the sequencer in state 0 with every group parked, so no
 output sources current.
 
@@ -211,9 +212,16 @@ is given by out_min and out_max above.
 
 ![start-up after PD release](am_start.png)
 
-Figure 2. The four outputs in the start bench's case pd_release at tt (PD high from 1 to
-12 us, HOLD high, so the rotation is still), with the 1% band about their value 50 us after
-release.
+Figure 2. The four outputs in the start bench's case pd_release at tt (reset released at
+0.2 us, PD high from 1 to 12 us, HOLD high, so the rotation is still), with the 1% band about
+their value 50 us after release. The outputs are within 1% 4.75 us after release. The groups
+join at the third rising clock edge after release (14.5 us), once PD has passed the
+sequencer's two flip-flops. Two other features are visible. Before the groups join, a pulse of
+up to 5.9 uA lasting about 0.5 us follows the release; its cause has not been traced yet.
+Near 3 us, with PD already high, the outputs carry up to 1.4 uA for one clock: PD rose only
+0.8 us after reset, while the sequencer's synchroniser still passed the low level it had
+sampled, so am_seq unparked the groups from 2.5 to 3.5 us while the analog side was already in
+power-down.
 
 ### Handover into the diode load
 
