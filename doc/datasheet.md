@@ -246,7 +246,9 @@ mean plus three sigma and the specification's limits.
 Figure 5. The aging bench's drift at the three corners of a CI run, on both of its scales:
 30 mV on the most stressed instance of all (row aging_drift) and on the most stressed
 current-carrying device (row aging_drift_analog). The frozen case is the same stress with HOLD
-high and shows what the rotation saves.
+high and shows what the rotation saves. The CI run was made at commit f90ab04, before the
+re-arming pull-up of am_ref, the benches' reltol of 5e-4 and the aging bench's present stress
+windows, so this figure must be redrawn from the next CI run.
 
 ### Layout of the unit array
 
