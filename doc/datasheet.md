@@ -68,8 +68,8 @@ nowhere else:
 | PARK0..PARK3 | am_seq | macro | park group g (gates at VDDA, drains on SD) |
 | PRE0..PRE3 | am_seq | macro | pre-charge group g's gates from VGP (drains still on SD) |
 
-All logic inputs of the macro are VDDL levels. The benches drive them from ideal logic through
-2 kohm with 0.1 ns edges, like a standard-cell output.
+All logic inputs of the macro are VDDL levels. The benches drive them through 2 kohm with 0.1 ns
+edges, like a standard-cell output.
 
 ## Operating conditions
 
@@ -89,12 +89,12 @@ capacitors wcs, VDDL 1.08 V) and fast (ff, 3.6 V, 125 C, bcs, VDDL 1.32 V).
 ## How to use it
 
 **Power-up.** Ramp VDDA and VDDL in either order. While VDDL is missing, the PD translator
-reads power-down and holds every bias line at its rail. The start case with VDDL arriving
-20 us after VDDA gives 5.02 uA on every output 50 us after VDDL (start bench at tt, extracted
-array, `signoff sim` on the present design); the last CI run stopped in this case with
-'timestep too small' at tt and slow, and slow has not been rerun since. Hold RST_N low until both rails are up
-and the clock runs. Reset leaves the sequencer in state 0 with every group parked, so no
-output sources current.
+reads power-down and holds every bias line at its rail. Hold RST_N low until both rails are up
+and the clock runs. Reset leaves the sequencer in state 0 with every group parked, so no output
+sources current. The start case with VDDL arriving 20 us after VDDA gives 5.02 uA on every
+output 50 us after VDDL (start bench at tt, extracted array, `signoff sim` on the present
+design). The last CI run stopped in this case with 'timestep too small' at tt and slow, and
+slow has not been rerun since.
 
 **Start.** Release RST_N with PD low. PD, HOLD and EN pass two flip-flops in am_seq, so the
 enabled groups pre-charge on the next falling edges and join their outputs on a rising edge a
@@ -131,7 +131,7 @@ figure: model (the real-number model), schematic (every block from its schematic
 estimated wire loads) or extracted (the unit array drawn and extracted, capacitance only, the
 other blocks schematic). TBF marks a figure to fill from the CI run; n/a marks a corner or view
 where the row does not apply. Mismatch rows are mean plus three sigma over the samples at tt.
-The rows from lu_b on belong to the drawn array's own configuration (signoff/am_array.toml),
+The rows from array_match on belong to the drawn array's own configuration (signoff/am_array.toml),
 and the four layout-only rows have one value for all corners.
 
 | row | bench | limit | unit | model tt | model slow | model fast | schematic tt | schematic slow | schematic fast | extracted tt | extracted slow | extracted fast |
