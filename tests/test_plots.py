@@ -213,6 +213,11 @@ class Handover(Folder):
         with self.assertRaises(MeasureError):
             plots.handover(self.run)
 
+    def test_garbled_wave_fails(self):
+        place(self.run, "func", "tt", "wave.txt", source=case("garbled_wave.txt"))
+        with self.assertRaises(MeasureError):
+            plots.handover(self.run)
+
 
 class Start(Folder):
     def test_settle_time(self):
@@ -239,6 +244,11 @@ class Start(Folder):
             plots.start_up(self.run)
 
     def test_missing_fails(self):
+        with self.assertRaises(MeasureError):
+            plots.start_up(self.run)
+
+    def test_garbled_fails(self):
+        place(self.run, "start", "tt", "pd_release/pd_release.txt", source=case("garbled_wave.txt"))
         with self.assertRaises(MeasureError):
             plots.start_up(self.run)
 
