@@ -4,7 +4,7 @@ CONFIG := signoff/ankle_mirror.toml
 RTL := rtl/am_seq.sv rtl/am_seq_cosim.sv
 VVP := build/rtl/am_seq_cosim.vvp
 
-.PHONY: all rtl sim mc aged crossings overlap test check layout plot model-check flow clean
+.PHONY: all rtl sim mc aged crossings overlap test check layout plot model-check seq flow clean
 
 all: rtl
 
@@ -64,8 +64,17 @@ $(GDS): layout/am_array.py layout/am_units.py cells/am_array.spice
 plot: $(GDS)
 	klayout -zz -r layout/plot.py
 
-model-check flow:
+model-check:
 	@echo "$@: not built yet (listed in signoff/pending)"; exit 1
+
+# sequencer: self-checking bench and reset test in Icarus
+seq:
+	python3 tools/am_icarus.py seq
+	python3 tools/am_icarus.py seq_reset
+
+# sequencer through the kit's OpenROAD flow (slow and fast, 5% derate); run folder build/flow
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build

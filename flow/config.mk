@@ -36,3 +36,6 @@ export FASTROUTE_TCL    = $(AM_ROOT)/flow/fastroute.tcl
 export FILL_CELLS       = sg13g2_fill_1 sg13g2_fill_2
 
 export TNS_END_PERCENT  = 100
+
+# one thread: about 190 cells, where more threads only spin
+export NUM_CORES        = 1

@@ -14,5 +14,11 @@ export HOME="$work/home"
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
     finish drc > "$work/flow.log" 2>&1 || { tail -40 "$work/flow.log"; echo "flow: make failed" >&2; exit 1; }
 
-# slack at each corner, routing DRC, antennas, KLayout DRC, electrical limits
+# slack at each corner, antennas and electrical limits on the routed block
+AM_RESULTS="$work/results/ihp-sg13g2/am_seq/base" AM_SDC="$root/flow/constraint.sdc" \
+PLATFORM_DIR="$FLOW_HOME/platforms/ihp-sg13g2" \
+    openroad -exit -no_init -threads 1 "$root/flow/sta.tcl" > "$work/sta.log" 2>&1 \
+    || { tail -20 "$work/sta.log"; echo "flow: sta failed" >&2; exit 1; }
+
+# routing DRC, KLayout DRC, cells, the figures
 python3 "$root/flow/figures.py" "$work"

@@ -86,7 +86,8 @@ module am_seq_tb;
     // full state after a rising edge (or reset)
     task automatic check_state(input string where);
         logic [15:0] sel_exp;
-        int units;
+        logic [3:0] grp;
+        int units, ones;
         checks++;
         sel_exp = selects(r_park, r_k);
         if (PARK !== r_park)
@@ -96,11 +97,16 @@ module am_seq_tb;
         if (PRE !== 4'b0000)
             fail($sformatf("%s: PRE %b after a rising edge", where, PRE));
         // properties that need no reference state
+        // (group selects copied first: Icarus 12 misreads a system function of a part-select
+        // inside a longer condition)
         for (int g = 0; g < 4; g++) begin
-            if (PARK[g] === 1'b1 && SEL[4*g +: 4] !== 4'b0000)
-                fail($sformatf("%s: parked group %0d selects %b", where, g, SEL[4*g +: 4]));
-            if (PARK[g] === 1'b0 && !$onehot(SEL[4*g +: 4]))
-                fail($sformatf("%s: running group %0d selects %b, not one-hot", where, g, SEL[4*g +: 4]));
+            grp = SEL[4*g +: 4];
+            ones = $countones(grp);
+            if (PARK[g] !== 1'b0) begin
+                if (grp !== 4'b0000) fail($sformatf("%s: parked group %0d selects %b", where, g, grp));
+            end else if (ones != 1) begin
+                fail($sformatf("%s: running group %0d selects %b, not one-hot", where, g, grp));
+            end
         end
         for (int j = 0; j < 4; j++) begin
             units = 0;
