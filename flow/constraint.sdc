@@ -18,14 +18,21 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # ports: driven by a buffer, the level shifters' input as load
-set inputs [list [get_ports RST_N] [get_ports PD] [get_ports HOLD] [get_ports {EN[*]}]]
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports CLK]
+set pins [list [get_ports PD] [get_ports HOLD] [get_ports {EN[*]}]]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [concat $pins [list [get_ports RST_N] [get_ports CLK]]]
 set_load 0.010 [all_outputs]
 
-# inputs and outputs at 20% of the period from the clock edge
-set_input_delay -max [expr {0.2 * $clk_period}] -clock clk $inputs
-set_input_delay -min 0.5 -clock clk $inputs
+# reset: asserted at any time, released at 20% of the period after the clock edge
+set_input_delay -max [expr {0.2 * $clk_period}] -clock clk [get_ports RST_N]
+set_input_delay -min 0.5 -clock clk [get_ports RST_N]
+
+# PD, HOLD and EN are asynchronous static pins that enter through two flops: a bound on the
+# wire to the first flop, and no hold check (the zero input delay only gives the timer a clock)
+set_input_delay 0.0 -clock clk $pins
+set_max_delay [expr {0.25 * $clk_period}] -ignore_clock_latency -from $pins
+set_false_path -hold -from $pins
+
+# outputs to the level shifters at 20% of the period
 set_output_delay -max [expr {0.2 * $clk_period}] -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
 

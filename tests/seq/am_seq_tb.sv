@@ -180,6 +180,16 @@ module am_seq_tb;
         #(T / 4);
     endtask
 
+    // wait about d ns, ending at least 2 ns from a CLK edge (no race with the release)
+    task automatic wait_off_edge(input int d);
+        real t_end, ph;
+        t_end = $realtime + d;
+        ph = t_end - (T / 2) * $floor(t_end / (T / 2));
+        if (ph < 2.0) t_end += 2.0;
+        else if (ph > T / 2 - 2.0) t_end -= 2.0;
+        #(t_end - $realtime);
+    endtask
+
     // SEL pattern for all groups running at state k
     function automatic logic [15:0] all_at(input logic [1:0] k);
         return selects(4'b0000, k);
@@ -278,7 +288,7 @@ module am_seq_tb;
             else if (r < 40) HOLD = ~HOLD;
             else if (r < 41) begin
                 RST_N = 1'b0;
-                #($urandom(seed) % 1500 + 20);
+                wait_off_edge($urandom(seed) % 1500 + 20);
                 RST_N = 1'b1;
             end
             @(posedge CLK);
