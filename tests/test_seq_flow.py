@@ -45,18 +45,33 @@ class IcarusFigure(unittest.TestCase):
         with self.assertRaises(am_icarus.BenchError):
             am_icarus.figure(text("seq_pass.log"), "am_seq_tb", "unknowns")
 
+    def run_with(self, tmp, bench, edit):
+        """Run a bench from a scratch copy whose am_seq.sv is changed by edit()."""
+        shutil.copytree(os.path.join(ROOT, "tests", "seq"), os.path.join(tmp, "tests", "seq"))
+        os.makedirs(os.path.join(tmp, "rtl"))
+        with open(os.path.join(ROOT, "rtl", "am_seq.sv")) as f:
+            src = f.read()
+        changed = edit(src)
+        self.assertNotEqual(changed, src)
+        with open(os.path.join(tmp, "rtl", "am_seq.sv"), "w") as f:
+            f.write(changed)
+        return subprocess.run([sys.executable, os.path.join(ROOT, "tools", "am_icarus.py"), bench,
+                               "--work", os.path.join(tmp, "w")], cwd=tmp, capture_output=True, text=True)
+
+    def test_reset_test_sees_an_unreset_flop(self):
+        """pre_plan left out of reset: PRE is unknown in reset, so unknowns > 0."""
+        with tempfile.TemporaryDirectory() as tmp:
+            run = self.run_with(tmp, "seq_reset", lambda s: s.replace(
+                "pre_plan   <= 4'b0000;", "pre_plan   <= pre_plan;", 1))
+            self.assertEqual(run.returncode, 0)
+            m = [line for line in run.stdout.splitlines() if line.startswith("unknowns = ")]
+            self.assertEqual(len(m), 1)
+            self.assertGreater(int(m[0].split("=")[1]), 0)
+
     def test_compile_error_gives_no_figure(self):
         """A sequencer that does not compile: the runner exits non-zero and prints no figure."""
         with tempfile.TemporaryDirectory() as tmp:
-            shutil.copytree(os.path.join(ROOT, "tests", "seq"), os.path.join(tmp, "tests", "seq"))
-            os.makedirs(os.path.join(tmp, "rtl"))
-            with open(os.path.join(ROOT, "rtl", "am_seq.sv")) as f:
-                src = f.read()
-            with open(os.path.join(tmp, "rtl", "am_seq.sv"), "w") as f:
-                f.write(src.replace("endmodule", "    assign PRE = ;\nendmodule"))
-            run = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "am_icarus.py"), "seq",
-                                  "--work", os.path.join(tmp, "w")],
-                                 cwd=tmp, capture_output=True, text=True)
+            run = self.run_with(tmp, "seq", lambda s: s.replace("endmodule", "    assign PRE = ;\nendmodule"))
             self.assertNotEqual(run.returncode, 0)
             self.assertNotIn("failures =", run.stdout)
 
