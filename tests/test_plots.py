@@ -222,7 +222,7 @@ class Handover(Folder):
 class Start(Folder):
     def test_settle_time(self):
         print("plots: start-up settles when the last output enters the 1% band")
-        time = np.linspace(0, 63e-6, 6301)
+        time = np.linspace(0, plots.PD_RELEASE + 51e-6, 6601)
         release = plots.PD_RELEASE
         columns = {"time": time}
         for j, delay in enumerate((2e-6, 3e-6, 5e-6, 4e-6)):
@@ -235,7 +235,7 @@ class Start(Folder):
         self.assertAlmostEqual(settle, 5e-6, delta=2e-8)
 
     def test_dead_output_fails(self):
-        time = np.linspace(0, 63e-6, 631)
+        time = np.linspace(0, plots.PD_RELEASE + 51e-6, 661)
         columns = {"time": time, "iout0": np.full_like(time, 5e-6), "iout1": np.zeros_like(time),
                    "iout2": np.full_like(time, 5e-6), "iout3": np.full_like(time, 5e-6)}
         os.makedirs(os.path.join(self.run, "spec", "start", "tt", "pd_release"))

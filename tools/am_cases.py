@@ -199,8 +199,8 @@ COLLAPSE = """vcol colg 0 PWL(0 0 5u 0 5.02u {vdd} 8u {vdd} 8.02u 0)
 rcol colg colgi 10k
 xcol xtop.xref.xcore.n1 colgi 0 0 sg13_hv_nmos w=2u l=1u ng=1"""
 START_CASES = {
-    # PD is entered from a running state at 1 us and released at 12 us
-    "pd_release": (SUPPLIES, dict(HELD, pd_b=1, t_pd="1u", pd_c=0, t_pd2="12u"), "", 12e-6, 18),
+    # PD is entered at 4 us, after the groups have joined (2.5 us), and released at 15 us
+    "pd_release": (SUPPLIES, dict(HELD, pd_b=1, t_pd="4u", pd_c=0, t_pd2="15u"), "", 15e-6, 21),
     "ramp_1us": (VDDA_1US + "\nvddl VDDL 0 {vddl}", RAMPED, "", 2e-6, 6),
     "ramp_100us": ("vdda VDDA 0 PWL(0 0 1u 0 101u {vdd})\nvddl VDDL 0 {vddl}", RAMPED, "", 101e-6, 6),
     "vddl_late": (VDDA_1US + "\nvddl VDDL 0 PWL(0 0 20u 0 21u {vddl})", dict(RAMPED, t_rst="22u"), "", 21e-6, 26),

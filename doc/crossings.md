@@ -48,7 +48,7 @@ latch levels, func stopped at 0.2 ns at x_ff_hot_lv and at x_ff_cold_wcs.
 | ref: start-up leg running / in PD (nA) | 38.2 / 0.000 | 14.8 / 0.029 | 36.6 / 0.000 | 23.2 / 0.006 |
 | ref: VDDA in PD (nA) | 21.5 | 6.2 | 21.1 | 11.5 |
 | ref: line, 2.4 to 3.6 V (%) | 0.33 | 0.17 | 0.49 | 0.12 |
-| refloop: loop gain t_max | 0.592 | 0.587 | no operating point | 0.593 |
+| refloop: loop gain t_max (after the refloop mend) | 0.5915 | 0.5874 | 0.5872 | 0.5927 |
 | pdclamp: PD entry (us) / release (ns) | 2.49 / 51.5 | 5.24 / 15.8 | 2.44 / 19.2 | 4.02 / 40.8 |
 | pdclamp: VDDA in PD (nA) | 17.7 | 7.3 | 17.6 | 11.2 |
 | pdclamp: PDA with VDDL missing (V) | 3.60 | 2.39 | 3.30 | 3.30 |
@@ -67,11 +67,12 @@ time of the gate-side drivers is over 1 ns.
 
 ## Failures at the crossings
 
-- refloop at x_ff_cold_wcs: ngspice finds no operating point for the reference with its loop
-  broken ('timestep too small' in the transient operating point). It ran there with the first
-  cut's am_ref (t_max 0.587); the re-arming start-up added since then is the change. The
-  reference itself starts and runs there (ref bench above, func above). Not mended yet; the
-  stability of the loop at this crossing is therefore not shown.
+- refloop at x_ff_cold_wcs: ngspice found no direct operating point for the reference with its
+  loop broken, and the transient fallback gave the zero-current state. Mended in the bench
+  (doc/failures.md, "refloop: a false operating point"): t_max at the four crossings is now
+  0.5915 / 0.5874 / 0.5872 / 0.5927 (x_ss_cold_hv, x_ff_hot_lv, x_ff_cold_wcs, x_ss_hot_bcs),
+  from `signoff sim` of refloop on build/crossings/crossings.toml, schematic, after the re-arm
+  pull-up became one long device.
 - path, charge when a parked group joins: an earlier revision of the drain side read -278 fC
   at x_ss_cold_hv against -27 fC for the first cut; this revision reads -33 to -62 fC at the
   crossings. The cause of the earlier figure was not separated.

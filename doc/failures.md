@@ -193,3 +193,33 @@ solver and with 20 fF of wire on the pin. The same case ran at tt on the re-armi
 before the compensated drain side and the VC follower were merged, and it runs at fast now.
 A narrower re-arm stack had stopped the same case at the same node earlier. The cause has not
 been found; ref_startup is listed as unmet.
+
+Cause, found later: with VDDL at 0 V the block sits in PD, so the cut device XQC at the bottom of
+the six-device re-arm stack (XQW1 to XQW6, 0.3u/200u each) is off, and the five nodes inside the
+stack have about 1 fF each and no path but the long channels. On the VDDA ramp the channel-charge
+model drew each device's drain share from those nodes, which fell to -16 to -19 V (QW1 -18.2 V at
+1.23 us); the swing reached the PD pin through XQC's gate, PDA, RUN and the input inverters' gates,
+where ngspice named it. Fix in am_ref: one 0.3u/1200u device (XQW, no inner nodes), 0.15 pF of
+cap_cmim from QW to VDDA so that QW follows a ramp, XQH ties QW to VDDA in PD and XQL holds Q low
+in PD (Q had no DC path there). QW's lowest point is now about 0 V at tt and slow, and all six
+start cases run at tt (5.0242 uA) and slow (3.7961 uA), start bench, extracted array, settle
+4.75 us at tt. Tried and not kept: the stack with its bottom tied to VDDA in PD (stopped at the
+same time); one long device without the capacitor (ran, but QW still fell to -17 V).
+
+## refloop: a false operating point from the transient fallback
+With the re-arming start-up, the loop-broken reference found no direct operating point at ff,
+-40 C, wcs, and ngspice's transient fallback returned the zero-current state (the 1 F and 1 GH
+of the break hold the mirror gate at 0 V); at tt it then printed t_max 0.057, a false pass. The
+bench now starts Newton in the running state (.nodeset) and writes no t_max unless the mirror
+gate is in its running range; without the nodeset it writes none. t_max 0.586 / 0.592 / 0.587
+(tt / slow / fast) and 0.587 to 0.593 at the four crossings, schematic.
+
+## Start bench: PD entered before the groups had joined
+The case pd_release raised PD at 1 us, before the units joined at 2.5 us; the sequencer, whose PD
+input passes two flops, still unparked the groups from 2.5 to 3.5 us while the analog side was
+already down. The case now enters PD at 4 us from the running state and releases it at 15 us.
+After release each output first carries the charge of its summing node, which floats up to about
+VDDA - 0.13 V in PD: when VC comes up (it undershoots to 0.3 V for about 0.3 us) the cascodes
+discharge S_j from 3.17 to 1.64 V into the loads, a pulse of up to 3.8 to 4.0 uA for about
+0.4 us (about 2 pC) while every group is still parked (tt, hand run of the case's deck, extracted
+array).
