@@ -4,7 +4,7 @@ CONFIG := signoff/ankle_mirror.toml
 RTL := rtl/am_seq.sv rtl/am_seq_cosim.sv
 VVP := build/rtl/am_seq_cosim.vvp
 
-.PHONY: all rtl sim mc aged crossings overlap test check layout plot model-check flow clean
+.PHONY: all rtl sim mc aged crossings overlap test check layout plot model-check model-aging model-standby flow clean
 
 all: rtl
 
@@ -64,7 +64,28 @@ $(GDS): layout/am_array.py layout/am_units.py cells/am_array.spice
 plot: $(GDS)
 	klayout -zz -r layout/plot.py
 
-model-check flow:
+# the real-number model against the transistors at typical; its parameters stay in
+# MODEL_PARAMS for the records below
+MODEL_TT := build/sim/model_tt
+MODEL_PARAMS := $(MODEL_TT)/spec/model/tt/model_params.txt
+
+model-check: rtl layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out $(MODEL_TT)
+
+$(MODEL_PARAMS):
+	$(MAKE) model-check
+
+# records on the model, outside CI: 1000 rotations of random enables (seed 1), then
+# 10 ms with output 0 disabled and its wake-up; CSVs in build/model/
+model-aging: $(MODEL_PARAMS)
+	python3 tools/am_model_records.py aging --params $(MODEL_PARAMS) --rotations 1000 --seed 1 \
+	  --csv build/model/aging.csv
+
+model-standby: $(MODEL_PARAMS)
+	python3 tools/am_model_records.py standby --params $(MODEL_PARAMS) --standby-ms 10 --seed 1 \
+	  --csv build/model/standby.csv
+
+flow:
 	@echo "$@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

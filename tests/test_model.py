@@ -14,6 +14,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "tools"))
 import am_measure  # noqa: E402
 import am_model  # noqa: E402
+import am_model_records  # noqa: E402
 from am_measure import MeasureError  # noqa: E402
 
 BLOCKS = os.path.join(HERE, "cases", "model_blocks.log")
@@ -269,6 +270,52 @@ class Model(unittest.TestCase):
         with self.assertRaises(MeasureError):
             am_model.run_vvp(self.folder, self.binary, ["+stop_ns=100", "+wave=/no/such/folder/wave.txt"],
                              "am_model_tb: finished")
+
+
+class Records(unittest.TestCase):
+    def test_stresses(self):
+        print("records: sixteen stresses read; a missing, repeated or garbled one fails")
+        log = "\n".join(f"stress{i} = {0.1 * i:.6e}" for i in range(16)) + "\n"
+        self.assertAlmostEqual(am_model_records.stresses(log)[7], 0.7, places=9)
+        with self.assertRaises(MeasureError):
+            am_model_records.stresses(log.replace("stress3 =", "stress33 ="))
+        with self.assertRaises(MeasureError):
+            am_model_records.stresses(log + "stress2 = 0.2\n")
+        with self.assertRaises(MeasureError):
+            am_model_records.stresses(log.replace("stress5 = 5.000000e-01", "stress5 = 5.0x"))
+        with self.assertRaises(MeasureError):
+            am_model_records.stresses(log.replace("stress5 = 5.000000e-01", "stress5 = -0.5"))
+
+    def test_shifts(self):
+        print("records: 30 mV on the most stressed unit wherever it stands, the rest in proportion")
+        for stress in (np.array([0.2, 0.4] + [0.1] * 14), np.array([0.1] * 14 + [0.4, 0.2])):
+            dvth = am_model_records.shifts(stress)
+            self.assertAlmostEqual(dvth.max(), 0.030, places=12)
+            self.assertAlmostEqual(dvth.min(), 0.0075, places=12)
+        with self.assertRaises(MeasureError):
+            am_model_records.shifts(np.zeros(16))
+
+    def test_ratios_and_drift(self):
+        print("records: ratios to the enabled outputs' mean; drift is the worst change, either sign")
+        ratio = am_model_records.ratios(np.array([0.0, 4.0, 5.0, 6.0]), [False, True, True, True])
+        self.assertTrue(np.allclose(ratio, [0.0, 0.8, 1.0, 1.2]))
+        before = np.ones(4)
+        self.assertAlmostEqual(am_model_records.drift_pct(before, np.array([1.002, 0.997, 1, 1])), 0.3, places=9)
+        self.assertAlmostEqual(am_model_records.drift_pct(before, np.array([0.997, 1.002, 1, 1])), 0.3, places=9)
+        with self.assertRaises(MeasureError):
+            am_model_records.ratios(np.array([1.0, 1, 1, 1]), [False] * 4)
+
+    def test_rotation_table(self):
+        print("records: rotation means of state rows")
+        rows = {"time": np.arange(9) * 1e-6, "en": np.full(9, 15.0),
+                **{f"iout{j}": np.array([1, 2, 3, 4, 5, 6, 7, 8, 9.0]) * (j + 1) for j in range(4)}}
+        times, patterns, means = am_model_records.rotation_table(rows, 1)
+        self.assertEqual(len(means), 2)
+        self.assertTrue(np.allclose(means[:, 0], [3.5, 7.5]))
+        self.assertTrue(np.allclose(means[:, 3], [14.0, 30.0]))
+        self.assertTrue(np.allclose(times, [1e-6, 5e-6]))
+        with self.assertRaises(MeasureError):
+            am_model_records.rotation_table(rows, 6)
 
 
 if __name__ == "__main__":

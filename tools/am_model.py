@@ -298,6 +298,8 @@ def parameters(values, line_wave, temp_wave, vdda, temp):
         # square law: V_ov = 2 I / gm
         "V_T_LOAD": values["vout0"] - 2 * i_out0 / values["gm_load"],
         "T_SETTLE": 1.0 / (2 * math.pi * values["f_pole"]),
+        # not read by the model: the unit's source-gate voltage, the stress of the aging record
+        "V_SG_UNIT": values["vsg_unit"],
     }
     for i in range(UNITS):
         params[f"SHARE{i}"] = float(share[i % GROUPS])
