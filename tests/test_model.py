@@ -164,6 +164,12 @@ class BlockRun(unittest.TestCase):
         with self.assertRaises(MeasureError):
             am_model.read_params(path)
 
+    def test_unit_instance(self):
+        print("block run: the unit is the array's largest PMOS with its gate off the rail, not a dummy or an NMOS")
+        self.assertEqual(am_model.unit_instance(os.path.join(HERE, "cases", "model_array.spice")), "x2")
+        with self.assertRaises(MeasureError):
+            am_model.unit_instance(os.path.join(HERE, "cases", "small_top.spice"))
+
     def test_ngspice_without_end_mark(self):
         print("block run: an ngspice run that stops before its end mark fails")
         deck = "* no end mark\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"

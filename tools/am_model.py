@@ -77,8 +77,25 @@ def report(**values):
     return lines
 
 
+def unit_instance(netlist):
+    """The first array unit of a netlist (drawn or not): the array's largest PMOS, gate off the rail."""
+    subckts = am_cases.read_subckts(am_cases.read(netlist))
+    if "am_array" not in subckts:
+        raise MeasureError(f"{netlist}: no subcircuit am_array")
+    pmos = [(name, nodes, values) for name, nodes, model, values in subckts["am_array"][1] if model == "sg13_hv_pmos"]
+    if not pmos:
+        raise MeasureError(f"{netlist}: no PMOS in am_array")
+    largest = max(am_cases.size(values, name) for name, _, values in pmos)
+    units = [name for name, nodes, values in pmos
+             if am_cases.size(values, name) > 0.99 * largest and nodes[1] not in (nodes[2], nodes[3])]
+    if not units:
+        raise MeasureError(f"{netlist}: no unit in am_array")
+    return units[0]
+
+
 def block_deck(header, netlist, vdda, temp):
     """am_ref into the master, filter, cascodes and array; controls static, set by vctl sources."""
+    unit = unit_instance(netlist)
     lines = [
         "* model block runs: am_ref, am_master, am_filtcas, am_array in static states",
         f".include {header}",
@@ -111,7 +128,7 @@ def block_deck(header, netlist, vdda, temp):
                   f"r{name} drv_{name} {name} 2k"]
     saves = (["i(viref)", "v(VDDA)", "v(VG)", "v(VGM)"] + [f"i(vam{j})" for j in range(OUTPUTS)]
              + [f"v(OUT{j})" for j in range(OUTPUTS)]
-             + ["@n.xm.xmm0.nsg13_hv_pmos[gm]", "@n.xm.xmm0.nsg13_hv_pmos[ids]", "@n.xl0.nsg13_hv_nmos[gm]"])
+             + [f"@n.xa.{unit}.nsg13_hv_pmos[gm]", f"@n.xa.{unit}.nsg13_hv_pmos[ids]", "@n.xl0.nsg13_hv_nmos[gm]"])
     control = [".control", "set num_threads=1", "set numdgt=10", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves)]
 
     # one operating point per state
@@ -124,8 +141,8 @@ def block_deck(header, netlist, vdda, temp):
         control += report(**{f"state{state}_iout{j}": f"i(vam{j})" for j in range(OUTPUTS)},
                           **{f"state{state}_iref": "i(viref)"})
         if state == 0:
-            control += report(vsg_unit="v(VDDA) - v(VG)", gm_unit="@n.xm.xmm0.nsg13_hv_pmos[gm]",
-                              id_unit="@n.xm.xmm0.nsg13_hv_pmos[ids]", gm_load="@n.xl0.nsg13_hv_nmos[gm]",
+            control += report(vsg_unit="v(VDDA) - v(VG)", gm_unit=f"@n.xa.{unit}.nsg13_hv_pmos[gm]",
+                              id_unit=f"@n.xa.{unit}.nsg13_hv_pmos[ids]", gm_load="@n.xl0.nsg13_hv_nmos[gm]",
                               vout0="v(OUT0)", vdda="v(VDDA)")
 
     # settling pole and output resistance, in the last state
