@@ -3,7 +3,6 @@
 import math
 import os
 import shutil
-import subprocess
 import sys
 import tempfile
 import unittest

@@ -12,7 +12,8 @@
 #   the four-output mean.
 # standby: output 0 disabled for a long stretch and woken, rotating and frozen, with a fixed-seed
 #   mismatch draw of the units and the units aging as they are stressed, scaled so that a unit
-#   stressed through the whole stretch reaches 30 mV at its end. Rows of every rotation's means.
+#   stressed through the whole stretch reaches 30 mV at its end. Rows of rotation means: every
+#   rotation near the standby's start and end, every tenth between.
 
 import argparse
 import csv
@@ -42,6 +43,8 @@ AVT_MV_UM = 4.5
 ABETA_PCT_UM = 0.4
 # re-measure: all enabled from reset; the rotation measured is states 8 to 11
 MEASURE_CLOCKS = 12
+# standby rows: every rotation within this of the standby's start and end
+EDGE_ROWS_US = 200
 MEASURED = slice(8, 12)
 
 
@@ -201,7 +204,11 @@ def standby(args, params):
         print(f"standby_{case}_wake_jump_pct = {float(np.max(np.abs(jump))):.6g}")
         print(f"standby_{case}_out0_jump_pct = {float(jump[0]):.6g}")
         print(f"standby_{case}_enabled_shift_pct = {float(shift * 100):.6g}")
-        for t, p, m, r in zip(times, patterns, means, ratio):
+        # every rotation near the standby's two edges, every tenth in between
+        edges = np.array([pre, pre + standby_clocks]) * 1e-6
+        near = np.min(np.abs(times[:, None] - edges[None, :]), axis=1) < EDGE_ROWS_US * 1e-6
+        keep = near | (np.arange(len(times)) % 10 == 0)
+        for t, p, m, r in zip(times[keep], patterns[keep], means[keep], ratio[keep]):
             rows_out.append([case, f"{t * 1e6:.3f}", int(p), *[f"{x * 1e6:.9f}" for x in m], *[f"{x:.9f}" for x in r]])
     write_csv(args.csv, ["case", "time_us", "en", *[f"iout{j}_ua" for j in range(OUTPUTS)],
                          *[f"ratio{j}" for j in range(OUTPUTS)]], rows_out)
