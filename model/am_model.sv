@@ -147,7 +147,7 @@ module am_model (
             if (PD !== 1'b0)
                 source[j] = 0.0;
 
-            // output cascode into the load: three fixed-point steps, V_EARLY is volts to kilovolts
+            // output cascode into the load: three fixed-point steps, each a factor R_LOAD / R_OUT closer
             out[j] = source[j];
             for (int n = 0; n < 3; n++) begin
                 v_out  = load_voltage(out[j]);

@@ -1,14 +1,10 @@
 #!/usr/bin/env python3
 """am_model: the real-number model against the transistors at one corner."""
 
-# Three steps at the corner of SIGNOFF_CORNER:
-#   1. block runs: am_ref, am_master, am_filtcas and the extracted am_array with static controls
-#      (four operating points, one per state; supply and temperature sweeps; two .ac runs) give
-#      the model's parameters;
-#   2. the model in Icarus (model/am_model.sv around rtl/am_seq.sv) over func's inputs;
-#   3. the whole circuit in transistors over the same inputs (func's deck through am_cases.deck).
-# err_pct is the largest |model - transistors| / transistors of the four outputs' rotation
-# averages, measured on the same rotation by am_measure.rotation.
+# Block runs at the corner set the model's parameters; the model in Icarus and the whole
+# circuit in transistors then run func's inputs. err_pct is the largest
+# |model - transistors| / transistors of the four outputs' rotation averages, both measured
+# on the first rotation after 4.4 us by am_measure.rotation.
 
 import argparse
 import math
