@@ -310,6 +310,21 @@ class Records(unittest.TestCase):
         with self.assertRaises(MeasureError):
             am_model_records.ratios(np.array([1.0, 1, 1, 1]), [False] * 4)
 
+    def test_hold_freezes(self):
+        print("records: with HOLD the output that takes unit 5's group keeps it in every state")
+        folder = tempfile.mkdtemp()
+        try:
+            params = {"IREF0": 5e-6, "GAIN": 1.0, "SHARE5": 0.01}
+            for frozen, moves in ((1, 0), (0, 1)):
+                am_model_records.run(folder, params, ["+schedule=enabled", "+clocks=12", f"+hold={frozen}",
+                                                      "+rows=rows.txt"], "hold")
+                states = am_model_records.currents(am_model_records.state_rows(os.path.join(folder, "rows.txt")))
+                high = [int(np.argmax(row)) for row in states[8:12]]
+                self.assertTrue(np.allclose(states[8:12].max(axis=1), 5e-6 * 1.0025, rtol=1e-9))
+                self.assertEqual([(b - a) % 4 for a, b in zip(high, high[1:])], [moves] * 3)
+        finally:
+            shutil.rmtree(folder)
+
     def test_rotation_table(self):
         print("records: rotation means of state rows")
         rows = {"time": np.arange(9) * 1e-6, "en": np.full(9, 15.0),
