@@ -7,7 +7,7 @@ import sys
 
 # bench name: (top module, sources, figure)
 BENCHES = {
-    "seq": ("am_seq_tb", ["tests/seq/am_seq_tb.sv", "rtl/am_seq.sv"], "failures"),
+    "seq": ("am_seq_tb", ["tests/seq/am_seq_tb.sv", "model/am_model.sv", "rtl/am_seq.sv"], "failures"),
     "seq_reset": ("am_seq_reset_tb", ["tests/seq/am_seq_reset_tb.sv", "rtl/am_seq.sv"], "unknowns"),
 }
 

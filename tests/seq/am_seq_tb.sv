@@ -23,8 +23,14 @@ module am_seq_tb;
     wire  [3:0]  PARK;
     wire  [3:0]  PRE;
 
-    am_seq dut (
+    // the real-number model of the block, which runs the sequencer itself; its currents are
+    // not judged here (the model bench does that)
+    real IOUT0, IOUT1, IOUT2, IOUT3;
+
+    am_model dut (
         .CLK(CLK), .RST_N(RST_N), .PD(PD), .HOLD(HOLD), .EN(EN),
+        .VDDA(3.3), .TEMP_C(27.0),
+        .IOUT0(IOUT0), .IOUT1(IOUT1), .IOUT2(IOUT2), .IOUT3(IOUT3),
         .SEL(SEL), .PARK(PARK), .PRE(PRE)
     );
 
