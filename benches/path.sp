@@ -5,6 +5,10 @@
 .include $ROOT/cells/am_filtcas.spice
 .include $ROOT/cells/am_array.spice
 
+* the transient operating point fails at ss, -40 C and at ff, -40 C, wcs (crossings) with the
+* [spice] options' reltol 5e-4 and runs with 1e-4
+.option reltol=1e-4
+
 * supplies: the master on its own ammeter
 vdd VDDA 0 {vdd}
 vmm VDDA VDDAM 0

@@ -175,6 +175,8 @@ sections (handover charge, start-up, layout of the array) were read against the 
      - A core that collapses with the rail up keeps the start-up node high and never restarts
        until PD toggles.
      - high
-     - A sense device on the core's NMOS gate and a weak PMOS stack re-arm the start-up
-       whenever the core current is gone; one small device cuts it in PD.
+     - A sense device on the core's NMOS gate and a weak long PMOS pull-up re-arm the start-up
+       whenever the core current is gone; one small device cuts it in PD. The pull-up is one
+       0.3u/1200u device tied to VDDA in PD, not a stack: a stack's floating inner nodes fell
+       to -18 V on a VDDA ramp in PD and stopped the case with VDDL late.
      - row ref_startup over the brown-out and forced-collapse cases of the start bench

@@ -217,6 +217,9 @@ def figure(rows=1, columns=1, **options):
 def save(fig, out, name):
     import matplotlib.pyplot as plt
     path = os.path.join(out, name)
+    title = getattr(fig, "_suptitle", None)
+    if title is not None:
+        title.set_fontsize(10)
     fig.tight_layout()
     fig.savefig(path, dpi=DPI)
     plt.close(fig)
@@ -339,7 +342,15 @@ def main(argv=None):
     parser.add_argument("--aging", help="run folder of aging at the three corners (default: run)")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"), help="folder for the PNGs")
     parser.add_argument("--only", nargs="+", choices=PLOTS, default=list(PLOTS))
+    parser.add_argument("--label", action="append", default=[], metavar="PLOT=TEXT",
+                        help="name the run of one plot in its title (e.g. start='CI run, commit 42d43a2')")
     args = parser.parse_args(argv)
+    labels = {}
+    for item in args.label:
+        name, _, text = item.partition("=")
+        if name not in PLOTS or not text:
+            parser.error(f"--label needs PLOT=TEXT with PLOT one of {', '.join(PLOTS)}: {item!r}")
+        labels[name] = text
     runs = {name: getattr(args, "func" if name == "handover" else name) or args.run for name in PLOTS}
     try:
         # read every input before drawing, so a bad one leaves no picture behind
@@ -349,7 +360,7 @@ def main(argv=None):
             print(f"plots: reading {name} from {runs[name]}", flush=True)
             inputs[name] = read[name](runs[name])
         for name in args.only:
-            source = describe(runs[name])
+            source = labels.get(name) or describe(runs[name])
             if name == "sweep":
                 plot_sweep(inputs[name], source, args.out)
             elif name == "mc":

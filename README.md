@@ -43,12 +43,15 @@ so that the channel charge of a switch edge is given back where it was taken.
 
 ## Results
 
-Every figure below is from a CI run of `signoff run signoff/ankle_mirror.toml` on a clean clone
-(verdict SIGNOFF OPEN, the open items being those in signoff/pending), with the unit array drawn
-and extracted (capacitance only) and every other block from its schematic with the estimated
-wire loads of the wiring outside the array. The corners are typical (tt, 3.3 V, 27 C), slow (ss,
-2.4 V, -40 C, resistors and capacitors wcs, VDDL 1.08 V) and fast (ff, 3.6 V, 125 C, bcs, VDDL
-1.32 V). The mismatch figures are over 30 fixed seeds at typical, as mean plus three sigma.
+Every figure below is from the CI run of `signoff run` on a clean clone of commit 42d43a2
+(verdict SIGNOFF OPEN for both configurations, the open items being those in signoff/pending),
+with the unit array drawn and extracted (capacitance only) and every other block from its
+schematic with the estimated wire loads of the wiring outside the array. The corners are typical
+(tt, 3.3 V, 27 C), slow (ss, 2.4 V, -40 C, resistors and capacitors wcs, VDDL 1.08 V) and fast
+(ff, 3.6 V, 125 C, bcs, VDDL 1.32 V). The mismatch figures are over 30 fixed seeds at typical,
+as mean plus three sigma. model_agreement compares the real-number model (model/am_model.sv)
+with the same transistors; the sequencer's rows come from its RTL in Icarus and its routed
+layout. doc/datasheet.md gives every row with its view.
 
 | row | bench | limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -58,36 +61,49 @@ wire loads of the wiring outside the array. The corners are typical (tt, 3.3 V, 
 | func_corners: wrong states in a rotation | func | 0 | 0 | 0 | 0 |
 | supply_current: VDDA, outputs included | func | <= 85 uA | 53.3 | (39.1) | (74.8) |
 | overlap_min / overlap_max: make-before-break | func | 4 to 20 ns | 7.77 / 8.10 | 9.90 / 10.39 | 8.84 / 9.14 |
-| vc_swing: VC peak-to-peak | func | <= 1 mV | 0.91 | 0.64 | 0.91 |
-| vg_swing: unit gate peak-to-peak | func | <= 0.1 mV | 0.85 (unmet) | 0.82 (unmet) | 1.05 (unmet) |
-| state_match: within-state deviation | mc | <= 2% | 0.56 | | |
-| rotation_match: rotation-average deviation | mc | <= 0.2% | 0.050 | | |
-| overlap_min_mc: smallest overlap of any sample | mc | >= 4 ns | 7.73 | | |
+| vc_swing: VC peak-to-peak | func | <= 1 mV | 0.91 | 0.63 | 0.92 |
+| vg_swing: unit gate peak-to-peak | func | <= 0.1 mV | 0.86 (unmet) | 0.82 (unmet) | 1.05 (unmet) |
+| state_match: within-state deviation | mc | <= 2% | 0.61 | | |
+| rotation_match: rotation-average deviation | mc | <= 0.2% | 0.059 | | |
+| overlap_min_mc: smallest overlap of any sample | mc | >= 4 ns | 7.71 | | |
 | line: 2.4 V against 3.6 V | line | <= 2% | 0.57 | 0.81 | 0.35 |
-| pd_current: VDDA in power-down | pd | <= 100 nA | 14.4 | 8.1 | 42.4 |
-| ref_startup: lowest output 50 us after release, ramps, brown-out, collapse | start | >= 2 uA | no figure (unmet) | no figure (unmet) | 7.28 |
+| pd_current: VDDA in power-down | pd | <= 100 nA | 0.26 | 0.22 | 27.1 |
+| ref_startup: lowest output 50 us after PD release, 1 us and 100 us ramps, VDDL late, brown-out, collapse | start | >= 2 uA | 5.024 | 3.796 | 7.282 |
 | ref_stability: reference loop gain | refloop | <= 0.9 | 0.586 | 0.592 | 0.587 |
-| aging_drift: 30 mV on the most stressed instance | aging | <= 0.3% | 0.098 | 0.189 | 0.062 |
-| aging_drift_analog: 30 mV on the most stressed current-carrying device | aging | <= 0.3% | 0.207 | 0.305 (unmet) | 0.113 |
-| standby_shift: worst of EN = 1110, 1010, 0101 | standby | <= 0.5% | 1.05 (unmet) | 1.00 (unmet) | 1.10 (unmet) |
+| aging_drift: 30 mV on the most stressed instance | aging | <= 0.3% | 0.097 | 0.188 | 0.061 |
+| aging_drift_analog: 30 mV on the most stressed current-carrying device | aging | <= 0.3% | 0.206 | 0.305 (unmet) | 0.113 |
+| standby_shift: worst of EN = 1110, 1010, 0101 | standby | <= 0.5% | 1.05 (unmet) | 0.99 (unmet) | 1.09 (unmet) |
 | gradient_match: threshold gradient over the drawn positions | gradient | <= 0.05% | 0.0026 | 0.0033 | 0.0021 |
-| settle (stretch): within 1% after PD release | start | <= 20 us | no figure | no figure | 3.35 |
-| ripple (stretch): peak-to-peak into a diode load | func | <= 0.5% | 30.3 (unmet) | (21.9) | (20.0) |
+| model_agreement: model against transistors, rotation average | model | <= 3% | 0.022 | 0.054 | 0.024 |
+| seq_bench: sequencer mismatches against its reference | seq | 0 | 0 | | |
+| seq_reset: unknown outputs after reset | seq_reset | 0 | 0 | | |
+| flow_clean: routing, DRC and antenna violations | flow | 0 | 0 | | |
+| flow_setup / flow_hold: worst slack at slow and fast, 5% derate | flow | >= 0 ns | 4.677 / 0.264 | | |
+| settle (stretch): within 1% after PD release | start | <= 20 us | 4.75 | 3.79 | 4.09 |
+| ripple (stretch): peak-to-peak into a diode load | func | <= 0.5% | 30.9 (unmet) | (22.2) | (19.9) |
 
 The drawn array's own configuration (signoff/am_array.toml, same CI run): DRC clean, LVS
-matched, array_match 0.68% (limit 2%, 3 sigma over 30 samples), LU.b and wide-metal spacing 0
+matched, array_match 0.58% (limit 2%, 3 sigma over 30 samples), LU.b and wide-metal spacing 0
 violations, coupling from switching nets 0.78 fF into VG (limit 0.3 fF, unmet) and 0.97 fF into
-S0 (limit 0.75 fF, unmet). Both planted faults (crossed select lines, swapped tiles) are caught.
+S0 (limit 0.75 fF, unmet). All four planted faults are caught: crossed select lines
+(func_corners), a master diode 5 um long instead of 7 um (func_typical; the model bench shows its
+GAIN parameter fall from 1.00 to 0.705), two tiles of different groups swapped in the layout
+(gradient_match) and a pre-charge that falls half a clock late in am_seq (seq_bench).
 
 Figures in parentheses are printed at corners where the row does not apply. The start bench
 holds the rotation (HOLD high), so its settle figure is the time from PD release until every
-output's current stays within 1% of its value 50 us after release. The start case vddl_late
-(VDDL 20 us after VDDA) stops with 'timestep too small' at the PD pin just after the VDDA ramp
-at tt and at slow, so ref_startup and settle have no figure there; it runs at fast. The aging
-bench also prints the frozen case, the same stress and shift with the rotation held (HOLD), as
-the known answer that the stress reaches the units: 1.49% (tt), 2.95% (slow) and 1.03% (fast) on the first scale, and 3.28%, 5.08% and 1.91% on the second. On the first scale the most
-stressed instance is a shifter's output device (2.6 V of overdrive at tt); on the second it is
-the triode device of the cascode bias in am_master (1.23 V at tt).
+output's current stays within 1% of its value 50 us after release. The aging bench also prints
+the frozen case, the same stress and shift with the rotation held (HOLD), as the known answer
+that the stress reaches the units: 1.49% (tt), 2.96% (slow) and 1.03% (fast) on the first
+scale, and 3.28%, 5.09% and 1.92% on the second. On the first scale the most stressed instance
+is a shifter's output device; on the second it is the triode device of the cascode bias in
+am_master. The VDDL current in power-down is 3.0 nA (tt) to 115 nA (fast), reported only.
+
+state_match and rotation_match read 0.56% and 0.050% in the CI run before this one; am_ref's
+devices changed in between, and the 30 samples drew other values (sample 1's figures differ
+entirely), so the two runs are two sets of 30 samples. One run of 100 samples (doc/mismatch.md)
+gives 0.576% and 0.0498%. A mismatch run with the overlap stretched to 20 ns puts about 0.010 of
+the 0.050% rotation figure on the overlap tie (doc/mismatch.md).
 
 The handover charge is cancelled at its source: each drain switch carries two 0.48u devices on
 its complementary line, one on each side, and the charge that a handover moves into an output
@@ -131,76 +147,130 @@ loads cover only the wiring outside it.
 | PD | input | VDDL | power-down, high active; VDDL missing also powers down |
 | OUT0..OUT3 | output | VDDA | 5 uA sourced into a grounded load up to 1.25 V at 2.4 V |
 
-The sequencer, rtl/am_seq.sv, takes CLK, RST_N, PD, HOLD and EN[3:0], synchronises PD, HOLD
-and EN with two flops, steps k on every rising clock edge unless PD or HOLD is high, and plans
-each next state on the falling edge so that PRE leads exactly the groups that unpark. Reset
-leaves k = 0 with every group parked.
+The sequencer's own pins (CLK, RST_N, PD, HOLD, EN[3:0]) are in doc/datasheet.md.
 
 ## Running it
 
 You need ngspice (45 or later, with d_cosim), Icarus Verilog, Python 3 with NumPy and the
-klayout module, KLayout, the ihp-sg13g2 kit under PDK_ROOT, and `signoff`, the sign-off command
-that judges the project against its limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF
-OPEN means that every failure is on the pending list in signoff/pending.
+klayout module, KLayout, the ihp-sg13g2 kit under PDK_ROOT, OpenROAD-flow-scripts under
+FLOW_HOME (with openroad and yosys on PATH) for the sequencer's flow, and `signoff`, the
+sign-off command that judges the project against its limits. Only a last line of SIGNOFF PASS
+from `signoff run` is signed off; SIGNOFF OPEN means that every failure is on the pending list
+in signoff/pending. matplotlib is needed only for `make plots`.
 
-Run the whole circuit at the typical corner, with the sequencer in the loop, and print its
-figures:
+| command | what it does |
+|---|---|
+| `make sim` | the whole circuit at tt with the sequencer in the loop (func) |
+| `make check` | the project's tests and `signoff run` on every configuration in signoff/ |
+| `make layout`, `make plot` | draw the unit array into build/gds/am_array.gds; render doc/am_array_layout.png |
+| `make mc`, `make mc SAMPLES=100` | the mismatch bench at tt, 30 fixed seeds or 100 (doc/mismatch.md) |
+| `make aged` | the aging case at tt |
+| `make model-check` | the model bench at tt: block runs, the model in Icarus, the transistors, model.err_pct |
+| `make model-aging`, `make model-standby` | records on the model, too long for CI (below) |
+| `make seq`, `make flow` | the sequencer's self-checking bench and reset test in Icarus; its OpenROAD flow |
+| `make crossings` | func and each block's shortest bench at the four crossings (doc/crossings.md) |
+| `make overlap` | func and mc with the overlap stretched to 20 ns, a scratch copy of am_lsel (doc/mismatch.md) |
+| `make sweep`, `make plots` | outputs against VDDA and temperature; the datasheet's plots from the runs' outputs |
 
-    make sim
+CI runs `.ci/run`, which installs what is missing, builds everything from source, runs
+`make check`, prints the pending list and its own wall time.
 
-Run the project's tests and the whole sign-off on every configuration in signoff/:
+## The model
 
-    make check
+model/am_model.sv is a real-number SystemVerilog model of the whole block that runs the real
+sequencer (rtl/am_seq.sv) and reads like its equations: IREF = IREF0 (1 + LINE (VDDA - VDDA0))
+(1 + TC (T - T0)); each unit's share with its mismatch and threshold shift (through gm/Id); in
+state k unit i feeds output (i + k) mod 4 unless its group is parked; PD with a first-order
+settling; HOLD; the output cascodes' finite output resistance into the diode load. The model
+bench (tools/am_model.py, command bench `model`) simulates at each corner, through the corner's
+header and netlists, the reference and the master, array and cascode path in their static
+states, writes the parameters, runs the model in Icarus over func's rotation and runs func's
+transient itself, and prints model.err_pct with both currents per output. The model reads
+slightly high (0.02 to 0.05%) because it leaves out the handover charge and the overlap.
 
-`make layout` draws the unit array (layout/am_array.py, a klayout.db script on the kit's
-PCells, which reads the devices of each unit from cells/am_array.spice) into
-build/gds/am_array.gds, and `make plot` renders it into doc/am_array_layout.png. `make mc` runs
-the mismatch bench (30 fixed seeds at typical, or `make mc SAMPLES=100`), `make aged` the aging
-case and `make crossings` the whole circuit and each block's shortest bench at the four
-crossings of the ranges (doc/crossings.md). `make model-check` and `make flow` are not built
-yet and fail. CI runs `.ci/run`, which installs what is missing, builds everything from source,
-runs `make check` and prints the pending list.
+Records on the model, too long for CI (commands and results on the tt parameters of a
+`make model-check` run):
+- `make model-aging`: 1000 rotations of random enable patterns (seed 1, each held 1 to 80
+  clocks), each unit's threshold shifted by its stress duty, 30 mV on the most stressed: the
+  rotating block's output ratios drift 2e-12% (every output averages all sixteen units over a
+  rotation); frozen, 2.17%.
+- `make model-standby`: output 0 disabled for 10 ms with the kit's unit mismatch (seed 1) and
+  aging that builds while units are stressed: output 0 wakes within 3e-8% of its ratio when
+  rotating, and 9.77% high when frozen.
+The model leaves out ripple, the handover spikes, the standby charge shift and aging of anything
+but the units, so these records show the rotation's arithmetic, not the circuit's second-order
+effects (those are the transistor benches' rows).
+
+## The sequencer
+
+rtl/am_seq.sv takes CLK, RST_N, PD, HOLD and EN[3:0], synchronises PD, HOLD and EN with two
+flops, steps k on every rising clock edge unless PD or HOLD is high, and plans each next state on
+the falling edge so that PRE leads exactly the groups that unpark. Reset leaves k = 0 with every
+group parked.
+
+- tests/seq/am_seq_tb.sv, the self-checking bench (command bench `seq`), drives the model and
+  checks SEL, PARK and PRE 1 ns after every clock edge against a reference written from the
+  architecture's equations per output: one-hot selects, four units per enabled output, parks
+  following EN after the synchronisers, PRE leading exactly the unparking groups, PD parking
+  every group at once, HOLD, reset; directed cases and 20,000 random cycles with 258
+  asynchronous resets (seed fixed), with minimum coverage counts.
+- tests/seq/am_seq_reset_tb.sv (bench `seq_reset`): nine copies from Icarus's unknown state,
+  one with every input unknown and one per unknown input, reset applied: no output may be X or
+  Z.
+- flow/ (`make flow`, bench `flow`) takes am_seq through the kit's stock OpenROAD-flow-scripts
+  platform ihp-sg13g2 with CORNERS slow and fast and a 5% derate, at 50 MHz (the product clock
+  is 1 MHz). Routed: 194 cells besides fill (44 flops), 3,567 um2 of cells, core 99.8 x 98.3 um
+  at 36% utilisation; violations 0 (routing DRC, the kit's KLayout rules, antennas, slew,
+  capacitance, fanout); worst setup slack 4.677 ns (slow), worst hold slack 0.264 ns (fast).
+  The KLayout deck's 15 density rules (global and 800 um window coverage) are printed and not
+  counted: a 135 um block alone cannot meet them; the chip's fill does.
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/ or, for start and aging, a Python command in
-tools/am_cases.py that writes and runs such decks. The whole-circuit benches include
-benches/sequencer.inc, which runs am_seq in Icarus through d_cosim with one input and one
-output vector, feeds it through ADC bridges from sources with 0.2 ns edges, and drives the
-shifters through DAC bridges with 0.1 ns edges and 2 kohm series resistors, like a stdcell
-output. The outputs drive sg13_hv NMOS diode loads (W/L = 2/1). tools/am_measure.py reads the
-waveforms that the decks write and prints the figures; it has its own tests in tests/.
+Every bench is a plain ngspice deck in benches/ or a Python command in tools/ that writes and
+runs such decks (start and aging in tools/am_cases.py, model in tools/am_model.py, gradient in
+tools/am_gradient.py). The whole-circuit benches include benches/sequencer.inc, which runs am_seq
+in Icarus through d_cosim with one input and one output vector, feeds it through ADC bridges from
+sources with 0.2 ns edges, and drives the shifters through DAC bridges with 0.1 ns edges and
+2 kohm series resistors, like a stdcell output. The outputs drive sg13_hv NMOS diode loads
+(W/L = 2/1). tools/am_measure.py reads the waveforms that the decks write and prints the
+figures; it has its own tests in tests/. The solver runs gear integration with KLU at reltol
+5e-4 (standby 3e-4, path 1e-4, each said in its deck).
 
-| bench | what it runs | simulated per run | runs in CI |
-|---|---|---|---|
-| func | whole circuit, settle, one rotation | 8.6 us | 3 corners, and 3 more for the planted fault |
-| mc | func with mismatch | 8.6 us | 30 samples at tt |
-| standby | one rotation all enabled, then one each with EN = 1110, 1010 and 0101 | 23.6 us | 3 |
-| line | one rotation at 2.4 V, one at 3.6 V | 14.6 us | 3 |
-| pd | run, power-down, currents 26 to 31 us after PD | 35 us | 3 |
-| start | PD release, 1 us and 100 us VDDA ramps, VDDL late, a brown-out to 0.5 V and a forced collapse of the reference, rotation held, four runs at once | six runs | 3 |
-| aging | stress rotating and frozen with EN0 low, references, four aged runs, four at once | eight runs | 3 |
-| refloop | am_ref_core, loop broken at the mirror gate, .ac | | 3 |
-| gradient | the extracted array alone in its four static states with a threshold gradient over the drawn positions | operating points | 3, and 3 more for the planted layout fault |
-| array (signoff/am_array.toml) | the extracted array alone in its four static states with the master and cascodes | operating points | 30 samples at tt |
-| kit_rules, coupling (signoff/am_array.toml) | the project's measure of LU.b and wide-metal spacing on the GDS; extracted coupling into VG and the summing nodes | | once |
+| bench | what it runs | simulated per run | CPU at tt, one run | runs in CI |
+|---|---|---|---|---|
+| func | whole circuit, settle, one rotation | 8.6 us | 80 s | 3 corners, 3 more for the crossed-select fault, 1 for the master fault |
+| mc | func with mismatch | 8.6 us | 77 s | 30 samples at tt |
+| standby | one rotation all enabled, then one each with EN = 1110, 1010 and 0101 | 23.6 us | 320 s | 3 |
+| line | one rotation at 2.4 V, one at 3.6 V | 14.6 us | 124 s | 3 |
+| pd | run, power-down, currents 30 to 35 us | 35 us | 98 s | 3 |
+| start | PD release, 1 us and 100 us VDDA ramps, VDDL late, a brown-out to 0.5 V and a forced collapse of the reference, rotation held | 463 us in six runs | about 560 s | 3 |
+| aging | stress rotating and frozen with EN0 low, references, four aged runs | 50.8 us in eight runs | 570 s | 3 |
+| model | block runs, the model in Icarus, func's transient | 8.6 us and operating points | 103 s | 3 |
+| refloop | am_ref_core, loop broken at the mirror gate, .ac | | under 2 s | 3 |
+| gradient | the extracted array alone in its four static states, threshold gradient over the drawn positions | operating points | a few s | 3, 3 more for the layout fault |
+| seq, seq_reset | the sequencer's bench and reset test in Icarus | 20 ms, 14.5 us | 3 s, 1 s | once, once more for the logic fault |
+| flow | am_seq through OpenROAD-flow-scripts, slow and fast | | 88 s | once |
+| array (signoff/am_array.toml) | the extracted array alone in its four static states with the master and cascodes | operating points | | 30 samples at tt |
+| kit_rules, coupling (signoff/am_array.toml) | the project's measure of LU.b and wide-metal spacing on the GDS; extracted coupling into VG and the summing nodes | | | once |
 
-func takes about 2.5 min of CPU at each corner with the drawn array and the compensated
-switches (1 min 42 s for the first cut at tt); the sparse solver KLU saves about a fifth of that.
-The whole of CI took 35 and 36.5 minutes on 8 cores and 222 and 245 CPU-minutes in two clean-clone runs, over the
-200 CPU-minutes that a two-core machine allows within CI's 120 minutes; mc (about 75
-CPU-minutes), start and aging are the largest parts. ref, pdclamp, lsel, lpark and path are
-block benches that no row uses, for work on one block: `signoff sim signoff/ankle_mirror.toml
-lsel --corner slow` runs one of them. `make crossings` runs them with func at the four
-crossings (doc/crossings.md).
+The CPU column is from single runs at tt with one ngspice thread on a quiet machine (standby and
+line at reltol 1e-4 before it was relaxed took 503 s and 196 s). The whole of CI took 39.4
+minutes on 8 cores and 199 CPU-minutes (user and system time of `.ci/run`) in the clean-clone run
+of commit 42d43a2, with other simulations running beside it that loaded the machine to about
+20 processes on 8 cores; the previous two runs, before the solver's reltol went from 1e-4 to
+5e-4 and the aging bench's windows were trimmed, took 222 and 245 CPU-minutes. The sum of the
+single-run figures above over CI's runs is about 150 CPU-minutes. ref, pdclamp, lsel, lpark,
+path and sweep are benches that no row uses, for work on one block: `signoff sim
+signoff/ankle_mirror.toml lsel --corner slow` runs one of them.
 
 ## Status
 
-The unit array is drawn and extracted; every other block is schematic. What is not met or not
-built yet is listed, with its reason, in signoff/pending: the standby shift with two outputs
-asleep, the unit gate's swing, the start case with VDDL late at tt and slow, the analog aging
-scale at slow, the array's extracted coupling into VG and the summing nodes, the ripple stretch
-row, the 100-sample and the stretched-overlap mismatch runs, and the model, the sequencer's
-bench, reset test and flow, the model and logic faults and the datasheet. The design review and
-its cases are in doc/design_review.rst, their state in doc/review.md, the crossings in
-doc/crossings.md, and each design failure met on the way in doc/failures.md.
+The unit array is drawn and extracted; every other block is schematic, and the sequencer is
+routed by the stock flow. What is not met is listed, with its reason, in signoff/pending: the
+standby shift with two outputs asleep, the unit gate's swing, the analog aging scale at slow,
+the array's extracted coupling into VG and the summing nodes, the ripple stretch row, VC's
+swing at two cold crossings and standby over 100 mismatch samples (not run). The datasheet is doc/datasheet.md. The design review and its cases are in
+doc/design_review.rst, their state in doc/review.md, the crossings in doc/crossings.md, the
+longer mismatch runs in doc/mismatch.md, and each design failure met on the way in
+doc/failures.md.

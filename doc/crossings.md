@@ -15,58 +15,67 @@ whole circuit (func) and each block's shortest bench there:
 | x_ff_cold_wcs | ff | 3.3 V | -40 C | wcs | 1.2 V |
 | x_ss_hot_bcs | ss | 3.3 V | 125 C | bcs | 1.2 V |
 
-The figures below are from one run of `python3 tools/crossings.py -j 4` on the design just
-before C_S was cut from 1.75 pF to 0.47 pF (20u x 20u to 10u x 10u MOS capacitors on the summing
-nodes), with the unit array drawn and extracted (capacitance only) and every other block
-schematic. The crossings were not run again after that change; at tt it raised the ripple from
-15.5% to 30.3% and VC's swing from 0.79 to 0.91 mV, and left the outputs within 0.01%.
-The path bench probes a unit's operating point by device name, which the extracted array
-renumbers, so it runs on the schematic array (`--schematic`).
+The figures below are from one run of `python3 tools/crossings.py -j 2` on commit 42d43a2
+(C_S 0.47 pF, the re-arm pull-up of am_ref as one long device, the benches' reltol 5e-4), with
+the unit array drawn and extracted (capacitance only) and every other block schematic. The path
+bench at x_ss_cold_hv and x_ff_cold_wcs is from a rerun of that bench alone
+(`signoff sim build/crossings/crossings.toml path --corner x_ss_cold_hv,x_ff_cold_wcs -j 2
+--schematic`) after it was given reltol 1e-4 (see the failures below). The path bench probes a
+unit's operating point by device name, which the extracted array renumbers, so it runs on the
+schematic array (`--schematic`).
 
 ## Whole circuit (func)
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ff_cold_wcs | x_ss_hot_bcs |
 |---|---|---|---|---|
-| output, lowest / highest (uA) | 3.807 / 3.808 | 7.267 / 7.270 | 3.644 / 3.644 | 7.611 / 7.613 |
+| output, lowest / highest (uA) | 3.807 / 3.808 | 7.267 / 7.270 | 3.644 / 3.645 | 7.611 / 7.613 |
 | wrong states (errors) | 0 | 0 | 0 | 0 |
-| overlap, smallest / largest (ns) | 6.11 / 6.44 | 13.83 / 14.30 | 6.00 / 6.24 | 10.78 / 11.24 |
+| overlap, smallest / largest (ns) | 6.11 / 6.44 | 13.82 / 14.30 | 6.00 / 6.24 | 10.78 / 11.24 |
 | VDDA current (uA) | 44.0 | 69.5 | 41.6 | 75.7 |
-| ripple peak-to-peak (%) | 26.4 | 3.5 | 35.5 | 5.2 |
-| VC peak-to-peak (mV) | 0.56 | 0.24 | 0.53 | 0.31 |
-| unit gate peak-to-peak (mV) | 0.99 | 0.63 | 0.86 | 0.84 |
+| within-state / rotation deviation, nominal devices (%) | 0.023 / 0.013 | 0.022 / 0.019 | 0.022 / 0.011 | 0.018 / 0.016 |
+| ripple peak-to-peak (%) | 51.2 | 7.8 | 65.9 | 10.5 |
+| VC peak-to-peak (mV) | 1.20 | 0.56 | 1.14 | 0.72 |
+| unit gate peak-to-peak (mV) | 0.96 | 0.63 | 0.85 | 0.84 |
 
-Every output stays within 2 to 12 uA, every overlap within 4 to 20 ns and VC within 1 mV. The
-unit gate's swing misses the 0.1 mV of the row vg_swing here as at the corners, and the ripple
-misses the stretch row's 0.5% (which names typical only). Before the benches stopped holding
-latch levels, func stopped at 0.2 ns at x_ff_hot_lv and at x_ff_cold_wcs.
+Every output stays within 2 to 12 uA and every overlap within 4 to 20 ns. VC's swing misses the
+1 mV of the row vc_swing at the two cold crossings (1.20 and 1.14 mV; it is met at the three
+corners of the lock), listed in signoff/pending. The unit gate's swing misses the 0.1 mV of
+the row vg_swing here as at the corners, and the ripple misses the stretch row's 0.5% (which
+names typical only). With C_S at 1.75 pF the cold crossings read 0.56 and 0.53 mV on VC and
+26.4 and 35.5% ripple.
 
 ## Blocks
 
 | bench, figure | x_ss_cold_hv | x_ff_hot_lv | x_ff_cold_wcs | x_ss_hot_bcs |
 |---|---|---|---|---|
 | ref: IREF (uA) | 3.809 | 7.271 | 3.645 | 7.613 |
-| ref: start-up leg running / in PD (nA) | 38.2 / 0.000 | 14.8 / 0.029 | 36.6 / 0.000 | 23.2 / 0.006 |
-| ref: VDDA in PD (nA) | 21.5 | 6.2 | 21.1 | 11.5 |
+| ref: start-up leg running / in PD (nA) | 35.2 / 0.000 | 9.7 / 0.045 | 33.5 / 0.000 | 17.2 / 0.009 |
+| ref: VDDA in PD (nA) | 0.018 | 0.25 | 0.024 | 0.17 |
 | ref: line, 2.4 to 3.6 V (%) | 0.33 | 0.17 | 0.49 | 0.12 |
-| refloop: loop gain t_max (after the refloop mend) | 0.5915 | 0.5874 | 0.5872 | 0.5927 |
-| pdclamp: PD entry (us) / release (ns) | 2.49 / 51.5 | 5.24 / 15.8 | 2.44 / 19.2 | 4.02 / 40.8 |
-| pdclamp: VDDA in PD (nA) | 17.7 | 7.3 | 17.6 | 11.2 |
+| refloop: loop gain t_max | 0.5915 | 0.5874 | 0.5872 | 0.5927 |
+| pdclamp: PD entry (us) / release (ns) | 2.51 / 52.1 | 5.30 / 16.0 | 2.46 / 19.4 | 4.06 / 41.4 |
+| pdclamp: VDDA in PD (nA) | 0.029 | 1.55 | 0.037 | 0.66 |
 | pdclamp: PDA with VDDL missing (V) | 3.60 | 2.39 | 3.30 | 3.30 |
-| lsel: switch-on / switch-off (ns) | 2.20 / 7.78 | 1.72 / 14.76 | 1.11 / 6.71 | 2.03 / 12.08 |
-| lsel: overlap (ns) | 5.58 | 13.04 | 5.60 | 10.05 |
+| lsel: switch-on / switch-off (ns) | 2.18 / 7.75 | 1.72 / 14.74 | 1.11 / 6.70 | 2.02 / 12.05 |
+| lsel: overlap (ns) | 5.56 | 13.02 | 5.59 | 10.03 |
 | lsel: in PD (nA) | 0.18 | 0.96 | 0.16 | 0.37 |
-| lpark: smallest dead time (ns) | 2.01 | 4.80 | 1.90 | 3.65 |
+| lpark: smallest dead time (ns) | 2.00 | 4.78 | 1.89 | 3.63 |
 | path (schematic array): unit V_SD above V_dsat (V) | 0.257 | 0.313 | 0.252 | 0.344 |
 | path: switch drop (mV) | 8.6 | 18.2 | 6.3 | 14.3 |
-| path: unit gate error 100 ns after joining VG (mV) | 0.001 | 0.000 | 0.001 | 0.000 |
-| path: charge into VG per park and unpark pair (fC) | 0.70 | 0.84 | 0.67 | 1.13 |
-| path: charge into S0 when a parked group joins (fC) | -37.6 | -62.4 | -32.8 | -54.1 |
+| path: unit gate error 100 ns after joining VG (mV) | 0.001 | 0.001 | 0.000 | 0.000 |
+| path: charge into VG per park and unpark pair (fC) | 0.94 | 0.70 | 0.76 | 1.05 |
+| path: charge into S0 when a parked group joins (fC) | -36.6 | -60.4 | -32.2 | -52.4 |
 
 The start-up leg stays within 50 nA running and 1 nA in PD at every crossing, and every dead
-time of the gate-side drivers is over 1 ns.
+time of the gate-side drivers is over 1 ns. The pdclamp and ref figures in PD fell from 7 to 22 nA
+(earlier revision) to under 2 nA since the re-arm pull-up is tied to VDDA in PD.
 
 ## Failures at the crossings
 
+- path at x_ss_cold_hv and x_ff_cold_wcs: with the [spice] options' reltol of 5e-4 (taken to
+  cut CI's CPU time) the transient operating point failed ('timestep too small'); with 1e-4 it
+  runs, so benches/path.sp sets reltol 1e-4 for itself.
+- vc_swing at x_ss_cold_hv and x_ff_cold_wcs: 1.20 and 1.14 mV against 1 mV (listed).
 - refloop at x_ff_cold_wcs: ngspice found no direct operating point for the reference with its
   loop broken, and the transient fallback gave the zero-current state. Mended in the bench
   (doc/failures.md, "refloop: a false operating point"): t_max at the four crossings is now

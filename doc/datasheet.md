@@ -91,10 +91,9 @@ capacitors wcs, VDDL 1.08 V) and fast (ff, 3.6 V, 125 C, bcs, VDDL 1.32 V).
 **Power-up.** Ramp VDDA and VDDL in either order. While VDDL is missing, the PD translator
 reads power-down and holds every bias line at its rail. Hold RST_N low until both rails are up
 and the clock runs. Reset leaves the sequencer in state 0 with every group parked, so no output
-sources current. The start case with VDDL arriving 20 us after VDDA gives 5.02 uA on every
-output 50 us after VDDL (start bench at tt, extracted array, `signoff sim` on the present
-design). The last CI run stopped in this case with 'timestep too small' at tt and slow, and
-slow has not been rerun since.
+sources current. The start case with VDDL arriving 20 us after VDDA gives
+every output its full current 50 us after VDDL (start bench, case vddl_late; figures under
+ref_startup below).
 
 **Start.** Release RST_N with PD low. PD, HOLD and EN pass two flip-flops in am_seq, so the
 enabled groups pre-charge on the next falling edges and join their outputs on a rising edge a
@@ -109,7 +108,8 @@ it locally or use HOLD during the sensitive interval.
 **Enables.** EN[j] low parks the four units assigned to output j in every state, so output j
 sources no current while the others keep theirs. EN changes are synchronised, so you can
 change them at any time. Changing the enable pattern moves the other outputs' rotation
-averages slightly (row standby_shift below).
+averages: by 0.13% with one output disabled and by up to 1.1% with two disabled in alternate
+positions (EN = 0101 or 1010), against the 0.5% of row standby_shift, which is not met.
 
 **HOLD.** HOLD high stops the rotation in its present state. The block then behaves as a
 plain cascoded mirror: the outputs are matched only as well as the units within one state
@@ -119,84 +119,102 @@ stays high (Figure 5).
 
 **Power-down.** PD high reaches the macro directly and does not wait for a clock. Every unit
 gate and bias line is clamped to its rail and the VDDA current drops to the pd_current row.
-After PD is released, the sequencer restarts the rotation after its synchroniser delay.
+After PD is released, each output first delivers about 1.3 pC, the charge its summing node
+gathered in power-down, and the groups rejoin after the sequencer's synchroniser delay
+(Figure 2).
 
 **Reset.** RST_N is asynchronous. A reset during operation parks every group at once, so all
 outputs stop sourcing current until the rotation restarts.
 
 ## Results
 
-Every row of the specification and of the project is listed with the view that made its
-figure: model (the real-number model), schematic (every block from its schematic with
-estimated wire loads) or extracted (the unit array drawn and extracted, capacitance only, the
-other blocks schematic). TBF marks a figure to fill from the CI run; n/a marks a corner or view
-where the row does not apply. Mismatch rows are mean plus three sigma over the samples at tt.
-The rows from array_match on belong to the drawn array's own configuration (signoff/am_array.toml),
-and the four layout-only rows have one value for all corners.
+Every figure below comes from the CI run of `signoff run` on a clean clone of commit 42d43a2,
+except where a row names another run. The view says what was simulated: extracted (the unit
+array drawn and extracted, capacitance only, every other block from its schematic with
+estimated wire loads), schematic (blocks alone from their schematics), model (the real-number
+model, model/am_model.sv, with its parameters from block runs at the same corner), RTL (the
+sequencer in Icarus) or routed (the sequencer after OpenROAD-flow-scripts). Mismatch rows are
+mean plus three sigma over 30 samples at tt. A blank corner is one where the row does not apply.
+Rows marked unmet are listed with their reasons in signoff/pending.
 
-| row | bench | limit | unit | model tt | model slow | model fast | schematic tt | schematic slow | schematic fast | extracted tt | extracted slow | extracted fast |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| out_min | func | >= 2 | uA | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF |
-| out_max | func | <= 12 | uA | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF |
-| state_match | mc | <= 2 (3 sigma) | % | TBF | n/a | n/a | TBF | n/a | n/a | TBF | n/a | n/a |
-| rotation_match | mc | <= 0.2 (3 sigma) | % | TBF | n/a | n/a | TBF | n/a | n/a | TBF | n/a | n/a |
-| aging_drift | aging | <= 0.3 | % | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF |
-| line | line | <= 2 | % | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF |
-| pd_current | pd | <= 100 | nA | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF |
-| supply_current | func | <= 85 | uA | TBF | n/a | n/a | TBF | n/a | n/a | TBF | n/a | n/a |
-| func_typical | func | <= 10 | % | TBF | n/a | n/a | TBF | n/a | n/a | TBF | n/a | n/a |
-| func_corners | func | <= 0 | count | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF |
-| ref_startup | start | >= 2 | uA | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF |
-| ref_stability | refloop | <= 0.9 | V/V | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF |
-| model_agreement | model | <= 3 | % | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF |
-| seq_bench | seq | <= 0 | count | TBF | n/a | n/a | TBF | n/a | n/a | TBF | n/a | n/a |
-| seq_reset | seq_reset | <= 0 | count | TBF | n/a | n/a | TBF | n/a | n/a | TBF | n/a | n/a |
-| flow_clean | flow | <= 0 | count | TBF | n/a | n/a | TBF | n/a | n/a | TBF | n/a | n/a |
-| flow_setup | flow | >= 0 | ns | TBF | n/a | n/a | TBF | n/a | n/a | TBF | n/a | n/a |
-| flow_hold | flow | >= 0 | ns | TBF | n/a | n/a | TBF | n/a | n/a | TBF | n/a | n/a |
-| settle (stretch) | start | <= 20 | us | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF |
-| ripple (stretch) | func | <= 0.5 | % | TBF | n/a | n/a | TBF | n/a | n/a | TBF | n/a | n/a |
-| standby_shift | standby | <= 0.5 | % | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF |
-| aging_drift_analog | aging | <= 0.3 | % | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF |
-| overlap_min | func | >= 4 | ns | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF |
-| overlap_max | func | <= 20 | ns | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF |
-| overlap_min_mc | mc | >= 4 | ns | TBF | n/a | n/a | TBF | n/a | n/a | TBF | n/a | n/a |
-| gradient_match | gradient | <= 0.05 | % | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF |
-| vc_swing | func | <= 1 | mV | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF |
-| vg_swing | func | <= 0.1 | mV | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF | TBF |
-| array_match | array | <= 2 (3 sigma) | % | TBF | n/a | n/a | TBF | n/a | n/a | TBF | n/a | n/a |
-| lu_b | kit_rules | <= 0 | count | n/a | n/a | n/a | n/a | n/a | n/a | TBF | n/a | n/a |
-| wide_metal_space | kit_rules | <= 0 | count | n/a | n/a | n/a | n/a | n/a | n/a | TBF | n/a | n/a |
-| coupling_vg | coupling | <= 0.3 | fF | n/a | n/a | n/a | n/a | n/a | n/a | TBF | n/a | n/a |
-| coupling_summing | coupling | <= 0.75 | fF | n/a | n/a | n/a | n/a | n/a | n/a | TBF | n/a | n/a |
+| row | bench | limit | view | tt | slow | fast |
+|---|---|---|---|---|---|---|
+| out_min: lowest output, rotation average (uA) | func | >= 2 | extracted | 5.023 | 3.794 | 7.281 |
+| out_max: highest output, rotation average (uA) | func | <= 12 | extracted | 5.024 | 3.795 | 7.282 |
+| output current, every output (uA) | model | | model | 5.024 | 3.796 | 7.283 |
+| func_typical: deviation from 5 uA (%) | func | <= 10 | extracted | 0.48 | | |
+| func_corners: wrong states in a rotation | func | 0 | extracted | 0 | 0 | 0 |
+| supply_current: VDDA, outputs included (uA) | func | <= 85 | extracted | 53.3 | | |
+| state_match: within-state deviation (%) | mc | <= 2 | extracted | 0.61 | | |
+| rotation_match: rotation-average deviation (%) | mc | <= 0.2 | extracted | 0.059 | | |
+| line: 2.4 V against 3.6 V (%) | line | <= 2 | extracted | 0.57 | 0.81 | 0.35 |
+| pd_current: VDDA in power-down (nA) | pd | <= 100 | extracted | 0.26 | 0.22 | 27.1 |
+| ref_startup: lowest output 50 us after release or ramp (uA) | start | >= 2 | extracted | 5.024 | 3.796 | 7.282 |
+| ref_stability: reference loop gain (V/V) | refloop | <= 0.9 | schematic | 0.586 | 0.592 | 0.587 |
+| aging_drift: 30 mV on the most stressed instance (%) | aging | <= 0.3 | extracted | 0.097 | 0.188 | 0.061 |
+| model_agreement: model against transistors (%) | model | <= 3 | model, extracted | 0.022 | 0.054 | 0.024 |
+| seq_bench: mismatches against the reference | seq | 0 | RTL | 0 | | |
+| seq_reset: unknown outputs after reset | seq_reset | 0 | RTL | 0 | | |
+| flow_clean: routing, DRC, antenna violations | flow | 0 | routed | 0 | | |
+| flow_setup: worst setup slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | 4.677 | | |
+| flow_hold: worst hold slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | 0.264 | | |
+| settle (stretch): within 1% after PD release (us) | start | <= 20 | extracted | 4.75 | 3.79 | 4.09 |
+| ripple (stretch): peak-to-peak into a diode load (%) | func | <= 0.5 | extracted | 30.9 (unmet) | | |
+| standby_shift: worst of EN = 1110, 1010, 0101 (%) | standby | <= 0.5 | extracted | 1.05 (unmet) | 0.99 (unmet) | 1.09 (unmet) |
+| aging_drift_analog: 30 mV on the most stressed current-carrying device (%) | aging | <= 0.3 | extracted | 0.206 | 0.305 (unmet) | 0.113 |
+| overlap_min: smallest make-before-break overlap (ns) | func | >= 4 | extracted | 7.77 | 9.90 | 8.84 |
+| overlap_max: largest overlap (ns) | func | <= 20 | extracted | 8.10 | 10.39 | 9.14 |
+| overlap_min_mc: smallest overlap of any sample (ns) | mc | >= 4 | extracted | 7.71 | | |
+| gradient_match: threshold gradient over the drawn positions (%) | gradient | <= 0.05 | extracted | 0.0026 | 0.0033 | 0.0021 |
+| vc_swing: VC peak-to-peak (mV) | func | <= 1 | extracted | 0.91 | 0.63 | 0.92 |
+| vg_swing: unit gate peak-to-peak (mV) | func | <= 0.1 | extracted | 0.86 (unmet) | 0.82 (unmet) | 1.05 (unmet) |
+| array_match: the array alone (%) | array | <= 2 | extracted | 0.58 | | |
+| lu_b: N+ area over 20 um from a substrate tie | kit_rules | 0 | layout | 0 | | |
+| wide_metal_space: wide-metal spacing violations | kit_rules | 0 | layout | 0 | | |
+| coupling_vg: switching nets into VG (fF) | coupling | <= 0.3 | extracted | 0.78 (unmet) | | |
+| coupling_summing: switching nets into a summing node (fF) | coupling | <= 0.75 | extracted | 0.97 (unmet) | | |
+
+The last five rows belong to the drawn array's own configuration (signoff/am_array.toml). The
+kit_rules and coupling figures have one value for all corners.
+
+Beyond the corners (doc/crossings.md, `make crossings`, extracted array): at ss, -40 C, 3.6 V
+and at ff, -40 C, 3.3 V, wcs, VC moves 1.20 and 1.14 mV against the 1 mV of vc_swing; every
+other figure of func holds there as at the corners (outputs 3.64 to 7.61 uA, overlaps 6.0 to
+14.3 ns, no wrong state). Over 100 mismatch samples at tt (doc/mismatch.md): state_match 0.576%,
+rotation_match 0.0498%, smallest overlap 7.72 ns, and each output's rotation average spreads
+4.1% (one sigma) from sample to sample: the reference's own mismatch, which the rotation does
+not average. Standby's worst pattern over 9 of the 30 CI seeds gave 0.88 to 1.22%.
 
 Reported only, without a limit:
 
-| figure | bench | value | unit |
-|---|---|---|---|
-| VDDL current in power-down (pd.ivddl_na) | pd | TBF | nA |
-| unit array area, drawn (497.0 x 186.1 um) | layout | 92,500 | um2 |
+| figure | bench | view | tt | slow | fast |
+|---|---|---|---|---|---|
+| VDDL current in power-down (nA) | pd | extracted | 3.0 | 0.43 | 115 |
+| VDDA current, outputs included (uA) | func | extracted | 53.3 | 39.1 | 74.8 |
+| aging drift with the rotation frozen, both scales (%) | aging | extracted | 1.49 / 3.28 | 2.96 / 5.09 | 1.03 / 1.92 |
+| unit array area, drawn (497.0 x 186.1 um) | layout | layout | 92,500 um2 | | |
+| sequencer, routed: cells besides fill / flops / cell area | flow | routed | 194 / 44 / 3,567 um2 | | |
 
-The area covers the drawn unit array only. The reference, master, filter and cascodes, the
-shifters, the clamps and the sequencer are not drawn yet, so the block's total area is not
-known.
+The area covers the drawn unit array and the routed sequencer only. The reference, master,
+filter and cascodes, the shifters and the clamps are not drawn yet, so the block's total area
+is not known.
 
 ## Curves
 
-The PNGs below are generated by `make plots` (doc/plots.py) from the benches' own outputs.
-The committed pictures were made with
+The PNGs below are generated by `make plots` (doc/plots.py) from the benches' own outputs; each
+title names its bench, view and run. The committed pictures were made with
 
     make sweep
-    signoff sim signoff/ankle_mirror.toml func --corner tt -j 1 --out build/sim/func_tt
-    AM_CASES_WORKERS=2 signoff sim signoff/ankle_mirror.toml start --corner tt -j 1 --out build/sim/start_tt
-    make plots RUN=build/signoff/ankle_mirror PLOTS_FROM="--func build/sim/func_tt \
-        --start build/sim/start_tt --mc MC_RUN --aging CI_RUN"
+    python3 doc/plots.py CI_RUN --sweep build/sim/sweep --mc MC_RUN \
+        --label "handover=CI run of commit 42d43a2" --label "start=CI run of commit 42d43a2" \
+        --label "aging=CI run of commit 42d43a2" --label "mc=make mc SAMPLES=100, commit 8787e86" \
+        --label "sweep=make sweep, commit 42d43a2"
 
-where MC_RUN is the run folder of a 100-sample mismatch run at tt (`make mc SAMPLES=100`)
-and CI_RUN the run folder of a CI run (`signoff run signoff/ankle_mirror.toml`), from which
-only the aging bench's printed figures are read. After `make check` and `make sweep`, a plain
-`make plots` draws every curve from the CI run folder build/signoff/ankle_mirror. Every curve
-below comes from the extracted view (the unit array extracted, the rest schematic).
+where CI_RUN is the run folder of the CI run named above (build/signoff/ankle_mirror of its
+clone) and MC_RUN that of the 100-sample mismatch run (`make mc SAMPLES=100`, doc/mismatch.md).
+After `make check` and `make sweep`, a plain `make plots` draws every curve from the CI run
+folder build/signoff/ankle_mirror. Every curve below comes from the extracted view (the unit
+array extracted, the rest schematic).
 
 ### Output current against supply and temperature
 
@@ -213,15 +231,15 @@ is given by out_min and out_max above.
 ![start-up after PD release](am_start.png)
 
 Figure 2. The four outputs in the start bench's case pd_release at tt (reset released at
-0.2 us, PD high from 1 to 12 us, HOLD high, so the rotation is still), with the 1% band about
-their value 50 us after release. The outputs are within 1% 4.75 us after release. The groups
-join at the third rising clock edge after release (14.5 us), once PD has passed the
-sequencer's two flip-flops. Two other features are visible. Before the groups join, a pulse of
-up to 5.9 uA lasting about 0.5 us follows the release; its cause has not been traced yet.
-Near 3 us, with PD already high, the outputs carry up to 1.4 uA for one clock: PD rose only
-0.8 us after reset, while the sequencer's synchroniser still passed the low level it had
-sampled, so am_seq unparked the groups from 2.5 to 3.5 us while the analog side was already in
-power-down.
+0.2 us, HOLD high, so the rotation is still; PD high from 4 to 15 us), with the 1% band about
+their value 50 us after release. The groups join at 2.5 us and carry their current until PD;
+the outputs fall at once and the groups are parked about 2.5 us after PD rises, once PD has
+passed the sequencer's flip-flops. After release, each output first carries the charge that
+its summing node gathered in power-down (the node floats up to about VDDA - 0.13 V): VC comes
+up, undershoots for about 0.3 us, and the output cascodes discharge the node into the load, a
+pulse of up to 5.6 uA for about 0.3 us (1.3 pC) while every group is still parked. The groups
+join at the third rising clock edge after release with an overshoot to 5.9 uA, and every output
+stays within 1% from 4.75 us after release.
 
 ### Handover into the diode load
 
@@ -243,12 +261,10 @@ mean plus three sigma and the specification's limits.
 
 ![aging drift rotating and frozen](am_aging.png)
 
-Figure 5. The aging bench's drift at the three corners of a CI run, on both of its scales:
+Figure 5. The aging bench's drift at the three corners of the CI run, on both of its scales:
 30 mV on the most stressed instance of all (row aging_drift) and on the most stressed
 current-carrying device (row aging_drift_analog). The frozen case is the same stress with HOLD
-high and shows what the rotation saves. The CI run was made at commit f90ab04, before the
-re-arming pull-up of am_ref, the benches' reltol of 5e-4 and the aging bench's present stress
-windows, so this figure must be redrawn from the next CI run.
+high and shows what the rotation saves: 15 to 17 times less drift.
 
 ### Layout of the unit array
 

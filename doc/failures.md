@@ -221,5 +221,5 @@ already down. The case now enters PD at 4 us from the running state and releases
 After release each output first carries the charge of its summing node, which floats up to about
 VDDA - 0.13 V in PD: when VC comes up (it undershoots to 0.3 V for about 0.3 us) the cascodes
 discharge S_j from 3.17 to 1.64 V into the loads, a pulse of up to 3.8 to 4.0 uA for about
-0.4 us (about 2 pC) while every group is still parked (tt, hand run of the case's deck, extracted
-array).
+0.4 us (about 2 pC) while every group is still parked (tt, hand run of the earlier case's deck,
+PD from 1 to 12 us, extracted array); with PD from 4 to 15 us it is about 3.2 uA for 0.3 us.

@@ -36,22 +36,27 @@ unless a CI run is named.
 
 | id | finding | shown by | state |
 |---|---|---|---|
-| H1 | handover charge | func ripple_pp_pct at every corner; mc rot_dev_pct | charge per handover -0.02 fC (first cut -11.4 fC, func at tt, schematic); ripple 30.3% (tt), 21.9% (slow), 20.0% (fast) in CI on the extracted array with C_S at 0.47 pF (15.5% at tt with 1.75 pF), against the stretch row's 0.5% at tt: unmet, the attempts in doc/failures.md; rotation_match 0.050% (3 sigma, CI); the mismatch run with a 20 ns overlap was not run |
-| H2 | VC unbypassed and shared | row vc_swing | met: 0.91 mV (tt), 0.64 mV (slow), 0.91 mV (fast) in CI, extracted array |
-| H3 | control-line coupling once drawn | row vg_swing; am_array rows coupling_vg, coupling_summing | unmet: unit gate 0.85 mV (tt), 0.82 mV (slow), 1.05 mV (fast) peak-to-peak in CI against 0.1 mV; coupling into VG 0.78 fF against 0.3 fF and into S0 0.97 fF against 0.75 fF (extracted) |
-| H4 | standby shift depends on the enable pattern | row standby_shift over EN0 low, 1010 and 0101; path bench q_vg_pair_fc | charge per park and unpark pair met (path bench: 1.20 fC tt, 0.83 slow, 1.66 fast, against 4 fC); standby_shift unmet with two outputs asleep: 1.00 to 1.10% over the corners in CI (EN0 low 0.13% at tt), see doc/failures.md |
-| H5 | simulation started only from held levels | func and block benches at the four crossings | met: every whole-circuit bench starts from the reset state the inputs force; func runs at every crossing (doc/crossings.md) |
+| H1 | handover charge | func ripple_pp_pct at every corner; mc rot_dev_pct; the mismatch run with a 20 ns overlap | charge per handover -0.02 fC (first cut -11.4 fC, func at tt, schematic); ripple 30.9% (tt), 22.2% (slow), 19.9% (fast) in CI on the extracted array with C_S at 0.47 pF (15.5% at tt with 1.75 pF), against the stretch row's 0.5% at tt: unmet, the attempts in doc/failures.md; rotation_match 0.059% (3 sigma, CI, 30 samples), 0.0498% over 100 samples; with the overlap stretched to 20 ns it rises to 0.066%, so the tie carries about 0.010 of 0.050% (doc/mismatch.md) |
+| H2 | VC unbypassed and shared | row vc_swing | met at the corners: 0.91 mV (tt), 0.63 mV (slow), 0.92 mV (fast) in CI, extracted array; unmet at two cold crossings, 1.20 and 1.14 mV (doc/crossings.md, listed) |
+| H3 | control-line coupling once drawn | row vg_swing; am_array rows coupling_vg, coupling_summing | unmet: unit gate 0.86 mV (tt), 0.82 mV (slow), 1.05 mV (fast) peak-to-peak in CI against 0.1 mV; coupling into VG 0.78 fF against 0.3 fF and into S0 0.97 fF against 0.75 fF (extracted) |
+| H4 | standby shift depends on the enable pattern | row standby_shift over EN0 low, 1010 and 0101; path bench q_vg_pair_fc | charge per park and unpark pair met (path bench: 1.20 fC tt, 0.83 slow, 1.66 fast; 0.70 to 1.05 fC at the crossings, against 4 fC); standby_shift unmet with two outputs asleep: 0.99 to 1.09% over the corners in CI (EN0 low 0.13% at tt), 0.88 to 1.22% over 9 mismatch samples, see doc/failures.md |
+| H5 | simulation started only from held levels | func and block benches at the four crossings | met: every whole-circuit bench starts from the reset state the inputs force; func and every block bench run at every crossing (doc/crossings.md; the path bench needed reltol 1e-4 at the two cold crossings) |
 | H6 | the array's own configuration cannot see placement | row gradient_match; fault swapped_tiles | met: 0.0026% (tt), 0.0033% (slow), 0.0021% (fast) against 0.05%; two tiles three apart swapped read 0.77% and are caught |
-| H7 | start-up not re-armed by a collapse with the rail up | start bench cases brownout and collapse, row ref_startup | the brown-out (VDDA to 0.5 V for 5 us) and forced-collapse cases restart: 7.28 uA at fast in CI, and 5.02 uA at tt before the drain side was merged; the case vddl_late now stops at tt and slow (signoff/pending); start-up leg 15 to 38 nA running and at most 0.05 nA in PD (ref bench, corners and crossings) |
+| H7 | start-up not re-armed by a collapse with the rail up | start bench cases brownout and collapse, row ref_startup | met: all six start cases restart in CI, 5.024 / 3.796 / 7.282 uA (tt / slow / fast); the case vddl_late had stopped after the merge (a floating re-arm stack, doc/failures.md) and runs since the pull-up became one device; start-up leg 10 to 35 nA running and at most 0.05 nA in PD (ref bench, corners and crossings) |
 
-## Code read after the last CI run
+## After the drawn array
 
-Read once more: benches/array.sp, benches/top.inc, tools/am_gradient.py, tests/test_measure.py
-(the Swings tests), cells/am_lsel.spice and cells/am_master.spice. Left as they are, because each
-mend changes code that the last clean-clone CI run exercised and no second run fitted:
-- tools/am_gradient.py opens the GDS with the same checks as tools/kit_rules.py's load(); the
-  gradient bench could call load() instead.
-- layout/am_units.py joins SPICE continuation lines with the same loop as
-  tools/am_cases.py's read_subckts(); one reader would serve both.
-- Two Swings tests in tests/test_measure.py build the same waveform with different swings and
-  could share one helper call with a loop over the two cases.
+| id | finding | shown by | state |
+|---|---|---|---|
+| P1 | the start case pd_release entered PD at 1 us, before the groups had joined at 2.5 us, so the sequencer unparked them while the analog side was down | start bench, case pd_release | mended: PD from 4 to 15 us; ref_startup and settle in CI |
+| P2 | after PD release each output first carries the charge its summing node gathered in PD (up to 5.6 uA for 0.3 us, 1.3 pC at tt) | start bench, case pd_release (doc/datasheet.md, Figure 2) | explained and stated in the datasheet; no row covers it |
+| P3 | refloop could pass on a false operating point (transient fallback with the mirror gate at 0 V) | refloop bench | mended: Newton starts in the running state and no figure is written from a rail state |
+| P4 | the re-arm pull-up of am_ref is one 0.3u/1200u device | am_ref schematic | simulated only: drawn, it is a long serpentine; am_ref is not drawn yet |
+| P5 | CI's CPU time | .ci/run's user and system time | 199 CPU-minutes in the CI run of commit 42d43a2 with the machine loaded by other simulations, under the 200 allowed with little margin; the sum of single quiet runs is about 150 |
+
+The repeats that `duplicates` found in the review after the drawn array (GDS loading in
+tools/am_gradient.py, SPICE line joining in layout/am_units.py, two Swings tests) are merged:
+am_gradient reads the GDS through kit_rules.load(), am_units and am_cases share one line reader,
+and the two Swings tests are one test over both cases. `duplicates` on tools/ and layout/ finds
+nothing; on tests/ it finds one run of value checks alike in shape only (func and standby known
+answers), left as it is.
