@@ -11,9 +11,10 @@ vddl VDDL 0 {vddl}
 .param t_rst=0.2u pd_a=0 pd_b=1 t_pd=4.2u hold_a=0 hold_b=0 t_hold=1 en0_a=1 en0_b=1 t_en0=1
 
 .control
-* a 20 ns print step lets quiet stretches take long steps; the edges are resolved by the truncation-error control
+* a 100 ns print step lets the stretch in PD take long steps (against 20 ns: the VDDA current in
+* PD moved 0.2% at tt and under 0.01% at fast); the edges are resolved by the truncation-error control
 * currents averaged from 30 to 35 us: the PD translator and the bias lines settle for microseconds
-tran 20n 35u 29.9u
+tran 100n 35u 29.9u
 .include $ROOT/benches/wave.inc
 .endc
 .end

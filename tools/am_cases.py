@@ -212,9 +212,10 @@ START_CASES = {
 MEASURE_AFTER = 50e-6
 MEASURE_WINDOW = 1e-6
 SETTLE_BAND = 0.01
-# print step (and so the largest step, 20 ns): a larger largest step (100 or 200 ns) stops the
-# ramp cases with 'timestep too small' at a select input once the clock has stopped
-START_STEP = "20n"
+# print step, and so the largest step: the quiet stretches after each event set the cost. 100 ns
+# runs every case at tt, slow and fast since the re-arm pull-up is one device (with the stack it
+# stopped the ramp cases); iout_min moved under 0.01%, and t_settle is resolved to 0.1 us
+START_STEP = "100n"
 
 
 def settle_time(time, currents, release, final):

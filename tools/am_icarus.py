@@ -6,6 +6,9 @@ import subprocess
 import sys
 
 # bench name: (top module, sources, figure)
+# The sequencer's bench judges the selects, not the model's currents, so the model refreshes its
+# currents once a microsecond there (it refreshes on every select edge as well), not every 10 ns.
+PLUSARGS = {"seq": ["+am_T_STEP_NS=1000"]}
 BENCHES = {
     "seq": ("am_seq_tb", ["tests/seq/am_seq_tb.sv", "model/am_model.sv", "rtl/am_seq.sv"], "failures"),
     "seq_reset": ("am_seq_reset_tb", ["tests/seq/am_seq_reset_tb.sv", "rtl/am_seq.sv"], "unknowns"),
@@ -42,7 +45,7 @@ def run(bench, work):
     if comp.returncode != 0:
         sys.stderr.write(comp.stdout + comp.stderr)
         raise BenchError(f"{top}: compile failed")
-    sim = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True)
+    sim = subprocess.run(["vvp", "-n", vvp] + PLUSARGS.get(bench, []), capture_output=True, text=True)
     log = sim.stdout + sim.stderr
     with open(os.path.join(work, f"{bench}.log"), "w") as f:
         f.write(log)

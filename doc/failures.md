@@ -223,3 +223,19 @@ VDDA - 0.13 V in PD: when VC comes up (it undershoots to 0.3 V for about 0.3 us)
 discharge S_j from 3.17 to 1.64 V into the loads, a pulse of up to 3.8 to 4.0 uA for about
 0.4 us (about 2 pC) while every group is still parked (tt, hand run of the earlier case's deck,
 PD from 1 to 12 us, extracted array); with PD from 4 to 15 us it is about 3.2 uA for 0.3 us.
+
+## CI time: over 200 CPU-minutes with the drawn array
+The clean-clone CI took 222 and 245 CPU-minutes after the array was drawn and extracted, over
+the 200 that a two-core machine allows. Cut without dropping a case, a corner or a sample: the
+solver's reltol from 1e-4 to 5e-4 (func at tt: output currents move at most 0.0002%, ripple
++2.1% of its figure, VG swing +0.6%; a CPU cut of about 35%), standby at 3e-4 (5e-4 moved its
+shift 0.012 points), the aging bench's frozen runs averaged over 3.0 to 3.5 us and its rotating
+runs stored from 4.4 us only. Tried and undone: measuring the rotations from 3.5 us instead of
+4.5 us (the extracted circuit is still settling: currents -0.04% at tt and -0.09% at slow, VG
+swing +37% and +86%); starting the aging stress rotation at the units' join (2.5 us), which moved
+aging_drift_analog at slow from 0.305 to 0.298% and would have read an unmet row as met;
+reltol 1e-3 (supply current -0.012%, ripple +4.3%); a shorter pd window (the rail current is
+still decaying, +4%). The next CI run (commit 42d43a2, with the model, the sequencer's benches
+and flow added) took 199 CPU-minutes with the machine loaded beside it. reltol 5e-4 later
+stopped the path bench's transient operating point at the two cold crossings; that bench keeps
+1e-4.
