@@ -43,7 +43,7 @@ so that the channel charge of a switch edge is given back where it was taken.
 
 ## Results
 
-Every figure below is from the CI run of `signoff run` on a clean clone of commit 42d43a2
+Every figure below is from the CI run of `signoff run` on a clean clone of commit bc06e14
 (verdict SIGNOFF OPEN for both configurations, the open items being those in signoff/pending),
 with the unit array drawn and extracted (capacitance only) and every other block from its
 schematic with the estimated wire loads of the wiring outside the array. The corners are typical
@@ -79,7 +79,7 @@ layout. doc/datasheet.md gives every row with its view.
 | seq_reset: unknown outputs after reset | seq_reset | 0 | 0 | | |
 | flow_clean: routing, DRC and antenna violations | flow | 0 | 0 | | |
 | flow_setup / flow_hold: worst slack at slow and fast, 5% derate | flow | >= 0 ns | 4.677 / 0.264 | | |
-| settle (stretch): within 1% after PD release | start | <= 20 us | 4.75 | 3.79 | 4.09 |
+| settle (stretch): within 1% after PD release | start | <= 20 us | 4.83 | 3.83 | 4.13 |
 | ripple (stretch): peak-to-peak into a diode load | func | <= 0.5% | 30.9 (unmet) | (22.2) | (19.9) |
 
 The drawn array's own configuration (signoff/am_array.toml, same CI run): DRC clean, LVS
@@ -99,9 +99,9 @@ scale, and 3.28%, 5.09% and 1.92% on the second. On the first scale the most str
 is a shifter's output device; on the second it is the triode device of the cascode bias in
 am_master. The VDDL current in power-down is 3.0 nA (tt) to 115 nA (fast), reported only.
 
-state_match and rotation_match read 0.56% and 0.050% in the CI run before this one; am_ref's
-devices changed in between, and the 30 samples drew other values (sample 1's figures differ
-entirely), so the two runs are two sets of 30 samples. One run of 100 samples (doc/mismatch.md)
+state_match and rotation_match read 0.56% and 0.050% in the CI runs before am_ref's devices
+changed; since then the 30 samples draw other values (sample 1's figures differ entirely), so
+the two are two sets of 30 samples. One run of 100 samples (doc/mismatch.md)
 gives 0.576% and 0.0498%. A mismatch run with the overlap stretched to 20 ns puts about 0.010 of
 the 0.050% rotation figure on the overlap tie (doc/mismatch.md).
 
@@ -255,12 +255,14 @@ figures; it has its own tests in tests/. The solver runs gear integration with K
 | kit_rules, coupling (signoff/am_array.toml) | the project's measure of LU.b and wide-metal spacing on the GDS; extracted coupling into VG and the summing nodes | | | once |
 
 The CPU column is from single runs at tt with one ngspice thread on a quiet machine (standby and
-line at reltol 1e-4 before it was relaxed took 503 s and 196 s). The whole of CI took 39.4
-minutes on 8 cores and 199 CPU-minutes (user and system time of `.ci/run`) in the clean-clone run
-of commit 42d43a2, with other simulations running beside it that loaded the machine to about
-20 processes on 8 cores; the previous two runs, before the solver's reltol went from 1e-4 to
-5e-4 and the aging bench's windows were trimmed, took 222 and 245 CPU-minutes. The sum of the
-single-run figures above over CI's runs is about 150 CPU-minutes. ref, pdclamp, lsel, lpark,
+line at reltol 1e-4 before it was relaxed took 503 s and 196 s; start and pd were timed at a
+20 ns print step and now run at 100 ns, not timed alone since). The whole of CI took 32.7
+minutes on 8 cores and 189 CPU-minutes (user and system time of `.ci/run`) in the clean-clone
+run of commit bc06e14 on an otherwise quiet machine. The run of commit 42d43a2 before it took
+209 CPU-minutes: its sequencer's bench refreshed the model's currents every 10 ns (6.4
+CPU-minutes a run, run twice with the logic fault), and start and pd stepped at 20 ns. Runs
+side by side on all eight cores each take about 1.3 to 1.4 times the CPU time of a run alone,
+which the sum of the single-run figures above (about 140 CPU-minutes) does not show. ref, pdclamp, lsel, lpark,
 path and sweep are benches that no row uses, for work on one block: `signoff sim
 signoff/ankle_mirror.toml lsel --corner slow` runs one of them.
 

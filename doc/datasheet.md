@@ -128,7 +128,7 @@ outputs stop sourcing current until the rotation restarts.
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run` on a clean clone of commit 42d43a2,
+Every figure below comes from the CI run of `signoff run` on a clean clone of commit bc06e14,
 except where a row names another run. The view says what was simulated: extracted (the unit
 array drawn and extracted, capacitance only, every other block from its schematic with
 estimated wire loads), schematic (blocks alone from their schematics), model (the real-number
@@ -158,7 +158,7 @@ Rows marked unmet are listed with their reasons in signoff/pending.
 | flow_clean: routing, DRC, antenna violations | flow | 0 | routed | 0 | | |
 | flow_setup: worst setup slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | 4.677 | | |
 | flow_hold: worst hold slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | 0.264 | | |
-| settle (stretch): within 1% after PD release (us) | start | <= 20 | extracted | 4.75 | 3.79 | 4.09 |
+| settle (stretch): within 1% after PD release (us) | start | <= 20 | extracted | 4.83 | 3.83 | 4.13 |
 | ripple (stretch): peak-to-peak into a diode load (%) | func | <= 0.5 | extracted | 30.9 (unmet) | | |
 | standby_shift: worst of EN = 1110, 1010, 0101 (%) | standby | <= 0.5 | extracted | 1.05 (unmet) | 0.99 (unmet) | 1.09 (unmet) |
 | aging_drift_analog: 30 mV on the most stressed current-carrying device (%) | aging | <= 0.3 | extracted | 0.206 | 0.305 (unmet) | 0.113 |

@@ -235,7 +235,53 @@ runs stored from 4.4 us only. Tried and undone: measuring the rotations from 3.5
 swing +37% and +86%); starting the aging stress rotation at the units' join (2.5 us), which moved
 aging_drift_analog at slow from 0.305 to 0.298% and would have read an unmet row as met;
 reltol 1e-3 (supply current -0.012%, ripple +4.3%); a shorter pd window (the rail current is
-still decaying, +4%). The next CI run (commit 42d43a2, with the model, the sequencer's benches
-and flow added) took 199 CPU-minutes with the machine loaded beside it. reltol 5e-4 later
-stopped the path bench's transient operating point at the two cold crossings; that bench keeps
-1e-4.
+still decaying, +4%). The next CI runs (commit 42d43a2, with the model, the sequencer's benches
+and flow added) took 199 CPU-minutes with the machine loaded beside it and 209 on a quiet one:
+the sequencer's bench, run around the model, refreshed the model's currents every 10 ns over
+20 ms (6.4 CPU-minutes, run twice with the logic fault). It now refreshes them once a
+microsecond there (the bench judges the selects), and the start and pd benches take a 100 ns
+print step (start's iout_min moved under 0.01%, its settle figure is resolved to 0.1 us; pd's
+VDDA current 0.2% at tt): 189 CPU-minutes in the CI run of commit bc06e14. reltol 5e-4 stopped
+the path bench's transient operating point at the two cold crossings; that bench keeps 1e-4.
+
+## vg_swing: capacitance on each unit gate (scratch runs)
+The unit gate moves 0.86 mV peak-to-peak at tt (func, extracted array) against 0.1 mV: at each
+edge the unit drain steps through the 100 to 200 ps skew of a select pair and reaches the gate
+through C_gd, whose share of the gate's capacitance sets the step. Three scratch runs of func at
+tt added a cap_cmim from each of the sixteen unit gates (g0 to g15 of the extracted array) to
+VDDA in the bench (benches/top.inc of a scratch clone of commit f7f0468), to divide that step:
+
+| cap on each unit gate | unit 0 gate peak-to-peak | lowest output | ripple |
+|---|---|---|---|
+| none (CI) | 0.86 mV | 5.023 uA | 30.9% |
+| 13u x 13u, about 0.25 pF | 19.7 mV | 4.924 uA | 38.8% |
+| 26u x 26u, about 1 pF | 207 mV | 3.287 uA | 133% |
+| 52u x 52u, about 4 pF | 261 mV | 0.000 uA | 4450% |
+
+None is taken. The gates start parked at VDDA and join VG at 2.5 us; 16 x 0.25 pF and more of
+charge at VDDA overwhelms the gate filter (C_F 10 pF behind R_F), so VG had not settled when the
+rotation is measured (4.5 us on) and the swing is that settling. A gate capacitance would need
+its own pre-charge to VGP, which the pre-charge line (C_P 2 pF) could not supply either. The
+best figure stays 0.86 mV; the skew between the complementary select lines is where the step
+comes from.
+
+## aging_drift_analog at slow: three scratch attempts
+With 30 mV on the most stressed current-carrying device and the rest at the same mV per volt,
+the drift at slow reads 0.305% against 0.3% (CI). Output 0's cascode idles while output 0 is
+disabled, so it ages less than the others, and the summing nodes, tied at every overlap, trade
+C_S times that offset. Three scratch runs of the aging bench at slow (clones of commit f7f0468,
+`signoff sim signoff/ankle_mirror.toml aging --corner slow`, extracted array):
+
+| change | drift_analog_pct at slow | drift_pct at slow |
+|---|---|---|
+| none (CI) | 0.305 | 0.188 |
+| output and dummy cascodes 16u/3u instead of 8u/3u (less overdrive, so less shift per volt of stress) | 0.287 | 0.177 |
+| am_lsel's delay capacitor XCW 1.5u instead of 3u (a shorter overlap) | 0.293 | 0.181 |
+| C_S 7u x 7u (about 0.23 pF) instead of 10u x 10u | 0.265 | 0.164 |
+
+Each meets the row at slow, but none is taken: func at tt and slow on the same clones shows the
+wider cascodes raising VC's swing to 1.31 mV at tt (ripple 43.0%) and the smaller C_S to
+1.17 mV (ripple 38.9%), both over vc_swing's 1 mV (0.92 and 0.81 mV at slow; outputs and
+overlaps unchanged). The shorter overlap was not run through func; it brings the overlap
+nearer its 4 ns floor. A fix must hold VC stiffer (its follower) before C_S or the cascodes can
+change; the best figure that keeps every other row is the design's 0.305%.
