@@ -39,29 +39,10 @@ SETTLE_BAND = am_cases.SETTLE_BAND
 # ---- reading ----------------------------------------------------------------------------
 
 def read_columns(path, scale):
-    """A wrdata file (wr_singlescale, wr_vecnames) whose first column is named scale."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}")
-    if not header or header[0].lower() != scale:
+    """A wrdata file (wr_singlescale, wr_vecnames) whose first column is named scale and rises."""
+    header, data = am_measure.read_table(path)
+    if header[0].lower() != scale:
         raise MeasureError(f"{path}: the first column is not {scale}")
-    if len(rows) < 3:
-        raise MeasureError(f"{path}: fewer than three points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: non-finite values")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: {scale} does not rise")
     return {name.lower(): data[:, column] for column, name in enumerate(header)}

@@ -154,13 +154,17 @@ def deck(title, body, control):
     ])
 
 
-def run(folder, name, text):
-    """Run one deck in its own folder; any error or a missing end mark fails."""
+FAILED_RUN = r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted"
+
+
+def run(folder, name, text, tool="am_cases", failed=FAILED_RUN):
+    """Run one deck in its own folder; any error, a non-zero exit or a missing end mark
+    ('TOOL: finished') fails. failed: the log lines that fail the run."""
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    print(f"am_cases: running {name}", file=sys.stderr, flush=True)
+    print(f"{tool}: running {name}", file=sys.stderr, flush=True)
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                               timeout=NGSPICE_MINUTES * 60)
@@ -169,9 +173,8 @@ def run(folder, name, text):
     log = done.stdout + done.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line, re.I)]
-    if done.returncode != 0 or bad or "am_cases: finished" not in log:
+    bad = [line for line in log.splitlines() if re.search(failed, line, re.I)]
+    if done.returncode != 0 or bad or f"{tool}: finished" not in log:
         raise MeasureError(f"{name}: ngspice failed ({done.returncode}): {' | '.join(bad[:3])}")
     return log
 

@@ -20,8 +20,9 @@ class MeasureError(Exception):
     """A waveform that can't give the figure asked for."""
 
 
-def load(path):
-    # read a wrdata file written with wr_singlescale and wr_vecnames
+def read_table(path):
+    """The header and the rows of a wrdata file written with wr_singlescale and wr_vecnames:
+    every row as long as the header, every field a finite number, at least three rows."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     with open(path) as handle:
@@ -42,6 +43,12 @@ def load(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
+    return header, data
+
+
+def load(path):
+    # read a wrdata file written with wr_singlescale and wr_vecnames
+    header, data = read_table(path)
     waves = {name.lower(): data[:, column] for column, name in enumerate(header)}
     if "time" not in waves:
         raise MeasureError(f"{path}: no time column")

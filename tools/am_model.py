@@ -177,24 +177,9 @@ def block_deck(header, netlist, vdda, temp):
 
 
 def run_ngspice(folder, name, text):
-    """Run a deck; any error line, a missing end mark or a non-zero exit fails."""
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
-        handle.write(text)
-    print(f"am_model: running {name}", file=sys.stderr, flush=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=am_cases.NGSPICE_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{name}: ngspice ran out of time")
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no convergence", line, re.I)]
-    if done.returncode != 0 or bad or "am_model: finished" not in log:
-        raise MeasureError(f"{name}: ngspice failed ({done.returncode}): {' | '.join(bad[:3])}")
-    return log
+    """Run a block deck; any error line, a missed convergence, a missing end mark or a non-zero
+    exit fails."""
+    return am_cases.run(folder, name, text, tool="am_model", failed=am_cases.FAILED_RUN + "|no convergence")
 
 
 BLOCK_VALUES = ([f"state{s}_iout{j}" for s in range(STATES) for j in range(OUTPUTS)]

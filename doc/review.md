@@ -60,3 +60,23 @@ am_gradient reads the GDS through kit_rules.load(), am_units and am_cases share 
 and the two Swings tests are one test over both cases. `duplicates` on tools/ and layout/ finds
 nothing; on tests/ it finds one run of value checks alike in shape only (func and standby known
 answers), left as it is.
+
+## Code read after the CI run of commit bc06e14
+
+Read: the diff since the re-arm pull-up change in cells/am_ref.spice (cells/am_ref.spice,
+benches/sweep.sp, benches/pd.sp, benches/path.sp, tools/am_cases.py, tools/am_model.py around its
+ngspice runner and block values, tools/am_measure.py's reader, doc/plots.py's readers), with the
+repeats that `duplicates` lists. Mended:
+- doc/plots.py read sweep tables with its own copy of am_measure's wrdata reader; both now use
+  am_measure.read_table, and each keeps only its own check (a time column, or a rising sweep
+  column).
+- tools/am_model.py ran its block decks with a copy of am_cases.run; am_cases.run now takes the
+  end mark's tool name and the failing log lines, and the model bench calls it (its block decks
+  keep 'no convergence' as a failure). The model bench at tt gives the CI figure again
+  (err_pct 0.0217342, `signoff sim ... model --corner tt`).
+Left as they are: the 'name = number' readers of doc/plots.py and tools/am_model.py (alike in
+shape, reading different files with different names), the command-line main() of each tool,
+and the port list at the head of model/am_model.sv, which follows rtl/am_seq.sv's by design.
+benches/sweep.sp holds state 0 as am_seq does (SEL0, SEL5, SEL10 and SEL15 high) through 2 kohm
+from each logic level, so its .dc figures are a frozen state, as its plot says; it was not
+changed.
