@@ -8,6 +8,9 @@
 #   Metal3: a VDDA plate over line 1, the bus channel and line 2.
 #   Left of the rows: Metal3 straps join the rows' bus tracks; right: Metal5 straps join
 #   the rows' control tracks. Ports are labelled on the straps.
+#   Every switch (all but the units and the dummies) is a copy of the kit's PCell with one
+#   contact per terminal at the end facing the bus channel; the gate-side switches' contacts
+#   also stand 0.41 um from the gate (H3: coupling of switching gates into VG and S0..S3).
 
 import os
 import sys
@@ -39,6 +42,10 @@ PLATE_CLEAR = 880    # plate edge to the first control track
 CH_MARGIN = 1300     # device edge to the first bus track
 CTL_MARGIN = 1500    # device edge to the first control track
 POLY_EXT, CONT_Y = 530, 380
+CONT, CONT_ENC = 160, 70  # contact side; Activ and Metal1 end cover of a contact
+# gate-side switches: their one contact a further 0.3 um from the gate (0.41 um in all), so
+# that the Metal1 on VG sees less of its switch's own gate (coupling_vg)
+SETBACK = 300
 STRAP_GAP = 3000     # row edge to the first strap
 V = 190              # via side
 M1_PAD, MX_PAD = 290, 390
@@ -62,14 +69,70 @@ class Drawing:
         self.layer = {name: self.layout.layer(*ln) for name, ln in LAYERS.items()}
         self.pcells = {}
 
-    def pcell(self, name, params):
-        key = (name, tuple(sorted(params.items())))
+    def pcell(self, name, params, end=None, setback=0):
+        """The kit's PCell; with end 'top' or 'bottom', a copy whose source and drain each
+        keep one contact at that end of the diffusion, set back from the gate by setback
+        (see one_contact)."""
+        key = (name, tuple(sorted(params.items())), end, setback)
         if key not in self.pcells:
             cell = self.layout.create_cell(name, "SG13_dev", dict(params))
             if cell is None:
                 raise RuntimeError(f"the kit's PCell {name} did not build (KLAYOUT_PATH?)")
+            if end is not None:
+                cell = self.one_contact(cell, end, setback)
             self.pcells[key] = (cell, shape_of(self.layout, cell))
         return self.pcells[key]
+
+    def one_contact(self, pcell, end, setback):
+        """A switch's terminals with one contact each, at the end of the diffusion that faces
+        the bus channel, and Metal1 only over it. The PCell's full-width Metal1 strip sits
+        0.11 um from the gate along the whole width, and its fringe to the gate poly is about
+        24 aF per um in the extraction: a switching gate beside an analog net. One contact
+        leaves 0.3 um of strip beside the gate; the switches carry about 1.25 uA, so the
+        contact resistance (tens of ohms) against R_on (about 10 kohm) does not count."""
+        layout = self.layout
+        cell = layout.create_cell(f"{pcell.name}_c1{end[0]}{setback}")
+        shape = shape_of(layout, pcell)
+        a = shape["activ"]
+        gate = shape["poly"][0]
+        if len(shape["poly"]) != 1:
+            raise RuntimeError(f"{pcell.name}: one contact per terminal is drawn for one finger only")
+
+        def moved(box):
+            """A box of the PCell with the diffusion stretched by setback on each side of the
+            gate: pieces beside the gate move out, pieces across it grow, the gate stays."""
+            if box.left < gate.left and box.right > gate.right:
+                return db.Box(box.left - setback, box.bottom, box.right + setback, box.top)
+            if box.right <= gate.left:
+                return box.moved(-setback, 0)
+            if box.left >= gate.right:
+                return box.moved(setback, 0)
+            return box
+        if end == "top":
+            cy0, cy1 = a.top - CONT_ENC - CONT, a.top - CONT_ENC
+            my0, my1 = cy0 - CONT_ENC, a.top
+        else:
+            cy0, cy1 = a.bottom + CONT_ENC, a.bottom + CONT_ENC + CONT
+            my0, my1 = a.bottom, cy1 + CONT_ENC
+        conts = (layout.layer(*LAYERS["Cont"]),)
+        metal = (layout.layer(*LAYERS["Metal1"]), layout.layer(8, 2))
+        for li in layout.layer_indexes():
+            if li in conts or li in metal:
+                boxes = (it.shape().bbox().transformed(it.trans())
+                         for it in pcell.begin_shapes_rec(li))
+                columns = sorted({(b.left, b.right) for b in boxes})
+                y0, y1 = (cy0, cy1) if li in conts else (my0, my1)
+                for x0, x1 in columns:
+                    box = moved(db.Box(x0, y0, x1, y1))
+                    rect(cell, li, box.left, box.bottom, box.right, box.top)
+                continue
+            for it in pcell.begin_shapes_rec(li):
+                shape = it.shape()
+                if shape.is_box():
+                    cell.shapes(li).insert(moved(shape.box.transformed(it.trans())))
+                else:
+                    cell.shapes(li).insert(shape, it.trans())
+        return cell
 
 
 def shape_of(layout, cell):
@@ -195,7 +258,8 @@ class Array:
         x = 0
         last_tap = 0   # the tile before ends with a tie
         for k, dev in enumerate(line1):
-            pcell, shape = d.pcell(am_units.PCELLS[dev.model], params(dev))
+            end = "top" if unit is not None and dev is not unit.main else None
+            pcell, shape = d.pcell(am_units.PCELLS[dev.model], params(dev), end)
             if k > 1 and dev.name in starts:
                 # switch groups apart: a summing-node strip far from the next group's gates
                 x += GROUP_GAP - GAP
@@ -221,7 +285,7 @@ class Array:
             first = x
             for dev in line2:
                 if dev.pmos and dev.b == body:
-                    pcell, shape = d.pcell(am_units.PCELLS[dev.model], params(dev))
+                    pcell, shape = d.pcell(am_units.PCELLS[dev.model], params(dev), "bottom", SETBACK)
                     placed.append(Placed(dev, pcell, shape, x - shape["activ"].left, 0, 2, None, unit))
                     x += shape["activ"].width() + GAP
             x += TAP_GAP - GAP
@@ -233,7 +297,7 @@ class Array:
         nmos = [dev for dev in line2 if not dev.pmos]
         if nmos:
             for dev in nmos:
-                pcell, shape = d.pcell(am_units.PCELLS[dev.model], params(dev))
+                pcell, shape = d.pcell(am_units.PCELLS[dev.model], params(dev), "bottom", SETBACK)
                 placed.append(Placed(dev, pcell, shape, x - shape["activ"].left, 0, 2, None, unit))
                 x += shape["activ"].width() + GAP
             x += TAP_GAP - GAP

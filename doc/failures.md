@@ -176,7 +176,17 @@ own am_lpark and am_lsel, as the top does, and subtracts the running leakage int
 - coupling_vg is 0.78 fF against 0.3 fF: 0.775 fF of it is the kit PCell's contact strip
   0.11 um from its own gate, about 24 aF per um of switch width on each of the 32 gate-side
   terminals on VG. Moving the gate contacts 0.5 um out changed nothing, and doubling XNG and
-  XPG doubled it. Not fixed.
+  XPG doubled it. coupling_summing, 0.97 fF against 0.75 fF after the compensating devices
+  were merged, had the same cause: the Metal1 strips on S0 beside SELB and SELT gates.
+  Fix (two attempts, each `signoff run signoff/am_array.toml`): every switch is drawn from a
+  copy of the PCell that keeps one contact per terminal, at the end of the diffusion facing
+  the bus channel, with Metal1 only over it (0.3 um of strip beside the gate instead of the
+  whole width). That alone gave 0.337 fF into VG and 0.595 fF into S0 (RUNg 0.044 fF per group
+  of four, was 0.103). The gate-side switches' contacts then moved a further 0.3 um from the
+  gate (diffusion stretched, W and L unchanged): 0.225 fF into VG, 0.595 fF into S0; DRC clean,
+  LVS matched, array_match 0.581% (was 0.581%). func at tt on the new extraction (`signoff sim
+  ... func --corner tt`): out 5.0231 to 5.0241 uA, ripple 30.5%, VC 0.90 mV, unit gate
+  0.81 mV (CI before: 30.9%, 0.91 mV, 0.86 mV).
 
 ## Aging: C_S trades the aged cascodes' offset between outputs
 With C_S at 1.75 pF (20u x 20u) on each summing node the ripple read 15.5% at tt, but
