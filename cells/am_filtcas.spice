@@ -8,14 +8,16 @@ XCF VG VDDA cap_cmim w=82u l=82u
 * C_P: about 2 pF on the pre-charge line
 XCPP VGP VDDA cap_cmim w=36u l=36u
 
-* C_S: summing-node capacitance, NMOS in inversion, about 0.47 pF. 1.75 pF (20u x 20u) halved
-* the ripple but traded C_S times the aged cascodes' offset at every overlap: drift_analog
-* 0.36% against 0.21% here. None on SD: its level follows the number of groups that
-* pre-charge into it, and a capacitance there carries that difference into a summing node.
-XCS0 VSS S0 VSS VSS sg13_hv_nmos w=10u l=10u ng=1
-XCS1 VSS S1 VSS VSS sg13_hv_nmos w=10u l=10u ng=1
-XCS2 VSS S2 VSS VSS sg13_hv_nmos w=10u l=10u ng=1
-XCS3 VSS S3 VSS VSS sg13_hv_nmos w=10u l=10u ng=1
+* C_S: summing-node capacitance, NMOS in inversion, about 0.23 pF. More lowers the ripple
+* (1.75 pF halved it) but trades C_S times the aged cascodes' offset at every overlap:
+* drift_analog at slow 0.305% with 0.47 pF, 0.263% with 0.23 pF, against 0.3%. Less C_S
+* lets more handover charge reach VC, which C_VC in am_master takes. None on SD: its level
+* follows the number of groups that pre-charge into it, and a capacitance there carries that
+* difference into a summing node.
+XCS0 VSS S0 VSS VSS sg13_hv_nmos w=7u l=7u ng=1
+XCS1 VSS S1 VSS VSS sg13_hv_nmos w=7u l=7u ng=1
+XCS2 VSS S2 VSS VSS sg13_hv_nmos w=7u l=7u ng=1
+XCS3 VSS S3 VSS VSS sg13_hv_nmos w=7u l=7u ng=1
 
 * output cascodes: W*L 24 um2
 XC0 OUT0 VC S0 VDDA sg13_hv_pmos w=8u l=3u ng=1

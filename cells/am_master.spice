@@ -50,6 +50,8 @@ XNF1 VC VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 XNF2 VC VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 XNF3 VC VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 XNF4 VC VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-* C_VC: PMOS in inversion to VDDA, about 1.8 pF: the fast part of the cascodes' gate charge
-XCVC VDDA VC VDDA VDDA sg13_hv_pmos w=20u l=20u ng=1
+* C_VC: PMOS in inversion to VDDA, about 3.5 pF: the fast part of the cascodes' gate charge.
+* VC's swing is that charge over C_VC: with C_S at 0.23 pF, 1.8 pF gave 1.17 mV at tt and
+* 3.5 pF 0.66 mV; twice the follower's current (10 uA) gave 1.16 mV
+XCVC VDDA VC VDDA VDDA sg13_hv_pmos w=28u l=28u ng=1
 .ends am_master

@@ -194,7 +194,8 @@ aging_drift_analog rose to 0.36% at tt (0.056% for the first cut). Output 0's ca
 no current while output 0 is disabled, so it ages less than the others, and at every overlap
 two summing nodes at levels that differ by that offset are tied and trade C_S times it as
 charge. At 0.47 pF (10u x 10u) the row reads 0.21% at tt and 0.11% at fast, but 0.305% at slow,
-just over its 0.3%, and the ripple reads 30.3% at tt. The slow figure is listed as unmet.
+just over its 0.3%, and the ripple reads 30.3% at tt. The slow figure was listed as unmet; C_S
+is now 0.23 pF with C_VC doubled (below).
 
 ## Start bench: the case vddl_late stops after the drain side was merged
 With VDDL arriving 20 us after VDDA the transient stops at tt and at slow with 'timestep too
@@ -293,5 +294,12 @@ Each meets the row at slow, but none is taken: func at tt and slow on the same c
 wider cascodes raising VC's swing to 1.31 mV at tt (ripple 43.0%) and the smaller C_S to
 1.17 mV (ripple 38.9%), both over vc_swing's 1 mV (0.92 and 0.81 mV at slow; outputs and
 overlaps unchanged). The shorter overlap was not run through func; it brings the overlap
-nearer its 4 ns floor. A fix must hold VC stiffer (its follower) before C_S or the cascodes can
-change; the best figure that keeps every other row is the design's 0.305%.
+nearer its 4 ns floor. A fix must hold VC stiffer before C_S or the cascodes can change.
+
+Fix (scratch clones of commit c8a509e, C_S at 7u x 7u in both): twice the VC follower's current
+(10 uA, XNF 32u/1u) left VC's swing at 1.16 mV at tt (func), so the swing is not the follower's
+output resistance; C_VC at 28u x 28u (about 3.5 pF) instead of 20u x 20u took it to 0.66 mV at
+tt. With C_S 0.23 pF and C_VC 3.5 pF: aging at slow drift_analog 0.263%, drift 0.162%; func VC
+0.66 mV (tt), 0.45 mV (slow), 0.67 mV (fast), outputs and overlaps unchanged, supply 53.3 uA
+at tt; standby at tt 0.97% (0101, worst); the ripple rises from 30.5% to 39.3% at tt (stretch
+row). Both are taken.
