@@ -15,14 +15,11 @@ whole circuit (func) and each block's shortest bench there:
 | x_ff_cold_wcs | ff | 3.3 V | -40 C | wcs | 1.2 V |
 | x_ss_hot_bcs | ss | 3.3 V | 125 C | bcs | 1.2 V |
 
-The figures below are from one run of `python3 tools/crossings.py -j 2` on commit 42d43a2
-(C_S 0.47 pF, the re-arm pull-up of am_ref as one long device, the benches' reltol 5e-4), with
-the unit array drawn and extracted (capacitance only) and every other block schematic. The path
-bench at x_ss_cold_hv and x_ff_cold_wcs is from a rerun of that bench alone
-(`signoff sim build/crossings/crossings.toml path --corner x_ss_cold_hv,x_ff_cold_wcs -j 2
---schematic`) after it was given reltol 1e-4 (see the failures below). The path bench probes a
-unit's operating point by device name, which the extracted array renumbers, so it runs on the
-schematic array (`--schematic`).
+The figures below are from one run of `python3 tools/crossings.py -j 2` on commit 06a0e71
+(C_S 0.23 pF, C_VC 3.5 pF, the array's switches with one contact per terminal, the benches'
+reltol 5e-4, the path bench's 1e-4), with the unit array drawn and extracted (capacitance only)
+and every other block schematic. The path bench probes a unit's operating point by device name,
+which the extracted array renumbers, so it runs on the schematic array (`--schematic`).
 
 ## Whole circuit (func)
 
@@ -32,17 +29,18 @@ schematic array (`--schematic`).
 | wrong states (errors) | 0 | 0 | 0 | 0 |
 | overlap, smallest / largest (ns) | 6.11 / 6.44 | 13.82 / 14.30 | 6.00 / 6.24 | 10.78 / 11.24 |
 | VDDA current (uA) | 44.0 | 69.5 | 41.6 | 75.7 |
-| within-state / rotation deviation, nominal devices (%) | 0.023 / 0.013 | 0.022 / 0.019 | 0.022 / 0.011 | 0.018 / 0.016 |
-| ripple peak-to-peak (%) | 51.2 | 7.8 | 65.9 | 10.5 |
-| VC peak-to-peak (mV) | 1.20 | 0.56 | 1.14 | 0.72 |
-| unit gate peak-to-peak (mV) | 0.96 | 0.63 | 0.85 | 0.84 |
+| within-state / rotation deviation, nominal devices (%) | 0.028 / 0.017 | 0.022 / 0.019 | 0.026 / 0.015 | 0.018 / 0.016 |
+| ripple peak-to-peak (%) | 64.7 | 10.1 | 83.3 | 13.6 |
+| VC peak-to-peak (mV) | 0.87 | 0.39 | 0.86 | 0.50 |
+| unit gate peak-to-peak (mV) | 0.90 | 0.60 | 0.80 | 0.83 |
 
-Every output stays within 2 to 12 uA and every overlap within 4 to 20 ns. VC's swing misses the
-1 mV of the row vc_swing at the two cold crossings (1.20 and 1.14 mV; it is met at the three
-corners of the lock), listed in signoff/pending. The unit gate's swing misses the 0.1 mV of
-the row vg_swing here as at the corners, and the ripple misses the stretch row's 0.5% (which
-names typical only). With C_S at 1.75 pF the cold crossings read 0.56 and 0.53 mV on VC and
-26.4 and 35.5% ripple.
+Every output stays within 2 to 12 uA, every overlap within 4 to 20 ns, and VC's swing within
+the 1 mV of the row vc_swing at every crossing. On commit 42d43a2 (C_S 0.47 pF, C_VC 1.8 pF)
+VC read 1.20 and 1.14 mV at the two cold crossings; C_VC at 3.5 pF takes the cascodes' gate
+charge with half the step. The unit gate's swing misses the 0.1 mV of the row vg_swing here as
+at the corners, and the ripple misses the stretch row's 0.5% (which names typical only); with
+C_S at 0.23 pF the ripple is higher than on commit 42d43a2 (51.2% and 65.9% at the cold
+crossings).
 
 ## Blocks
 
@@ -63,8 +61,8 @@ names typical only). With C_S at 1.75 pF the cold crossings read 0.56 and 0.53 m
 | path (schematic array): unit V_SD above V_dsat (V) | 0.257 | 0.313 | 0.252 | 0.344 |
 | path: switch drop (mV) | 8.6 | 18.2 | 6.3 | 14.3 |
 | path: unit gate error 100 ns after joining VG (mV) | 0.001 | 0.001 | 0.000 | 0.000 |
-| path: charge into VG per park and unpark pair (fC) | 0.94 | 0.70 | 0.76 | 1.05 |
-| path: charge into S0 when a parked group joins (fC) | -36.6 | -60.4 | -32.2 | -52.4 |
+| path: charge into VG per park and unpark pair (fC) | 0.96 | 0.84 | 0.80 | 1.27 |
+| path: charge into S0 when a parked group joins (fC) | -35.9 | -57.7 | -31.9 | -50.4 |
 
 The start-up leg stays within 50 nA running and 1 nA in PD at every crossing, and every dead
 time of the gate-side drivers is over 1 ns. The pdclamp and ref figures in PD fell from 7 to 22 nA
@@ -75,7 +73,8 @@ time of the gate-side drivers is over 1 ns. The pdclamp and ref figures in PD fe
 - path at x_ss_cold_hv and x_ff_cold_wcs: with the [spice] options' reltol of 5e-4 (taken to
   cut CI's CPU time) the transient operating point failed ('timestep too small'); with 1e-4 it
   runs, so benches/path.sp sets reltol 1e-4 for itself.
-- vc_swing at x_ss_cold_hv and x_ff_cold_wcs: 1.20 and 1.14 mV against 1 mV (listed).
+- vc_swing at x_ss_cold_hv and x_ff_cold_wcs: 1.20 and 1.14 mV against 1 mV on commit 42d43a2;
+  met since C_VC is 3.5 pF (0.87 and 0.86 mV, above).
 - refloop at x_ff_cold_wcs: ngspice found no direct operating point for the reference with its
   loop broken, and the transient fallback gave the zero-current state. Mended in the bench
   (doc/failures.md, "refloop: a false operating point"): t_max at the four crossings is now
@@ -83,5 +82,5 @@ time of the gate-side drivers is over 1 ns. The pdclamp and ref figures in PD fe
   from `signoff sim` of refloop on build/crossings/crossings.toml, schematic, after the re-arm
   pull-up became one long device.
 - path, charge when a parked group joins: an earlier revision of the drain side read -278 fC
-  at x_ss_cold_hv against -27 fC for the first cut; this revision reads -33 to -62 fC at the
+  at x_ss_cold_hv against -27 fC for the first cut; this revision reads -32 to -58 fC at the
   crossings. The cause of the earlier figure was not separated.
