@@ -132,7 +132,24 @@ summing node (about 100 fC a state). Attempts, same bench at tt:
 | one SD with no capacitor on it (kept) | +1.26%; the standby bench reads 0.25% (EN0 low), 1.28% (1010), 1.32% (0101) |
 | one SD held by a flipped voltage follower (a cascode at 5 uA, a 6.25 uA source, an NMOS shunt) | -0.65% and 59 uA of supply, but the run took about three times as long; not kept |
 
-The row standby_shift is not met and stays listed in signoff/pending.
+The row standby_shift was not met and stayed listed in signoff/pending.
+
+Fix (scratch clones of commit b0a02f5, standby bench, extracted array): the dummy cascode XCD
+that carries SD into its load was the size of an output cascode (8u/3u), so SD sat at a summing
+node's level with one group parked (EN0 low, 0.12% at tt) and above it with two (0101, 0.97%).
+A wider XCD lowers SD's level for a given current; sized between the two cases the unpark
+carries a small difference of either sign:
+
+| XCD | EN0 low | 1010 | 0101 | corner |
+|---|---|---|---|---|
+| 8u/3u | 0.12% | 0.92% | 0.97% | tt |
+| 12u/3u | 0.21% | 0.36% | 0.41% | tt |
+| 12u/3u | 0.23% / 0.21% | 0.28% / 0.41% | 0.32% / 0.45% | slow / fast |
+| 13u/3u (kept) | 0.26% | 0.26% | 0.30% | tt |
+| 13u/3u (kept) | 0.29% / 0.26% | 0.17% / 0.31% | 0.21% / 0.34% | slow / fast |
+
+With every output enabled no group parks and XCD carries no current; aging at slow with 13u
+reads drift_analog 0.263% (0.263% before).
 
 ## Benches: no held latch levels
 Without the .ic lines the operating point at slow failed and ngspice fell back on its transient
