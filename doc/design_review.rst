@@ -146,7 +146,8 @@ sections (handover charge, start-up, layout of the array) were read against the 
        schematic's wire loads go to VSS.
      - high
      - Complementary lines routed in pairs over a VDDA plate, buses between VDDA shields; the
-       whole-circuit benches simulate the extracted array.
+       switches drawn with one contact per terminal, away from their gates; the whole-circuit
+       benches simulate the extracted array.
      - row vg_swing; am_array rows coupling_vg and coupling_summing
    * - H4
      - Two outputs asleep in alternate positions: two park and unpark pairs a state, the

@@ -124,7 +124,10 @@ The unit array is drawn by layout/am_array.py from the kit's PCells: two rows of
 with the groups in a common centroid (row A g0 g1 g2 g3 g3 g2 g1 g0, row B g3 g2 g1 g0 g0 g1 g2
 g3) and a dummy unit at each end of each row. Every tile holds the unit, its five drain-side
 switches with their compensating devices in the unit's n-well, and its gate-side switches, whose
-PMOS sit in a small n-well tied to the unit's gate. The analog buses (S0 to S3, SD, VG, VGP) run
+PMOS sit in a small n-well tied to the unit's gate. Every switch is the kit's PCell redrawn with
+one contact per terminal at the end that faces the buses, and the gate-side switches' contacts
+stand 0.41 um from their gate, so that little Metal1 on VG or a summing node lies beside a
+switching gate. The analog buses (S0 to S3, SD, VG, VGP) run
 on Metal2 between VDDA shield tracks, a Metal3 VDDA plate covers the buses and the units, and the
 60 control lines run on Metal4 above it, each beside its complement. The array is 497 by 186 um
 (92,500 um2, reported only). Its own configuration, signoff/am_array.toml, runs the kit's KLayout
