@@ -206,7 +206,10 @@ START_CASES = {
     "pd_release": (SUPPLIES, dict(HELD, pd_b=1, t_pd="4u", pd_c=0, t_pd2="15u"), "", 15e-6, 21),
     "ramp_1us": (VDDA_1US + "\nvddl VDDL 0 {vddl}", RAMPED, "", 2e-6, 6),
     "ramp_100us": ("vdda VDDA 0 PWL(0 0 1u 0 101u {vdd})\nvddl VDDL 0 {vddl}", RAMPED, "", 101e-6, 6),
-    "vddl_late": (VDDA_1US + "\nvddl VDDL 0 PWL(0 0 20u 0 21u {vddl})", dict(RAMPED, t_rst="22u"), "", 21e-6, 26),
+    # reltol 1e-4: at 5e-4 the fast corner stopped at 24.1 us ('timestep too small' on SEL0, as
+    # the groups join) once C_VC, C_S and the dummy cascode changed; 1e-4 runs it
+    "vddl_late": (VDDA_1US + "\nvddl VDDL 0 PWL(0 0 20u 0 21u {vddl})", dict(RAMPED, t_rst="22u"),
+                  ".option reltol=1e-4", 21e-6, 26),
     # brown-out while running: VDDA to 0.5 V from 5 to 10 us, 0.5 us edges
     "brownout": ("vdda VDDA 0 PWL(0 {vdd} 5u {vdd} 5.5u 0.5 10u 0.5 10.5u {vdd})\nvddl VDDL 0 {vddl}",
                  HELD, "", 10.5e-6, 6),

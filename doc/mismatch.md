@@ -8,32 +8,32 @@ Two longer runs were made outside CI, both at tt with the unit array drawn and e
 
     make mc SAMPLES=100        # signoff sim signoff/ankle_mirror.toml mc --corner tt --samples 100
 
-Run with -j 2 on commit 8787e86, before the re-arm pull-up of am_ref became one long device and
-before the benches' reltol went from 1e-4 to 5e-4; neither bears on the steady rotation that mc
-measures (the start-up leg is off, and reltol 5e-4 moved func's matching figures by under
-0.0002 points at tt). The 30-sample column is the CI run of that commit.
+Run with -j 2 on commit 06a0e71 (C_S 0.23 pF, C_VC 3.5 pF, the array's switches with one
+contact per terminal). The release differs from it in the dummy cascode XCD (13u instead of
+8u), which carries current only while a group is parked; with every output enabled, as in mc,
+no group parks. The 30-sample column is the CI run of commit CI_COMMIT.
 
 | figure | 30 samples (CI) | 100 samples |
 |---|---|---|
-| state_match: within-state deviation, mean + 3 sigma (%) | 0.56 | 0.576 (mean 0.261, sigma 0.105, largest 0.508) |
-| rotation_match: rotation-average deviation, mean + 3 sigma (%) | 0.050 | 0.0498 (mean 0.0227, sigma 0.0091, largest 0.0515) |
-| overlap, smallest over the samples (ns) | 7.73 | 7.72 (sample 84); largest 8.18 |
-| ripple peak-to-peak (%) | 27.6 to 32.5 | 27.6 to 33.2 (mean 30.2) |
-| VC peak-to-peak (mV) | | 0.87 to 0.94 |
-| unit 0 gate peak-to-peak (mV) | | 0.81 to 0.91 |
-| VDDA current (uA) | | 49.8 to 57.6 (mean 53.5) |
-| output current, rotation average (uA) | | 4.60 to 5.53 (mean 5.04, sigma 0.21) |
+| state_match: within-state deviation, mean + 3 sigma (%) | CI30_STATE | 0.535 (mean 0.256, sigma 0.093, largest 0.583) |
+| rotation_match: rotation-average deviation, mean + 3 sigma (%) | CI30_ROT | 0.0487 (mean 0.0218, sigma 0.0090, largest 0.0468) |
+| overlap, smallest over the samples (ns) | CI30_OV | 7.71 (sample 19); largest 8.17 |
+| ripple peak-to-peak (%) | | 35.5 to 44.1 (mean 39.1) |
+| VC peak-to-peak (mV) | | 0.64 to 0.69 |
+| unit 0 gate peak-to-peak (mV) | | 0.79 to 0.88 |
+| VDDA current (uA) | | 49.3 to 57.1 (mean 53.4) |
+| output current, rotation average (uA) | | 4.51 to 5.48 (mean 5.04, sigma 0.21) |
 
-The absolute output current varies 4.1% (one sigma) between samples, the same for all four
+The absolute output current varies 4.2% (one sigma) between samples, the same for all four
 outputs: it is the reference's own mismatch (its resistor and its 1:4 pair), which the rotation
 does not average. The specification's 5 uA row (func_typical, 10%) is a typical-corner figure on
-nominal devices; one sample of the hundred lies 10.7% from 5 uA.
+nominal devices; the farthest of the hundred samples lies 9.9% from 5 uA.
 
-Standby's worst enable pattern was not run over 100 samples (about 320 CPU-s per sample);
-it is listed in signoff/pending as mc_standby_100. A standby run over the CI's 30 seeds
-(`signoff sim signoff/ankle_mirror.toml standby --corner tt --samples 30 -j 2`, commit 212845e)
-was stopped after 9 samples to free the machine for CI: EN = 0101 was the worst pattern in each,
-with shift_pct 0.88 to 1.22% (nominal devices 1.05%); EN0 low gave 0.06 to 0.21%.
+An earlier run of 100 samples on commit 8787e86 (C_S 0.47 pF, C_VC 1.8 pF, the PCell's
+full contact strips) gave state_match 0.576%, rotation_match 0.0498%, smallest overlap 7.72 ns
+and ripple 27.6 to 33.2%; its samples draw other values, since am_ref's devices changed after it.
+
+STANDBY100
 
 ## The overlap tie: overlap stretched to 20 ns
 
