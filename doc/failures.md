@@ -320,3 +320,11 @@ tt. With C_S 0.23 pF and C_VC 3.5 pF: aging at slow drift_analog 0.263%, drift 0
 0.66 mV (tt), 0.45 mV (slow), 0.67 mV (fast), outputs and overlaps unchanged, supply 53.3 uA
 at tt; standby at tt 0.97% (0101, worst); the ripple rises from 30.5% to 39.3% at tt (stretch
 row). Both are taken.
+
+## Start bench: vddl_late stopped at fast after C_VC, C_S and XCD changed
+The CI run of commit b26bd64 stopped the start case vddl_late at fast at 24.1 us ('timestep too
+small' on SEL0, as the groups join after the late VDDL) with the benches' reltol of 5e-4; the
+same case had run in every CI run before C_VC, C_S and the dummy cascode changed. The deck alone
+ran to its end with reltol 1e-4 (outputs 7.2824 uA 50 us after VDDL), so the case sets 1e-4 for
+itself, as the path bench does; `signoff sim ... start --corner fast` then gives ref_startup
+7.2822 uA and settle 4.13 us.
