@@ -43,8 +43,9 @@ so that the channel charge of a switch edge is given back where it was taken.
 
 ## Results
 
-Every figure below is from the CI run of `signoff run` on a clean clone of commit bc06e14
-(verdict SIGNOFF OPEN for both configurations, the open items being those in signoff/pending),
+Every figure below is from the CI run of `signoff run` on a clean clone of commit 6388d04
+(verdict SIGNOFF PASS for the drawn array's configuration and SIGNOFF OPEN for the block's, its one
+open item, vg_swing, being in signoff/pending),
 with the unit array drawn and extracted (capacitance only) and every other block from its
 schematic with the estimated wire loads of the wiring outside the array. The corners are typical
 (tt, 3.3 V, 27 C), slow (ss, 2.4 V, -40 C, resistors and capacitors wcs, VDDL 1.08 V) and fast
@@ -61,34 +62,35 @@ layout. doc/datasheet.md gives every row with its view.
 | func_corners: wrong states in a rotation | func | 0 | 0 | 0 | 0 |
 | supply_current: VDDA, outputs included | func | <= 85 uA | 53.3 | (39.1) | (74.8) |
 | overlap_min / overlap_max: make-before-break | func | 4 to 20 ns | 7.77 / 8.10 | 9.90 / 10.39 | 8.84 / 9.14 |
-| vc_swing: VC peak-to-peak | func | <= 1 mV | 0.91 | 0.63 | 0.92 |
-| vg_swing: unit gate peak-to-peak | func | <= 0.1 mV | 0.86 (unmet) | 0.82 (unmet) | 1.05 (unmet) |
-| state_match: within-state deviation | mc | <= 2% | 0.61 | | |
-| rotation_match: rotation-average deviation | mc | <= 0.2% | 0.059 | | |
+| vc_swing: VC peak-to-peak | func | <= 1 mV | 0.66 | 0.45 | 0.66 |
+| vg_swing: unit gate peak-to-peak | func | <= 0.1 mV | 0.82 (unmet) | 0.79 (unmet) | 1.04 (unmet) |
+| state_match: within-state deviation | mc | <= 2% | 0.52 | | |
+| rotation_match: rotation-average deviation | mc | <= 0.2% | 0.051 | | |
 | overlap_min_mc: smallest overlap of any sample | mc | >= 4 ns | 7.71 | | |
-| line: 2.4 V against 3.6 V | line | <= 2% | 0.57 | 0.81 | 0.35 |
-| pd_current: VDDA in power-down | pd | <= 100 nA | 0.26 | 0.22 | 27.1 |
+| line: 2.4 V against 3.6 V | line | <= 2% | 0.57 | 0.83 | 0.35 |
+| pd_current: VDDA in power-down | pd | <= 100 nA | 0.27 | 0.22 | 27.2 |
 | ref_startup: lowest output 50 us after PD release, 1 us and 100 us ramps, VDDL late, brown-out, collapse | start | >= 2 uA | 5.024 | 3.796 | 7.282 |
 | ref_stability: reference loop gain | refloop | <= 0.9 | 0.586 | 0.592 | 0.587 |
-| aging_drift: 30 mV on the most stressed instance | aging | <= 0.3% | 0.097 | 0.188 | 0.061 |
-| aging_drift_analog: 30 mV on the most stressed current-carrying device | aging | <= 0.3% | 0.206 | 0.305 (unmet) | 0.113 |
-| standby_shift: worst of EN = 1110, 1010, 0101 | standby | <= 0.5% | 1.05 (unmet) | 0.99 (unmet) | 1.09 (unmet) |
+| aging_drift: 30 mV on the most stressed instance | aging | <= 0.3% | 0.082 | 0.162 | 0.052 |
+| aging_drift_analog: 30 mV on the most stressed current-carrying device | aging | <= 0.3% | 0.174 | 0.263 | 0.096 |
+| standby_shift: worst of EN = 1110, 1010, 0101 | standby | <= 0.5% | 0.30 | 0.29 | 0.34 |
 | gradient_match: threshold gradient over the drawn positions | gradient | <= 0.05% | 0.0026 | 0.0033 | 0.0021 |
 | model_agreement: model against transistors, rotation average | model | <= 3% | 0.022 | 0.054 | 0.024 |
 | seq_bench: sequencer mismatches against its reference | seq | 0 | 0 | | |
 | seq_reset: unknown outputs after reset | seq_reset | 0 | 0 | | |
 | flow_clean: routing, DRC and antenna violations | flow | 0 | 0 | | |
 | flow_setup / flow_hold: worst slack at slow and fast, 5% derate | flow | >= 0 ns | 4.677 / 0.264 | | |
-| settle (stretch): within 1% after PD release | start | <= 20 us | 4.83 | 3.83 | 4.13 |
-| ripple (stretch): peak-to-peak into a diode load | func | <= 0.5% | 30.9 (unmet) | (22.2) | (19.9) |
+| settle (stretch): within 1% after PD release | start | <= 20 us | 4.73 | 3.83 | 4.13 |
+| ripple (stretch): peak-to-peak into a diode load | func | <= 0.5% | 39.3 (unmet) | (28.5) | (25.6) |
 
 The drawn array's own configuration (signoff/am_array.toml, same CI run): DRC clean, LVS
 matched, array_match 0.58% (limit 2%, 3 sigma over 30 samples), LU.b and wide-metal spacing 0
-violations, coupling from switching nets 0.78 fF into VG (limit 0.3 fF, unmet) and 0.97 fF into
-S0 (limit 0.75 fF, unmet). All four planted faults are caught: crossed select lines
-(func_corners), a master diode 5 um long instead of 7 um (func_typical; the model bench shows its
-GAIN parameter fall from 1.00 to 0.705), two tiles of different groups swapped in the layout
-(gradient_match) and a pre-charge that falls half a clock late in am_seq (seq_bench).
+violations, coupling from switching nets 0.225 fF into VG (limit 0.3 fF) and 0.595 fF into S0,
+the worst summing node (limit 0.75 fF). All four planted faults are caught: crossed select lines
+(func_corners, 2 wrong states), a master diode 5 um long instead of 7 um (func_typical, 29.1%; a
+model bench run at tt on a patched copy showed its GAIN parameter fall from 1.00 to 0.705), two
+tiles of different groups swapped in the layout (gradient_match, 0.64 to 0.87%) and a
+pre-charge that falls half a clock late in am_seq (seq_bench, 5276 mismatches).
 
 Figures in parentheses are printed at corners where the row does not apply. The start bench
 holds the rotation (HOLD high), so its settle figure is the time from PD release until every
@@ -99,22 +101,22 @@ scale, and 3.28%, 5.09% and 1.92% on the second. On the first scale the most str
 is a shifter's output device; on the second it is the triode device of the cascode bias in
 am_master. The VDDL current in power-down is 3.0 nA (tt) to 115 nA (fast), reported only.
 
-state_match and rotation_match read 0.56% and 0.050% in the CI runs before am_ref's devices
-changed; since then the 30 samples draw other values (sample 1's figures differ entirely), so
-the two are two sets of 30 samples. One run of 100 samples (doc/mismatch.md)
-gives 0.576% and 0.0498%. A mismatch run with the overlap stretched to 20 ns puts about 0.010 of
-the 0.050% rotation figure on the overlap tie (doc/mismatch.md).
+state_match and rotation_match are over the CI's 30 fixed seeds. One run of 100 samples on commit
+06a0e71 (doc/mismatch.md) gives 0.535% and 0.0487%. A mismatch run with the overlap stretched to
+20 ns (commit 8787e86) puts about 0.010 of the 0.050% rotation figure on the overlap tie
+(doc/mismatch.md).
 
 The handover charge is cancelled at its source: each drain switch carries two 0.48u devices on
 its complementary line, one on each side, and the charge that a handover moves into an output
 fell from -11.4 fC to -0.02 fC (func at tt, schematic). The ripple stretch row is still far from
 met. What is left are spikes of a few picoseconds at each edge from the 100 to 200 ps by which
-the two lines of a pair miss each other, which the summing node's capacitance C_S (0.47 pF)
-does not absorb. With C_S at 1.75 pF the ripple read 15.5% at tt, but the aged cascodes' offset,
-traded at every overlap, then moved aging_drift_analog to 0.36%. The standby shift with two
-outputs asleep is not met either: the dump node SD carries the current of every group that
-pre-charges, so its level differs from a summing node's, and every unpark carries the
-difference into the output (doc/failures.md).
+the two lines of a pair miss each other, which the summing node's capacitance C_S (0.23 pF)
+does not absorb. More C_S lowers the ripple (15.5% at tt with 1.75 pF) but trades the aged
+cascodes' offset at every overlap (aging_drift_analog 0.36% with 1.75 pF, 0.305% at slow with
+0.47 pF, 0.263% with 0.23 pF); the handover charge that C_S no longer takes reaches VC, whose
+capacitance C_VC is 3.5 pF. The standby shift with outputs asleep is met since the dummy cascode
+that carries the dump node SD is 1.6 times an output cascode, so SD sits between the levels of
+one and two parked groups (doc/failures.md).
 
 ## Layout of the unit array
 
@@ -259,9 +261,10 @@ figures; it has its own tests in tests/. The solver runs gear integration with K
 
 The CPU column is from single runs at tt with one ngspice thread on a quiet machine (standby and
 line at reltol 1e-4 before it was relaxed took 503 s and 196 s; start and pd were timed at a
-20 ns print step and now run at 100 ns, not timed alone since). The whole of CI took 32.7
-minutes on 8 cores and 189 CPU-minutes (user and system time of `.ci/run`) in the clean-clone
-run of commit bc06e14 on an otherwise quiet machine. The run of commit 42d43a2 before it took
+20 ns print step and now run at 100 ns, not timed alone since; the start case vddl_late runs at
+reltol 1e-4). The whole of CI took 27.2 minutes on 8 cores and 166 CPU-minutes (user and system
+time of `.ci/run`) in the clean-clone run of commit 6388d04 on an otherwise quiet machine; the
+run of commit bc06e14 took 32.7 minutes and 189 CPU-minutes. The run of commit 42d43a2 took
 209 CPU-minutes: its sequencer's bench refreshed the model's currents every 10 ns (6.4
 CPU-minutes a run, run twice with the logic fault), and start and pd stepped at 20 ns. Runs
 side by side on all eight cores each take about 1.3 to 1.4 times the CPU time of a run alone,
@@ -273,9 +276,8 @@ signoff/ankle_mirror.toml lsel --corner slow` runs one of them.
 
 The unit array is drawn and extracted; every other block is schematic, and the sequencer is
 routed by the stock flow. What is not met is listed, with its reason, in signoff/pending: the
-standby shift with two outputs asleep, the unit gate's swing, the analog aging scale at slow,
-the array's extracted coupling into VG and the summing nodes, the ripple stretch row, VC's
-swing at two cold crossings and standby over 100 mismatch samples (not run). The datasheet is doc/datasheet.md. The design review and its cases are in
+unit gate's swing, the ripple stretch row and standby over 100 mismatch samples (run over the
+CI's 30 seeds only). The datasheet is doc/datasheet.md. The design review and its cases are in
 doc/design_review.rst, their state in doc/review.md, the crossings in doc/crossings.md, the
 longer mismatch runs in doc/mismatch.md, and each design failure met on the way in
 doc/failures.md.

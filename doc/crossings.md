@@ -20,6 +20,11 @@ The figures below are from one run of `python3 tools/crossings.py -j 2` on commi
 reltol 5e-4, the path bench's 1e-4), with the unit array drawn and extracted (capacitance only)
 and every other block schematic. The path bench probes a unit's operating point by device name,
 which the extracted array renumbers, so it runs on the schematic array (`--schematic`).
+func and path ran again on commit b26bd64 (the dummy cascode XCD widened from 8u to 13u,
+`python3 tools/crossings.py func path standby -j 1`, stopped during standby): func's figures
+agree with those below to the digits shown, except VC at x_ff_cold_wcs (0.85 mV) and the unit
+gate at x_ff_hot_lv (0.61 mV); the path rows below are from that rerun. The standby
+bench ran at the crossings on commit 6388d04 (`python3 tools/crossings.py standby -j 2`).
 
 ## Whole circuit (func)
 
@@ -42,6 +47,17 @@ at the corners, and the ripple misses the stretch row's 0.5% (which names typica
 C_S at 0.23 pF the ripple is higher than on commit 42d43a2 (51.2% and 65.9% at the cold
 crossings).
 
+## Standby (enabled outputs' shift against all enabled, nominal devices)
+
+| pattern | x_ss_cold_hv | x_ff_hot_lv | x_ff_cold_wcs | x_ss_hot_bcs |
+|---|---|---|---|---|
+| EN = 1110 (%) | 0.26 | 0.30 | 0.24 | 0.29 |
+| EN = 1010 (%) | 0.16 | 0.34 | 0.16 | 0.33 |
+| EN = 0101 (%) | 0.22 | 0.35 | 0.23 | 0.36 |
+
+The worst pattern stays within the 0.5% of standby_shift at every crossing (0.36% at
+x_ss_hot_bcs), as at the corners (0.30, 0.29 and 0.34% in CI).
+
 ## Blocks
 
 | bench, figure | x_ss_cold_hv | x_ff_hot_lv | x_ff_cold_wcs | x_ss_hot_bcs |
@@ -61,8 +77,8 @@ crossings).
 | path (schematic array): unit V_SD above V_dsat (V) | 0.257 | 0.313 | 0.252 | 0.344 |
 | path: switch drop (mV) | 8.6 | 18.2 | 6.3 | 14.3 |
 | path: unit gate error 100 ns after joining VG (mV) | 0.001 | 0.001 | 0.000 | 0.000 |
-| path: charge into VG per park and unpark pair (fC) | 0.96 | 0.84 | 0.80 | 1.27 |
-| path: charge into S0 when a parked group joins (fC) | -35.9 | -57.7 | -31.9 | -50.4 |
+| path: charge into VG per park and unpark pair (fC) | 1.08 | 0.97 | 0.92 | 1.41 |
+| path: charge into S0 when a parked group joins (fC) | -48.5 | -77.2 | -45.2 | -68.7 |
 
 The start-up leg stays within 50 nA running and 1 nA in PD at every crossing, and every dead
 time of the gate-side drivers is over 1 ns. The pdclamp and ref figures in PD fell from 7 to 22 nA
@@ -82,5 +98,5 @@ time of the gate-side drivers is over 1 ns. The pdclamp and ref figures in PD fe
   from `signoff sim` of refloop on build/crossings/crossings.toml, schematic, after the re-arm
   pull-up became one long device.
 - path, charge when a parked group joins: an earlier revision of the drain side read -278 fC
-  at x_ss_cold_hv against -27 fC for the first cut; this revision reads -32 to -58 fC at the
-  crossings. The cause of the earlier figure was not separated.
+  at x_ss_cold_hv against -27 fC for the first cut; this revision reads -45 to -77 fC at the
+  crossings (-32 to -58 fC with the 8u dummy cascode). The cause of the earlier figure was not separated.

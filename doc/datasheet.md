@@ -108,8 +108,9 @@ it locally or use HOLD during the sensitive interval.
 **Enables.** EN[j] low parks the four units assigned to output j in every state, so output j
 sources no current while the others keep theirs. EN changes are synchronised, so you can
 change them at any time. Changing the enable pattern moves the other outputs' rotation
-averages: by 0.13% with one output disabled and by up to 1.1% with two disabled in alternate
-positions (EN = 0101 or 1010), against the 0.5% of row standby_shift, which is not met.
+averages: by up to 0.29% with one output disabled (EN = 1110) and by up to 0.34% with two
+disabled in alternate positions (EN = 0101 or 1010) over the three corners, against the 0.5% of
+row standby_shift (CI run of commit 6388d04, nominal devices).
 
 **HOLD.** HOLD high stops the rotation in its present state. The block then behaves as a
 plain cascoded mirror: the outputs are matched only as well as the units within one state
@@ -119,7 +120,7 @@ stays high (Figure 5).
 
 **Power-down.** PD high reaches the macro directly and does not wait for a clock. Every unit
 gate and bias line is clamped to its rail and the VDDA current drops to the pd_current row.
-After PD is released, each output first delivers about 1.3 pC, the charge its summing node
+After PD is released, each output first delivers about 0.9 pC, the charge its summing node
 gathered in power-down, and the groups rejoin after the sequencer's synchroniser delay
 (Figure 2).
 
@@ -128,7 +129,7 @@ outputs stop sourcing current until the rotation restarts.
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run` on a clean clone of commit bc06e14,
+Every figure below comes from the CI run of `signoff run` on a clean clone of commit 6388d04,
 except where a row names another run. The view says what was simulated: extracted (the unit
 array drawn and extracted, capacitance only, every other block from its schematic with
 estimated wire loads), schematic (blocks alone from their schematics), model (the real-number
@@ -145,45 +146,47 @@ Rows marked unmet are listed with their reasons in signoff/pending.
 | func_typical: deviation from 5 uA (%) | func | <= 10 | extracted | 0.48 | | |
 | func_corners: wrong states in a rotation | func | 0 | extracted | 0 | 0 | 0 |
 | supply_current: VDDA, outputs included (uA) | func | <= 85 | extracted | 53.3 | | |
-| state_match: within-state deviation (%) | mc | <= 2 | extracted | 0.61 | | |
-| rotation_match: rotation-average deviation (%) | mc | <= 0.2 | extracted | 0.059 | | |
-| line: 2.4 V against 3.6 V (%) | line | <= 2 | extracted | 0.57 | 0.81 | 0.35 |
-| pd_current: VDDA in power-down (nA) | pd | <= 100 | extracted | 0.26 | 0.22 | 27.1 |
+| state_match: within-state deviation (%) | mc | <= 2 | extracted | 0.52 | | |
+| rotation_match: rotation-average deviation (%) | mc | <= 0.2 | extracted | 0.051 | | |
+| line: 2.4 V against 3.6 V (%) | line | <= 2 | extracted | 0.57 | 0.83 | 0.35 |
+| pd_current: VDDA in power-down (nA) | pd | <= 100 | extracted | 0.27 | 0.22 | 27.2 |
 | ref_startup: lowest output 50 us after release or ramp (uA) | start | >= 2 | extracted | 5.024 | 3.796 | 7.282 |
 | ref_stability: reference loop gain (V/V) | refloop | <= 0.9 | schematic | 0.586 | 0.592 | 0.587 |
-| aging_drift: 30 mV on the most stressed instance (%) | aging | <= 0.3 | extracted | 0.097 | 0.188 | 0.061 |
+| aging_drift: 30 mV on the most stressed instance (%) | aging | <= 0.3 | extracted | 0.082 | 0.162 | 0.052 |
 | model_agreement: model against transistors (%) | model | <= 3 | model, extracted | 0.022 | 0.054 | 0.024 |
 | seq_bench: mismatches against the reference | seq | 0 | RTL | 0 | | |
 | seq_reset: unknown outputs after reset | seq_reset | 0 | RTL | 0 | | |
 | flow_clean: routing, DRC, antenna violations | flow | 0 | routed | 0 | | |
 | flow_setup: worst setup slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | 4.677 | | |
 | flow_hold: worst hold slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | 0.264 | | |
-| settle (stretch): within 1% after PD release (us) | start | <= 20 | extracted | 4.83 | 3.83 | 4.13 |
-| ripple (stretch): peak-to-peak into a diode load (%) | func | <= 0.5 | extracted | 30.9 (unmet) | | |
-| standby_shift: worst of EN = 1110, 1010, 0101 (%) | standby | <= 0.5 | extracted | 1.05 (unmet) | 0.99 (unmet) | 1.09 (unmet) |
-| aging_drift_analog: 30 mV on the most stressed current-carrying device (%) | aging | <= 0.3 | extracted | 0.206 | 0.305 (unmet) | 0.113 |
+| settle (stretch): within 1% after PD release (us) | start | <= 20 | extracted | 4.73 | 3.83 | 4.13 |
+| ripple (stretch): peak-to-peak into a diode load (%) | func | <= 0.5 | extracted | 39.3 (unmet) | | |
+| standby_shift: worst of EN = 1110, 1010, 0101 (%) | standby | <= 0.5 | extracted | 0.30 | 0.29 | 0.34 |
+| aging_drift_analog: 30 mV on the most stressed current-carrying device (%) | aging | <= 0.3 | extracted | 0.174 | 0.263 | 0.096 |
 | overlap_min: smallest make-before-break overlap (ns) | func | >= 4 | extracted | 7.77 | 9.90 | 8.84 |
 | overlap_max: largest overlap (ns) | func | <= 20 | extracted | 8.10 | 10.39 | 9.14 |
 | overlap_min_mc: smallest overlap of any sample (ns) | mc | >= 4 | extracted | 7.71 | | |
 | gradient_match: threshold gradient over the drawn positions (%) | gradient | <= 0.05 | extracted | 0.0026 | 0.0033 | 0.0021 |
-| vc_swing: VC peak-to-peak (mV) | func | <= 1 | extracted | 0.91 | 0.63 | 0.92 |
-| vg_swing: unit gate peak-to-peak (mV) | func | <= 0.1 | extracted | 0.86 (unmet) | 0.82 (unmet) | 1.05 (unmet) |
+| vc_swing: VC peak-to-peak (mV) | func | <= 1 | extracted | 0.66 | 0.45 | 0.66 |
+| vg_swing: unit gate peak-to-peak (mV) | func | <= 0.1 | extracted | 0.82 (unmet) | 0.79 (unmet) | 1.04 (unmet) |
 | array_match: the array alone (%) | array | <= 2 | extracted | 0.58 | | |
 | lu_b: N+ area over 20 um from a substrate tie | kit_rules | 0 | layout | 0 | | |
 | wide_metal_space: wide-metal spacing violations | kit_rules | 0 | layout | 0 | | |
-| coupling_vg: switching nets into VG (fF) | coupling | <= 0.3 | extracted | 0.78 (unmet) | | |
-| coupling_summing: switching nets into a summing node (fF) | coupling | <= 0.75 | extracted | 0.97 (unmet) | | |
+| coupling_vg: switching nets into VG (fF) | coupling | <= 0.3 | extracted | 0.225 | | |
+| coupling_summing: switching nets into a summing node (fF) | coupling | <= 0.75 | extracted | 0.595 | | |
 
 The last five rows belong to the drawn array's own configuration (signoff/am_array.toml). The
 kit_rules and coupling figures have one value for all corners.
 
-Beyond the corners (doc/crossings.md, `make crossings`, extracted array): at ss, -40 C, 3.6 V
-and at ff, -40 C, 3.3 V, wcs, VC moves 1.20 and 1.14 mV against the 1 mV of vc_swing; every
-other figure of func holds there as at the corners (outputs 3.64 to 7.61 uA, overlaps 6.0 to
-14.3 ns, no wrong state). Over 100 mismatch samples at tt (doc/mismatch.md): state_match 0.576%,
-rotation_match 0.0498%, smallest overlap 7.72 ns, and each output's rotation average spreads
-4.1% (one sigma) from sample to sample: the reference's own mismatch, which the rotation does
-not average. Standby's worst pattern over 9 of the 30 CI seeds gave 0.88 to 1.22%.
+Beyond the corners (doc/crossings.md, `make crossings`, extracted array, commit 06a0e71): every
+figure of func holds at the four crossings as at the corners (outputs 3.64 to 7.61 uA, overlaps
+6.0 to 14.3 ns, VC 0.39 to 0.87 mV, no wrong state); the unit gate moves 0.60 to 0.90 mV. Over
+100 mismatch samples at tt (doc/mismatch.md, commit 06a0e71): state_match 0.535%,
+rotation_match 0.0487%, smallest overlap 7.71 ns, and each output's rotation average spreads
+4.2% (one sigma) from sample to sample: the reference's own mismatch, which the rotation does
+not average.
+Standby's worst pattern over the CI's 30 mismatch seeds at tt (commit 6388d04) gave 0.28 to
+0.48% (mean plus three sigma 0.51%); 100 samples were not run.
 
 Reported only, without a limit:
 
@@ -206,9 +209,9 @@ title names its bench, view and run. The committed pictures were made with
 
     make sweep
     python3 doc/plots.py CI_RUN --sweep build/sim/sweep --mc MC_RUN \
-        --label "handover=CI run of commit 42d43a2" --label "start=CI run of commit 42d43a2" \
-        --label "aging=CI run of commit 42d43a2" --label "mc=make mc SAMPLES=100, commit 8787e86" \
-        --label "sweep=make sweep, commit 42d43a2"
+        --label "handover=CI run of commit 6388d04" --label "start=CI run of commit 6388d04" \
+        --label "aging=CI run of commit 6388d04" --label "mc=make mc SAMPLES=100, commit 06a0e71" \
+        --label "sweep=make sweep, commit b26bd64"
 
 where CI_RUN is the run folder of the CI run named above (build/signoff/ankle_mirror of its
 clone) and MC_RUN that of the 100-sample mismatch run (`make mc SAMPLES=100`, doc/mismatch.md).
@@ -236,10 +239,10 @@ their value 50 us after release. The groups join at 2.5 us and carry their curre
 the outputs fall at once and the groups are parked about 2.5 us after PD rises, once PD has
 passed the sequencer's flip-flops. After release, each output first carries the charge that
 its summing node gathered in power-down (the node floats up to about VDDA - 0.13 V): VC comes
-up, undershoots for about 0.3 us, and the output cascodes discharge the node into the load, a
-pulse of up to 5.6 uA for about 0.3 us (1.3 pC) while every group is still parked. The groups
-join at the third rising clock edge after release with an overshoot to 5.9 uA, and every output
-stays within 1% from 4.75 us after release.
+up, undershoots for about 0.4 us, and the output cascodes discharge the node into the load, a
+pulse of up to 2.4 uA from 0.3 to 0.8 us after release (0.9 pC) while every group is still
+parked. The groups join at the third rising clock edge after release with an overshoot to
+6.0 uA, and every output stays within 1% from 4.73 us after release.
 
 ### Handover into the diode load
 
@@ -264,7 +267,7 @@ mean plus three sigma and the specification's limits.
 Figure 5. The aging bench's drift at the three corners of the CI run, on both of its scales:
 30 mV on the most stressed instance of all (row aging_drift) and on the most stressed
 current-carrying device (row aging_drift_analog). The frozen case is the same stress with HOLD
-high and shows what the rotation saves: 15 to 17 times less drift.
+high and shows what the rotation saves: 18 to 20 times less drift.
 
 ### Layout of the unit array
 

@@ -1,7 +1,7 @@
 # Mismatch runs outside CI
 
 CI runs the mismatch bench (mc: func with the kit's mismatch cards) over 30 fixed samples at tt.
-Two longer runs were made outside CI, both at tt with the unit array drawn and extracted
+The runs below were made outside CI, all at tt with the unit array drawn and extracted
 (capacitance only) and every other block schematic.
 
 ## 100 samples
@@ -11,13 +11,13 @@ Two longer runs were made outside CI, both at tt with the unit array drawn and e
 Run with -j 2 on commit 06a0e71 (C_S 0.23 pF, C_VC 3.5 pF, the array's switches with one
 contact per terminal). The release differs from it in the dummy cascode XCD (13u instead of
 8u), which carries current only while a group is parked; with every output enabled, as in mc,
-no group parks. The 30-sample column is the CI run of commit CI_COMMIT.
+no group parks. The 30-sample column is the CI run of commit 6388d04.
 
 | figure | 30 samples (CI) | 100 samples |
 |---|---|---|
-| state_match: within-state deviation, mean + 3 sigma (%) | CI30_STATE | 0.535 (mean 0.256, sigma 0.093, largest 0.583) |
-| rotation_match: rotation-average deviation, mean + 3 sigma (%) | CI30_ROT | 0.0487 (mean 0.0218, sigma 0.0090, largest 0.0468) |
-| overlap, smallest over the samples (ns) | CI30_OV | 7.71 (sample 19); largest 8.17 |
+| state_match: within-state deviation, mean + 3 sigma (%) | 0.52 | 0.535 (mean 0.256, sigma 0.093, largest 0.583) |
+| rotation_match: rotation-average deviation, mean + 3 sigma (%) | 0.051 | 0.0487 (mean 0.0218, sigma 0.0090, largest 0.0468) |
+| overlap, smallest over the samples (ns) | 7.71 (sample 19) | 7.71 (sample 19); largest 8.17 |
 | ripple peak-to-peak (%) | | 35.5 to 44.1 (mean 39.1) |
 | VC peak-to-peak (mV) | | 0.64 to 0.69 |
 | unit 0 gate peak-to-peak (mV) | | 0.79 to 0.88 |
@@ -33,7 +33,25 @@ An earlier run of 100 samples on commit 8787e86 (C_S 0.47 pF, C_VC 1.8 pF, the P
 full contact strips) gave state_match 0.576%, rotation_match 0.0498%, smallest overlap 7.72 ns
 and ripple 27.6 to 33.2%; its samples draw other values, since am_ref's devices changed after it.
 
-STANDBY100
+## Standby over mismatch samples
+
+    signoff sim signoff/ankle_mirror.toml standby --corner tt --samples 30 -j 6
+
+Run on commit 6388d04 over the CI's 30 seeds (the standby bench costs about 320 CPU-s a
+sample; 100 samples, about 9 CPU-hours, were started twice and stopped each time the design
+changed under them, and are not run: signoff/pending, mc_standby_100). Enabled outputs' shift
+against all enabled, largest of the enabled outputs:
+
+| pattern | nominal devices | 30 samples: range | mean / sigma | mean + 3 sigma |
+|---|---|---|---|---|
+| EN = 1110 (%) | 0.26 | 0.18 to 0.36 | 0.267 / 0.045 | 0.40 |
+| EN = 1010 (%) | 0.26 | 0.04 to 0.43 | 0.241 / 0.098 | 0.54 |
+| EN = 0101 (%) | 0.30 | 0.10 to 0.48 | 0.291 / 0.099 | 0.59 |
+| worst of the three (%) | 0.30 | 0.28 to 0.48 (sample 24) | 0.337 / 0.056 | 0.51 |
+
+Every sample's worst pattern is within standby_shift's 0.5% (a nominal-device row); the worst
+was 0101 in 16 samples and 1110 in 14. Mean plus three sigma of the worst pattern is 0.51%.
+On commit 212845e (dummy cascode 8u) 9 samples had given 0.88 to 1.22%.
 
 ## The overlap tie: overlap stretched to 20 ns
 

@@ -36,10 +36,10 @@ unless a CI run is named.
 
 | id | finding | shown by | state |
 |---|---|---|---|
-| H1 | handover charge | func ripple_pp_pct at every corner; mc rot_dev_pct; the mismatch run with a 20 ns overlap | charge per handover -0.02 fC (first cut -11.4 fC, func at tt, schematic); ripple 30.9% (tt), 22.2% (slow), 19.9% (fast) in CI on the extracted array with C_S at 0.47 pF (15.5% at tt with 1.75 pF), against the stretch row's 0.5% at tt: unmet, the attempts in doc/failures.md; rotation_match 0.059% (3 sigma, CI, 30 samples), 0.0498% over 100 samples; with the overlap stretched to 20 ns it rises to 0.066%, so the tie carries about 0.010 of 0.050% (doc/mismatch.md) |
-| H2 | VC unbypassed and shared | row vc_swing | met at the corners: 0.91 mV (tt), 0.63 mV (slow), 0.92 mV (fast) in CI, extracted array; unmet at two cold crossings, 1.20 and 1.14 mV (doc/crossings.md, listed) |
-| H3 | control-line coupling once drawn | row vg_swing; am_array rows coupling_vg, coupling_summing | unmet: unit gate 0.86 mV (tt), 0.82 mV (slow), 1.05 mV (fast) peak-to-peak in CI against 0.1 mV; coupling into VG 0.78 fF against 0.3 fF and into S0 0.97 fF against 0.75 fF (extracted) |
-| H4 | standby shift depends on the enable pattern | row standby_shift over EN0 low, 1010 and 0101; path bench q_vg_pair_fc | charge per park and unpark pair met (path bench: 1.20 fC tt, 0.83 slow, 1.66 fast; 0.70 to 1.05 fC at the crossings, against 4 fC); standby_shift unmet with two outputs asleep: 0.99 to 1.09% over the corners in CI (EN0 low 0.13% at tt), 0.88 to 1.22% over 9 mismatch samples, see doc/failures.md |
+| H1 | handover charge | func ripple_pp_pct at every corner; mc rot_dev_pct; the mismatch run with a 20 ns overlap | charge per handover -0.02 fC (first cut -11.4 fC, func at tt, schematic); ripple 39.3% (tt), 28.5% (slow), 25.6% (fast) in the CI run of commit 6388d04 on the extracted array with C_S at 0.23 pF (30.9% with 0.47 pF, 15.5% at tt with 1.75 pF; more C_S trades the aged cascodes' offset, see aging_drift_analog), against the stretch row's 0.5% at tt: unmet, the attempts in doc/failures.md; rotation_match 0.051% (3 sigma, CI, 30 samples), 0.0487% over 100 samples (commit 06a0e71); with the overlap stretched to 20 ns (commit 8787e86) it rose from 0.050% to 0.066%, so the tie carries about 0.010 of 0.050% (doc/mismatch.md) |
+| H2 | VC unbypassed and shared | row vc_swing | met: 0.66 mV (tt), 0.45 mV (slow), 0.66 mV (fast) in the CI run of commit 6388d04, extracted array, with C_VC at 3.5 pF; 0.39 to 0.87 mV at the four crossings (doc/crossings.md, commit 06a0e71); with C_VC at 1.8 pF the two cold crossings read 1.20 and 1.14 mV |
+| H3 | control-line coupling once drawn | row vg_swing; am_array rows coupling_vg, coupling_summing | coupling met since every switch is drawn with one contact per terminal, the gate-side ones 0.41 um from the gate: 0.225 fF into VG (limit 0.3) and 0.595 fF into S0 (limit 0.75), extracted, CI run of commit 6388d04 (0.78 and 0.97 fF with the PCell's full contact strips); vg_swing unmet: unit gate 0.82 mV (tt), 0.79 mV (slow), 1.04 mV (fast) peak-to-peak in the same run against 0.1 mV, from the drain step through C_gd (doc/failures.md) |
+| H4 | standby shift depends on the enable pattern | row standby_shift over EN0 low, 1010 and 0101; path bench q_vg_pair_fc | met: standby_shift 0.30% (tt), 0.29% (slow), 0.34% (fast), worst of the three patterns, in the CI run of commit 6388d04, since the dummy cascode that carries SD is 13u (1.6 times an output cascode; 0.97 to 1.09% with 8u); charge per park and unpark pair 1.08 fC (tt), 0.74 (slow), 1.30 (fast) in the path bench (`signoff sim ... path --corner tt,slow,fast --schematic`, commit 6388d04), 0.92 to 1.41 fC at the crossings (commit b26bd64), against 4 fC |
 | H5 | simulation started only from held levels | func and block benches at the four crossings | met: every whole-circuit bench starts from the reset state the inputs force; func and every block bench run at every crossing (doc/crossings.md; the path bench needed reltol 1e-4 at the two cold crossings) |
 | H6 | the array's own configuration cannot see placement | row gradient_match; fault swapped_tiles | met: 0.0026% (tt), 0.0033% (slow), 0.0021% (fast) against 0.05%; two tiles three apart swapped read 0.77% and are caught |
 | H7 | start-up not re-armed by a collapse with the rail up | start bench cases brownout and collapse, row ref_startup | met: all six start cases restart in CI, 5.024 / 3.796 / 7.282 uA (tt / slow / fast); the case vddl_late had stopped after the merge (a floating re-arm stack, doc/failures.md) and runs since the pull-up became one device; start-up leg 10 to 35 nA running and at most 0.05 nA in PD (ref bench, corners and crossings) |
@@ -49,10 +49,10 @@ unless a CI run is named.
 | id | finding | shown by | state |
 |---|---|---|---|
 | P1 | the start case pd_release entered PD at 1 us, before the groups had joined at 2.5 us, so the sequencer unparked them while the analog side was down | start bench, case pd_release | mended: PD from 4 to 15 us; ref_startup and settle in CI |
-| P2 | after PD release each output first carries the charge its summing node gathered in PD (up to 5.6 uA for 0.3 us, 1.3 pC at tt) | start bench, case pd_release (doc/datasheet.md, Figure 2) | explained and stated in the datasheet; no row covers it |
+| P2 | after PD release each output first carries the charge its summing node gathered in PD (up to 2.4 uA for about 0.4 us, 0.9 pC at tt, CI run of commit 6388d04; 5.6 uA and 1.3 pC with C_S at 0.47 pF) | start bench, case pd_release (doc/datasheet.md, Figure 2) | explained and stated in the datasheet; no row covers it |
 | P3 | refloop could pass on a false operating point (transient fallback with the mirror gate at 0 V) | refloop bench | mended: Newton starts in the running state and no figure is written from a rail state |
 | P4 | the re-arm pull-up of am_ref is one 0.3u/1200u device | am_ref schematic | simulated only: drawn, it is a long serpentine; am_ref is not drawn yet |
-| P5 | CI's CPU time | .ci/run's user and system time | met: 189 CPU-minutes and 32.7 minutes on 8 cores in the clean-clone CI run of commit bc06e14 (209 in the run before, see doc/failures.md), under the 200 allowed |
+| P5 | CI's CPU time | .ci/run's user and system time | met: 166 CPU-minutes and 27.2 minutes on 8 cores in the clean-clone CI run of commit 6388d04 (189 for commit bc06e14, 209 for 42d43a2, see doc/failures.md), under the 200 allowed |
 
 The repeats that `duplicates` found in the review after the drawn array (GDS loading in
 tools/am_gradient.py, SPICE line joining in layout/am_units.py, two Swings tests) are merged:
@@ -80,3 +80,21 @@ and the port list at the head of model/am_model.sv, which follows rtl/am_seq.sv'
 benches/sweep.sp holds state 0 as am_seq does (SEL0, SEL5, SEL10 and SEL15 high) through 2 kohm
 from each logic level, so its .dc figures are a frozen state, as its plot says; it was not
 changed.
+
+## Changes after the CI run of commit bc06e14
+
+Each change below was simulated at one corner or more while it was made (doc/failures.md names
+the runs) and then in the clean-clone CI run of commit 6388d04.
+- am_array: every switch drawn with one contact per terminal at the end facing the buses, the
+  gate-side switches' contacts 0.41 um from the gate: coupling_vg and coupling_summing met
+  (0.225 and 0.595 fF); array_match unchanged (0.581%).
+- am_filtcas and am_master: C_S 0.23 pF instead of 0.47 pF, C_VC 3.5 pF instead of 1.8 pF:
+  aging_drift_analog met at slow (0.263%), VC within 1 mV at every corner and crossing; the
+  ripple stretch row reads 39.3% at tt (30.9% before).
+- am_filtcas: the dummy cascode XCD 13u/3u instead of 8u/3u: standby_shift met (0.30, 0.29,
+  0.34%).
+- Start bench: the case vddl_late at reltol 1e-4, after it stopped at fast at 5e-4 in the CI
+  run of commit b26bd64 (doc/failures.md).
+Read in these changes: layout/am_array.py's one_contact() and its callers, the two cells' new
+comments, and tools/am_cases.py's case table; `duplicates --change --base b6dd15b` finds no
+repeat that they add.
