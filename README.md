@@ -240,7 +240,8 @@ sources with 0.2 ns edges, and drives the shifters through DAC bridges with 0.1 
 2 kohm series resistors, like a stdcell output. The outputs drive sg13_hv NMOS diode loads
 (W/L = 2/1). tools/am_measure.py reads the waveforms that the decks write and prints the
 figures; it has its own tests in tests/. The solver runs gear integration with KLU at reltol
-5e-4 (standby 3e-4, path 1e-4, each said in its deck).
+5e-4 (standby 3e-4, path 1e-4 and the start case vddl_late 1e-4, each said in its deck or
+case).
 
 | bench | what it runs | simulated per run | CPU at tt, one run | runs in CI |
 |---|---|---|---|---|
@@ -263,8 +264,9 @@ The CPU column is from single runs at tt with one ngspice thread on a quiet mach
 line at reltol 1e-4 before it was relaxed took 503 s and 196 s; start and pd were timed at a
 20 ns print step and now run at 100 ns, not timed alone since; the start case vddl_late runs at
 reltol 1e-4). The whole of CI took 27.2 minutes on 8 cores and 166 CPU-minutes (user and system
-time of `.ci/run`) in the clean-clone run of commit 6388d04 on an otherwise quiet machine; the
-run of commit bc06e14 took 32.7 minutes and 189 CPU-minutes. The run of commit 42d43a2 took
+time of `.ci/run`) in the clean-clone run of commit 6388d04 on an otherwise quiet machine, and
+23.1 minutes and 143 CPU-minutes in the run of commit 6a64249 (documents only changed; every
+figure the same); the run of commit bc06e14 took 32.7 minutes and 189 CPU-minutes. The run of commit 42d43a2 took
 209 CPU-minutes: its sequencer's bench refreshed the model's currents every 10 ns (6.4
 CPU-minutes a run, run twice with the logic fault), and start and pd stepped at 20 ns. Runs
 side by side on all eight cores each take about 1.3 to 1.4 times the CPU time of a run alone,
