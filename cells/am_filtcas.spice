@@ -24,10 +24,11 @@ XC0 OUT0 VC S0 VDDA sg13_hv_pmos w=8u l=3u ng=1
 XC1 OUT1 VC S1 VDDA sg13_hv_pmos w=8u l=3u ng=1
 XC2 OUT2 VC S2 VDDA sg13_hv_pmos w=8u l=3u ng=1
 XC3 OUT3 VC S3 VDDA sg13_hv_pmos w=8u l=3u ng=1
-* dummy cascode and dummy load: SD sits near the summing-node level. SD carries one parked
-* group (5 uA, EN0 low) or two (10 uA, EN = 1010 or 0101); 13u, about 1.6 times an output
-* cascode, puts SD's level between the two cases, so each unpark carries a small difference
-* of either sign into its summing node. standby at tt: 8u gave 0.12% (EN0 low) and 0.97%
+* dummy cascode and dummy load: SD sits near the summing-node level. SD carries the groups
+* that pre-charge before they unpark (a parked unit's gate is at VDDA and carries nothing):
+* one group (5 uA) with one output disabled, two (10 uA) with EN = 1010 or 0101; 13u, about
+* 1.6 times an output cascode, puts SD's level between the two cases, so each unpark carries
+* a small difference of either sign into its summing node. standby at tt: 8u gave 0.12% (EN0 low) and 0.97%
 * (0101), 12u 0.21% and 0.41%, 13u 0.26% and 0.30%
 XCD ND VC SD VDDA sg13_hv_pmos w=13u l=3u ng=1
 XLD ND ND VSS VSS sg13_hv_nmos w=2u l=1u ng=1

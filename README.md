@@ -115,8 +115,8 @@ does not absorb. More C_S lowers the ripple (15.5% at tt with 1.75 pF) but trade
 cascodes' offset at every overlap (aging_drift_analog 0.36% with 1.75 pF, 0.305% at slow with
 0.47 pF, 0.263% with 0.23 pF); the handover charge that C_S no longer takes reaches VC, whose
 capacitance C_VC is 3.5 pF. The standby shift with outputs asleep is met since the dummy cascode
-that carries the dump node SD is 1.6 times an output cascode, so SD sits between the levels of
-one and two parked groups (doc/failures.md).
+that carries the dump node SD is 1.6 times an output cascode, so SD sits between its levels with
+one and with two groups pre-charging into it (doc/failures.md).
 
 ## Layout of the unit array
 

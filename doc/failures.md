@@ -136,7 +136,8 @@ The row standby_shift was not met and stayed listed in signoff/pending.
 
 Fix (scratch clones of commit b0a02f5, standby bench, extracted array): the dummy cascode XCD
 that carries SD into its load was the size of an output cascode (8u/3u), so SD sat at a summing
-node's level with one group parked (EN0 low, 0.12% at tt) and above it with two (0101, 0.97%).
+node's level with one group pre-charging into it (one output disabled, 0.12% at tt) and above it
+with two (0101, 0.97%).
 A wider XCD lowers SD's level for a given current; sized between the two cases the unpark
 carries a small difference of either sign:
 
@@ -148,7 +149,8 @@ carries a small difference of either sign:
 | 13u/3u (kept) | 0.26% | 0.26% | 0.30% | tt |
 | 13u/3u (kept) | 0.29% / 0.26% | 0.17% / 0.31% | 0.21% / 0.34% | slow / fast |
 
-With every output enabled no group parks and XCD carries no current; aging at slow with 13u
+With every output enabled the sequencer parks and pre-charges no group, so XCD carries no
+current; aging at slow with 13u
 reads drift_analog 0.263% (0.263% before).
 
 ## Benches: no held latch levels
@@ -327,4 +329,4 @@ small' on SEL0, as the groups join after the late VDDL) with the benches' reltol
 same case had run in every CI run before C_VC, C_S and the dummy cascode changed. The deck alone
 ran to its end with reltol 1e-4 (outputs 7.2824 uA 50 us after VDDL), so the case sets 1e-4 for
 itself, as the path bench does; `signoff sim ... start --corner fast` then gives ref_startup
-7.2822 uA and settle 4.13 us.
+7.2822 uA and settle 4.13 us. Which of the three changes set it off was not separated.

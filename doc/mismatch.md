@@ -10,8 +10,8 @@ The runs below were made outside CI, all at tt with the unit array drawn and ext
 
 Run with -j 2 on commit 06a0e71 (C_S 0.23 pF, C_VC 3.5 pF, the array's switches with one
 contact per terminal). The release differs from it in the dummy cascode XCD (13u instead of
-8u), which carries current only while a group is parked; with every output enabled, as in mc,
-no group parks. The 30-sample column is the CI run of commit 6388d04.
+8u), which carries current only while a group pre-charges before it unparks or hands its
+current over into park; with every output enabled, as in mc, the sequencer does neither. The 30-sample column is the CI run of commit 6388d04.
 
 | figure | 30 samples (CI) | 100 samples |
 |---|---|---|

@@ -98,3 +98,13 @@ the runs) and then in the clean-clone CI run of commit 6388d04.
 Read in these changes: layout/am_array.py's one_contact() and its callers, the two cells' new
 comments, and tools/am_cases.py's case table; `duplicates --change --base b6dd15b` finds no
 repeat that they add.
+
+Read again after the CI run of commit 6a64249 (`git diff c8a509e`): cells/am_filtcas.spice,
+cells/am_master.spice, tools/am_cases.py, signoff/pending and the documents. Mended: the dummy
+cascode's comment and three documents said SD carries the parked groups; a parked unit's gate
+sits at VDDA, and SD carries the groups that pre-charge before they unpark. The device lines are
+unchanged. Left as they are: the start case vddl_late at reltol 1e-4 (a tighter tolerance on
+one case, as the path bench has; which change set off the stop at 5e-4 was not separated), and
+C_S as a 7u x 7u MOS capacitor: its channel resistance, estimated by hand at about 1 kohm and
+not simulated, with 0.23 pF is far slower than the picosecond spikes that set the ripple, as
+with 10u x 10u before.
