@@ -6,7 +6,9 @@ VVP := build/rtl/am_seq_cosim.vvp
 
 .PHONY: all rtl sim mc aged sweep plots crossings overlap test check layout plot model-check model-aging model-standby seq flow clean
 
-all: rtl
+# what the benches read: the sequencer's build and the drawn layouts, which signoff extracts;
+# every target that simulates the whole circuit depends on both (tests/test_make.py)
+all: rtl layout
 
 # sequencer for ngspice's d_cosim
 rtl: $(VVP)
@@ -15,17 +17,34 @@ $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
 
+# drawn blocks, each by layout/NAME.py from the kit's PCells, driven by its schematic
+# cells/NAME.spice, into build/gds/NAME.gds; the one place that draws
+DRAWN := am_array
+GDS := $(DRAWN:%=build/gds/%.gds)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/am_units.py cells/%.spice
+	mkdir -p $(dir $@)
+	klayout -zz -r layout/$*.py
+
+# the array's picture in doc/, generated from its GDS
+plot: build/gds/am_array.gds
+	klayout -zz -r layout/plot.py
+
 # whole circuit at typical
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim $(CONFIG) func --corner tt
 
 # mismatch at typical: 30 fixed seeds, as CI runs it, or SAMPLES=100
 SAMPLES ?= 30
-mc: rtl
+mc: rtl layout
 	$(SIGNOFF) sim $(CONFIG) mc --corner tt --samples $(SAMPLES)
 
 # aging case at typical
-aged: rtl
+aged: rtl layout
 	$(SIGNOFF) sim $(CONFIG) aging --corner tt
 
 # whole circuit frozen in state 0, outputs against VDDA and temperature at the three
@@ -41,7 +60,7 @@ plots:
 	python3 doc/plots.py $(RUN) --sweep build/sim/sweep $(PLOTS_FROM)
 
 # whole circuit and each block's shortest bench at the four crossings, outside CI
-crossings: rtl
+crossings: rtl layout
 	python3 tools/crossings.py
 
 # the overlap stretched to about 20 ns by a scratch am_lsel (wider XCW only): func at tt,
@@ -60,21 +79,6 @@ check: rtl layout test
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
-
-# the unit array from the kit's PCells, driven by its schematic
-KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-export KLAYOUT_PATH
-GDS := build/gds/am_array.gds
-
-layout: $(GDS)
-
-$(GDS): layout/am_array.py layout/am_units.py cells/am_array.spice
-	mkdir -p $(dir $@)
-	klayout -zz -r layout/am_array.py
-
-# the layout picture in doc/, generated from the GDS
-plot: $(GDS)
-	klayout -zz -r layout/plot.py
 
 # the real-number model against the transistors at typical; its parameters stay in
 # MODEL_PARAMS for the records below

@@ -72,7 +72,7 @@ First review
      - About 65 long runs fill a 30-minute CI before layout and flow.
      - medium
      - Benches budgeted by simulated time; HOLD during supply ramps; faults aimed at func.
-     - CI timing in the README
+     - bench timings in the README, CI runs in doc/failures.md
    * - R11
      - 30 mV on the most stressed instance of all lands on a logic device, and the units move
        only about 3 mV.

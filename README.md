@@ -41,6 +41,70 @@ gates settle on the replica line VGP, and at the clock edge it joins VG and its 
 drain switch carries two half-width devices driven by the complementary line, one on each side,
 so that the channel charge of a switch edge is given back where it was taken.
 
+## Ports
+
+| port | direction | domain | function |
+|---|---|---|---|
+| VDDA | supply | 2.4 to 3.6 V | analog rail |
+| VDDL | supply | 1.2 V | logic rail of the shifters' inputs and the PD translator |
+| VSS | supply | 0 V | ground |
+| SEL0..SEL15 | input | VDDL | drain-switch selects from am_seq, SEL[4g + j] joins group g to output j |
+| PARK0..PARK3 | input | VDDL | park group g (gate at VDDA, drains on SD) |
+| PRE0..PRE3 | input | VDDL | pre-charge group g's gates from VGP (drains on SD) |
+| PD | input | VDDL | power-down, high active; VDDL missing also powers down |
+| OUT0..OUT3 | output | VDDA | 5 uA sourced into a grounded load up to 1.25 V at 2.4 V |
+
+The sequencer's own pins (CLK, RST_N, PD, HOLD, EN[3:0]) are in doc/datasheet.md.
+
+## Running it
+
+You need ngspice (45 or later, with d_cosim), Icarus Verilog, Python 3 with NumPy and the
+klayout module, KLayout, the ihp-sg13g2 kit under PDK_ROOT, OpenROAD-flow-scripts under
+FLOW_HOME (with openroad and yosys on PATH) for the sequencer's flow, and `signoff`, the
+sign-off command that judges the project against its limits. Only a last line of SIGNOFF PASS
+from `signoff run` is signed off; SIGNOFF OPEN means that every failure is on the pending list
+in signoff/pending. matplotlib is needed only for `make plots`.
+
+On a fresh clone, `make sim` is the first command. Like every target that simulates the whole
+circuit, it first builds what the benches read: the sequencer for ngspice's d_cosim
+(build/rtl/am_seq_cosim.vvp, from rtl/ by Icarus) and the drawn unit array
+(build/gds/am_array.gds, by `make layout`, which signoff extracts for every whole-circuit
+bench; the Makefile points KLAYOUT_PATH at the kit's KLayout folder under PDK_ROOT). It then
+runs func at tt through `signoff sim` and prints every figure and row of the bench; the run's
+folder is named on its last line (build/signoff/ankle_mirror.sim.func). `signoff sim` runs
+benches and is not a sign-off; it exits with an error when a row is missed, and at tt func
+misses vg_swing and the ripple stretch row, both on the pending list (Results, Status), so
+`make sim` ends with an error after printing them.
+
+| command | what it does |
+|---|---|
+| `make`, `make rtl`, `make layout` | both builds; the sequencer for d_cosim alone; the unit array alone (layout/am_array.py), the one target that draws |
+| `make sim` | the whole circuit at tt with the sequencer in the loop (func) |
+| `make check` | the project's tests and `signoff run` on every configuration in signoff/ |
+| `make plot` | render doc/am_array_layout.png from the array's GDS |
+| `make mc`, `make mc SAMPLES=100` | the mismatch bench at tt, 30 fixed seeds or 100 (doc/mismatch.md) |
+| `make aged` | the aging case at tt |
+| `make model-check` | the model bench at tt: block runs, the model in Icarus, the transistors, model.err_pct |
+| `make model-aging`, `make model-standby` | records on the model, too long for CI (The model, below); they run `make model-check` first if its parameters are missing |
+| `make seq`, `make flow` | the sequencer's self-checking bench and reset test in Icarus; its OpenROAD flow |
+| `make crossings` | func and each block's shortest bench at the four crossings (doc/crossings.md) |
+| `make overlap` | func and mc with the overlap stretched to 20 ns, a scratch copy of am_lsel (doc/mismatch.md) |
+| `make sweep`, `make plots` | outputs against VDDA and temperature; the datasheet's plots from the runs' outputs |
+| `make test` | the tests of the project's measurement scripts, layout tools and Makefile (tests/) |
+| `make clean` | remove build/ |
+
+sim, mc, aged, sweep, crossings, overlap, check and model-check (so model-aging and
+model-standby through it) depend on `rtl` and `layout`; tests/test_make.py dry-runs each of
+them on a copy of the tracked files and fails if either build is missing. A single bench of
+signoff/ankle_mirror.toml runs as `signoff sim signoff/ankle_mirror.toml BENCH --corner tt`
+after `make rtl layout`.
+
+CI runs `.ci/run`, which installs what is missing, builds everything from source, runs
+`make check`, prints the pending list and its own wall time. Its last run, on a clean clone of
+commit 6a64249 (documents only changed since the run of 6388d04 that gives the results below;
+every figure the same), took 23.1 minutes and 143 CPU-minutes (user and system time of
+`.ci/run`); the earlier runs and the cuts that moved their time are in doc/failures.md (CI time).
+
 ## Results
 
 Every figure below is from the CI run of `signoff run` on a clean clone of commit 6388d04
@@ -139,47 +203,6 @@ spacing (tools/kit_rules.py), and the extracted coupling from switching nets int
 summing nodes. Every whole-circuit bench simulates the extracted array; the top netlist's wire
 loads cover only the wiring outside it.
 
-## Ports
-
-| port | direction | domain | function |
-|---|---|---|---|
-| VDDA | supply | 2.4 to 3.6 V | analog rail |
-| VDDL | supply | 1.2 V | logic rail of the shifters' inputs and the PD translator |
-| VSS | supply | 0 V | ground |
-| SEL0..SEL15 | input | VDDL | drain-switch selects from am_seq, SEL[4g + j] joins group g to output j |
-| PARK0..PARK3 | input | VDDL | park group g (gate at VDDA, drains on SD) |
-| PRE0..PRE3 | input | VDDL | pre-charge group g's gates from VGP (drains on SD) |
-| PD | input | VDDL | power-down, high active; VDDL missing also powers down |
-| OUT0..OUT3 | output | VDDA | 5 uA sourced into a grounded load up to 1.25 V at 2.4 V |
-
-The sequencer's own pins (CLK, RST_N, PD, HOLD, EN[3:0]) are in doc/datasheet.md.
-
-## Running it
-
-You need ngspice (45 or later, with d_cosim), Icarus Verilog, Python 3 with NumPy and the
-klayout module, KLayout, the ihp-sg13g2 kit under PDK_ROOT, OpenROAD-flow-scripts under
-FLOW_HOME (with openroad and yosys on PATH) for the sequencer's flow, and `signoff`, the
-sign-off command that judges the project against its limits. Only a last line of SIGNOFF PASS
-from `signoff run` is signed off; SIGNOFF OPEN means that every failure is on the pending list
-in signoff/pending. matplotlib is needed only for `make plots`.
-
-| command | what it does |
-|---|---|
-| `make sim` | the whole circuit at tt with the sequencer in the loop (func) |
-| `make check` | the project's tests and `signoff run` on every configuration in signoff/ |
-| `make layout`, `make plot` | draw the unit array into build/gds/am_array.gds; render doc/am_array_layout.png |
-| `make mc`, `make mc SAMPLES=100` | the mismatch bench at tt, 30 fixed seeds or 100 (doc/mismatch.md) |
-| `make aged` | the aging case at tt |
-| `make model-check` | the model bench at tt: block runs, the model in Icarus, the transistors, model.err_pct |
-| `make model-aging`, `make model-standby` | records on the model, too long for CI (below) |
-| `make seq`, `make flow` | the sequencer's self-checking bench and reset test in Icarus; its OpenROAD flow |
-| `make crossings` | func and each block's shortest bench at the four crossings (doc/crossings.md) |
-| `make overlap` | func and mc with the overlap stretched to 20 ns, a scratch copy of am_lsel (doc/mismatch.md) |
-| `make sweep`, `make plots` | outputs against VDDA and temperature; the datasheet's plots from the runs' outputs |
-
-CI runs `.ci/run`, which installs what is missing, builds everything from source, runs
-`make check`, prints the pending list and its own wall time.
-
 ## The model
 
 model/am_model.sv is a real-number SystemVerilog model of the whole block that runs the real
@@ -260,18 +283,9 @@ case).
 | array (signoff/am_array.toml) | the extracted array alone in its four static states with the master and cascodes | operating points | | 30 samples at tt |
 | kit_rules, coupling (signoff/am_array.toml) | the project's measure of LU.b and wide-metal spacing on the GDS; extracted coupling into VG and the summing nodes | | | once |
 
-The CPU column is from single runs at tt with one ngspice thread on a quiet machine (standby and
-line at reltol 1e-4 before it was relaxed took 503 s and 196 s; start and pd were timed at a
-20 ns print step and now run at 100 ns, not timed alone since; the start case vddl_late runs at
-reltol 1e-4). The whole of CI took 27.2 minutes on 8 cores and 166 CPU-minutes (user and system
-time of `.ci/run`) in the clean-clone run of commit 6388d04 on an otherwise quiet machine, and
-23.1 minutes and 143 CPU-minutes in the run of commit 6a64249 (documents only changed; every
-figure the same); the run of commit bc06e14 took 32.7 minutes and 189 CPU-minutes. The run of commit 42d43a2 took
-209 CPU-minutes: its sequencer's bench refreshed the model's currents every 10 ns (6.4
-CPU-minutes a run, run twice with the logic fault), and start and pd stepped at 20 ns. Runs
-side by side on all eight cores each take about 1.3 to 1.4 times the CPU time of a run alone,
-which the sum of the single-run figures above (about 140 CPU-minutes) does not show. ref, pdclamp, lsel, lpark,
-path and sweep are benches that no row uses, for work on one block: `signoff sim
+The CPU column is from single runs at tt with one ngspice thread on a quiet machine; start
+and pd were timed at an earlier 20 ns print step (doc/failures.md, CI time). ref, pdclamp,
+lsel, lpark, path and sweep are benches that no row uses, for work on one block: `signoff sim
 signoff/ankle_mirror.toml lsel --corner slow` runs one of them.
 
 ## Status

@@ -274,6 +274,25 @@ print step (start's iout_min moved under 0.01%, its settle figure is resolved to
 VDDA current 0.2% at tt): 189 CPU-minutes in the CI run of commit bc06e14. reltol 5e-4 stopped
 the path bench's transient operating point at the two cold crossings; that bench keeps 1e-4.
 
+## CI time: the clean-clone runs
+Wall and CPU time (user and system time of `.ci/run`) of the CI runs on a clean clone, and what
+moved them; the allowance is 200 CPU-minutes.
+
+| run of commit | wall time | CPU-minutes | what moved it |
+|---|---|---|---|
+| (before the cuts above) | | 222, 245 | the array drawn and extracted |
+| 42d43a2 | | 209 on a quiet machine, 199 with the machine loaded beside it | the model, the sequencer's benches and flow added; the sequencer's bench refreshed the model's currents every 10 ns (6.4 CPU-minutes a run, run twice with the logic fault), and start and pd stepped at 20 ns |
+| bc06e14 | 32.7 minutes | 189 | the sequencer's bench refreshes the model's currents once a microsecond; start and pd at a 100 ns print step |
+| 6388d04 | 27.2 minutes on 8 cores, otherwise quiet machine | 166 | not recorded; the README's results come from this run |
+| 6a64249 | 23.1 minutes | 143 | documents only changed; every figure the same |
+
+Runs side by side on all eight cores each take about 1.3 to 1.4 times the CPU time of a run
+alone, which the sum of the single-run figures of the README's bench table (about 140
+CPU-minutes) does not show. That table's CPU column is from single runs at tt with one ngspice
+thread on a quiet machine. standby and line at reltol 1e-4, before it was relaxed, took 503 s
+and 196 s; start and pd were timed at a 20 ns print step and now run at 100 ns, not timed alone
+since; the start case vddl_late runs at reltol 1e-4.
+
 ## vg_swing: capacitance on each unit gate (scratch runs)
 The unit gate moves 0.86 mV peak-to-peak at tt (func, extracted array) against 0.1 mV: at each
 edge the unit drain steps through the 100 to 200 ps skew of a select pair and reaches the gate

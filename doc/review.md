@@ -18,7 +18,7 @@ unless a CI run is named.
 | R7 | ripple budget and unit sizing | unit W*L 19.6 um2 in am_array; mc bench (ripple_pp_pct as context); row ripple | units at 0.44 V overdrive (tt); state_match 0.72% (limit 2%); ripple measured but unmet (497% peak-to-peak at tt, a stretch row) |
 | R8 | shifters leaking past the PD row | lsel bench (ipd_na); pd bench at fast, row pd_current | met: one am_lsel draws 0.70 nA in PD at fast; whole circuit 16.4 nA at fast |
 | R9 | edge skew in the rotation budget | lsel bench with mismatch (midpoint sigma); mc bench, row rotation_match | met: switch-off midpoint sigma 0.023 ns in the lsel bench (30 seeds); rotation_match 0.011% |
-| R10 | CI time | bench timings in the README | measured: the whole of CI in 27 to 28 minutes on 8 cores, within the 30-minute aim |
+| R10 | CI time | bench timings in the README; CI runs in doc/failures.md (CI time) | measured: the whole of CI in 27 to 28 minutes on 8 cores, within the 30-minute aim |
 | R11 | aging scale set by logic devices | aging bench: drift_pct, drift_analog_pct, frozen figures and the instance behind each scale; rows aging_drift and aging_drift_analog | met: drift 0.026% and 0.056% (tt), worst 0.055% and 0.090% (slow); frozen 1.55% and 3.26% (tt); both scales and their instances printed |
 
 ## Port changes against the architecture
