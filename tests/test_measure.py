@@ -254,6 +254,201 @@ class Swings(unittest.TestCase):
             am_measure.swing_pp_mv(waves, "vc", [1e-6, 1e-6 + 1e-12])
 
 
+def with_pulses(waves, pulses, sigma=0.3e-9):
+    """Add Gaussian current pulses (output, instant, charge in C) to the output currents."""
+    time = waves["time"]
+    for output, at, charge in pulses:
+        shape = np.exp(-0.5 * ((time - at) / sigma) ** 2) / (sigma * np.sqrt(2 * np.pi))
+        waves[f"iout{output}"] = waves[f"iout{output}"] + charge * shape
+    return waves
+
+
+HANDOVERS = [0.5e-6 + h * PERIOD for h in range(4)]
+FC = 1e-15
+
+
+class HandoverCharge(unittest.TestCase):
+    def charges(self, pulses, **kwargs):
+        waves = with_pulses(synthetic(flat([5.0] * 4), **kwargs), pulses)
+        edges, _ = am_measure.rotation(waves, 0.4e-6)
+        return am_measure.handover_charges(waves, edges)
+
+    def figures(self, pulses):
+        waves = with_pulses(synthetic(flat([5.0] * 4)), pulses)
+        return am_measure.handover_figures(waves, 0.4e-6)
+
+    def test_pulse_pair(self):
+        print("handover charge: +2.0 fC then -1.2 fC 6 ns later, gross 3.2 fC, net 0.8 fC")
+        gross, net = self.charges([(1, HANDOVERS[2] + 2e-9, 2.0 * FC), (1, HANDOVERS[2] + 8e-9, -1.2 * FC)])
+        self.assertAlmostEqual(gross[2, 1] / FC, 3.2, delta=0.02 * 3.2)
+        self.assertAlmostEqual(net[2, 1] / FC, 0.8, delta=0.02 * 0.8)
+        self.assertLess(np.delete(gross.ravel(), 2 * 4 + 1).max() / FC, 1e-3)
+
+    def test_sign_of_net(self):
+        print("handover charge: one pulse of each sign alone gives its net with its sign")
+        for charge in (1.5 * FC, -0.7 * FC):
+            with self.subTest(charge=charge):
+                gross, net = self.charges([(3, HANDOVERS[1] + 3e-9, charge)])
+                self.assertAlmostEqual(gross[1, 3], abs(charge), delta=0.02 * abs(charge))
+                self.assertAlmostEqual(net[1, 3], charge, delta=0.02 * abs(charge))
+
+    def test_worst_output_both_orders(self):
+        print("handover charge: the worst output, on output 0 or on output 3")
+        for big, small in ((0, 3), (3, 0)):
+            with self.subTest(big=big):
+                figures = self.figures([(big, HANDOVERS[1] + 2e-9, 2.4 * FC),
+                                        (small, HANDOVERS[1] + 2e-9, -1.1 * FC)])
+                self.assertAlmostEqual(figures["handover_q_fc"], 2.4, delta=0.02 * 2.4)
+                self.assertAlmostEqual(figures["handover_net_fc"], 2.4, delta=0.02 * 2.4)
+                self.assertEqual(figures["handover_q_out"], big)
+                self.assertEqual(figures["handover_q_edge"], 1)
+
+    def test_worst_handover_both_orders(self):
+        print("handover charge: the worst handover, the first or the last")
+        for big, small in ((0, 3), (3, 0)):
+            with self.subTest(big=big):
+                figures = self.figures([(2, HANDOVERS[big] + 2e-9, 1.9 * FC),
+                                        (2, HANDOVERS[small] + 2e-9, 0.9 * FC)])
+                self.assertAlmostEqual(figures["handover_q_fc"], 1.9, delta=0.02 * 1.9)
+                self.assertEqual(figures["handover_q_edge"], big)
+                self.assertEqual(figures["handover_q_out"], 2)
+
+    def test_net_worst_is_a_magnitude(self):
+        print("handover charge: the largest net is the largest magnitude, of either sign")
+        for sign in (1, -1):
+            with self.subTest(sign=sign):
+                figures = self.figures([(0, HANDOVERS[0] + 2e-9, sign * 1.6 * FC),
+                                        (1, HANDOVERS[3] + 2e-9, -sign * 0.5 * FC)])
+                self.assertAlmostEqual(figures["handover_net_fc"], 1.6, delta=0.02 * 1.6)
+
+    def test_ramping_baseline(self):
+        print("handover charge: an output current ramping 5 nA per us, no pulse, under 0.01 fC")
+        waves = synthetic(flat([5.0] * 4))
+        for j in range(4):
+            waves[f"iout{j}"] = waves[f"iout{j}"] + (-1) ** j * 5e-9 * waves["time"] / 1e-6
+        edges, _ = am_measure.rotation(waves, 0.4e-6)
+        gross, net = am_measure.handover_charges(waves, edges)
+        self.assertLess(gross.max() / FC, 0.01)
+        self.assertLess(np.abs(net).max() / FC, 0.01)
+
+    def test_too_short_fails(self):
+        print("handover charge: a waveform that starts in the first pre window or ends in the last post window fails")
+        waves = synthetic(flat([5.0] * 4))
+        edges, _ = am_measure.rotation(waves, 0.4e-6)
+        late = {name: value[waves["time"] >= 0.3e-6] for name, value in waves.items()}
+        with self.assertRaises(am_measure.MeasureError):
+            am_measure.handover_figures(late, 0.4e-6)
+        early = {name: value[waves["time"] <= 3.9e-6] for name, value in waves.items()}
+        with self.assertRaises(am_measure.MeasureError):
+            am_measure.handover_charges(early, edges)
+
+    def test_missing_vector_fails(self):
+        print("handover charge: a missing output current fails")
+        waves = synthetic(flat([5.0] * 4))
+        edges, _ = am_measure.rotation(waves, 0.4e-6)
+        del waves["iout3"]
+        with self.assertRaises(am_measure.MeasureError):
+            am_measure.handover_charges(waves, edges)
+
+    def test_flat_clock_fails(self):
+        print("handover charge: a clock that does not toggle fails")
+        waves = synthetic(flat([5.0] * 4))
+        waves["clk"] = np.full_like(waves["time"], 1.2)
+        with self.assertRaises(am_measure.MeasureError):
+            am_measure.handover_figures(waves, 0.4e-6)
+
+
+def ramp(time, points):
+    """A line through (instant, level) points, flat before the first and after the last."""
+    return np.interp(time, [t for t, _ in points], [v for _, v in points])
+
+
+def edge_grid(stop, edges):
+    # coarse steps with dense points at the edges, as the solver writes them
+    fine = [np.arange(at - 2e-9, at + 2e-9, 2e-12) for at in edges]
+    return np.unique(np.concatenate([np.arange(0, stop, 5e-9), [stop], *fine]))
+
+
+def select_pair(selb_fall=0.3, selt_rise=0.5, selb_rise=0.4, selt_fall=0.6, on_skew=0.15, off_skew=-0.1,
+                selb_levels=(0.05, 1.8), selt_levels=(0.0, 3.3)):
+    """Two on and off cycles of a select pair, 20 to 80% times and midpoint skews in ns.
+
+    SELB falls at 200 and 2200 ns and rises at 1200 and 3200 ns; SELT crosses its midpoint the
+    skew later. A straight ramp's 20 to 80% time is 0.6 of its length.
+    """
+    ns = 1e-9
+    stop = 4000 * ns
+    time = edge_grid(stop, [200 * ns, 1200 * ns, 2200 * ns, 3200 * ns])
+
+    def line(levels, first, start_high, times, skew):
+        low, high = levels
+        points, level = [(0.0, high if start_high else low)], start_high
+        for n, at in enumerate(first):
+            centre = at * ns + skew[n % 2] * ns
+            length = times[n % 2] / 0.6 * ns
+            points += [(centre - length / 2, high if level else low), (centre + length / 2, low if level else high)]
+            level = not level
+        return ramp(time, points + [(stop, points[-1][1])])
+
+    edges = [200, 1200, 2200, 3200]
+    selb = line(selb_levels, edges, True, (selb_fall, selb_rise), (0.0, 0.0))
+    selt = line(selt_levels, edges, False, (selt_rise, selt_fall), (on_skew, off_skew))
+    return {"time": time, "selb": selb, "selt": selt}
+
+
+class SelectPair(unittest.TestCase):
+    def assertFigures(self, figures, expected):
+        for name, value in expected.items():
+            self.assertAlmostEqual(figures[name], value, delta=0.01, msg=name)
+
+    def test_known_edges_and_skews(self):
+        print("lsel: known 20-80% times and skews of each sign, SELB's high level far below the rail")
+        for on_skew, off_skew in ((0.15, -0.1), (-0.25, 0.35)):
+            with self.subTest(on_skew=on_skew, off_skew=off_skew):
+                figures = am_measure.lsel_figures(select_pair(on_skew=on_skew, off_skew=off_skew))
+                self.assertFigures(figures, {"on_selb_fall_ns": 0.3, "on_selt_rise_ns": 0.5, "off_selb_rise_ns": 0.4,
+                                             "off_selt_fall_ns": 0.6, "on_skew_ns": on_skew, "off_skew_ns": off_skew})
+
+    def test_levels_from_the_lines(self):
+        print("lsel: levels from each line, a select high of 1.1 V and a SELT low of 0.4 V")
+        figures = am_measure.lsel_figures(select_pair(selb_levels=(0.0, 1.1), selt_levels=(0.4, 2.7)))
+        self.assertFigures(figures, {"on_selb_fall_ns": 0.3, "on_selt_rise_ns": 0.5, "on_skew_ns": 0.15})
+
+    def test_swapped_pair(self):
+        print("lsel: SELB and SELT exchanged, the skews change sign")
+        waves = select_pair(on_skew=0.15, off_skew=-0.1)
+        swapped = {"time": waves["time"], "selb": waves["selt"], "selt": waves["selb"]}
+        figures = am_measure.lsel_figures(swapped)
+        self.assertAlmostEqual(figures["on_skew_ns"], 0.1, delta=0.01)
+        self.assertAlmostEqual(figures["off_skew_ns"], -0.15, delta=0.01)
+        self.assertAlmostEqual(figures["on_selb_fall_ns"], 0.6, delta=0.01)
+        self.assertAlmostEqual(figures["on_selt_rise_ns"], 0.4, delta=0.01)
+
+    def test_idle_line_fails(self):
+        print("lsel: a line that never switches fails")
+        for name in ("selb", "selt"):
+            with self.subTest(name=name):
+                waves = select_pair()
+                waves[name] = np.full_like(waves["time"], 1.2) + 1e-3 * np.sin(waves["time"] / 1e-8)
+                with self.assertRaises(am_measure.MeasureError):
+                    am_measure.lsel_figures(waves)
+
+    def test_no_switch_off_fails(self):
+        print("lsel: a pair that switches on and never off fails")
+        waves = select_pair()
+        keep = waves["time"] < 1000e-9
+        with self.assertRaises(am_measure.MeasureError):
+            am_measure.lsel_figures({name: value[keep] for name, value in waves.items()})
+
+    def test_missing_vector_fails(self):
+        print("lsel: a missing vector fails")
+        for name in ("selb", "selt"):
+            waves = select_pair()
+            del waves[name]
+            with self.assertRaises(am_measure.MeasureError):
+                am_measure.lsel_figures(waves)
+
+
 class Files(unittest.TestCase):
     def run_script(self, *args):
         return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True)
@@ -295,6 +490,32 @@ class Files(unittest.TestCase):
         result = self.run_script("standby", "--before", "0.4e-6", "--after", "en0", "--wave",
                                  os.path.join(CASES, "clock_only_wave.txt"))
         self.assertNotEqual(result.returncode, 0)
+
+    def test_short_for_handover_fails(self):
+        print("a func waveform that starts inside the first handover's pre window fails")
+        waves = synthetic(flat([5.0] * 4))
+        names = list(waves)
+        keep = waves["time"] >= 0.3e-6
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "wave.txt")
+            np.savetxt(path, np.column_stack([waves[name][keep][::20] for name in names]), header=" ".join(names),
+                       comments="")
+            result = self.run_script("func", "--after", "0.4e-6", "--wave", path)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("needs the waveform from", result.stderr)
+
+    def test_lsel_files(self):
+        print("lsel: a written pair reads back; a garbled file and one without the lines fail")
+        waves = select_pair()
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "wave.txt")
+            np.savetxt(path, np.column_stack([waves[name] for name in ("time", "selb", "selt")]),
+                       header="time selb selt", comments="")
+            result = self.run_script("lsel", "--wave", path)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("on_skew_ns = 0.15", result.stdout)
+        for case in ("garbled_wave.txt", "clock_only_wave.txt"):
+            self.assertNotEqual(self.run_script("lsel", "--wave", os.path.join(CASES, case)).returncode, 0)
 
     def test_round_trip(self):
         print("a written waveform reads back to the same figures")

@@ -14,6 +14,15 @@ STATES = 4
 NOMINAL_UA = 5.0
 STATE_ERROR_PCT = 5.0
 HANDOVER_WINDOW = 100e-9
+# handover charge into an output, relative to the clock edge that starts a state: the baseline
+# runs through the means of the pre and post windows, the charge is taken over the span
+CHARGE_PRE = (-300e-9, -20e-9)
+CHARGE_POST = (200e-9, 450e-9)
+CHARGE_SPAN = (-10e-9, 100e-9)
+# select-pair timing: edge levels from the settled stretches, a line that moves less never switches
+EDGE_LOW, EDGE_HIGH = 0.2, 0.8
+SETTLED_FRACTION = 0.1
+LINE_MIN_SWING = 0.3
 
 
 class MeasureError(Exception):
@@ -79,14 +88,24 @@ def interpolate(time, value, at):
     return float(np.interp(at, time, value))
 
 
-def window_mean(time, value, start, stop):
-    # trapezoidal average between two instants, ends interpolated
+def window_points(time, value, start, stop):
+    # the waveform's own points between two instants, ends interpolated
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"window {start:.4g}..{stop:.4g} s lies outside the waveform")
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
     v = np.concatenate(([interpolate(time, value, start)], value[inside], [interpolate(time, value, stop)]))
-    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+    return t, v
+
+
+def trapezoid(t, v):
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
+
+
+def window_mean(time, value, start, stop):
+    # trapezoidal average between two instants, ends interpolated
+    t, v = window_points(time, value, start, stop)
+    return trapezoid(t, v) / (stop - start)
 
 
 def clock_edges(waves, after):
@@ -179,6 +198,51 @@ def ripple_pp_pct(waves, edges):
     return worst
 
 
+def handover_charge(time, current, edge):
+    """Gross and net charge, in C, that the handover at a clock edge moves into one output.
+
+    The baseline is the straight line through the pre window's mean at its centre and the post
+    window's mean at its centre (CHARGE_PRE, CHARGE_POST); gross is the integral of the current's
+    distance from it over CHARGE_SPAN, net the signed integral over the same span.
+    """
+    windows = [(edge + a, edge + b) for a, b in (CHARGE_PRE, CHARGE_POST, CHARGE_SPAN)]
+    if min(w[0] for w in windows) < time[0] or max(w[1] for w in windows) > time[-1]:
+        raise MeasureError(f"the handover at {edge:.4g} s needs the waveform from {windows[0][0]:.4g} "
+                           f"to {windows[1][1]:.4g} s; it holds {time[0]:.4g} to {time[-1]:.4g} s")
+    pre, post, span = windows
+    t0, t1 = 0.5 * (pre[0] + pre[1]), 0.5 * (post[0] + post[1])
+    i0, i1 = window_mean(time, current, *pre), window_mean(time, current, *post)
+    t, i = window_points(time, current, *span)
+    residual = i - (i0 + (i1 - i0) * (t - t0) / (t1 - t0))
+    return trapezoid(t, np.abs(residual)), trapezoid(t, residual)
+
+
+def handover_charges(waves, edges):
+    """Gross and net charge of every handover into every output, arrays [handover, output] in C.
+
+    The handovers are those at the edges that start the measured rotation's states.
+    """
+    if len(edges) < STATES:
+        raise MeasureError(f"{len(edges)} handovers, a rotation has {STATES}")
+    time = wave(waves, "time")
+    currents = [wave(waves, f"iout{j}") for j in range(OUTPUTS)]
+    charges = np.array([[handover_charge(time, current, edge) for current in currents]
+                        for edge in edges[:STATES]])
+    return charges[:, :, 0], charges[:, :, 1]
+
+
+def charge_figures(waves, edges):
+    """The largest gross and the largest net (magnitude) handover charge, in fC, and where the gross sits."""
+    gross, net = handover_charges(waves, edges)
+    edge, output = np.unravel_index(np.argmax(gross), gross.shape)
+    return {
+        "handover_q_fc": float(gross.max() * 1e15),
+        "handover_net_fc": float(np.abs(net).max() * 1e15),
+        "handover_q_edge": int(edge),
+        "handover_q_out": int(output),
+    }
+
+
 def func_figures(waves, after):
     edges, means = rotation(waves, after)
     average = means.mean(axis=0) * 1e6
@@ -210,11 +274,12 @@ def swing_pp_mv(waves, name, edges):
 
 
 def handover_figures(waves, after):
-    """func's figures with the swings of the cascode gate line VC and of unit 0's gate."""
+    """func's figures with the swings of VC and of unit 0's gate, and the handover charge."""
     figures = func_figures(waves, after)
     edges, _ = rotation(waves, after)
     figures["vc_pp_mv"] = swing_pp_mv(waves, "vc", edges)
     figures["vg_pp_mv"] = swing_pp_mv(waves, "vgate0", edges)
+    figures.update(charge_figures(waves, edges))
     return figures
 
 
@@ -303,6 +368,105 @@ def pd_figures(waves, start, stop):
     }
 
 
+def settled_median(time, value, start, stop):
+    # median of a line over a stretch, on an even time grid so that dense edge points do not weigh more
+    grid = np.linspace(start, stop, 201)
+    return float(np.median(np.interp(grid, time, value)))
+
+
+def line_middle(value, name):
+    # middle of a select line's range; a line that moves less than LINE_MIN_SWING never switches
+    low, high = float(value.min()), float(value.max())
+    if high - low < LINE_MIN_SWING:
+        raise MeasureError(f"{name} never switches: it spans {(high - low) * 1e3:.3g} mV")
+    return 0.5 * (low + high)
+
+
+def line_crossings(time, value, name):
+    """Every crossing of a select line through the middle of its range, in time order."""
+    middle = line_middle(value, name)
+    return np.sort(np.concatenate((crossings(time, value, middle, rising=True),
+                                   crossings(time, value, middle, rising=False))))
+
+
+def line_edge(time, value, name, at, rising):
+    """20 to 80% time and 50% instant, in s, of a line's edge whose middle crossing is at `at`.
+
+    The levels are the line's own, settled on either side of the edge: time-weighted medians of
+    the first and of the last SETTLED_FRACTION of the stretch around the edge, which reaches on
+    both sides halfway to the nearest other middle crossing of the line, or to the waveform's end
+    if that is nearer. The 20% instant is the last crossing of its level before the 50% instant,
+    the 80% instant the first after it.
+    """
+    others = line_crossings(time, value, name)
+    others = np.delete(others, np.argmin(np.abs(others - at)))
+    half = min(list(np.abs(others - at) / 2) + [at - time[0], time[-1] - at])
+    if half <= 0:
+        raise MeasureError(f"{name}: the edge at {at:.4g} s lies at the waveform's end")
+    span = 2 * half * SETTLED_FRACTION
+    start = settled_median(time, value, at - half, at - half + span)
+    end = settled_median(time, value, at + half - span, at + half)
+    if (end - start) * (1 if rising else -1) < LINE_MIN_SWING:
+        raise MeasureError(f"{name}: the edge at {at:.4g} s moves from {start:.3g} to {end:.3g} V")
+    inside = (time >= at - half) & (time <= at + half)
+    t, v = time[inside], value[inside]
+
+    def instants(fraction):
+        return crossings(t, v, start + fraction * (end - start), rising)
+
+    middles = instants(0.5)
+    if not len(middles):
+        raise MeasureError(f"{name}: no 50% crossing near {at:.4g} s")
+    t50 = float(middles[np.argmin(np.abs(middles - at))])
+    lows, highs = instants(EDGE_LOW), instants(EDGE_HIGH)
+    lows, highs = lows[lows <= t50], highs[highs >= t50]
+    if not len(lows) or not len(highs):
+        raise MeasureError(f"{name}: the edge at {at:.4g} s does not cross 20% and 80% of its swing")
+    return float(highs[0] - lows[-1]), t50
+
+
+def partner(time, selt, at, rising, reach):
+    # SELT's middle crossing in one direction nearest to SELB's at `at`, no further than reach
+    found = crossings(time, selt, line_middle(selt, "selt"), rising)
+    if not len(found) or np.min(np.abs(found - at)) >= reach:
+        raise MeasureError(f"selt does not switch with selb at {at:.4g} s")
+    return float(found[np.argmin(np.abs(found - at))])
+
+
+def lsel_figures(waves):
+    """20 to 80% times and midpoint skew of one select pair at its first switch-on and the switch-off after it.
+
+    Switch-on is SELB's first falling middle crossing with SELT's rising crossing nearest to it;
+    switch-off is SELB's first rising crossing after that with SELT's falling crossing nearest to
+    it, each SELT crossing nearer than half the on time. Levels come from the lines themselves
+    (line_edge), never from a supply. The skew is t50(SELT) - t50(SELB), positive when SELT
+    crosses later.
+    """
+    time, selb, selt = wave(waves, "time"), wave(waves, "selb"), wave(waves, "selt")
+    middle = line_middle(selb, "selb")
+    falls = crossings(time, selb, middle, rising=False)
+    if not len(falls):
+        raise MeasureError("selb never falls: no switch-on")
+    rises = crossings(time, selb, middle, rising=True)
+    rises = rises[rises > falls[0]]
+    if not len(rises):
+        raise MeasureError("selb never rises after its first fall: no switch-off")
+    on, off = float(falls[0]), float(rises[0])
+    reach = 0.5 * (off - on)
+    on_selb, on_b50 = line_edge(time, selb, "selb", on, rising=False)
+    on_selt, on_t50 = line_edge(time, selt, "selt", partner(time, selt, on, True, reach), rising=True)
+    off_selb, off_b50 = line_edge(time, selb, "selb", off, rising=True)
+    off_selt, off_t50 = line_edge(time, selt, "selt", partner(time, selt, off, False, reach), rising=False)
+    return {
+        "on_selb_fall_ns": on_selb * 1e9,
+        "on_selt_rise_ns": on_selt * 1e9,
+        "off_selb_rise_ns": off_selb * 1e9,
+        "off_selt_fall_ns": off_selt * 1e9,
+        "on_skew_ns": (on_t50 - on_b50) * 1e9,
+        "off_skew_ns": (off_t50 - off_b50) * 1e9,
+    }
+
+
 def report(figures):
     for name, value in figures.items():
         if not math.isfinite(value):
@@ -312,7 +476,7 @@ def report(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["func", "standby", "line", "pd"])
+    parser.add_argument("bench", choices=["func", "standby", "line", "pd", "lsel"])
     parser.add_argument("--wave", default=None, help="waveform file (default: $SIGNOFF_DIR/wave.txt)")
     parser.add_argument("--after", nargs="+", help="func: the rotation starts at the first clock edge after this; "
                         "standby: NAME=SECONDS for each pattern (en0, 1010, 0101)")
@@ -323,7 +487,8 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, help="pd: window end")
     args = parser.parse_args(argv)
     path = args.wave or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wave.txt")
-    needed = {"func": ["after"], "standby": ["before", "after"], "line": ["low", "high"], "pd": ["start", "stop"]}
+    needed = {"func": ["after"], "standby": ["before", "after"], "line": ["low", "high"], "pd": ["start", "stop"],
+              "lsel": []}
     missing = [name for name in needed[args.bench] if getattr(args, name) is None]
     if missing:
         parser.error(f"{args.bench} needs --{' --'.join(missing)}")
@@ -337,6 +502,8 @@ def main(argv=None):
             figures = standby_figures(waves, args.before, pattern_times(args.after))
         elif args.bench == "line":
             figures = line_figures(waves, args.low, args.high)
+        elif args.bench == "lsel":
+            figures = lsel_figures(waves)
         else:
             figures = pd_figures(waves, args.start, args.stop)
         report(figures)
