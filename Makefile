@@ -59,7 +59,7 @@ PLOTS_FROM ?=
 plots:
 	python3 doc/plots.py $(RUN) --sweep build/sim/sweep $(PLOTS_FROM)
 
-# whole circuit and each block's shortest bench at the four crossings, outside CI
+# whole circuit and each block's shortest bench at the five crossings, outside CI
 crossings: rtl layout
 	python3 tools/crossings.py
 

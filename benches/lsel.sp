@@ -1,13 +1,28 @@
-* am_lsel: overlap of two select shifters, power-down and leakage
+* am_lsel: two select shifters on the select rail, overlap, pair timing, power-down and leakage
+.include $ROOT/cells/am_ref.spice
+.include $ROOT/cells/am_master.spice
+.include $ROOT/cells/am_selrail.spice
 .include $ROOT/cells/am_lsel.spice
-* supplies, one ammeter source per cell
+
+* supplies: one ammeter source per shifter, one for the bias blocks
 vdda1 VDDA1 0 {vdd}
 vdda2 VDDA2 0 {vdd}
+vddb VDDB 0 {vdd}
 * VDDL drops to 0 during power-down (6 to 7 us) and returns (10 to 10.2 us)
 vddl VDDL 0 PWL(0 {vddl} 6u {vddl} 7u 0 10u 0 10.2u {vddl})
-* PDB: VDDA level, low from 2 us to 10.5 us
+
+* bias: reference, master and select rail running throughout (the whole circuit's pd bench
+* powers them down); the shifters alone see PDB
+vpdr PDR 0 0
+vpdbr PDBR 0 {vdd}
+xref VDDB 0 PDR PDBR VGM VGP VBN VBP am_ref
+xm VDDB 0 VBN VGM VGP VC am_master
+xrail VDDB 0 VGM VC VBN VBP PDBR VSH GH am_selrail
+
+* PDB: VDDA level, low from 2 us to 10.5 us, through 2 kohm
 vpdb PDBS 0 PWL(0 {vdd} 2.0u {vdd} 2.0002u 0 10.5u 0 10.5002u {vdd})
 rpdb PDBS PDB 2k
+
 * select drivers: 0.2 ns edges through 2 kohm
 * instance 1 rises at 200 ns, falls at 1200 ns; instance 2 the reverse;
 * instance 2's high input follows VDDL in power-down
@@ -15,20 +30,52 @@ va1 AS1 0 PWL(0 0 200n 0 200.2n {vddl} 1200n {vddl} 1200.2n 0)
 va2 AS2 0 PWL(0 {vddl} 200n {vddl} 200.2n 0 1200n 0 1200.2n {vddl} 6u {vddl} 7u 0 10u 0 10.2u {vddl})
 ra1 AS1 A1 2k
 ra2 AS2 A2 2k
-x1 VDDA1 VDDL 0 PDB A1 YB1 YT1 am_lsel
-x2 VDDA2 VDDL 0 PDB A2 YB2 YT2 am_lsel
-* four drain-switch gates and wire
-cl1 YB1 0 40f
-cl2 YB2 0 40f
-* four compensating-device gates and wire
-clt1 YT1 0 40f
-clt2 YT2 0 40f
-.ic v(YB1)={vdd} v(YB2)=0 v(x1.X)={vdd} v(x1.Y)=0 v(x2.X)=0 v(x2.Y)={vdd}
+x1 VDDA1 VDDL 0 VSH GH PDB A1 YB1 YT1 am_lsel
+x2 VDDA2 VDDL 0 VSH GH PDB A2 YB2 YT2 am_lsel
+
+* line loads of the drawn array: SELB0 128.3 fF and SELT0 149.7 fF in all, 42.7 fF of it between
+* the two (signoff extract signoff/am_array.toml am_array, commit 9a86cc8); the rest to ground
+* here, as the lines beside them sit still
+cb1 YB1 0 85.6f
+ct1 YT1 0 107f
+cp1 YB1 YT1 42.7f
+cb2 YB2 0 85.6f
+ct2 YT2 0 107f
+cp2 YB2 YT2 42.7f
+* the devices on each pair: four drain switches on YB, eight half-width compensating devices on
+* YT, their channels on a copy of the rail's summing-node replica
+esn SN 0 xrail.RD 0 1
+xs10 SN YB1 SN VDDA1 sg13_hv_pmos w=1u l=0.5u ng=1
+xs11 SN YB1 SN VDDA1 sg13_hv_pmos w=1u l=0.5u ng=1
+xs12 SN YB1 SN VDDA1 sg13_hv_pmos w=1u l=0.5u ng=1
+xs13 SN YB1 SN VDDA1 sg13_hv_pmos w=1u l=0.5u ng=1
+xc10 SN YT1 SN VDDA1 sg13_hv_pmos w=0.48u l=0.5u ng=1
+xc11 SN YT1 SN VDDA1 sg13_hv_pmos w=0.48u l=0.5u ng=1
+xc12 SN YT1 SN VDDA1 sg13_hv_pmos w=0.48u l=0.5u ng=1
+xc13 SN YT1 SN VDDA1 sg13_hv_pmos w=0.48u l=0.5u ng=1
+xc14 SN YT1 SN VDDA1 sg13_hv_pmos w=0.48u l=0.5u ng=1
+xc15 SN YT1 SN VDDA1 sg13_hv_pmos w=0.48u l=0.5u ng=1
+xc16 SN YT1 SN VDDA1 sg13_hv_pmos w=0.48u l=0.5u ng=1
+xc17 SN YT1 SN VDDA1 sg13_hv_pmos w=0.48u l=0.5u ng=1
+xs20 SN YB2 SN VDDA2 sg13_hv_pmos w=1u l=0.5u ng=1
+xs21 SN YB2 SN VDDA2 sg13_hv_pmos w=1u l=0.5u ng=1
+xs22 SN YB2 SN VDDA2 sg13_hv_pmos w=1u l=0.5u ng=1
+xs23 SN YB2 SN VDDA2 sg13_hv_pmos w=1u l=0.5u ng=1
+xc20 SN YT2 SN VDDA2 sg13_hv_pmos w=0.48u l=0.5u ng=1
+xc21 SN YT2 SN VDDA2 sg13_hv_pmos w=0.48u l=0.5u ng=1
+xc22 SN YT2 SN VDDA2 sg13_hv_pmos w=0.48u l=0.5u ng=1
+xc23 SN YT2 SN VDDA2 sg13_hv_pmos w=0.48u l=0.5u ng=1
+xc24 SN YT2 SN VDDA2 sg13_hv_pmos w=0.48u l=0.5u ng=1
+xc25 SN YT2 SN VDDA2 sg13_hv_pmos w=0.48u l=0.5u ng=1
+xc26 SN YT2 SN VDDA2 sg13_hv_pmos w=0.48u l=0.5u ng=1
+xc27 SN YT2 SN VDDA2 sg13_hv_pmos w=0.48u l=0.5u ng=1
+
+.ic v(x1.X)={vdd} v(x1.Y)=0 v(x2.X)=0 v(x2.Y)={vdd}
 .control
-set num_threads=1
-save v(A1) v(A2) v(YB1) v(YB2) v(VDDA1) v(VDDL) i(vdda1) i(vdda2) i(vddl)
+save v(A1) v(A2) v(YB1) v(YT1) v(YB2) v(YT2) v(VSH) v(GH) v(VDDA1) v(VDDL) i(vdda1) i(vdda2) i(vddl)
 tran 10p 11.5u 0 0.5n
-let vh = v(VDDA1)[0]/2
+* the lines' midpoint: half the select rail at the start
+let vh = v(VSH)[0]/2
 let vlh = v(VDDL)[0]/2
 * edge 1: A1 rises (switch on), A2 falls (switch off)
 meas tran ton1 trig v(A1) val=$&vlh rise=1 targ v(YB1) val=$&vh fall=1
@@ -49,6 +96,7 @@ meas tran ipd4 avg i(vdda2) from=9u to=10u
 * wake: YB2 (A high) low again, YB1 (A low) high
 meas tran ywake1 find v(YB1) at=11.5u
 meas tran ywake2 find v(YB2) at=11.5u
+meas tran vsh find v(VSH) at=1.9u
 let t_on_ns = max(ton1, ton2)*1e9
 let t_off_ns = min(toff1, toff2)*1e9
 let t_off_max_ns = max(toff1, toff2)*1e9
@@ -60,7 +108,14 @@ let ipdw = max(-ipd1, -ipd2)
 let ipdo = max(-ipd3, -ipd4)
 let ipd_na = max(ipdw, ipdo)*1e9
 let ipd_novddl_na = ipdo*1e9
+let vsh_v = vsh
 let wake_ok = (ywake1 gt 1.8*vh) * (ywake2 lt 0.2*vh)
-print t_on_ns t_off_ns t_off_max_ns overlap_ns overlap_max_ns ileak_na ileak_vddl_na ipd_na ipd_novddl_na wake_ok
+print t_on_ns t_off_ns t_off_max_ns overlap_ns overlap_max_ns ileak_na ileak_vddl_na ipd_na ipd_novddl_na vsh_v wake_ok
+* the first pair's lines for the pair timing (am_measure.py lsel)
+let selb = v(YB1)
+let selt = v(YT1)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt selb selt
 .endc
 .end

@@ -2,6 +2,7 @@
 .include $ROOT/cells/am_master.spice
 .include $ROOT/cells/am_lpark.spice
 .include $ROOT/cells/am_lsel.spice
+.include $ROOT/cells/am_selrail.spice
 .include $ROOT/cells/am_filtcas.spice
 .include $ROOT/cells/am_array.spice
 
@@ -19,21 +20,26 @@ irefp VGP 0 5u
 vdb VDDB 0 {vdd}
 ibn VDDB VBN 1.25u
 XNBD VBN VBN 0 0 sg13_hv_nmos w=2u l=4u ng=1
+* VBP from a 1.25 uA PMOS diode, as am_ref's core mirror
+ibp VBP 0 1.25u
+XPBD VBP VBP VDDB VDDB sg13_hv_pmos w=6u l=4u ng=1
 
 xm VDDAM 0 VBN VGM VGP VC am_master
+* select rail: the other groups' select lines sit at VSH (off) or VSS
+xr VDDA 0 VGM VC VBN VBP VDDA VSH GH am_selrail
 xf VDDA 0 VGM VG VGP VC S0 S1 S2 S3 SD OUT0 OUT1 OUT2 OUT3 am_filtcas
 * ammeters into the array's VG and VGP ports: charge per park and unpark pair
 vqg VG VGA 0
 vqp VGP VGPA 0
 xa VDDA 0 VGA VGPA S0 S1 S2 S3 SD
-+ g0s0 VDDA VDDA VDDA  VDDA 0 VDDA VDDA  VDDA VDDA 0 VDDA  VDDA VDDA VDDA 0
-+ g0dmpb VDDA VDDA VDDA
++ g0s0 VSH VSH VSH  VSH 0 VSH VSH  VSH VSH 0 VSH  VSH VSH VSH 0
++ g0dmpb VSH VSH VSH
 + g0run VDDA VDDA VDDA
 + g0runb 0 0 0
 + g0pch 0 0 0
 + g0pchb VDDA VDDA VDDA
 + g0prkb VDDA VDDA VDDA
-+ g0s0t 0 0 0  0 VDDA 0 0  0 0 VDDA 0  0 0 0 VDDA
++ g0s0t 0 0 0  0 VSH 0 0  0 0 VSH 0  0 0 0 VSH
 + g0dmpt 0 0 0
 + am_array
 
@@ -51,8 +57,8 @@ XL3 L3 L3 0 0 sg13_hv_nmos w=2u l=1u ng=1
 * 1 us: SEL0 low, PARK high (park); 3 us: PRE high (pre-charge, dump on);
 * 3.5 us: PARK and PRE low, SEL0 high (join S0; the dump opens on the shifter's slow edge)
 vddl VDDL 0 {vddl}
-xls VDDA VDDL 0 VDDA SEL g0s0 g0s0t am_lsel
-xld VDDA VDDL 0 VDDA PARK g0dmpb g0dmpt am_lsel
+xls VDDA VDDL 0 VSH GH VDDA SEL g0s0 g0s0t am_lsel
+xld VDDA VDDL 0 VSH GH VDDA PARK g0dmpb g0dmpt am_lsel
 xlp VDDA VDDL 0 PARK PRE g0run g0runb g0pch g0pchb g0prkb am_lpark
 * wire on each gate-side line
 cr0 g0run 0 40f

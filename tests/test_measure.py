@@ -19,7 +19,7 @@ VDDA = 3.3
 
 
 def synthetic(state_currents, overlap_ns=None, first_state=0, step=1, crossed_group=None, start=0.5e-6,
-              vg=None):
+              vg=None, select_high=VDDA):
     """A rotation with known state means, switch codes and handover overlaps.
 
     state_currents[s][j] is output j's current in state s; edges fall at start + s * PERIOD.
@@ -42,7 +42,7 @@ def synthetic(state_currents, overlap_ns=None, first_state=0, step=1, crossed_gr
         waves[f"iout{j}"] = current
     for g in range(4):
         for j in range(4):
-            line = np.full_like(grid, VDDA)
+            line = np.full_like(grid, select_high)
             for s in range(-1, states + 1):
                 k = (first_state + step * s) % 4
                 target = (g + k) % 4
@@ -135,6 +135,21 @@ class Func(unittest.TestCase):
     def test_too_short(self):
         with self.assertRaises(am_measure.MeasureError):
             am_measure.func_figures(synthetic(flat([5.0] * 4, states=2)), 0.4e-6)
+
+    def test_select_rail_below_half_supply(self):
+        print("func: select lines that swing only to a 1.1 V rail still give overlaps and codes")
+        waves = synthetic(flat([5.0] * 4), overlap_ns=[6.0, 9.0, 7.0, 8.0], select_high=1.1)
+        figures = am_measure.func_figures(waves, 0.4e-6)
+        self.assertAlmostEqual(figures["overlap_min_ns"], 6.0, delta=0.1)
+        self.assertAlmostEqual(figures["overlap_max_ns"], 9.0, delta=0.1)
+        self.assertEqual(figures["errors"], 0)
+        crossed = synthetic(flat([5.0] * 4), crossed_group=1, select_high=1.1)
+        self.assertGreaterEqual(am_measure.func_figures(crossed, 0.4e-6)["errors"], 2)
+
+    def test_select_lines_without_off_level_fail(self):
+        print("func: select lines that never leave 0 V fail")
+        with self.assertRaises(am_measure.MeasureError):
+            am_measure.func_figures(synthetic(flat([5.0] * 4), select_high=0.2), 0.4e-6)
 
 
 class Standby(unittest.TestCase):

@@ -14,6 +14,8 @@ STATES = 4
 NOMINAL_UA = 5.0
 STATE_ERROR_PCT = 5.0
 HANDOVER_WINDOW = 100e-9
+# lowest off level of a select line: the select rail sits near 1 V at the slow corner
+SELECT_MIN_HIGH = 0.5
 # handover charge into an output, relative to the clock edge that starts a state: the baseline
 # runs through the means of the pre and post windows, the charge is taken over the span
 CHARGE_PRE = (-300e-9, -20e-9)
@@ -141,14 +143,31 @@ def rotation_deviation_pct(means):
     return float(np.max(np.abs(average / average.mean() - 1)) * 100)
 
 
+def select_levels(waves, edges):
+    """Middle of each SELB line's swing over the rotation: half its off level, which is its median.
+
+    A select line is off three states of four, so its median is its off level whatever the rail
+    that sets it; a line whose off level is under SELECT_MIN_HIGH never switches.
+    """
+    time = wave(waves, "time")
+    levels = {}
+    for line in range(GROUPS * OUTPUTS):
+        name = f"selb{line}"
+        high = settled_median(time, wave(waves, name), edges[0], edges[-1])
+        if high < SELECT_MIN_HIGH:
+            raise MeasureError(f"{name} sits at {high:.3g} V over the rotation: no off level")
+        levels[name] = 0.5 * high
+    return levels
+
+
 def switch_codes(waves, edges):
     # drain-switch code of each group at the middle of each state: True = switch on
-    time, supply = wave(waves, "time"), wave(waves, "vdda")
+    time = wave(waves, "time")
+    levels = select_levels(waves, edges)
     codes = []
     for s in range(len(edges) - 1):
         middle = 0.5 * (edges[s] + edges[s + 1])
-        level = 0.5 * interpolate(time, supply, middle)
-        codes.append([[interpolate(time, wave(waves, f"selb{4 * g + j}"), middle) < level
+        codes.append([[interpolate(time, wave(waves, f"selb{4 * g + j}"), middle) < levels[f"selb{4 * g + j}"]
                        for j in range(OUTPUTS)] for g in range(GROUPS)])
     return codes
 
@@ -169,14 +188,15 @@ def state_errors(codes, means):
 
 def overlaps(waves, edges):
     """Make-before-break overlap of every handover: outgoing switch's off minus incoming switch's on."""
-    time, supply = wave(waves, "time"), wave(waves, "vdda")
+    time = wave(waves, "time")
+    levels = select_levels(waves, edges)
     found = []
     for edge in edges:
-        level = 0.5 * interpolate(time, supply, edge)
         for g in range(GROUPS):
             on, off = [], []
             for j in range(OUTPUTS):
                 line = wave(waves, f"selb{4 * g + j}")
+                level = levels[f"selb{4 * g + j}"]
                 falls = crossings(time, line, level, rising=False)
                 rises = crossings(time, line, level, rising=True)
                 on += [t for t in falls if edge - 1e-9 <= t <= edge + HANDOVER_WINDOW]

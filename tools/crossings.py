@@ -11,12 +11,14 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), 
 SOURCE = "signoff/ankle_mirror.toml"
 SCRATCH = "build/crossings/crossings.toml"
 
-# the four crossings that the ranges allow beside the corners of the lock
+# the crossings that the ranges allow beside the corners of the lock; the last one is the
+# longest overlap of the drain switches (slow devices and capacitors, hot, low supply)
 CROSSINGS = [
     dict(name="x_ss_cold_hv", process="ss", vdd=3.6, temp=-40, res="wcs", cap="wcs", hbt="wcs", vddl=1.08),
     dict(name="x_ff_hot_lv", process="ff", vdd=2.4, temp=125, res="bcs", cap="bcs", hbt="bcs", vddl=1.32),
     dict(name="x_ff_cold_wcs", process="ff", vdd=3.3, temp=-40, res="wcs", cap="wcs", hbt="wcs", vddl=1.2),
     dict(name="x_ss_hot_bcs", process="ss", vdd=3.3, temp=125, res="bcs", cap="bcs", hbt="bcs", vddl=1.2),
+    dict(name="x_ss_hot_lv", process="ss", vdd=2.4, temp=125, res="wcs", cap="wcs", hbt="wcs", vddl=1.08),
 ]
 
 # whole circuit, then each block's shortest bench

@@ -51,6 +51,9 @@ def top():
         "* gate filter and output cascodes",
         f"xfiltcas VDDA VSS VGM VG VGP VC S0 S1 S2 S3 SD {names('OUT', 4)} am_filtcas",
         "",
+        "* select rail and the select followers' gate rail",
+        "xselrail VDDA VSS VGM VC VBN VBP PDAB VSH GH am_selrail",
+        "",
         "* unit array",
         "xarray VDDA VSS VG VGP S0 S1 S2 S3 SD",
         f"+ {names('SELB', 16)}",
@@ -61,11 +64,11 @@ def top():
         "",
         "* select shifters, one per drain-switch line",
     ]
-    lines += [f"xlsel{line} VDDA VDDL VSS PDAB SEL{line} SELB{line} SELT{line} am_lsel" for line in range(16)]
+    lines += [f"xlsel{line} VDDA VDDL VSS VSH GH PDAB SEL{line} SELB{line} SELT{line} am_lsel" for line in range(16)]
     # A parking group hands its current to SD make-before-break, as a normal handover does, and
     # its drains stay on SD through park and pre-charge (PRE only comes while PARK is high).
     lines += ["", "* dump shifters, one per group, on while the group is parked"]
-    lines += [f"xldump{group} VDDA VDDL VSS PDAB PARK{group} DMPB{group} DMPT{group} am_lsel" for group in range(4)]
+    lines += [f"xldump{group} VDDA VDDL VSS VSH GH PDAB PARK{group} DMPB{group} DMPT{group} am_lsel" for group in range(4)]
     lines += ["", "* gate-side shifters, one per group"]
     lines += [f"xlpark{group} VDDA VDDL VSS PARK{group} PRE{group} RUN{group} RUNB{group} PCH{group} PCHB{group} "
               f"PRKB{group} am_lpark" for group in range(4)]

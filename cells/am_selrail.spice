@@ -1,0 +1,42 @@
+* am_selrail: select rail
+* VSH: the off level of the select lines, the gate voltage at which a drain switch whose source
+* sits at the summing-node level carries 1.6 nA per square (about 1 nA through an off switch at
+* the 10 mV drop of an on switch). GH: the gate rail of the select followers, one NMOS V_GS above
+* VSH. In power-down GH and the buffer gates go to VDDA and the select lines rise toward VDDA.
+.subckt am_selrail VDDA VSS VGM VC VBN VBP PDAB VSH GH
+
+* summing-node replica: a unit, an on drain switch and a quarter output cascode at 1.25 uA
+XRU RD VGM VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
+XRS RS VSS RD VDDA sg13_hv_pmos w=1u l=0.5u ng=1
+XRC VSS VC RS VDDA sg13_hv_pmos w=2u l=3u ng=1       ; 8u/3u at 5 uA, a quarter of it
+
+* drain-switch replica: its current, 1/25 of the string's, sets where VR sits
+XMR ND VR RD VDDA sg13_hv_pmos w=16u l=0.5u ng=1     ; W/L 32 at 50 nA: 1.6 nA per square
+XMN1 ND ND VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XMN2 PG ND VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+XMP1 PG PG VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1
+XMGH GHR PG VDDA VDDA sg13_hv_pmos w=5u l=4u ng=1    ; x25 of XMR's current into the string
+
+* replica string: NMOS and PMOS followers of the buffer, their middle at VR
+XMNR GHR GHR VR VSS sg13_hv_nmos w=10u l=1u ng=1
+XMPR GLR GLR VR VR sg13_hv_pmos w=4u l=1u ng=1       ; well at its source, as the buffer's
+XMGL GLR VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1     ; 1.25 uA: the string's current
+XCHR VSS GHR VSS VSS sg13_hv_nmos w=20u l=20u ng=1   ; about 1.9 pF: the loop's dominant pole
+XCLR VDDA GLR VDDA VDDA sg13_hv_pmos w=20u l=20u ng=1
+
+* VSH buffer: four times the string, 5 uA class AB
+XMVN VDDA GHR VSH VSS sg13_hv_nmos w=40u l=1u ng=1
+XMVP VSS GLR VSH VSH sg13_hv_pmos w=16u l=1u ng=1
+* about 50 pF: the keepers' share of four rising lines moves VSH about 10 mV
+XCH VDDA VSH VDDA VDDA sg13_hv_pmos w=104u l=104u ng=1
+
+* GH: a follower's V_GS above VSH at 50 nA per square
+XSGH GH VBP VDDA VDDA sg13_hv_pmos w=4.8u l=4u ng=1  ; 1 uA from am_ref's PMOS bias
+XMGD GH GH VSH VSS sg13_hv_nmos w=40u l=0.6u ng=1    ; a held-high line's follower carries 0.25 uA
+XCGH VSS GH VSS VSS sg13_hv_nmos w=40u l=40u ng=1    ; about 7.4 pF for the followers' gate charge
+
+* power-down: GH and the buffer gates to VDDA
+XPD1 GH PDAB VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1
+XPD2 GHR PDAB VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1
+XPD3 GLR PDAB VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1
+.ends am_selrail
