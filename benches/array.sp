@@ -1,6 +1,7 @@
 * array: the drawn array alone in its four static states, master and output cascodes around it
 .include $ROOT/cells/am_master.spice
 .include $ROOT/cells/am_filtcas.spice
+.include $ROOT/cells/am_dumphold.spice
 
 vdd VDDA 0 {vdd}
 
@@ -17,7 +18,8 @@ ibn VDDB VBN 1.25u
 XNBD VBN VBN 0 0 sg13_hv_nmos w=2u l=4u ng=1
 
 xm VDDA 0 VBN VGM VGP VC am_master
-xf VDDA 0 VGM VG VGP VC S0 S1 S2 S3 SD OUT0 OUT1 OUT2 OUT3 am_filtcas
+xf VDDA 0 VGM VG VGP VC S0 S1 S2 S3 OUT0 OUT1 OUT2 OUT3 am_filtcas
+xh VDDA 0 VBN VGP VC SD am_dumphold
 xa VDDA 0 VG VGP S0 S1 S2 S3 SD
 + b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15
 + dmpb dmpb dmpb dmpb run run run run runb runb runb runb

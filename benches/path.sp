@@ -3,6 +3,7 @@
 .include $ROOT/cells/am_lpark.spice
 .include $ROOT/cells/am_lsel.spice
 .include $ROOT/cells/am_filtcas.spice
+.include $ROOT/cells/am_dumphold.spice
 .include $ROOT/cells/am_array.spice
 
 * the transient operating point fails at ss, -40 C and at ff, -40 C, wcs (crossings) with the
@@ -21,7 +22,8 @@ ibn VDDB VBN 1.25u
 XNBD VBN VBN 0 0 sg13_hv_nmos w=2u l=4u ng=1
 
 xm VDDAM 0 VBN VGM VGP VC am_master
-xf VDDA 0 VGM VG VGP VC S0 S1 S2 S3 SD OUT0 OUT1 OUT2 OUT3 am_filtcas
+xf VDDA 0 VGM VG VGP VC S0 S1 S2 S3 OUT0 OUT1 OUT2 OUT3 am_filtcas
+xh VDDA 0 VBN VGP VC SD am_dumphold
 * ammeters into the array's VG and VGP ports: charge per park and unpark pair
 vqg VG VGA 0
 vqp VGP VGPA 0

@@ -1,5 +1,5 @@
 * am_filtcas: gate filter, pre-charge reservoir, output cascodes
-.subckt am_filtcas VDDA VSS VGM VG VGP VC S0 S1 S2 S3 SD OUT0 OUT1 OUT2 OUT3
+.subckt am_filtcas VDDA VSS VGM VG VGP VC S0 S1 S2 S3 OUT0 OUT1 OUT2 OUT3
 
 * R_F: about 10 kohm; the master's 1/gm (about 50 kohm) sets most of tau
 XRF VGM VG VSS rppd w=2u l=76u
@@ -11,9 +11,8 @@ XCPP VGP VDDA cap_cmim w=36u l=36u
 * C_S: summing-node capacitance, NMOS in inversion, about 0.23 pF. More lowers the ripple
 * (1.75 pF halved it) but trades C_S times the aged cascodes' offset at every overlap:
 * drift_analog at slow 0.305% with 0.47 pF, 0.263% with 0.23 pF, against 0.3%. Less C_S
-* lets more handover charge reach VC, which C_VC in am_master takes. None on SD: its level
-* follows the number of groups that pre-charge into it, and a capacitance there carries that
-* difference into a summing node.
+* lets more handover charge reach VC, which C_VC in am_master takes. The dump node SD is held at
+* the summing nodes' level by am_dumphold.
 XCS0 VSS S0 VSS VSS sg13_hv_nmos w=7u l=7u ng=1
 XCS1 VSS S1 VSS VSS sg13_hv_nmos w=7u l=7u ng=1
 XCS2 VSS S2 VSS VSS sg13_hv_nmos w=7u l=7u ng=1
@@ -24,12 +23,4 @@ XC0 OUT0 VC S0 VDDA sg13_hv_pmos w=8u l=3u ng=1
 XC1 OUT1 VC S1 VDDA sg13_hv_pmos w=8u l=3u ng=1
 XC2 OUT2 VC S2 VDDA sg13_hv_pmos w=8u l=3u ng=1
 XC3 OUT3 VC S3 VDDA sg13_hv_pmos w=8u l=3u ng=1
-* dummy cascode and dummy load: SD sits near the summing-node level. SD carries the groups
-* that pre-charge before they unpark (a parked unit's gate is at VDDA and carries nothing):
-* one group (5 uA) with one output disabled, two (10 uA) with EN = 1010 or 0101; 13u, about
-* 1.6 times an output cascode, puts SD's level between the two cases, so each unpark carries
-* a small difference of either sign into its summing node. standby at tt: 8u gave 0.12% (EN0 low) and 0.97%
-* (0101), 12u 0.21% and 0.41%, 13u 0.26% and 0.30%
-XCD ND VC SD VDDA sg13_hv_pmos w=13u l=3u ng=1
-XLD ND ND VSS VSS sg13_hv_nmos w=2u l=1u ng=1
 .ends am_filtcas

@@ -138,58 +138,72 @@ class Func(unittest.TestCase):
 
 
 class Standby(unittest.TestCase):
-    """Three enable patterns after one all-enabled rotation, each its own rotation."""
+    """Four enable patterns, one of each class, after one all-enabled rotation, each its own rotation."""
 
-    AFTER = {"en0": 4.4e-6, "1010": 8.4e-6, "0101": 12.4e-6}
+    AFTER = {"1110": 4.4e-6, "1100": 8.4e-6, "1000": 12.4e-6, "1010": 16.4e-6}
 
-    def waves(self, en0, p1010, p0101, vg=None):
-        return synthetic(flat([5.0] * 4) + flat(en0) + flat(p1010) + flat(p0101), vg=vg)
+    def waves(self, p1110, p1100, p1000, p1010, vg=None):
+        return synthetic(flat([5.0] * 4) + flat(p1110) + flat(p1100) + flat(p1000) + flat(p1010), vg=vg)
 
     def test_known_shifts(self):
         print("standby: known shift of every pattern, disabled outputs left out")
-        waves = self.waves([0.0, 5.0, 5.02, 4.99], [0.0, 5.01, 0.0, 5.0], [5.0, 0.0, 4.985, 0.0],
-                           vg=lambda t: 2.1 + 0.003 * (t > 8.6e-6) * (t < 12.4e-6))
+        waves = self.waves([0.0, 5.0, 5.02, 4.99], [0.0, 0.0, 5.01, 4.985], [0.0, 0.0, 0.0, 5.03],
+                           [0.0, 5.005, 0.0, 4.99], vg=lambda t: 2.1 + 0.003 * (t > 12.6e-6) * (t < 16.4e-6))
         figures = am_measure.standby_figures(waves, 0.4e-6, self.AFTER)
-        self.assertAlmostEqual(figures["shift_en0_pct"], 0.4, places=3)
+        self.assertAlmostEqual(figures["shift_1110_pct"], 0.4, places=3)
+        self.assertAlmostEqual(figures["shift_1100_pct"], 0.3, places=3)
+        self.assertAlmostEqual(figures["shift_1000_pct"], 0.6, places=3)
         self.assertAlmostEqual(figures["shift_1010_pct"], 0.2, places=3)
-        self.assertAlmostEqual(figures["shift_0101_pct"], 0.3, places=3)
-        self.assertAlmostEqual(figures["shift_pct"], 0.4, places=3)
-        self.assertAlmostEqual(figures["vg_step_1010_mv"], 3.0, places=3)
-        self.assertAlmostEqual(figures["vg_step_en0_mv"], 0.0, places=3)
+        self.assertAlmostEqual(figures["shift_pct"], 0.6, places=3)
+        self.assertAlmostEqual(figures["vg_step_1000_mv"], 3.0, places=3)
+        self.assertAlmostEqual(figures["vg_step_1110_mv"], 0.0, places=3)
         self.assertAlmostEqual(figures["vg_step_mv"], 3.0, places=3)
         self.assertAlmostEqual(figures["idisabled_ua"], 0.0, delta=1e-3)
 
     def test_worst_in_both_orders(self):
         print("standby: the worst pattern, first or last")
-        first = self.waves([0.0, 5.0, 5.04, 5.0], [0.0, 5.01, 0.0, 5.0], [5.0, 0.0, 5.0, 5.0])
-        last = self.waves([0.0, 5.0, 5.01, 5.0], [0.0, 5.0, 0.0, 5.0], [4.96, 0.0, 5.0, 0.0])
+        first = self.waves([0.0, 5.0, 5.04, 5.0], [0.0, 0.0, 5.01, 5.0], [0.0, 0.0, 0.0, 5.02], [0.0, 5.0, 0.0, 5.0])
+        last = self.waves([0.0, 5.0, 5.01, 5.0], [0.0, 0.0, 5.0, 5.0], [0.0, 0.0, 0.0, 4.98], [0.0, 4.96, 0.0, 5.0])
         self.assertAlmostEqual(am_measure.standby_figures(first, 0.4e-6, self.AFTER)["shift_pct"], 0.8, places=3)
         self.assertAlmostEqual(am_measure.standby_figures(last, 0.4e-6, self.AFTER)["shift_pct"], 0.8, places=3)
 
+    def test_each_pattern_counts(self):
+        print("standby: a shift in any one pattern's enabled outputs is the figure, a disabled one's is not")
+        for name, disabled in am_measure.STANDBY_PATTERNS.items():
+            with self.subTest(pattern=name):
+                enabled = [j for j in range(4) if j not in disabled]
+                patterns = [[0.0 if j in d else 5.0 for j in range(4)] for d in am_measure.STANDBY_PATTERNS.values()]
+                index = list(am_measure.STANDBY_PATTERNS).index(name)
+                patterns[index][enabled[-1]] = 5.05
+                figures = am_measure.standby_figures(self.waves(*patterns), 0.4e-6, self.AFTER)
+                self.assertAlmostEqual(figures["shift_pct"], 1.0, places=3)
+                self.assertAlmostEqual(figures[f"shift_{name}_pct"], 1.0, places=3)
+
     def test_disabled_current_reported(self):
         print("standby: a disabled output that still conducts shows, and does not count as a shift")
-        waves = self.waves([0.0, 5.0, 5.0, 5.0], [0.0, 5.0, 0.25, 5.0], [5.0, 0.0, 5.0, 0.0])
+        waves = self.waves([0.0, 5.0, 5.0, 5.0], [0.0, 0.0, 5.0, 5.0], [0.0, 0.25, 0.0, 5.0], [0.0, 5.0, 0.0, 5.0])
         figures = am_measure.standby_figures(waves, 0.4e-6, self.AFTER)
         self.assertAlmostEqual(figures["idisabled_ua"], 0.25, places=4)
+        self.assertAlmostEqual(figures["idisabled_1000_ua"], 0.25, places=4)
         self.assertAlmostEqual(figures["shift_pct"], 0.0, delta=1e-3)
 
     def test_missing_pattern_fails(self):
         print("standby: a missing or unknown pattern fails")
-        waves = self.waves([0.0, 5.0, 5.0, 5.0], [0.0, 5.0, 0.0, 5.0], [5.0, 0.0, 5.0, 0.0])
+        waves = self.waves([0.0, 5.0, 5.0, 5.0], [0.0, 0.0, 5.0, 5.0], [0.0, 0.0, 0.0, 5.0], [0.0, 5.0, 0.0, 5.0])
         with self.assertRaises(am_measure.MeasureError):
-            am_measure.standby_figures(waves, 0.4e-6, {"en0": 4.4e-6, "1010": 8.4e-6})
+            am_measure.standby_figures(waves, 0.4e-6, {name: self.AFTER[name] for name in ("1110", "1100", "1010")})
         with self.assertRaises(am_measure.MeasureError):
             am_measure.standby_figures(waves, 0.4e-6, dict(self.AFTER, p0011=1e-6))
 
     def test_overlapping_rotations_fail(self):
-        waves = self.waves([0.0, 5.0, 5.0, 5.0], [0.0, 5.0, 0.0, 5.0], [5.0, 0.0, 5.0, 0.0])
+        waves = self.waves([0.0, 5.0, 5.0, 5.0], [0.0, 0.0, 5.0, 5.0], [0.0, 0.0, 0.0, 5.0], [0.0, 5.0, 0.0, 5.0])
         with self.assertRaises(am_measure.MeasureError):
-            am_measure.standby_figures(waves, 0.4e-6, dict(self.AFTER, en0=2.4e-6))
+            am_measure.standby_figures(waves, 0.4e-6, dict(self.AFTER, **{"1110": 2.4e-6}))
 
     def test_pattern_items(self):
         print("standby: pattern times from the command line; garbled or repeated items fail")
-        self.assertEqual(am_measure.pattern_times(["en0=1e-6", "0101=2e-6"]), {"en0": 1e-6, "0101": 2e-6})
-        for items in (["en0:1e-6"], ["en0=soon"], ["en0=1e-6", "en0=2e-6"]):
+        self.assertEqual(am_measure.pattern_times(["1110=1e-6", "1010=2e-6"]), {"1110": 1e-6, "1010": 2e-6})
+        for items in (["1110:1e-6"], ["1110=soon"], ["1110=1e-6", "1110=2e-6"]):
             with self.assertRaises(am_measure.MeasureError):
                 am_measure.pattern_times(items)
 
@@ -278,21 +292,21 @@ class Files(unittest.TestCase):
 
     def test_standby_without_vg_fails(self):
         print("standby: a waveform without VG fails")
-        waves = synthetic(flat([5.0] * 4) + flat([0.0, 5.0, 5.0, 5.0]) + flat([0.0, 5.0, 0.0, 5.0])
-                          + flat([5.0, 0.0, 5.0, 0.0]))
+        waves = synthetic(flat([5.0] * 4) + flat([0.0, 5.0, 5.0, 5.0]) + flat([0.0, 0.0, 5.0, 5.0])
+                          + flat([0.0, 0.0, 0.0, 5.0]) + flat([0.0, 5.0, 0.0, 5.0]))
         del waves["vg"]
         names = list(waves)
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "wave.txt")
             np.savetxt(path, np.column_stack([waves[name][::20] for name in names]), header=" ".join(names),
                        comments="")
-            result = self.run_script("standby", "--before", "0.4e-6", "--after", "en0=4.4e-6", "1010=8.4e-6",
-                                     "0101=12.4e-6", "--wave", path)
+            result = self.run_script("standby", "--before", "0.4e-6", "--after", "1110=4.4e-6", "1100=8.4e-6",
+                                     "1000=12.4e-6", "1010=16.4e-6", "--wave", path)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("no vector vg", result.stderr)
 
     def test_standby_garbled_pattern_fails(self):
-        result = self.run_script("standby", "--before", "0.4e-6", "--after", "en0", "--wave",
+        result = self.run_script("standby", "--before", "0.4e-6", "--after", "1110", "--wave",
                                  os.path.join(CASES, "clock_only_wave.txt"))
         self.assertNotEqual(result.returncode, 0)
 

@@ -218,8 +218,9 @@ def handover_figures(waves, after):
     return figures
 
 
-# standby patterns: name -> outputs disabled (EN[j] low); the bench visits them in this order
-STANDBY_PATTERNS = {"en0": (0,), "1010": (0, 2), "0101": (1, 3)}
+# standby patterns, named EN[3:0]: name -> outputs disabled (EN[j] low); one of each class under the
+# rotation (one asleep, an adjacent pair, three, an alternate pair), in the order the bench visits them
+STANDBY_PATTERNS = {"1110": (0,), "1100": (0, 1), "1000": (0, 1, 2), "1010": (0, 2)}
 
 
 def pattern_shift(waves, reference, after, disabled):
@@ -315,7 +316,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=["func", "standby", "line", "pd"])
     parser.add_argument("--wave", default=None, help="waveform file (default: $SIGNOFF_DIR/wave.txt)")
     parser.add_argument("--after", nargs="+", help="func: the rotation starts at the first clock edge after this; "
-                        "standby: NAME=SECONDS for each pattern (en0, 1010, 0101)")
+                        "standby: NAME=SECONDS for each pattern (1110, 1100, 1000, 1010)")
     parser.add_argument("--before", type=float, help="standby: all outputs enabled")
     parser.add_argument("--low", type=float, help="line: rotation at 2.4 V")
     parser.add_argument("--high", type=float, help="line: rotation at 3.6 V")

@@ -93,7 +93,7 @@ def block_deck(header, netlist, vdda, temp):
     """am_ref into the master, filter, cascodes and array; controls static, set by vctl sources."""
     unit = unit_instance(netlist)
     lines = [
-        "* model block runs: am_ref, am_master, am_filtcas, am_array in static states",
+        "* model block runs: am_ref, am_master, am_filtcas, am_dumphold, am_array in static states",
         f".include {header}",
         f".include {netlist}",
         "",
@@ -109,7 +109,8 @@ def block_deck(header, netlist, vdda, temp):
         "iac VGM 0 dc 0 ac 0",
         "",
         "xm VDDA 0 VBN VGM VGP VC am_master",
-        "xf VDDA 0 VGM VG VGP VC S0 S1 S2 S3 SD OUT0 OUT1 OUT2 OUT3 am_filtcas",
+        "xf VDDA 0 VGM VG VGP VC S0 S1 S2 S3 OUT0 OUT1 OUT2 OUT3 am_filtcas",
+        "xh VDDA 0 VBN VGP VC SD am_dumphold",
         "xa " + " ".join(ARRAY_PINS) + " am_array",
         "",
         "* outputs into func's diode loads, W/L = 2/1, through a series source and an ammeter",

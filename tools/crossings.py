@@ -20,7 +20,7 @@ CROSSINGS = [
 ]
 
 # whole circuit, then each block's shortest bench
-BENCHES = ["func", "ref", "refloop", "pdclamp", "lsel", "lpark", "path"]
+BENCHES = ["func", "ref", "refloop", "pdclamp", "lsel", "lpark", "path", "dumphold"]
 
 # benches that probe a unit's operating point by device name, which the extracted array renumbers
 SCHEMATIC = {"path"}

@@ -23,7 +23,8 @@ feeds the sequencer and the level shifters' inputs.
   am_array (drawn): 16 units, gate to VG / VGP / VDDA (park), drain to S0..S3 or SD (dump);
                     each drain switch with two compensating devices on its complement line
                                              |
-  am_filtcas: C_S on S_j, output cascodes (gate VC) S_j -> OUT_j;  dummy cascode SD -> load
+  am_filtcas: C_S on S_j, output cascodes (gate VC) S_j -> OUT_j
+  am_dumphold: SD held at the summing nodes' level (flipped voltage follower, cascode replica)
                                              |
                                       OUT0 .. OUT3 -> loads
 
@@ -35,7 +36,7 @@ feeds the sequencer and the level shifters' inputs.
 ```
 
 In state k, unit i feeds output (i + k) mod 4. The four units of group g = i mod 4 share their
-controls. A group whose output is disabled is parked: its drains hand over to the dummy node SD
+controls. A group whose output is disabled is parked: its drains hand over to the dump node SD
 make-before-break, as in any handover, and stay there. Half a clock before it unparks (PRE), its
 gates settle on the replica line VGP, and at the clock edge it joins VG and its output. Each
 drain switch carries two half-width devices driven by the complementary line, one on each side,
@@ -114,9 +115,13 @@ the two lines of a pair miss each other, which the summing node's capacitance C_
 does not absorb. More C_S lowers the ripple (15.5% at tt with 1.75 pF) but trades the aged
 cascodes' offset at every overlap (aging_drift_analog 0.36% with 1.75 pF, 0.305% at slow with
 0.47 pF, 0.263% with 0.23 pF); the handover charge that C_S no longer takes reaches VC, whose
-capacitance C_VC is 3.5 pF. The standby shift with outputs asleep is met since the dummy cascode
-that carries the dump node SD is 1.6 times an output cascode, so SD sits between its levels with
-one and with two groups pre-charging into it (doc/failures.md).
+capacitance C_VC is 3.5 pF. The dump node SD is held at the summing nodes' level by
+am_dumphold, a flipped voltage follower whose sensing device is a replica of an output cascode at
+its current density, whatever current the parked and pre-charging groups bring into SD (0, 5 or
+10 uA). At each edge the park and unpark tie SD, and the handovers tie the enabled summing nodes,
+into one node for the overlap; with SD at another level (the dummy cascode before) the charge
+that SD took was shared by the enabled outputs, so the standby shift grew as fewer outputs were
+enabled: 0.28% with one asleep, 0.65% with three (doc/failures.md).
 
 ## Layout of the unit array
 
@@ -247,7 +252,7 @@ case).
 |---|---|---|---|---|
 | func | whole circuit, settle, one rotation | 8.6 us | 80 s | 3 corners, 3 more for the crossed-select fault, 1 for the master fault |
 | mc | func with mismatch | 8.6 us | 77 s | 30 samples at tt |
-| standby | one rotation all enabled, then one each with EN = 1110, 1010 and 0101 | 23.6 us | 320 s | 3 |
+| standby | one rotation all enabled, then one each with EN = 1110, 1100, 1000 and 1010 (one pattern of each class) | 28.6 us | 435 s | 3 |
 | line | one rotation at 2.4 V, one at 3.6 V | 14.6 us | 124 s | 3 |
 | pd | run, power-down, currents 30 to 35 us | 35 us | 98 s | 3 |
 | start | PD release, 1 us and 100 us VDDA ramps, VDDL late, a brown-out to 0.5 V and a forced collapse of the reference, rotation held | 463 us in six runs | about 560 s | 3 |
@@ -260,8 +265,10 @@ case).
 | array (signoff/am_array.toml) | the extracted array alone in its four static states with the master and cascodes | operating points | | 30 samples at tt |
 | kit_rules, coupling (signoff/am_array.toml) | the project's measure of LU.b and wide-metal spacing on the GDS; extracted coupling into VG and the summing nodes | | | once |
 
-The CPU column is from single runs at tt with one ngspice thread on a quiet machine (standby and
-line at reltol 1e-4 before it was relaxed took 503 s and 196 s; start and pd were timed at a
+The CPU column is from single runs at tt with one ngspice thread on a quiet machine, except
+standby's, timed beside other runs (the same bench with the dummy cascode in place of am_dumphold
+took 452 s beside other runs; its three patterns over 23.6 us took 320 s on a quiet machine;
+standby and line at reltol 1e-4 before it was relaxed took 503 s and 196 s; start and pd were timed at a
 20 ns print step and now run at 100 ns, not timed alone since; the start case vddl_late runs at
 reltol 1e-4). The whole of CI took 27.2 minutes on 8 cores and 166 CPU-minutes (user and system
 time of `.ci/run`) in the clean-clone run of commit 6388d04 on an otherwise quiet machine, and
@@ -270,7 +277,7 @@ figure the same); the run of commit bc06e14 took 32.7 minutes and 189 CPU-minute
 209 CPU-minutes: its sequencer's bench refreshed the model's currents every 10 ns (6.4
 CPU-minutes a run, run twice with the logic fault), and start and pd stepped at 20 ns. Runs
 side by side on all eight cores each take about 1.3 to 1.4 times the CPU time of a run alone,
-which the sum of the single-run figures above (about 140 CPU-minutes) does not show. ref, pdclamp, lsel, lpark,
+which the sum of the single-run figures above (about 140 CPU-minutes) does not show. ref, pdclamp, lsel, lpark, dumphold,
 path and sweep are benches that no row uses, for work on one block: `signoff sim
 signoff/ankle_mirror.toml lsel --corner slow` runs one of them.
 

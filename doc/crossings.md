@@ -6,7 +6,7 @@ configuration that tools/crossings.py writes (build/crossings/crossings.toml, th
 benches and cells with the four corners below and no locked rows). `make crossings` runs the
 whole circuit (func) and each block's shortest bench there:
 
-    python3 tools/crossings.py            # func ref refloop pdclamp lsel lpark path, 4 corners each
+    python3 tools/crossings.py            # func ref refloop pdclamp lsel lpark path dumphold, 4 corners each
 
 | crossing | process | VDDA | temperature | resistors, capacitors | VDDL |
 |---|---|---|---|---|---|
@@ -56,7 +56,9 @@ crossings).
 | EN = 0101 (%) | 0.22 | 0.35 | 0.23 | 0.36 |
 
 The worst pattern stays within the 0.5% of standby_shift at every crossing (0.36% at
-x_ss_hot_bcs), as at the corners (0.30, 0.29 and 0.34% in CI).
+x_ss_hot_bcs), as at the corners (0.30, 0.29 and 0.34% in CI). These patterns and figures are of
+the dummy cascode on SD; the bench has not run at the crossings since am_dumphold holds SD and
+the bench takes one pattern of each class (1110, 1100, 1000, 1010).
 
 ## Blocks
 
@@ -79,6 +81,12 @@ x_ss_hot_bcs), as at the corners (0.30, 0.29 and 0.34% in CI).
 | path: unit gate error 100 ns after joining VG (mV) | 0.001 | 0.001 | 0.000 | 0.000 |
 | path: charge into VG per park and unpark pair (fC) | 1.08 | 0.97 | 0.92 | 1.41 |
 | path: charge into S0 when a parked group joins (fC) | -48.5 | -77.2 | -45.2 | -68.7 |
+| dumphold: SD against a summing node at 0 / 5 / 10 uA (mV) | -4.4 / -3.9 / -4.6 | -3.3 / -2.6 / -1.9 | -5.9 / -5.4 / -4.1 | -3.2 / -1.9 / -2.5 |
+| dumphold: 5 uA step, overshoot (%) / back within 1 mV (ns) | 2.2 / 78 | 2.9 / 100 | 1.3 / 82 | 2.9 / 103 |
+| dumphold: follower SD / VC, peaking (dB) | 0.96 | 1.22 | 0.76 | 1.24 |
+
+The dumphold rows are from `signoff sim` of the dumphold bench on the scratch configuration that
+tools/crossings.py writes (schematic blocks), on the change that added am_dumphold.
 
 The start-up leg stays within 50 nA running and 1 nA in PD at every crossing, and every dead
 time of the gate-side drivers is over 1 ns. The pdclamp and ref figures in PD fell from 7 to 22 nA

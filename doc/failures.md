@@ -151,7 +151,8 @@ carries a small difference of either sign:
 
 With every output enabled the sequencer parks and pre-charges no group, so XCD carries no
 current; aging at slow with 13u
-reads drift_analog 0.263% (0.263% before).
+reads drift_analog 0.263% (0.263% before). XCD has since given way to am_dumphold (the entry
+on the dump node's charge below).
 
 ## Benches: no held latch levels
 Without the .ic lines the operating point at slow failed and ngspice fell back on its transient
@@ -330,3 +331,30 @@ same case had run in every CI run before C_VC, C_S and the dummy cascode changed
 ran to its end with reltol 1e-4 (outputs 7.2824 uA 50 us after VDDL), so the case sets 1e-4 for
 itself, as the path bench does; `signoff sim ... start --corner fast` then gives ref_startup
 7.2822 uA and settle 4.13 us. Which of the three changes set it off was not separated.
+
+## Standby: the dump node's charge shared by the enabled outputs
+One enable pattern of each class read 0.28% (EN = 1110), 0.44% (1100), 0.65% (1000) and 0.30%
+(1010) at tt on commit 9a86cc8 (standby bench, extracted array). Cause, from a scratch copy of
+that deck with SD, S0 to S3, VG and SD's current saved: SD ended a pre-charge 62.7 mV below the
+summing nodes (2.6065 against 2.6692 V, 4.94 uA through the dummy cascode XCD) and 22.8 mV above
+them with two groups (1010). At each rising edge the unpark and the park tie SD to the enabled
+summing nodes within the same 8 ns overlap, and the handovers tie those nodes to each other, so
+SD and every enabled summing node are one node for the overlap. Against the all-enabled
+rotation the enabled outputs gave up 37 fC a state in all with 1110 (14, 11 and 12 fC; output 2
+has no tie), 43 fC with 1100 and 33 fC with 1000, and gained 30 fC with 1010: about 0.55 pF of SD
+times the level difference, shared by three, two or one outputs. The enabled summing node dipped
+12 to 15, 20 and 33 mV at the edge (5 to 12 mV with all enabled); VG averaged 0.07 to 0.15 mV
+above its all-enabled level, under 0.05% of the current. No size of XCD puts SD at the summing
+level with both 5 and 10 uA.
+
+Fix: am_dumphold in place of XCD and its load, a flipped voltage follower whose sensing device is
+an output cascode at a quarter of its width and current (gate VC). Block bench (dumphold): SD
+1.9 to 5.9 mV below a summing node over the corners and crossings, within 0.4 mV of itself from
+0 to 10 uA at tt; a 5 uA step overshoots 1.3 to 4.6% and settles within 1 mV in 66 to 113 ns;
+offset sigma 4.5 mV over 30 seeds. Whole circuit at tt: SD within 0.1 mV (one group) and 1.4 mV
+(two) of the summing nodes at the edge; standby 0.110, 0.082, 0.138, 0.093% (tt), 0.147, 0.106,
+0.178, 0.034% (slow), 0.088, 0.073, 0.123, 0.113% (fast); supply +2.5 uA. What is left (2 to
+8 fC a state into each enabled output) comes as the dump and drain switches turn off at the end
+of the overlap and leave the summing node about 8 mV high for some 50 ns. Not kept: XIB 8u/16u
+(systematic offset 11 mV, settling doubled); compensation 10u x 10u (settling to 530 ns) and
+5u x 5u (17 to 23% overshoot).

@@ -27,7 +27,8 @@ unless a CI run is named.
 |---|---|---|
 | am_master | ports VDDA VSS VBN VGM VGP VC: IREF is the net VGM and IREFP the net VGP; VBN added | the reference sinks straight from the cascoded master diode, so the two names were one net; the VC bias branch needs a sink, taken from VBN |
 | am_array | SD and DMPB0 to DMPB3 added | a fifth switch per unit ties the drain to a dummy summing node SD while its gate pre-charges (pre-charge with open drains, doc/design_review.rst) |
-| am_filtcas | VSS and SD added | the dummy cascode from SD into a dummy diode load inside the cell |
+| am_filtcas | VSS added | the summing-node capacitors are NMOS in inversion to VSS |
+| am_dumphold | new block: VDDA VSS VBN VGP VC SD | holds the dump node SD at the summing nodes' level whatever its current (finding K2); it took the place of a dummy cascode and diode load on SD inside am_filtcas |
 | am_lpark | ports VDDA VDDL VSS PARK PRE RUN RUNB PCH PCHB PRKB | the gate-side controls of one group, as the array takes them |
 | am_ref | second subcircuit am_ref_core with the mirror gate split into DIO and GATE | the refloop bench breaks the loop there |
 | ankle_mirror | 20 am_lsel: 16 select lines and 4 dump lines driven from PRE | the dump switch opens with the same slow edge as a drain switch |
