@@ -18,6 +18,8 @@ xload3 LOAD3 LOAD3 0 0 sg13_hv_nmos w=2u l=1u
 .save v(clk) v(VDDA) i(vdda) i(vddl) i(vout0) i(vout1) i(vout2) i(vout3) v(xtop.vg)
 * cascode gate line and one unit's gate, for the handover figures
 .save v(xtop.vc) v(xtop.xarray.g0)
+* output 0's compensating lines and the select rail, for the datasheet's handover figure
+.save v(xtop.selt0) v(xtop.selt4) v(xtop.selt8) v(xtop.selt12) v(xtop.vsh)
 .save v(xtop.selb0) v(xtop.selb1) v(xtop.selb2) v(xtop.selb3) v(xtop.selb4) v(xtop.selb5) v(xtop.selb6) v(xtop.selb7) v(xtop.selb8) v(xtop.selb9) v(xtop.selb10) v(xtop.selb11) v(xtop.selb12) v(xtop.selb13) v(xtop.selb14) v(xtop.selb15)
 
 * No node is held. The operating point is the state that the inputs force (sequencer in reset,

@@ -8,6 +8,11 @@ let iout3 = vout3#branch
 let vg = v(xtop.vg)
 let vc = v(xtop.vc)
 let vgate0 = v(xtop.xarray.g0)
+let selt0 = v(xtop.selt0)
+let selt4 = v(xtop.selt4)
+let selt8 = v(xtop.selt8)
+let selt12 = v(xtop.selt12)
+let vsh = v(xtop.vsh)
 let selb0 = v(xtop.selb0)
 let selb1 = v(xtop.selb1)
 let selb2 = v(xtop.selb2)
@@ -26,4 +31,4 @@ let selb14 = v(xtop.selb14)
 let selb15 = v(xtop.selb15)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt clk vdda ivdda ivddl iout0 iout1 iout2 iout3 vg vc vgate0 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15
+wrdata wave.txt clk vdda ivdda ivddl iout0 iout1 iout2 iout3 vg vc vgate0 vsh selt0 selt4 selt8 selt12 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15

@@ -181,3 +181,60 @@ sections (handover charge, start-up, layout of the array) were read against the 
        0.3u/1200u device tied to VDDA in PD, not a stack: a stack's floating inner nodes fell
        to -18 V on a VDDA ramp in PD and stopped the case with VDDL late.
      - row ref_startup over the brown-out and forced-collapse cases of the start bench
+
+After the drawn array
+---------------------
+
+The design with the array drawn and extracted was read and run at cases its benches did not
+cover: a func run with both lines of four select pairs, two summing nodes and a unit gate saved,
+the standby bench with other enable patterns, func at two more crossings. The plan's sections
+on the select-pair drive, the enable patterns and the floor plan were then read against the
+specification (L1 is the one of that reading that bears on the select drive).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - The two lines of a select pair crossed 0.77 to 0.92 ns apart at tt (1.2 to 1.4 ns at
+       slow): the falling line was pulled hard, the rising one through a weak PMOS, into drawn
+       lines of 128 and 150 fF that the lsel bench loaded with 40 fF. Each handover moved 1.3 to
+       2.6 fC in and out of an output.
+     - high
+     - Both lines swing to a select rail VSH just above the switch's channel (am_selrail, a
+       drain-switch replica at 1.6 nA per square) and move from one timing node, each with a
+       pull-down, a follower from VDDA and a late keeper to VSH (am_lsel). The gross charge fell
+       to 1.0 to 1.7 fC; the 0.3 fC row is unmet, and ideal drivers show the rest lies in the
+       array as drawn (doc/failures.md).
+     - row handover_charge; lsel bench (pair skew and edge times with the drawn loads); rows
+       vg_swing and ripple
+   * - K2
+     - The standby row ran three named patterns; the pattern classes 0011 and 0001 shifted the
+       enabled outputs 0.44 to 0.50% and 0.67 to 0.71%. SD's level followed its current, and
+       each park and unpark tie shared that difference with every enabled summing node.
+     - high
+     - am_dumphold holds SD at the summing nodes' level whatever its current (a flipped voltage
+       follower sensed by a quarter output cascode on VC); the standby bench runs one pattern of
+       each of the four classes.
+     - row standby_shift over 1110, 1100, 1000 and 1010; dumphold bench
+   * - K3
+     - The array is 497 by 186 um for 835 um2 of diffusion; its 60 control lines run about
+       400 um (120 to 150 fF each), which is what the select drivers move.
+     - medium
+     - Open: the floor plan of the macro (lines under 200 um, macro within 60,000 um2) comes
+       with the drawn drivers.
+     - area and line capacitance of the macro's configuration, when it exists
+   * - L1
+     - Matched mid-rail crossings of full-swing lines leave the channel charge uncancelled:
+       the switch's channel forms in the low part of SELB's fall while the compensating devices
+       give theirs back in the low part of SELT's rise.
+     - high
+     - The swing ends just above the channel (VSH from the replica), so channel and overlap
+       charge follow the same part of both edges. A scratch run with equal full-swing edges
+       crossing within 30 ps still gave 2.35 fC.
+     - row handover_charge

@@ -123,7 +123,7 @@ def three_sigma(values):
 
 
 def handover(run):
-    """OUT0's current and the select lines that change at output 0 around the first measured edge."""
+    """OUT0's current and the select pairs that change at output 0 around the first measured edge."""
     waves = am_measure.load(os.path.join(bench_folder(run, "func", "tt"), "wave.txt"))
     edges = am_measure.clock_edges(waves, 4.4e-6)
     if not len(edges):
@@ -133,23 +133,30 @@ def handover(run):
     inside = (time >= edge - BEFORE_EDGE) & (time <= edge + AFTER_EDGE)
     if np.count_nonzero(inside) < 10:
         raise MeasureError("func: fewer than ten points around the edge")
-    level = 0.5 * am_measure.interpolate(time, am_measure.wave(waves, "vdda"), edge)
     joining, leaving = [], []
     for group in range(am_measure.GROUPS):
         name = f"selb{4 * group}"
-        line = am_measure.wave(waves, name)[inside]
+        whole = am_measure.wave(waves, name)
+        # half the line's own off level: the select rail lies well below VDDA
+        level = 0.5 * float(whole.max())
+        line = whole[inside]
         if line[0] > level > line[-1]:
             joining.append(name)
         elif line[0] < level < line[-1]:
             leaving.append(name)
     if len(joining) != 1 or len(leaving) != 1:
         raise MeasureError(f"func: output 0 has {len(joining)} joining and {len(leaving)} leaving groups at {edge:.4g} s")
+
+    def pair(name):
+        complement = "selt" + name[4:]
+        return name, am_measure.wave(waves, name)[inside], am_measure.wave(waves, complement)[inside]
+
     return {
         "edge": edge,
         "time": time[inside] - edge,
         "iout0": am_measure.wave(waves, "iout0")[inside],
-        "joining": (joining[0], am_measure.wave(waves, joining[0])[inside]),
-        "leaving": (leaving[0], am_measure.wave(waves, leaving[0])[inside]),
+        "joining": pair(joining[0]),
+        "leaving": pair(leaving[0]),
     }
 
 
@@ -248,17 +255,18 @@ def plot_mc(state, rotation, source, out):
 
 
 def plot_handover(found, source, out):
-    fig, (top, bottom) = figure(2, 1, sharex=True, gridspec_kw={"height_ratios": [2, 1]})
+    fig, (top, middle, bottom) = figure(3, 1, sharex=True, gridspec_kw={"height_ratios": [2, 1, 1]})
     time_ns = found["time"] * 1e9
     top.plot(time_ns, found["iout0"] * 1e6, color="tab:blue", linewidth=0.9)
     top.set_ylabel("OUT0 current (uA)")
-    for (name, line), colour, what in ((found["joining"], "tab:green", "joins"), (found["leaving"], "tab:red", "leaves")):
+    for axis, (name, selb, selt), what in ((middle, found["joining"], "joins"), (bottom, found["leaving"], "leaves")):
         group = int(name[4:]) // 4
-        bottom.plot(time_ns, line, color=colour, label=f"{name.upper()} (group {group} {what} OUT0)")
-    bottom.set_ylabel("select line (V)")
+        axis.plot(time_ns, selb, color="tab:green", label=f"{name.upper()}")
+        axis.plot(time_ns, selt, color="tab:red", label=f"SELT{name[4:]}")
+        axis.set_ylabel(f"group {group} {what} (V)")
+        axis.legend(loc="center right")
     bottom.set_xlabel(f"time from the clock edge at {found['edge'] * 1e6:.3f} us (ns)")
-    bottom.legend(loc="center right")
-    fig.suptitle(f"A handover into the diode load at tt (PMOS switch on while its line is low)\n"
+    fig.suptitle(f"A handover into the diode load at tt (a drain switch is on while its SELB is low)\n"
                  f"func bench, {VIEW}; {source}")
     save(fig, out, "am_handover.png")
 

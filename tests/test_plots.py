@@ -176,19 +176,21 @@ class Aging(Folder):
 class Handover(Folder):
     """A clock edge at 4.5 us; one group's select line falls (joins OUT0), another's rises."""
 
-    def wave(self, joining, leaving):
+    def wave(self, joining, leaving, high=1.95, vdda=3.3, complements=True):
         time = np.linspace(4.0e-6, 4.6e-6, 6001)
         clock = np.where((time % 1e-6) < 0.5e-6, 0.0, 1.2)
-        columns = {"time": time, "clk": clock, "vdda": np.full_like(time, 3.3),
+        columns = {"time": time, "clk": clock, "vdda": np.full_like(time, vdda),
                    "iout0": 5e-6 + 1e-7 * ((time > 4.5e-6) & (time < 4.51e-6))}
         for group in range(4):
             name = f"selb{4 * group}"
             if group == joining:
-                columns[name] = np.where(time < 4.501e-6, 3.3, 0.0)
+                columns[name] = np.where(time < 4.501e-6, high, 0.0)
             elif group == leaving:
-                columns[name] = np.where(time < 4.509e-6, 0.0, 3.3)
+                columns[name] = np.where(time < 4.509e-6, 0.0, high)
             else:
-                columns[name] = np.full_like(time, 3.3)
+                columns[name] = np.full_like(time, high)
+            if complements:
+                columns[f"selt{4 * group}"] = high - columns[name]
         os.makedirs(os.path.join(self.run, "spec", "func", "tt"))
         write_wave(os.path.join(self.run, "spec", "func", "tt", "wave.txt"), columns)
 
@@ -202,6 +204,21 @@ class Handover(Folder):
             self.assertEqual(found["leaving"][0], f"selb{4 * leaving}")
             self.assertAlmostEqual(found["time"][0], -plots.BEFORE_EDGE, delta=1e-10)
             shutil.rmtree(os.path.join(self.run, "spec"))
+
+    def test_select_rail_below_half_supply(self):
+        print("plots: select pairs on a 1.1 V rail at 2.4 V are found, with their complements")
+        self.wave(3, 0, high=1.1, vdda=2.4)
+        found = plots.handover(self.run)
+        self.assertEqual(found["joining"][0], "selb12")
+        self.assertEqual(found["leaving"][0], "selb0")
+        self.assertAlmostEqual(float(found["joining"][2][-1]), 1.1, places=6)
+        self.assertAlmostEqual(float(found["leaving"][2][-1]), 0.0, places=6)
+
+    def test_missing_complement_fails(self):
+        print("plots: a func wave without the SELT lines fails")
+        self.wave(1, 2, complements=False)
+        with self.assertRaises(MeasureError):
+            plots.handover(self.run)
 
     def test_no_handover_fails(self):
         print("plots: an edge with no handover at OUT0 fails")

@@ -57,6 +57,9 @@ def control_lines(state):
     return lines
 
 
+# the drain-side control lines, which swing to the select rail
+SELECT_LINES = ("selb", "selt", "dmpb", "dmpt")
+
 ARRAY_PINS = (["VDDA", "0", "VG", "VGP", "S0", "S1", "S2", "S3", "SD"]
               + [f"selb{n}" for n in range(16)] + [f"dmpb{g}" for g in range(4)]
               + [f"run{g}" for g in range(4)] + [f"runb{g}" for g in range(4)]
@@ -93,7 +96,7 @@ def block_deck(header, netlist, vdda, temp):
     """am_ref into the master, filter, cascodes and array; controls static, set by vctl sources."""
     unit = unit_instance(netlist)
     lines = [
-        "* model block runs: am_ref, am_master, am_filtcas, am_dumphold, am_array in static states",
+        "* model block runs: am_ref, am_master, am_filtcas, am_dumphold, am_selrail, am_array in static states",
         f".include {header}",
         f".include {netlist}",
         "",
@@ -111,6 +114,7 @@ def block_deck(header, netlist, vdda, temp):
         "xm VDDA 0 VBN VGM VGP VC am_master",
         "xf VDDA 0 VGM VG VGP VC S0 S1 S2 S3 OUT0 OUT1 OUT2 OUT3 am_filtcas",
         "xh VDDA 0 VBN VGP VC SD am_dumphold",
+        "xr VDDA 0 VGM VC VBN VBP PDB VSH GH am_selrail",
         "xa " + " ".join(ARRAY_PINS) + " am_array",
         "",
         "* outputs into func's diode loads, W/L = 2/1, through a series source and an ammeter",
@@ -118,10 +122,12 @@ def block_deck(header, netlist, vdda, temp):
     for j in range(OUTPUTS):
         lines += [f"vx{j} OUT{j} X{j} dc 0 ac 0", f"vam{j} X{j} L{j} 0",
                   f"xl{j} L{j} L{j} 0 0 sg13_hv_nmos w=2u l=1u ng=1"]
-    lines += ["", "* controls: v(ctl) 1 is VDDA, 0 is VSS, each line through 2 kohm"]
+    lines += ["", "* controls: v(ctl) 1 is the line's high level, 0 is VSS, each line through 2 kohm; the",
+              "* drain-side lines' high level is the select rail VSH, the gate-side lines' VDDA"]
     for name, level in control_lines(0).items():
+        high = "VSH" if name.startswith(SELECT_LINES) else "VDDA"
         lines += [f"vctl_{name} ctl_{name} 0 dc {level}",
-                  f"b{name} drv_{name} 0 v = v(VDDA) * v(ctl_{name})",
+                  f"b{name} drv_{name} 0 v = v({high}) * v(ctl_{name})",
                   f"r{name} drv_{name} {name} 2k"]
     saves = (["i(viref)", "v(VDDA)", "v(VG)", "v(VGM)"] + [f"i(vam{j})" for j in range(OUTPUTS)]
              + [f"v(OUT{j})" for j in range(OUTPUTS)]

@@ -377,3 +377,98 @@ offset sigma 4.5 mV over 30 seeds. Whole circuit at tt: SD within 0.1 mV (one gr
 of the overlap and leave the summing node about 8 mV high for some 50 ns. Not kept: XIB 8u/16u
 (systematic offset 11 mV, settling doubled); compensation 10u x 10u (settling to 530 ns) and
 5u x 5u (17 to 23% overshoot).
+
+## Select lines: the two lines of a pair crossed a nanosecond apart
+Each handover moved 1.3 to 2.6 fC in and out of an output (handover_q_fc 2.64 fC at tt, 2.25
+at slow, 2.53 at fast; func with SELT0 saved, extracted array, commit 9a86cc8). am_lsel pulled
+every falling line down hard and every rising line up through a weaker PMOS: with the drawn
+lines' 128 fF (SELB0) and 150 fF (SELT0), 43 fF of it between the two, SELB0 fell in 0.40 ns
+(20 to 80%) and SELT0 rose in 1.08 ns, crossing 0.92 ns later at the switch-on and 0.77 ns
+earlier at the switch-off (1.42 and 1.18 ns at slow). S0 dipped 6 mV and the output fell to
+4.45 uA at the switch-on. Both lines swung to VDDA, so the channel of a switch formed over the
+last part of SELB's fall while its compensating devices gave theirs back over the first part of
+SELT's rise: a scratch run with strong, equal CMOS outputs crossing within 30 ps at mid-rail
+still gave 2.35 fC (S0 up 11 mV as SELT passed through its low half).
+
+Fix: the select lines swing from VSS to VSH, a rail set by a drain-switch replica just above
+where the channel forms (am_selrail), and both lines of a pair move from one timing node, each
+with a pull-down, a follower from VDDA and a keeper to VSH (am_lsel). Pair timing in the lsel
+bench at tt: SELB falls in 0.23 ns and SELT rises in 0.46 ns at the switch-on, 23 ps apart at
+their midpoints; 0.52 and 0.28 ns, 32 ps apart, at the switch-off. handover_q_fc 1.21 fC (tt),
+1.02 (slow), 1.66 (fast) (`signoff sim signoff/ankle_mirror.toml func`, with am_dumphold); the
+handover charge row is still unmet (below).
+
+## Select rail: one rail that carries the rising lines' charge droops
+The first rail drove both edges from VSH (an NMOS pull-down and an NMOS pull-up from VSH per
+line). Four select lines rise at every clock edge and four more at the end of the overlap, each
+taking about 0.39 pC (its ground and neighbour capacitance plus twice the 43 fF to its falling
+partner, at 1.95 V): 1.56 pC a burst. With 11.6 pF on VSH the rail fell 120 mV a burst and its
+replica loop overshot 250 mV on recovery; every line held high sat on the same rail, so every
+summing node followed (scratch func at tt: 17 fC net per handover). With 50 pF and a class-AB
+buffer the rail fell 30 mV a burst and took 0.5 us to recover: 3.49 fC gross per handover, most
+of it in the 100 ns after the edge. With an ideal VSH the same drivers gave 1.36 fC.
+
+Fix: the charge of a rising line comes from VDDA through an NMOS follower whose gate rail GH sits
+one V_GS above VSH, so it stops just short of VSH; a keeper to VSH, whose gate rises late,
+finishes the top and holds the line. VSH then carries only the tops (about 10 mV a burst on
+50 pF). Scratch runs at tt: keepers switched with the pull-downs (no late gate) 2.04 to 2.10 fC;
+keeper gates rising through a 0.5u/1u PMOS with 50 pF on VSH 1.25 fC, through 0.5u/2u with
+16.7 pF 1.42 fC (the first taken); a class-AB hold (a PMOS follower on a rail GL) in place of
+the keeper 3.30 fC.
+
+## Select drive: 41% more CPU a run
+The rail's drivers took func at tt from 83 to 117 CPU-seconds (the same deck, one thread, two
+runs side by side; ngspice's rusage: 12,229 to 13,470 iterations, matrix load 63 to 96 s): 302
+more MOS devices (1149 to 1451), most of them the followers, keepers and their gate drivers of
+the twenty shifters, and 10% more time points. Two cuts were tried in scratch runs at tt and not
+kept: keepers on the partner's pull-down gate (34 devices a shifter instead of 38) raised the
+gross handover charge to 2.10 fC; the off-side gate drivers taken straight from WB, without the
+pass gate (36 devices), kept 1.28 fC but raised the ripple from 24.6% to 35.6%.
+
+## Handover charge row: three attempts
+The row holds the gross charge of one handover into an output at 0.3 fC. Figures are the worst
+output and handover of func at tt unless named (extracted array; scratch runs are copies of the
+func deck of this design with only the named block changed).
+
+| attempt | tt | slow | fast |
+|---|---|---|---|
+| full-swing drivers, commit 9a86cc8 (for reference) | 2.64 | 2.25 | 2.53 |
+| 1: select rail, pull-down 3u, follower 6u, keeper 4u with a late gate, 50 pF on VSH (the design, `signoff sim ... func`) | 1.21 | 1.02 | 1.66 |
+| 2: the same with the pull-down 2u or 1.5u (slower falling lines) | 1.47, 1.80 | | |
+| 3: ideal drivers: each line driven through 300 ohm from an ideal step between 0 V and an ideal 1.95 V rail, both lines of a pair on the same node (behavioural sources, for the floor only) | 1.04 | | |
+| 3a: as 3, through 1 kohm or 100 ohm | 1.21, 0.96 | | |
+| 3b: as 3, C_S four times (0.92 pF) | 0.74 | | |
+| 3c: as 3, the rail 0.15 V lower (nearer the channel) | 0.53 | | |
+
+With ideal drivers every handover still leaves a net 0.1 to 0.3 fC in an output (always
+positive on OUT3), and the switch-off half of the window carries about two thirds of the gross
+(0.22 to 0.52 fC against 0.12 to 0.17 fC for the switch-on, attempt 3). Two parts of the array
+as drawn are left for it, and the runs did not separate them: the compensating devices return
+exactly half of a switch's channel charge to each side, while the charge of an opening switch
+need not split evenly between its drain and its summing node; and the drawn lines couple 43 fF
+to their partner and 39 fF to a line of the next pair, so a switching pair kicks the still lines
+beside it by 0.1 to 0.25 V (scratch run at tt of the rail design). A rail nearer the channel
+(3c) leaks through the off switches: the outputs fell 7.6%, to 4.627 uA. More C_S trades
+aging_drift_analog (below). The row stays unmet.
+
+## vg_swing after the select rail
+The unit gate moves 0.52 mV peak-to-peak at tt (0.82 mV with the full-swing drivers), 0.62 mV at
+slow and 0.59 mV at fast (`signoff sim ... func`). It follows the unit drain, which the drain-side share of each
+handover's switch charge moves by a few millivolts (D8 and D12 moved 4 to 6 mV at the switch-off
+in a scratch run at tt), through C_gd. Attempts (func at tt): the design, 0.52 mV; slower
+falling lines (pull-down 2u, 1.5u), 0.60 and 0.66 mV; ideal drivers through 1 kohm, 300 ohm and
+100 ohm, 0.57, 1.02 and 1.39 mV. Faster edges move the drain more; none reaches 0.1 mV.
+
+## Ripple after the select rail
+The ripple stretch row (0.5% at tt) reads 24.6% with the select rail (39.3% before). Attempts at
+tt: pull-down 2u, 33.6%; ideal drivers through 1 kohm, 35.6%; C_S four times with ideal drivers,
+88.4% (ideal drivers' edges are faster). The output's peak-to-peak follows the handover charge's
+fastest part; no attempt comes near 0.5%.
+
+## aging_drift_analog at slow against C_S, with the select rail
+With the select rail the analog aging drift at slow reads 0.258% (aging bench, `signoff sim ...
+aging --corner slow`). The aim is 0.2%, 1.5 times inside the row. C_S off the summing nodes, or
+at 4.6u x 4.6u (about 0.1 pF) instead of 7u x 7u, gave 0.242% and 0.249% (scratch
+configurations with only am_filtcas changed), while VC's swing at slow rose from 0.31 to 0.45 and
+0.37 mV and the handover charge from 1.03 to 1.29 and 1.16 fC. C_S no longer sets most of the
+drift; it stays at 7u x 7u, and the aim is not reached.

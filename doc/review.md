@@ -109,3 +109,19 @@ one case, as the path bench has; which change set off the stop at 5e-4 was not s
 C_S as a 7u x 7u MOS capacitor: its channel resistance, estimated by hand at about 1 kohm and
 not simulated, with 0.23 pF is far slower than the picosecond spikes that set the ripple, as
 with 10u x 10u before.
+
+## After the drawn array
+
+| id | finding | shown by | state |
+|---|---|---|---|
+| K1 | the lines of a select pair crossed about 1 ns apart | row handover_charge (func.handover_q_fc); lsel bench (pair skew and 20 to 80% edge times with the drawn lines' loads); rows vg_swing and ripple | drive changed: the select rail and the mirrored drivers take the gross handover charge from 2.64 / 2.25 / 2.53 fC to 1.21 / 1.02 / 1.66 fC (tt / slow / fast, `signoff sim ... func`, extracted array); the pair crosses within 23 ps (switch-on) and 32 ps (switch-off) at tt in the lsel bench; the 0.3 fC row is unmet after three recorded attempts, with ideal drivers giving 1.04 fC at tt (signoff/pending, doc/failures.md) |
+| K2 | the standby row held for three named patterns, not for the four classes | row standby_shift over 1110, 1100, 1000 and 1010; dumphold bench | met: am_dumphold holds SD at the summing nodes' level; figures in the README from the CI run |
+| K3 | the array's area and line length set the select lines' load | the macro's configuration, when it exists | open: the floor plan comes with the drawn drivers |
+| L1 | matched mid-rail crossings of full-swing lines leave the channel charge uncancelled | row handover_charge | taken into the design: the swing ends at VSH, just above the channel; a full-swing scratch run with crossings within 30 ps gave 2.35 fC at tt |
+
+| block | change | reason |
+|---|---|---|
+| am_selrail | new: ports VDDA VSS VGM VC VBN VBP PDAB VSH GH | the select lines' off level from a drain-switch replica, and the followers' gate rail |
+| am_lsel | ports VDDA VDDL VSS VSH GH PDB A YB YT | both lines of a pair swing to VSH, with a follower from VDDA and a keeper to VSH each |
+| am_dumphold | new: ports VDDA VSS VBN VGP VC SD | SD held at the summing nodes' level whatever its current (K2) |
+| am_filtcas | SD, the dummy cascode and its load removed | am_dumphold carries SD |
