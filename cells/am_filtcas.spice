@@ -8,11 +8,11 @@ XCF VG VDDA cap_cmim w=82u l=82u
 * C_P: about 2 pF on the pre-charge line
 XCPP VGP VDDA cap_cmim w=36u l=36u
 
-* C_S: summing-node capacitance, NMOS in inversion, about 0.23 pF. More lowers the ripple
-* (1.75 pF halved it) but trades C_S times the aged cascodes' offset at every overlap:
-* drift_analog at slow 0.305% with 0.47 pF, 0.263% with 0.23 pF, against 0.3%. Less C_S
-* lets more handover charge reach VC, which C_VC in am_master takes. The dump node SD is held at
-* the summing nodes' level by am_dumphold.
+* C_S: summing-node capacitance, NMOS in inversion, about 0.23 pF. With the full-swing select
+* drivers more C_S traded the aged cascodes' offset at every overlap (drift_analog at slow
+* 0.305% with 0.47 pF, 0.263% with 0.23 pF, against 0.3%); with the select rail it reads
+* 0.258% with 0.23 pF and 0.242% with none, while less C_S lets more handover charge reach VC
+* and the outputs. The dump node SD is held at the summing nodes' level by am_dumphold.
 XCS0 VSS S0 VSS VSS sg13_hv_nmos w=7u l=7u ng=1
 XCS1 VSS S1 VSS VSS sg13_hv_nmos w=7u l=7u ng=1
 XCS2 VSS S2 VSS VSS sg13_hv_nmos w=7u l=7u ng=1

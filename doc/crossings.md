@@ -1,9 +1,9 @@
 # Crossings
 
 The corners of the lock are tt, slow (ss, 2.4 V, -40 C, wcs) and fast (ff, 3.6 V, 125 C, bcs).
-The specification's ranges also allow four crossings, which run once outside CI from a scratch
+The specification's ranges also allow five crossings, which run once outside CI from a scratch
 configuration that tools/crossings.py writes (build/crossings/crossings.toml, the project's
-benches and cells with the four corners below and no locked rows). `make crossings` runs the
+benches and cells with the five corners below and no locked rows). `make crossings` runs the
 whole circuit (func) and each block's shortest bench there:
 
     python3 tools/crossings.py            # func ref refloop pdclamp lsel lpark path dumphold, 4 corners each
@@ -14,6 +14,43 @@ whole circuit (func) and each block's shortest bench there:
 | x_ff_hot_lv | ff | 2.4 V | 125 C | bcs | 1.32 V |
 | x_ff_cold_wcs | ff | 3.3 V | -40 C | wcs | 1.2 V |
 | x_ss_hot_bcs | ss | 3.3 V | 125 C | bcs | 1.2 V |
+| x_ss_hot_lv | ss | 2.4 V | 125 C | wcs | 1.08 V |
+
+The fifth crossing, x_ss_hot_lv, holds the longest overlap of the drain switches (slow devices
+and capacitors, hot, low supply).
+
+## The select rail (func, lsel, dumphold at five crossings)
+
+From `python3 tools/crossings.py func lsel dumphold -j 2` on commit ea9fcbc (the select rail,
+am_dumphold; unit array drawn and extracted, every other block schematic; the benches' reltol
+5e-4 for func and lsel, run just before it became 1e-3, which moves no func figure at the lock's
+corners beyond its third digit).
+
+| figure | x_ss_cold_hv | x_ff_hot_lv | x_ff_cold_wcs | x_ss_hot_bcs | x_ss_hot_lv |
+|---|---|---|---|---|---|
+| output, lowest (uA) | 3.806 | 7.262 | 3.641 | 7.608 | 5.571 |
+| wrong states (errors) | 0 | 0 | 0 | 0 | 0 |
+| overlap, smallest / largest (ns) | 5.82 / 5.89 | 14.30 / 14.38 | 5.87 / 5.94 | 10.80 / 10.88 | 16.16 / 16.25 |
+| gross handover charge, worst (fC) | 1.25 | 3.13 | 1.20 | 2.35 | 2.91 |
+| VDDA current (uA) | 54.7 | 87.4 | 52.2 | 95.3 | 67.6 |
+| VC / unit gate peak-to-peak (mV) | 0.59 / 0.61 | 0.53 / 0.60 | 0.56 / 0.56 | 0.54 / 0.73 | 0.44 / 0.97 |
+| ripple peak-to-peak (%) | 50.5 | 17.2 | 63.1 | 19.9 | 16.3 |
+| lsel: select rail VSH (V) | 2.30 | 1.05 | 2.16 | 1.62 | 1.01 |
+| lsel: overlap (ns) | 5.83 | 14.36 | 5.88 | 10.85 | 16.21 |
+| lsel: pair midpoint skew, switch-on / switch-off (ns) | -0.02 / 0.04 | 0.28 / -0.59 | -0.01 / 0.03 | 0.14 / -0.33 | 0.33 / -0.64 |
+| dumphold: SD against a summing node at 0 / 10 uA (mV) | -4.4 / -4.6 | -3.3 / -1.9 | -5.9 / -4.1 | -3.2 / -2.5 | -3.1 / -1.6 |
+
+Every output stays within 2 to 12 uA and every overlap within 4 to 20 ns, the longest 16.2 ns
+at x_ss_hot_lv; VC stays within 1 mV. The handover charge misses its 0.3 fC here as at the
+corners, most at the hot crossings, where the rising line of a pair crosses its midpoint 0.14
+to 0.33 ns after the falling one at a switch-on and 0.33 to 0.64 ns after it at a switch-off
+(lsel bench with the drawn lines' loads; at the lock's corners 0.02 to 0.10 ns and 0.03 to
+0.21 ns). Why the rising line lags most when hot was not separated by a run. The lsel bench's figure in PD (0.21 to 0.42 uA)
+is a held-high line's follower current while the bench keeps the rail running; the whole
+circuit's pd bench powers the rail down.
+
+The sections below are from the full-swing select drivers of commit 06a0e71 and earlier, at the
+first four crossings; their blocks, except am_lsel and the path bench's drivers, are unchanged.
 
 The figures below are from one run of `python3 tools/crossings.py -j 2` on commit 06a0e71
 (C_S 0.23 pF, C_VC 3.5 pF, the array's switches with one contact per terminal, the benches'
