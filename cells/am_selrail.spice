@@ -1,8 +1,10 @@
 * am_selrail: select rail
 * VSH: the off level of the select lines, the gate voltage at which a drain switch whose source
-* sits at the summing-node level carries 1.6 nA per square (about 1 nA through an off switch at
-* the 10 mV drop of an on switch). GH: the gate rail of the select followers, one NMOS V_GS above
-* VSH. In power-down GH and the buffer gates go to VDDA and the select lines rise toward VDDA.
+* sits at the summing-node level carries 0.16 nA per square in saturation. An off switch's
+* leakage into its summing node does not average over the rotation: 1.6 nA per square gave
+* rotation_match 0.13%, 16 nA 0.52%, 0.16 nA 0.058% (mc, 30 samples at tt).
+* GH: the gate rail of the select followers, one NMOS V_GS above VSH. In power-down GH and the
+* buffer gates go to VDDA and the select lines rise toward VDDA.
 .subckt am_selrail VDDA VSS VGM VC VBN VBP PDAB VSH GH
 
 * summing-node replica: a unit, an on drain switch and a quarter output cascode at 1.25 uA
@@ -11,7 +13,7 @@ XRS RS VSS RD VDDA sg13_hv_pmos w=1u l=0.5u ng=1
 XRC VSS VC RS VDDA sg13_hv_pmos w=2u l=3u ng=1       ; 8u/3u at 5 uA, a quarter of it
 
 * drain-switch replica: its current, 1/25 of the string's, sets where VR sits
-XMR ND VR RD VDDA sg13_hv_pmos w=16u l=0.5u ng=1     ; W/L 32 at 50 nA: 1.6 nA per square
+XMR ND VR RD VDDA sg13_hv_pmos w=160u l=0.5u ng=8    ; W/L 320 at 50 nA: 0.16 nA per square
 XMN1 ND ND VSS VSS sg13_hv_nmos w=1u l=4u ng=1
 XMN2 PG ND VSS VSS sg13_hv_nmos w=5u l=4u ng=1
 XMP1 PG PG VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1

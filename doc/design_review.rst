@@ -207,7 +207,7 @@ specification (L1 is the one of that reading that bears on the select drive).
        2.6 fC in and out of an output.
      - high
      - Both lines swing to a select rail VSH just above the switch's channel (am_selrail, a
-       drain-switch replica at 1.6 nA per square) and move from one timing node, each with a
+       drain-switch replica at 0.16 nA per square) and move from one timing node, each with a
        pull-down, a follower from VDDA and a late keeper to VSH (am_lsel). The gross charge fell
        to 1.0 to 1.7 fC; the 0.3 fC row is unmet, and ideal drivers show the rest lies in the
        array as drawn (doc/failures.md).

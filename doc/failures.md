@@ -393,10 +393,11 @@ still gave 2.35 fC (S0 up 11 mV as SELT passed through its low half).
 Fix: the select lines swing from VSS to VSH, a rail set by a drain-switch replica just above
 where the channel forms (am_selrail), and both lines of a pair move from one timing node, each
 with a pull-down, a follower from VDDA and a keeper to VSH (am_lsel). Pair timing in the lsel
-bench at tt: SELB falls in 0.23 ns and SELT rises in 0.46 ns at the switch-on, 23 ps apart at
-their midpoints; 0.52 and 0.28 ns, 32 ps apart, at the switch-off. handover_q_fc 1.21 fC (tt),
-1.02 (slow), 1.66 (fast) (`signoff sim signoff/ankle_mirror.toml func`, with am_dumphold); the
-handover charge row is still unmet (below).
+bench at tt: SELB falls in 0.24 ns and SELT rises in 0.48 ns (20 to 80%) at the switch-on, 8 ps
+apart at their midpoints; 0.55 and 0.31 ns, 20 ps apart, at the switch-off (at slow 80 and
+174 ps, at fast 43 and 103 ps). handover_q_fc 1.32 fC (tt),
+1.03 (slow), 1.74 (fast) (`signoff sim signoff/ankle_mirror.toml func`, with am_dumphold and
+the replica at 0.16 nA per square); the handover charge row is still unmet (below).
 
 ## Select rail: one rail that carries the rising lines' charge droops
 The first rail drove both edges from VSH (an NMOS pull-down and an NMOS pull-up from VSH per
@@ -433,8 +434,9 @@ func deck of this design with only the named block changed).
 | attempt | tt | slow | fast |
 |---|---|---|---|
 | full-swing drivers, commit 9a86cc8 (for reference) | 2.64 | 2.25 | 2.53 |
-| 1: select rail, pull-down 3u, follower 6u, keeper 4u with a late gate, 50 pF on VSH (the design, `signoff sim ... func`) | 1.21 | 1.02 | 1.66 |
-| 2: the same with the pull-down 2u or 1.5u (slower falling lines) | 1.47, 1.80 | | |
+| 1: select rail, pull-down 3u, follower 6u, keeper 4u with a late gate, 50 pF on VSH (the design, `signoff sim ... func`) | 1.32 | 1.03 | 1.74 |
+| 2: the same with the pull-down 2u or 1.5u (slower falling lines), replica at 1.6 nA per square | 1.47, 1.80 | | |
+| 2b: the pull-downs' gate drivers on GH instead of VDDA, replica at 1.6 nA per square | 1.58 | 1.19 | |
 | 3: ideal drivers: each line driven through 300 ohm from an ideal step between 0 V and an ideal 1.95 V rail, both lines of a pair on the same node (behavioural sources, for the floor only) | 1.04 | | |
 | 3a: as 3, through 1 kohm or 100 ohm | 1.21, 0.96 | | |
 | 3b: as 3, C_S four times (0.92 pF) | 0.74 | | |
@@ -452,16 +454,16 @@ beside it by 0.1 to 0.25 V (scratch run at tt of the rail design). A rail nearer
 aging_drift_analog (below). The row stays unmet.
 
 ## vg_swing after the select rail
-The unit gate moves 0.52 mV peak-to-peak at tt (0.82 mV with the full-swing drivers), 0.62 mV at
-slow and 0.59 mV at fast (`signoff sim ... func`). It follows the unit drain, which the drain-side share of each
+The unit gate moves 0.55 mV peak-to-peak at tt (0.82 mV with the full-swing drivers), 0.57 mV at
+slow and 0.58 mV at fast (`signoff sim ... func`). It follows the unit drain, which the drain-side share of each
 handover's switch charge moves by a few millivolts (D8 and D12 moved 4 to 6 mV at the switch-off
-in a scratch run at tt), through C_gd. Attempts (func at tt): the design, 0.52 mV; slower
-falling lines (pull-down 2u, 1.5u), 0.60 and 0.66 mV; ideal drivers through 1 kohm, 300 ohm and
+in a scratch run at tt), through C_gd. Attempts (func at tt, the replica at 1.6 nA per square but for the design's figure): the design,
+0.55 mV; slower falling lines (pull-down 2u, 1.5u), 0.60 and 0.66 mV; ideal drivers through 1 kohm, 300 ohm and
 100 ohm, 0.57, 1.02 and 1.39 mV. Faster edges move the drain more; none reaches 0.1 mV.
 
 ## Ripple after the select rail
-The ripple stretch row (0.5% at tt) reads 24.6% with the select rail (39.3% before). Attempts at
-tt: pull-down 2u, 33.6%; ideal drivers through 1 kohm, 35.6%; C_S four times with ideal drivers,
+The ripple stretch row (0.5% at tt) reads 28.3% with the select rail (39.3% before). Attempts at
+tt, the replica at 1.6 nA per square (24.6% there): pull-down 2u, 33.6%; ideal drivers through 1 kohm, 35.6%; C_S four times with ideal drivers,
 88.4% (ideal drivers' edges are faster). The output's peak-to-peak follows the handover charge's
 fastest part; no attempt comes near 0.5%.
 
@@ -472,3 +474,15 @@ at 4.6u x 4.6u (about 0.1 pF) instead of 7u x 7u, gave 0.242% and 0.249% (scratc
 configurations with only am_filtcas changed), while VC's swing at slow rose from 0.31 to 0.45 and
 0.37 mV and the handover charge from 1.03 to 1.29 and 1.16 fC. C_S no longer sets most of the
 drift; it stays at 7u x 7u, and the aim is not reached.
+
+## Select rail: the off switches' leakage spoiled the rotation average
+With VSH set where a drain switch carries 1.6 nA per square, rotation_match read 0.132% (3 sigma
+over the 30 seeds, CI run of commit 0c64165, against 0.051% with the full-swing drivers) and
+state_match 0.62%; every output still met at nominal devices. A switch's source side sits on
+one summing node for good, so what it leaks while off reaches that output in three states of
+four and does not average over the rotation. Two mc runs of scratch configurations with only
+am_selrail's replica XMR changed (`signoff sim ... mc --corner tt --samples 30`): 10 times the
+density (XMR 1.6u, VSH about 0.1 V lower) gave rotation_match 0.52% and state_match 0.74%, a
+tenth of it (XMR 160u) 0.058% and 0.61%; the samples kept their order from one to the next.
+Fix: XMR 160u/0.5u, 0.16 nA per square. The gross handover charge at tt rose from 1.22 to
+1.32 fC with it (func, scratch configuration) and the output from 5.0208 to 5.0231 uA.
