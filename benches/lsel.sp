@@ -17,7 +17,7 @@ vpdr PDR 0 0
 vpdbr PDBR 0 {vdd}
 xref VDDB 0 PDR PDBR VGM VGP VBN VBP am_ref
 xm VDDB 0 VBN VGM VGP VC am_master
-xrail VDDB 0 VGM VC VBN VBP PDBR VSH GH am_selrail
+xrail VDDB 0 VGM VC VBN VBP PDR PDBR VSH GH am_selrail
 
 * PDB: VDDA level, low from 2 us to 10.5 us, through 2 kohm
 vpdb PDBS 0 PWL(0 {vdd} 2.0u {vdd} 2.0002u 0 10.5u 0 10.5002u {vdd})

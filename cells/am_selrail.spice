@@ -3,9 +3,9 @@
 * sits at the summing-node level carries 0.16 nA per square in saturation. An off switch's
 * leakage into its summing node does not average over the rotation: 1.6 nA per square gave
 * rotation_match 0.13%, 16 nA 0.52%, 0.16 nA 0.058% (mc, 30 samples at tt).
-* GH: the gate rail of the select followers, one NMOS V_GS above VSH. In power-down GH and the
-* buffer gates go to VDDA and the select lines rise toward VDDA.
-.subckt am_selrail VDDA VSS VGM VC VBN VBP PDAB VSH GH
+* GH: the gate rail of the select followers, one NMOS V_GS above VSH. In power-down the buffer
+* gates go to VDDA, VSH rises toward VDDA and GH sits on it.
+.subckt am_selrail VDDA VSS VGM VC VBN VBP PDA PDAB VSH GH
 
 * summing-node replica: a unit, an on drain switch and a quarter output cascode at 1.25 uA
 XRU RD VGM VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
@@ -29,7 +29,7 @@ XCLR VDDA GLR VDDA VDDA sg13_hv_pmos w=20u l=20u ng=1
 * VSH buffer: four times the string, 5 uA class AB
 XMVN VDDA GHR VSH VSS sg13_hv_nmos w=40u l=1u ng=1
 XMVP VSS GLR VSH VSH sg13_hv_pmos w=16u l=1u ng=1
-* about 50 pF: the keepers' share of four rising lines moves VSH about 10 mV
+* about 50 pF: VSH moves 9 to 18 mV peak-to-peak over a rotation (func at the corners)
 XCH VDDA VSH VDDA VDDA sg13_hv_pmos w=104u l=104u ng=1
 
 * GH: a follower's V_GS above VSH at 50 nA per square
@@ -37,8 +37,11 @@ XSGH GH VBP VDDA VDDA sg13_hv_pmos w=4.8u l=4u ng=1  ; 1 uA from am_ref's PMOS b
 XMGD GH GH VSH VSS sg13_hv_nmos w=40u l=0.6u ng=1    ; a held-high line's follower carries 0.25 uA
 XCGH VSS GH VSS VSS sg13_hv_nmos w=40u l=40u ng=1    ; about 7.4 pF for the followers' gate charge
 
-* power-down: GH and the buffer gates to VDDA
-XPD1 GH PDAB VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1
+* power-down: GH onto VSH (the followers and XMGD off; GH at VDDA drew 22 nA through XMGD at
+* fast), the buffer gates to VDDA, and ND to VSS (XMR's drain leaks about 3 nA at 125 C, which
+* XMN2 and XMP1 would mirror five times)
+XPD1 GH PDAB VSH VDDA sg13_hv_pmos w=1u l=1u ng=1
+XPD4 ND PDA VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 XPD2 GHR PDAB VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1
 XPD3 GLR PDAB VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1
 .ends am_selrail

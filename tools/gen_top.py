@@ -55,7 +55,7 @@ def top():
         "xdumphold VDDA VSS VBN VGP VC SD am_dumphold",
         "",
         "* select rail and the select followers' gate rail",
-        "xselrail VDDA VSS VGM VC VBN VBP PDAB VSH GH am_selrail",
+        "xselrail VDDA VSS VGM VC VBN VBP PDA PDAB VSH GH am_selrail",
         "",
         "* unit array",
         "xarray VDDA VSS VG VGP S0 S1 S2 S3 SD",

@@ -30,7 +30,11 @@ feeds the sequencer and the level shifters' inputs.
 
   am_seq (SystemVerilog, 1 MHz) -> SEL[15:0], PARK[3:0], PRE[3:0] (VDDL logic)
       -> 20 x am_lsel (SELB and SELT for the drain switches from SEL, DMPB and DMPT for the
-         dump switches from PARK: on fast, off after a delay, make-before-break)
+         dump switches from PARK: on fast, off after a delay, make-before-break; both lines
+         of a pair swing from VSS to VSH, each pulled down to VSS, up by a follower from VDDA,
+         and held by a keeper to VSH)
+  am_selrail: VSH, the select lines' off level, from a drain-switch replica whose source sits
+              at the summing-node level; GH, the followers' gate rail
       -> 4 x am_lpark (gate-side switches: break-before-make)
   am_pdclamp: PD translator (missing VDDL reads as power-down) and the bias-line clamps
 ```
@@ -40,7 +44,10 @@ controls. A group whose output is disabled is parked: its drains hand over to th
 make-before-break, as in any handover, and stay there. Half a clock before it unparks (PRE), its
 gates settle on the replica line VGP, and at the clock edge it joins VG and its output. Each
 drain switch carries two half-width devices driven by the complementary line, one on each side,
-so that the channel charge of a switch edge is given back where it was taken.
+so that the channel charge of a switch edge is given back where it was taken. For that the two
+lines of a pair move together and swing only up to VSH, just above the gate level where a
+switch's channel forms (0.16 nA per square through a switch at VSH), so the channel and the
+overlap charge of a switch and of its compensating devices follow the same part of both edges.
 
 ## Ports
 
@@ -74,8 +81,8 @@ bench; the Makefile points KLAYOUT_PATH at the kit's KLayout folder under PDK_RO
 runs func at tt through `signoff sim` and prints every figure and row of the bench; the run's
 folder is named on its last line (build/signoff/ankle_mirror.sim.func). `signoff sim` runs
 benches and is not a sign-off; it exits with an error when a row is missed, and at tt func
-misses vg_swing and the ripple stretch row, both on the pending list (Results, Status), so
-`make sim` ends with an error after printing them.
+misses handover_charge, vg_swing and the ripple stretch row, all on the pending list (Results,
+Status), so `make sim` ends with an error after printing them.
 
 | command | what it does |
 |---|---|
@@ -88,7 +95,7 @@ misses vg_swing and the ripple stretch row, both on the pending list (Results, S
 | `make model-check` | the model bench at tt: block runs, the model in Icarus, the transistors, model.err_pct |
 | `make model-aging`, `make model-standby` | records on the model, too long for CI (The model, below); they run `make model-check` first if its parameters are missing |
 | `make seq`, `make flow` | the sequencer's self-checking bench and reset test in Icarus; its OpenROAD flow |
-| `make crossings` | func and each block's shortest bench at the four crossings (doc/crossings.md) |
+| `make crossings` | func and each block's shortest bench at the five crossings (doc/crossings.md) |
 | `make overlap` | func and mc with the overlap stretched to 20 ns, a scratch copy of am_lsel (doc/mismatch.md) |
 | `make sweep`, `make plots` | outputs against VDDA and temperature; the datasheet's plots from the runs' outputs |
 | `make test` | the tests of the project's measurement scripts, layout tools and Makefile (tests/) |
@@ -108,84 +115,93 @@ every figure the same), took 23.1 minutes and 143 CPU-minutes (user and system t
 
 ## Results
 
-Every figure below is from the CI run of `signoff run` on a clean clone of commit 6388d04
-(verdict SIGNOFF PASS for the drawn array's configuration and SIGNOFF OPEN for the block's, its one
-open item, vg_swing, being in signoff/pending),
-with the unit array drawn and extracted (capacitance only) and every other block from its
-schematic with the estimated wire loads of the wiring outside the array. The corners are typical
-(tt, 3.3 V, 27 C), slow (ss, 2.4 V, -40 C, resistors and capacitors wcs, VDDL 1.08 V) and fast
-(ff, 3.6 V, 125 C, bcs, VDDL 1.32 V). The mismatch figures are over 30 fixed seeds at typical,
-as mean plus three sigma. model_agreement compares the real-number model (model/am_model.sv)
-with the same transistors; the sequencer's rows come from its RTL in Icarus and its routed
-layout. doc/datasheet.md gives every row with its view.
+Every figure below is from the CI run of `signoff run` on a clean clone of commit CIREF
+(verdict SIGNOFF PASS for the drawn array's configuration and SIGNOFF OPEN for the block's, its
+open items, handover_charge and vg_swing, being in signoff/pending), with the unit array drawn
+and extracted (capacitance only) and every other block from its schematic with the estimated
+wire loads of the wiring outside the array. The corners are typical (tt, 3.3 V, 27 C), slow (ss,
+2.4 V, -40 C, resistors and capacitors wcs, VDDL 1.08 V) and fast (ff, 3.6 V, 125 C, bcs, VDDL
+1.32 V). The mismatch figures are over 30 fixed seeds at typical, as mean plus three sigma.
+model_agreement compares the real-number model (model/am_model.sv) with the same transistors;
+the sequencer's rows come from its RTL in Icarus and its routed layout. doc/datasheet.md gives
+every row with its view.
 
 | row | bench | limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | out_min: lowest output, rotation average | func | >= 2 uA | 5.023 | 3.794 | 7.281 |
 | out_max: highest output, rotation average | func | <= 12 uA | 5.024 | 3.795 | 7.282 |
-| func_typical: deviation from 5 uA | func | <= 10% | 0.48 | | |
+| func_typical: deviation from 5 uA | func | <= 10% | 0.47 | | |
 | func_corners: wrong states in a rotation | func | 0 | 0 | 0 | 0 |
-| supply_current: VDDA, outputs included | func | <= 85 uA | 53.3 | (39.1) | (74.8) |
-| overlap_min / overlap_max: make-before-break | func | 4 to 20 ns | 7.77 / 8.10 | 9.90 / 10.39 | 8.84 / 9.14 |
-| vc_swing: VC peak-to-peak | func | <= 1 mV | 0.66 | 0.45 | 0.66 |
-| vg_swing: unit gate peak-to-peak | func | <= 0.1 mV | 0.82 (unmet) | 0.79 (unmet) | 1.04 (unmet) |
-| state_match: within-state deviation | mc | <= 2% | 0.52 | | |
-| rotation_match: rotation-average deviation | mc | <= 0.2% | 0.051 | | |
-| overlap_min_mc: smallest overlap of any sample | mc | >= 4 ns | 7.71 | | |
-| line: 2.4 V against 3.6 V | line | <= 2% | 0.57 | 0.83 | 0.35 |
-| pd_current: VDDA in power-down | pd | <= 100 nA | 0.27 | 0.22 | 27.2 |
-| ref_startup: lowest output 50 us after PD release, 1 us and 100 us ramps, VDDL late, brown-out, collapse | start | >= 2 uA | 5.024 | 3.796 | 7.282 |
+| supply_current: VDDA, outputs included | func | <= 85 uA | 66.9 | (48.0) | (95.0) |
+| overlap_min / overlap_max: make-before-break | func | 4 to 20 ns | 7.63 / 7.71 | 9.74 / 9.81 | 8.83 / 8.91 |
+| handover_charge: gross charge of a handover into an output | func | <= 0.3 fC | 1.32 (unmet) | 1.03 (unmet) | 1.74 (unmet) |
+| vc_swing: VC peak-to-peak | func | <= 1 mV | 0.48 | 0.21 | 0.47 |
+| vg_swing: unit gate peak-to-peak | func | <= 0.1 mV | 0.55 (unmet) | 0.57 (unmet) | 0.58 (unmet) |
+| state_match: within-state deviation | mc | <= 2% | 0.61 | | |
+| rotation_match: rotation-average deviation | mc | <= 0.2% | 0.058 | | |
+| overlap_min_mc: smallest overlap of any sample | mc | >= 4 ns | 7.55 | | |
+| line: 2.4 V against 3.6 V | line | <= 2% | 0.56 | 0.82 | 0.34 |
+| pd_current: VDDA in power-down | pd | <= 100 nA | PDTT | PDSLOW | PDFAST |
+| ref_startup: lowest output 50 us after PD release, 1 us and 100 us ramps, VDDL late, brown-out, collapse | start | >= 2 uA | STTT | STSLOW | STFAST |
 | ref_stability: reference loop gain | refloop | <= 0.9 | 0.586 | 0.592 | 0.587 |
-| aging_drift: 30 mV on the most stressed instance | aging | <= 0.3% | 0.082 | 0.162 | 0.052 |
-| aging_drift_analog: 30 mV on the most stressed current-carrying device | aging | <= 0.3% | 0.174 | 0.263 | 0.096 |
-| standby_shift: worst of EN = 1110, 1010, 0101 | standby | <= 0.5% | 0.30 | 0.29 | 0.34 |
+| aging_drift: 30 mV on the most stressed instance | aging | <= 0.3% | 0.065 | 0.097 | 0.059 |
+| aging_drift_analog: 30 mV on the most stressed current-carrying device | aging | <= 0.3% | 0.133 | 0.155 | 0.106 |
+| standby_shift: worst of EN = 1110, 1100, 1000, 1010 (one pattern of each class) | standby | <= 0.5% | 0.094 | 0.134 | 0.098 |
 | gradient_match: threshold gradient over the drawn positions | gradient | <= 0.05% | 0.0026 | 0.0033 | 0.0021 |
-| model_agreement: model against transistors, rotation average | model | <= 3% | 0.022 | 0.054 | 0.024 |
+| model_agreement: model against transistors, rotation average | model | <= 3% | 0.013 | 0.035 | 0.010 |
 | seq_bench: sequencer mismatches against its reference | seq | 0 | 0 | | |
 | seq_reset: unknown outputs after reset | seq_reset | 0 | 0 | | |
 | flow_clean: routing, DRC and antenna violations | flow | 0 | 0 | | |
 | flow_setup / flow_hold: worst slack at slow and fast, 5% derate | flow | >= 0 ns | 4.677 / 0.264 | | |
-| settle (stretch): within 1% after PD release | start | <= 20 us | 4.73 | 3.83 | 4.13 |
-| ripple (stretch): peak-to-peak into a diode load | func | <= 0.5% | 39.3 (unmet) | (28.5) | (25.6) |
+| settle (stretch): within 1% after PD release | start | <= 20 us | SETTT | SETSLOW | SETFAST |
+| ripple (stretch): peak-to-peak into a diode load | func | <= 0.5% | 28.3 (unmet) | (21.7) | (20.3) |
 
 The drawn array's own configuration (signoff/am_array.toml, same CI run): DRC clean, LVS
 matched, array_match 0.58% (limit 2%, 3 sigma over 30 samples), LU.b and wide-metal spacing 0
 violations, coupling from switching nets 0.225 fF into VG (limit 0.3 fF) and 0.595 fF into S0,
 the worst summing node (limit 0.75 fF). All four planted faults are caught: crossed select lines
-(func_corners, 2 wrong states), a master diode 5 um long instead of 7 um (func_typical, 29.1%; a
-model bench run at tt on a patched copy showed its GAIN parameter fall from 1.00 to 0.705), two
-tiles of different groups swapped in the layout (gradient_match, 0.64 to 0.87%) and a
-pre-charge that falls half a clock late in am_seq (seq_bench, 5276 mismatches).
+(func_corners), a master diode 5 um long instead of 7 um (func_typical; a model bench run at tt
+on a patched copy showed its GAIN parameter fall from 1.00 to 0.705), two tiles of different
+groups swapped in the layout (gradient_match) and a pre-charge that falls half a clock late in
+am_seq (seq_bench). The fault meant for handover_charge, one compensating line's drive weakened
+in one shifter, is not planted while that row fails without it (signoff/pending).
 
 Figures in parentheses are printed at corners where the row does not apply. The start bench
 holds the rotation (HOLD high), so its settle figure is the time from PD release until every
 output's current stays within 1% of its value 50 us after release. The aging bench also prints
 the frozen case, the same stress and shift with the rotation held (HOLD), as the known answer
-that the stress reaches the units: 1.49% (tt), 2.96% (slow) and 1.03% (fast) on the first
+that the stress reaches the units: 1.49% (tt), 2.95% (slow) and 1.03% (fast) on the first
 scale, and 3.28%, 5.09% and 1.92% on the second. On the first scale the most stressed instance
-is a shifter's output device; on the second it is the triode device of the cascode bias in
-am_master. The VDDL current in power-down is 3.0 nA (tt) to 115 nA (fast), reported only.
+is a shifter's output device (the pull-down of a compensating line); on the second it is the
+triode device of the cascode bias in am_master. The VDDL current in power-down is IDDLTT nA (tt)
+to IDDLFAST nA (fast), reported only.
 
-state_match and rotation_match are over the CI's 30 fixed seeds. One run of 100 samples on commit
-06a0e71 (doc/mismatch.md) gives 0.535% and 0.0487%. A mismatch run with the overlap stretched to
-20 ns (commit 8787e86) puts about 0.010 of the 0.050% rotation figure on the overlap tie
-(doc/mismatch.md).
+The select drive sets the handover charge. Both lines of a select pair swing from VSS to VSH,
+which am_selrail sets where a drain switch whose source sits at the summing-node level carries
+0.16 nA per square, and both move from one timing node: each line is pulled down to VSS, pulled
+up by an NMOS follower from VDDA whose gate rail GH stands one V_GS above VSH, and finished and
+held by a keeper to VSH whose gate rises late. In the lsel bench, with the drawn lines' loads,
+the two lines cross within 8 ps at a switch-on and 20 ps at a switch-off at tt (0.08 and
+0.17 ns at slow). The gross charge of a handover into an output fell from 2.64 / 2.25 / 2.53 fC
+with the full-swing drivers to the figures above, and the ripple from 39.3% to 28.3% at tt, but
+the 0.3 fC row is not met: scratch runs with ideal drivers of equal edges on an ideal rail still
+give 1.04 fC at tt and leave a net 0.1 to 0.3 fC at each handover, so what is left lies in the
+array as drawn (doc/failures.md, "Handover charge row: three attempts"). VSH sits where an off
+switch's leakage is negligible: an off switch's source side stays on one summing node, so its
+leakage does not average over the rotation, and ten times the density (1.6 nA per square) had
+raised rotation_match to 0.13% and aging_drift_analog at slow to 0.25%. The select rail and its
+drivers add about 11 uA to the supply at tt and am_dumphold 2.5 uA (53.3 uA before).
 
-The handover charge is cancelled at its source: each drain switch carries two 0.48u devices on
-its complementary line, one on each side, and the charge that a handover moves into an output
-fell from -11.4 fC to -0.02 fC (func at tt, schematic). The ripple stretch row is still far from
-met. What is left are spikes of a few picoseconds at each edge from the 100 to 200 ps by which
-the two lines of a pair miss each other, which the summing node's capacitance C_S (0.23 pF)
-does not absorb. More C_S lowers the ripple (15.5% at tt with 1.75 pF) but trades the aged
-cascodes' offset at every overlap (aging_drift_analog 0.36% with 1.75 pF, 0.305% at slow with
-0.47 pF, 0.263% with 0.23 pF); the handover charge that C_S no longer takes reaches VC, whose
-capacitance C_VC is 3.5 pF. The dump node SD is held at the summing nodes' level by
-am_dumphold, a flipped voltage follower whose sensing device is a replica of an output cascode at
-its current density, whatever current the parked and pre-charging groups bring into SD (0, 5 or
-10 uA). At each edge the park and unpark tie SD, and the handovers tie the enabled summing nodes,
-into one node for the overlap; with SD at another level (the dummy cascode before) the charge
-that SD took was shared by the enabled outputs, so the standby shift grew as fewer outputs were
-enabled: 0.28% with one asleep, 0.65% with three (doc/failures.md).
+The dump node SD is held at the summing nodes' level by am_dumphold, a flipped voltage follower
+whose sensing device is a replica of an output cascode at its current density, whatever current
+the parked and pre-charging groups bring into SD (0, 5 or 10 uA). At each edge the park and
+unpark tie SD, and the handovers tie the enabled summing nodes, into one node for the overlap;
+with SD at another level (the dummy cascode before) the charge that SD took was shared by the
+enabled outputs, so the standby shift grew as fewer outputs were enabled: 0.28% with one asleep,
+0.65% with three (doc/failures.md).
+
+state_match and rotation_match are over the CI's 30 fixed seeds; the 100-sample runs in
+doc/mismatch.md are of the full-swing drivers and have not been repeated.
 
 ## Layout of the unit array
 
@@ -218,8 +234,9 @@ settling; HOLD; the output cascodes' finite output resistance into the diode loa
 bench (tools/am_model.py, command bench `model`) simulates at each corner, through the corner's
 header and netlists, the reference and the master, array and cascode path in their static
 states, writes the parameters, runs the model in Icarus over func's rotation and runs func's
-transient itself, and prints model.err_pct with both currents per output. The model reads
-slightly high (0.02 to 0.05%) because it leaves out the handover charge and the overlap.
+transient itself, and prints model.err_pct with both currents per output. The model and the
+transistors differ by 0.01 to 0.04%; the model leaves out the handover charge, the overlap and
+the off switches' leakage.
 
 Records on the model, too long for CI (commands and results on the tt parameters of a
 `make model-check` run):
@@ -268,19 +285,19 @@ sources with 0.2 ns edges, and drives the shifters through DAC bridges with 0.1 
 2 kohm series resistors, like a stdcell output. The outputs drive sg13_hv NMOS diode loads
 (W/L = 2/1). tools/am_measure.py reads the waveforms that the decks write and prints the
 figures; it has its own tests in tests/. The solver runs gear integration with KLU at reltol
-5e-4 (standby 3e-4, path 1e-4 and the start case vddl_late 1e-4, each said in its deck or
+1e-3 (standby 3e-4, path 1e-4 and the start case vddl_late 1e-4, each said in its deck or
 case).
 
 | bench | what it runs | simulated per run | CPU at tt, one run | runs in CI |
 |---|---|---|---|---|
-| func | whole circuit, settle, one rotation | 8.6 us | 80 s | 3 corners, 3 more for the crossed-select fault, 1 for the master fault |
-| mc | func with mismatch | 8.6 us | 77 s | 30 samples at tt |
-| standby | one rotation all enabled, then one each with EN = 1110, 1100, 1000 and 1010 (one pattern of each class) | 28.6 us | 435 s | 3 |
-| line | one rotation at 2.4 V, one at 3.6 V | 14.6 us | 124 s | 3 |
-| pd | run, power-down, currents 30 to 35 us | 35 us | 98 s | 3 |
-| start | PD release, 1 us and 100 us VDDA ramps, VDDL late, a brown-out to 0.5 V and a forced collapse of the reference, rotation held | 463 us in six runs | about 560 s | 3 |
-| aging | stress rotating and frozen with EN0 low, references, four aged runs | 50.8 us in eight runs | 570 s | 3 |
-| model | block runs, the model in Icarus, func's transient | 8.6 us and operating points | 103 s | 3 |
+| func | whole circuit, settle, one rotation | 8.6 us | 85 s | 3 corners, 3 more for the crossed-select fault, 1 for the master fault |
+| mc | func with mismatch | 8.6 us | (77 s) | 30 samples at tt |
+| standby | one rotation all enabled, then one each with EN = 1110, 1100, 1000 and 1010 (one pattern of each class) | 28.6 us | (435 s) | 3 |
+| line | one rotation at 2.4 V, one at 3.6 V | 14.6 us | (124 s) | 3 |
+| pd | run, power-down, currents 30 to 35 us | 35 us | (98 s) | 3 |
+| start | PD release, 1 us and 100 us VDDA ramps, VDDL late, a brown-out to 0.5 V and a forced collapse of the reference, rotation held | 463 us in six runs | (about 560 s) | 3 |
+| aging | stress rotating and frozen with EN0 low, references, four aged runs | 50.8 us in eight runs | (570 s) | 3 |
+| model | block runs, the model in Icarus, func's transient | 8.6 us and operating points | (103 s) | 3 |
 | refloop | am_ref_core, loop broken at the mirror gate, .ac | | under 2 s | 3 |
 | gradient | the extracted array alone in its four static states, threshold gradient over the drawn positions | operating points | a few s | 3, 3 more for the layout fault |
 | seq, seq_reset | the sequencer's bench and reset test in Icarus | 20 ms, 14.5 us | 3 s, 1 s | once, once more for the logic fault |
@@ -288,9 +305,11 @@ case).
 | array (signoff/am_array.toml) | the extracted array alone in its four static states with the master and cascodes | operating points | | 30 samples at tt |
 | kit_rules, coupling (signoff/am_array.toml) | the project's measure of LU.b and wide-metal spacing on the GDS; extracted coupling into VG and the summing nodes | | | once |
 
-The CPU column is from single runs at tt with one ngspice thread on a quiet machine, except
-standby's, timed beside other runs; start and pd were timed at an earlier 20 ns print step
-(doc/failures.md, CI time). ref, pdclamp, lsel, lpark, dumphold, path and sweep are benches that
+The CPU column is from single runs at tt with one ngspice thread. func's is of this design at
+reltol 1e-3, timed beside one other run; the figures in parentheses are of the full-swing select
+drivers at reltol 5e-4 (standby's of the four pattern classes, timed beside other runs; start
+and pd at an earlier 20 ns print step) and were not timed again: func at tt took 83 s with those
+drivers and 117 s with the select rail at 5e-4, side by side (doc/failures.md). ref, pdclamp, lsel, lpark, dumphold, path and sweep are benches that
 no row uses, for work on one block: `signoff sim
 signoff/ankle_mirror.toml lsel --corner slow` runs one of them.
 
@@ -298,8 +317,10 @@ signoff/ankle_mirror.toml lsel --corner slow` runs one of them.
 
 The unit array is drawn and extracted; every other block is schematic, and the sequencer is
 routed by the stock flow. What is not met is listed, with its reason, in signoff/pending: the
-unit gate's swing, the ripple stretch row and standby over 100 mismatch samples (run over the
-CI's 30 seeds only). The datasheet is doc/datasheet.md. The design review and its cases are in
-doc/design_review.rst, their state in doc/review.md, the crossings in doc/crossings.md, the
+gross handover charge (and the fault that would guard it), the unit gate's swing, the ripple
+stretch row, and standby over 100 mismatch samples (not run). The select drivers, the select
+rail and the clamps are drawn next, with the macro's floor plan (the array's control lines are
+about 400 um long today). The datasheet is doc/datasheet.md. The design review and its cases are
+in doc/design_review.rst, their state in doc/review.md, the crossings in doc/crossings.md, the
 longer mismatch runs in doc/mismatch.md, and each design failure met on the way in
 doc/failures.md.

@@ -26,19 +26,23 @@ SystemVerilog) that you place in the 1.2 V logic domain beside it.
    am_array     16 PMOS units (drawn): gate to VG, VGP or VDDA (park);
      │          drain to one summing node S0..S3, or to the dump node SD
    am_filtcas   C_S on each summing node; output cascodes (gate VC) S_j -> OUT_j
+   am_dumphold  holds SD at the summing nodes' level
      │
    OUT0 .. OUT3 -> loads
 
  CLK, RST_N, PD, HOLD, EN[3:0] -> am_seq (VDDL) -> SEL[15:0], PARK[3:0], PRE[3:0]
-   -> 20 am_lsel shifters (drain switches, make-before-break) and 4 am_lpark (gate switches,
-      break-before-make), VDDL to VDDA
+   -> 20 am_lsel shifters (drain switches, make-before-break, lines from VSS to VSH) and
+      4 am_lpark (gate switches, break-before-make), VDDL to VDDA
+ am_selrail: VSH, the drain-switch lines' off level, from a drain-switch replica
  PD -> am_pdclamp: power-down translator (a missing VDDL reads as power-down), bias clamps
 ```
 
 In state k, unit i feeds output (i + k) mod 4. The four units of group g = i mod 4 share their
 controls. A handover at a clock edge is make-before-break: the incoming drain switch turns on
 about 8 ns before the outgoing one turns off, and each drain switch carries two half-width
-compensating devices on its complementary line to return its channel charge. A group whose
+compensating devices on its complementary line to return its channel charge. The two lines of
+a pair move together and swing only up to VSH, just above the gate level where a switch's
+channel forms. A group whose
 output is disabled hands its drains to the dump node SD and parks its gates. Half a clock
 before it unparks, its gates settle on the replica line VGP, and at the next rising edge they
 join VG and the output.
@@ -102,15 +106,15 @@ current is lost. Figure 2 shows the outputs after a power-down release.
 
 **Clock.** Every rising CLK edge moves each group to the next output; the falling edge plans
 the next state and starts the pre-charge of the groups that will unpark. Each handover shows as
-a short spike on the output current (Figure 3). If your load cannot take these spikes, filter
-it locally or use HOLD during the sensitive interval.
+a short spike on the output current (Figure 3), about 1 to 2 fC in and out over some 20 ns. If
+your load cannot take these spikes, filter it locally or use HOLD during the sensitive interval.
 
 **Enables.** EN[j] low parks the four units assigned to output j in every state, so output j
 sources no current while the others keep theirs. EN changes are synchronised, so you can
 change them at any time. Changing the enable pattern moves the other outputs' rotation
-averages: by up to 0.29% with one output disabled (EN = 1110) and by up to 0.34% with two
-disabled in alternate positions (EN = 0101 or 1010) over the three corners, against the 0.5% of
-row standby_shift (CI run of commit 6388d04, nominal devices).
+averages by at most 0.134% over the four pattern classes (one output disabled, two adjacent,
+two alternate, three disabled) and the three corners, against the 0.5% of row standby_shift
+(CI run named under Results, nominal devices).
 
 **HOLD.** HOLD high stops the rotation in its present state. The block then behaves as a
 plain cascoded mirror: the outputs are matched only as well as the units within one state
@@ -129,7 +133,7 @@ outputs stop sourcing current until the rotation restarts.
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run` on a clean clone of commit 6388d04,
+Every figure below comes from the CI run of `signoff run` on a clean clone of commit CIREF,
 except where a row names another run. The view says what was simulated: extracted (the unit
 array drawn and extracted, capacitance only, every other block from its schematic with
 estimated wire loads), schematic (blocks alone from their schematics), model (the real-number
@@ -140,81 +144,79 @@ Rows marked unmet are listed with their reasons in signoff/pending.
 
 | row | bench | limit | view | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| out_min: lowest output, rotation average (uA) | func | >= 2 | extracted | 5.023 | 3.794 | 7.281 |
-| out_max: highest output, rotation average (uA) | func | <= 12 | extracted | 5.024 | 3.795 | 7.282 |
-| output current, every output (uA) | model | | model | 5.024 | 3.796 | 7.283 |
-| func_typical: deviation from 5 uA (%) | func | <= 10 | extracted | 0.48 | | |
+| out_min: lowest output, rotation average (uA) | func | >= 2 | extracted | {out_min_tt} | {out_min_slow} | {out_min_fast} |
+| out_max: highest output, rotation average (uA) | func | <= 12 | extracted | {out_max_tt} | {out_max_slow} | {out_max_fast} |
+| output current, output 0 (uA) | model | | model | {model0_tt} | {model0_slow} | {model0_fast} |
+| func_typical: deviation from 5 uA (%) | func | <= 10 | extracted | {func_typical_tt} | | |
 | func_corners: wrong states in a rotation | func | 0 | extracted | 0 | 0 | 0 |
-| supply_current: VDDA, outputs included (uA) | func | <= 85 | extracted | 53.3 | | |
-| state_match: within-state deviation (%) | mc | <= 2 | extracted | 0.52 | | |
-| rotation_match: rotation-average deviation (%) | mc | <= 0.2 | extracted | 0.051 | | |
-| line: 2.4 V against 3.6 V (%) | line | <= 2 | extracted | 0.57 | 0.83 | 0.35 |
-| pd_current: VDDA in power-down (nA) | pd | <= 100 | extracted | 0.27 | 0.22 | 27.2 |
-| ref_startup: lowest output 50 us after release or ramp (uA) | start | >= 2 | extracted | 5.024 | 3.796 | 7.282 |
-| ref_stability: reference loop gain (V/V) | refloop | <= 0.9 | schematic | 0.586 | 0.592 | 0.587 |
-| aging_drift: 30 mV on the most stressed instance (%) | aging | <= 0.3 | extracted | 0.082 | 0.162 | 0.052 |
-| model_agreement: model against transistors (%) | model | <= 3 | model, extracted | 0.022 | 0.054 | 0.024 |
+| supply_current: VDDA, outputs included (uA) | func | <= 85 | extracted | {supply_tt} | | |
+| state_match: within-state deviation (%) | mc | <= 2 | extracted | {state_match} | | |
+| rotation_match: rotation-average deviation (%) | mc | <= 0.2 | extracted | {rotation_match} | | |
+| line: 2.4 V against 3.6 V (%) | line | <= 2 | extracted | {line_tt} | {line_slow} | {line_fast} |
+| pd_current: VDDA in power-down (nA) | pd | <= 100 | extracted | {pd_tt} | {pd_slow} | {pd_fast} |
+| ref_startup: lowest output 50 us after release or ramp (uA) | start | >= 2 | extracted | {start_tt} | {start_slow} | {start_fast} |
+| ref_stability: reference loop gain (V/V) | refloop | <= 0.9 | schematic | {refloop_tt} | {refloop_slow} | {refloop_fast} |
+| aging_drift: 30 mV on the most stressed instance (%) | aging | <= 0.3 | extracted | {aging_tt} | {aging_slow} | {aging_fast} |
+| model_agreement: model against transistors (%) | model | <= 3 | model, extracted | {model_tt} | {model_slow} | {model_fast} |
 | seq_bench: mismatches against the reference | seq | 0 | RTL | 0 | | |
 | seq_reset: unknown outputs after reset | seq_reset | 0 | RTL | 0 | | |
 | flow_clean: routing, DRC, antenna violations | flow | 0 | routed | 0 | | |
-| flow_setup: worst setup slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | 4.677 | | |
-| flow_hold: worst hold slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | 0.264 | | |
-| settle (stretch): within 1% after PD release (us) | start | <= 20 | extracted | 4.73 | 3.83 | 4.13 |
-| ripple (stretch): peak-to-peak into a diode load (%) | func | <= 0.5 | extracted | 39.3 (unmet) | | |
-| standby_shift: worst of EN = 1110, 1010, 0101 (%) | standby | <= 0.5 | extracted | 0.30 | 0.29 | 0.34 |
-| aging_drift_analog: 30 mV on the most stressed current-carrying device (%) | aging | <= 0.3 | extracted | 0.174 | 0.263 | 0.096 |
-| overlap_min: smallest make-before-break overlap (ns) | func | >= 4 | extracted | 7.77 | 9.90 | 8.84 |
-| overlap_max: largest overlap (ns) | func | <= 20 | extracted | 8.10 | 10.39 | 9.14 |
-| overlap_min_mc: smallest overlap of any sample (ns) | mc | >= 4 | extracted | 7.71 | | |
-| gradient_match: threshold gradient over the drawn positions (%) | gradient | <= 0.05 | extracted | 0.0026 | 0.0033 | 0.0021 |
-| vc_swing: VC peak-to-peak (mV) | func | <= 1 | extracted | 0.66 | 0.45 | 0.66 |
-| vg_swing: unit gate peak-to-peak (mV) | func | <= 0.1 | extracted | 0.82 (unmet) | 0.79 (unmet) | 1.04 (unmet) |
-| array_match: the array alone (%) | array | <= 2 | extracted | 0.58 | | |
+| flow_setup: worst setup slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | {setup} | | |
+| flow_hold: worst hold slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | {hold} | | |
+| settle (stretch): within 1% after PD release (us) | start | <= 20 | extracted | {settle_tt} | {settle_slow} | {settle_fast} |
+| ripple (stretch): peak-to-peak into a diode load (%) | func | <= 0.5 | extracted | {ripple_tt} (unmet) | | |
+| standby_shift: worst of EN = 1110, 1100, 1000, 1010 (%) | standby | <= 0.5 | extracted | {standby_tt} | {standby_slow} | {standby_fast} |
+| aging_drift_analog: 30 mV on the most stressed current-carrying device (%) | aging | <= 0.3 | extracted | {aginga_tt} | {aginga_slow} | {aginga_fast} |
+| overlap_min: smallest make-before-break overlap (ns) | func | >= 4 | extracted | {ovmin_tt} | {ovmin_slow} | {ovmin_fast} |
+| overlap_max: largest overlap (ns) | func | <= 20 | extracted | {ovmax_tt} | {ovmax_slow} | {ovmax_fast} |
+| overlap_min_mc: smallest overlap of any sample (ns) | mc | >= 4 | extracted | {ovmc} | | |
+| gradient_match: threshold gradient over the drawn positions (%) | gradient | <= 0.05 | extracted | {grad_tt} | {grad_slow} | {grad_fast} |
+| handover_charge: gross charge of a handover into an output (fC) | func | <= 0.3 | extracted | {q_tt} (unmet) | {q_slow} (unmet) | {q_fast} (unmet) |
+| vc_swing: VC peak-to-peak (mV) | func | <= 1 | extracted | {vc_tt} | {vc_slow} | {vc_fast} |
+| vg_swing: unit gate peak-to-peak (mV) | func | <= 0.1 | extracted | {vg_tt} (unmet) | {vg_slow} (unmet) | {vg_fast} (unmet) |
+| array_match: the array alone (%) | array | <= 2 | extracted | {array_match} | | |
 | lu_b: N+ area over 20 um from a substrate tie | kit_rules | 0 | layout | 0 | | |
 | wide_metal_space: wide-metal spacing violations | kit_rules | 0 | layout | 0 | | |
-| coupling_vg: switching nets into VG (fF) | coupling | <= 0.3 | extracted | 0.225 | | |
-| coupling_summing: switching nets into a summing node (fF) | coupling | <= 0.75 | extracted | 0.595 | | |
+| coupling_vg: switching nets into VG (fF) | coupling | <= 0.3 | extracted | {cvg} | | |
+| coupling_summing: switching nets into a summing node (fF) | coupling | <= 0.75 | extracted | {csum} | | |
 
 The last five rows belong to the drawn array's own configuration (signoff/am_array.toml). The
 kit_rules and coupling figures have one value for all corners.
 
-Beyond the corners (doc/crossings.md, `make crossings`, extracted array, commit 06a0e71): every
-figure of func holds at the four crossings as at the corners (outputs 3.64 to 7.61 uA, overlaps
-6.0 to 14.3 ns, VC 0.39 to 0.87 mV, no wrong state); the unit gate moves 0.60 to 0.90 mV. Over
-100 mismatch samples at tt (doc/mismatch.md, commit 06a0e71): state_match 0.535%,
-rotation_match 0.0487%, smallest overlap 7.71 ns, and each output's rotation average spreads
-4.2% (one sigma) from sample to sample: the reference's own mismatch, which the rotation does
-not average.
-Standby's worst pattern over the CI's 30 mismatch seeds at tt (commit 6388d04) gave 0.28 to
-0.48% (mean plus three sigma 0.51%); 100 samples were not run.
+Beyond the corners (doc/crossings.md, `make crossings`, extracted array): every output stays
+within 2 to 12 uA and every overlap within 4 to 20 ns at the five crossings, the longest at ss,
+125 C, 2.4 V; VC stays within 1 mV; the gross handover charge reads {q_cross} fC, most at the hot
+crossings. The 100-sample mismatch runs of doc/mismatch.md are of the full-swing select drivers
+and have not been repeated.
 
 Reported only, without a limit:
 
 | figure | bench | view | tt | slow | fast |
 |---|---|---|---|---|---|
-| VDDL current in power-down (nA) | pd | extracted | 3.0 | 0.43 | 115 |
-| VDDA current, outputs included (uA) | func | extracted | 53.3 | 39.1 | 74.8 |
-| aging drift with the rotation frozen, both scales (%) | aging | extracted | 1.49 / 3.28 | 2.96 / 5.09 | 1.03 / 1.92 |
+| VDDL current in power-down (nA) | pd | extracted | {iddl_tt} | {iddl_slow} | {iddl_fast} |
+| VDDA current, outputs included (uA) | func | extracted | {supply_tt} | {supply_slow} | {supply_fast} |
+| select rail VSH (V) | lsel | schematic | {vsh_tt} | {vsh_slow} | {vsh_fast} |
+| aging drift with the rotation frozen, both scales (%) | aging | extracted | {frozen_tt} | {frozen_slow} | {frozen_fast} |
 | unit array area, drawn (497.0 x 186.1 um) | layout | layout | 92,500 um2 | | |
 | sequencer, routed: cells besides fill / flops / cell area | flow | routed | 194 / 44 / 3,567 um2 | | |
 
 The area covers the drawn unit array and the routed sequencer only. The reference, master,
-filter and cascodes, the shifters and the clamps are not drawn yet, so the block's total area
-is not known.
+filter and cascodes, the select rail (about 50 pF of MOS capacitance on VSH), the shifters and
+the clamps are not drawn yet, so the block's total area is not known.
 
 ## Curves
 
 The PNGs below are generated by `make plots` (doc/plots.py) from the benches' own outputs; each
 title names its bench, view and run. The committed pictures were made with
 
-    make sweep
-    python3 doc/plots.py CI_RUN --sweep build/sim/sweep --mc MC_RUN \
-        --label "handover=CI run of commit 6388d04" --label "start=CI run of commit 6388d04" \
-        --label "aging=CI run of commit 6388d04" --label "mc=make mc SAMPLES=100, commit 06a0e71" \
-        --label "sweep=make sweep, commit b26bd64"
+    python3 doc/plots.py CI_RUN --only handover start aging mc \
+        --label "handover=CI run of commit CIREF" --label "start=CI run of commit CIREF" \
+        --label "aging=CI run of commit CIREF" --label "mc=CI run of commit CIREF, 30 samples"
 
 where CI_RUN is the run folder of the CI run named above (build/signoff/ankle_mirror of its
-clone) and MC_RUN that of the 100-sample mismatch run (`make mc SAMPLES=100`, doc/mismatch.md).
+clone). Figure 1 is older: `make sweep` and `doc/plots.py --only sweep` on commit b26bd64, with
+the full-swing select drivers, whose off switches leaked less than a DC sweep can show; it was
+not drawn again.
 After `make check` and `make sweep`, a plain `make plots` draws every curve from the CI run
 folder build/signoff/ankle_mirror. Every curve below comes from the extracted view (the unit
 array extracted, the rest schematic).
@@ -241,24 +243,26 @@ passed the sequencer's flip-flops. After release, each output first carries the 
 its summing node gathered in power-down (the node floats up to about VDDA - 0.13 V): VC comes
 up, undershoots for about 0.4 us, and the output cascodes discharge the node into the load, a
 pulse of up to 2.4 uA from 0.3 to 0.8 us after release (0.9 pC) while every group is still
-parked. The groups join at the third rising clock edge after release with an overshoot to
-6.0 uA, and every output stays within 1% from 4.73 us after release.
+parked. The groups join at the third rising clock edge after release with an overshoot, and
+every output stays within 1% from {settle_tt} us after release.
 
 ### Handover into the diode load
 
 ![a handover into OUT0](am_handover.png)
 
-Figure 3. OUT0 around one clock edge of the func bench at tt, with the select lines of the
-group that joins OUT0 and the group that leaves it (a drain switch conducts while its line is
-low). The spikes at the two switch edges set the ripple row.
+Figure 3. OUT0 around one clock edge of the func bench at tt, with the select pair (SELB and its
+complement SELT) of the group that joins OUT0 and of the group that leaves it (a drain switch
+conducts while its SELB is low). Both lines of a pair swing from 0 V to the select rail VSH and
+cross together; the spikes at the two switch edges are the handover charge and set the ripple
+row.
 
 ### Matching over mismatch samples
 
 ![within-state and rotation mismatch](am_mc.png)
 
 Figure 4. The within-state deviation (state_dev_pct) and the rotation-average deviation
-(rot_dev_pct) of every sample of a 100-sample mismatch run of the mc bench at tt, with the
-mean plus three sigma and the specification's limits.
+(rot_dev_pct) of every sample of the CI's 30-sample mismatch run of the mc bench at tt, with
+the mean plus three sigma and the specification's limits.
 
 ### Aging drift, rotating against frozen
 
@@ -267,7 +271,7 @@ mean plus three sigma and the specification's limits.
 Figure 5. The aging bench's drift at the three corners of the CI run, on both of its scales:
 30 mV on the most stressed instance of all (row aging_drift) and on the most stressed
 current-carrying device (row aging_drift_analog). The frozen case is the same stress with HOLD
-high and shows what the rotation saves: 18 to 20 times less drift.
+high and shows what the rotation saves.
 
 ### Layout of the unit array
 

@@ -486,3 +486,13 @@ density (XMR 1.6u, VSH about 0.1 V lower) gave rotation_match 0.52% and state_ma
 tenth of it (XMR 160u) 0.058% and 0.61%; the samples kept their order from one to the next.
 Fix: XMR 160u/0.5u, 0.16 nA per square. The gross handover charge at tt rose from 1.22 to
 1.32 fC with it (func, scratch configuration) and the output from 5.0208 to 5.0231 uA.
+
+## Select rail: power-down current at fast
+With the select rail the pd bench read 80.0 nA at fast (CI run of commit 5f4d6c7, limit 100 nA,
+27.2 nA with the full-swing drivers). Device currents in power-down at fast, from a copy of
+that pd deck with the rail's devices saved: XMGD carried 22 nA, since GH was clamped to VDDA
+and VSH sat 0.8 V below it; XMR's drain leaked about 3 nA into ND, which XMN2 and XMP1 mirrored
+five times (18 nA); and the buffer's NMOS XMVN sourced 57 nA into VSH, of which 5.4 nA left the
+rail for the shifters. Fixes: GH sits on VSH in power-down (76.8 nA) and ND is clamped to VSS
+(63.3 nA, `signoff sim ... pd --corner fast`). Where the rest of XMVN's current goes (the
+junctions on VSH of the rail's wide devices, most likely) was not separated.

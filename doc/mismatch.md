@@ -2,7 +2,11 @@
 
 CI runs the mismatch bench (mc: func with the kit's mismatch cards) over 30 fixed samples at tt.
 The runs below were made outside CI, all at tt with the unit array drawn and extracted
-(capacitance only) and every other block schematic.
+(capacitance only) and every other block schematic. Every run below is of the full-swing select
+drivers and the dummy cascode on SD; none has been repeated since the select rail and
+am_dumphold, whose 30-sample figures are the CI's (README). Three 30-sample runs of scratch
+configurations with only the select rail's replica density changed are in doc/failures.md
+("Select rail: the off switches' leakage spoiled the rotation average").
 
 ## 100 samples
 
