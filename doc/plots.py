@@ -261,9 +261,9 @@ def plot_handover(found, source, out):
     top.set_ylabel("OUT0 current (uA)")
     for axis, (name, selb, selt), what in ((middle, found["joining"], "joins"), (bottom, found["leaving"], "leaves")):
         group = int(name[4:]) // 4
-        axis.plot(time_ns, selb, color="tab:green", label=f"{name.upper()}")
+        axis.plot(time_ns, selb, color="tab:green", label=f"{name.upper()} (group {group} {what})")
         axis.plot(time_ns, selt, color="tab:red", label=f"SELT{name[4:]}")
-        axis.set_ylabel(f"group {group} {what} (V)")
+        axis.set_ylabel("V")
         axis.legend(loc="center right")
     bottom.set_xlabel(f"time from the clock edge at {found['edge'] * 1e6:.3f} us (ns)")
     fig.suptitle(f"A handover into the diode load at tt (a drain switch is on while its SELB is low)\n"

@@ -109,13 +109,13 @@ after `make rtl layout`.
 
 CI runs `.ci/run`, which installs what is missing, builds everything from source, runs
 `make check`, prints the pending list and its own wall time. Its last run, on a clean clone of
-commit 6a64249 (documents only changed since the run of 6388d04 that gives the results below;
-every figure the same), took 23.1 minutes and 143 CPU-minutes (user and system time of
-`.ci/run`); the earlier runs and the cuts that moved their time are in doc/failures.md (CI time).
+commit 9dfe977 with an empty HOME (the run that gives the results below), took 30.2 minutes on 8
+cores and 171 CPU-minutes (user and system time of `.ci/run`); the earlier runs and the cuts that
+moved their time are in doc/failures.md (CI time).
 
 ## Results
 
-Every figure below is from the CI run of `signoff run` on a clean clone of commit CIREF
+Every figure below is from the CI run of `signoff run` on a clean clone of commit 9dfe977
 (verdict SIGNOFF PASS for the drawn array's configuration and SIGNOFF OPEN for the block's, its
 open items, handover_charge and vg_swing, being in signoff/pending), with the unit array drawn
 and extracted (capacitance only) and every other block from its schematic with the estimated
@@ -137,12 +137,12 @@ every row with its view.
 | handover_charge: gross charge of a handover into an output | func | <= 0.3 fC | 1.32 (unmet) | 1.03 (unmet) | 1.74 (unmet) |
 | vc_swing: VC peak-to-peak | func | <= 1 mV | 0.48 | 0.21 | 0.47 |
 | vg_swing: unit gate peak-to-peak | func | <= 0.1 mV | 0.55 (unmet) | 0.57 (unmet) | 0.58 (unmet) |
-| state_match: within-state deviation | mc | <= 2% | 0.61 | | |
+| state_match: within-state deviation | mc | <= 2% | 0.55 | | |
 | rotation_match: rotation-average deviation | mc | <= 0.2% | 0.058 | | |
-| overlap_min_mc: smallest overlap of any sample | mc | >= 4 ns | 7.55 | | |
+| overlap_min_mc: smallest overlap of any sample | mc | >= 4 ns | 7.56 | | |
 | line: 2.4 V against 3.6 V | line | <= 2% | 0.56 | 0.82 | 0.34 |
-| pd_current: VDDA in power-down | pd | <= 100 nA | PDTT | PDSLOW | PDFAST |
-| ref_startup: lowest output 50 us after PD release, 1 us and 100 us ramps, VDDL late, brown-out, collapse | start | >= 2 uA | STTT | STSLOW | STFAST |
+| pd_current: VDDA in power-down | pd | <= 100 nA | 10.4 | 7.65 | 63.3 |
+| ref_startup: lowest output 50 us after PD release, 1 us and 100 us ramps, VDDL late, brown-out, collapse | start | >= 2 uA | 5.024 | 3.796 | 7.282 |
 | ref_stability: reference loop gain | refloop | <= 0.9 | 0.586 | 0.592 | 0.587 |
 | aging_drift: 30 mV on the most stressed instance | aging | <= 0.3% | 0.065 | 0.097 | 0.059 |
 | aging_drift_analog: 30 mV on the most stressed current-carrying device | aging | <= 0.3% | 0.133 | 0.155 | 0.106 |
@@ -153,7 +153,7 @@ every row with its view.
 | seq_reset: unknown outputs after reset | seq_reset | 0 | 0 | | |
 | flow_clean: routing, DRC and antenna violations | flow | 0 | 0 | | |
 | flow_setup / flow_hold: worst slack at slow and fast, 5% derate | flow | >= 0 ns | 4.677 / 0.264 | | |
-| settle (stretch): within 1% after PD release | start | <= 20 us | SETTT | SETSLOW | SETFAST |
+| settle (stretch): within 1% after PD release | start | <= 20 us | 4.83 | 4.13 | 4.13 |
 | ripple (stretch): peak-to-peak into a diode load | func | <= 0.5% | 28.3 (unmet) | (21.7) | (20.3) |
 
 The drawn array's own configuration (signoff/am_array.toml, same CI run): DRC clean, LVS
@@ -173,8 +173,8 @@ the frozen case, the same stress and shift with the rotation held (HOLD), as the
 that the stress reaches the units: 1.49% (tt), 2.95% (slow) and 1.03% (fast) on the first
 scale, and 3.28%, 5.09% and 1.92% on the second. On the first scale the most stressed instance
 is a shifter's output device (the pull-down of a compensating line); on the second it is the
-triode device of the cascode bias in am_master. The VDDL current in power-down is IDDLTT nA (tt)
-to IDDLFAST nA (fast), reported only.
+triode device of the cascode bias in am_master. The VDDL current in power-down is 3.04 nA (tt)
+to 115 nA (fast), reported only.
 
 The select drive sets the handover charge. Both lines of a select pair swing from VSS to VSH,
 which am_selrail sets where a drain switch whose source sits at the summing-node level carries

@@ -21,33 +21,34 @@ and capacitors, hot, low supply).
 
 ## The select rail (func, lsel, dumphold at five crossings)
 
-From `python3 tools/crossings.py func lsel dumphold -j 2` on commit ea9fcbc (the select rail,
-am_dumphold; unit array drawn and extracted, every other block schematic; the benches' reltol
-5e-4 for func and lsel, run just before it became 1e-3, which moves no func figure at the lock's
-corners beyond its third digit).
+From `python3 tools/crossings.py func lsel -j 4` on commit 9dfe977 (the select rail at 0.16 nA
+per square, am_dumphold; unit array drawn and extracted, every other block schematic; reltol
+1e-3), and the dumphold rows from `python3 tools/crossings.py func lsel dumphold -j 2` on commit
+ea9fcbc (am_dumphold is the same in both).
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ff_cold_wcs | x_ss_hot_bcs | x_ss_hot_lv |
 |---|---|---|---|---|---|
-| output, lowest (uA) | 3.806 | 7.262 | 3.641 | 7.608 | 5.571 |
+| output, lowest (uA) | 3.807 | 7.268 | 3.644 | 7.611 | 5.575 |
 | wrong states (errors) | 0 | 0 | 0 | 0 | 0 |
-| overlap, smallest / largest (ns) | 5.82 / 5.89 | 14.30 / 14.38 | 5.87 / 5.94 | 10.80 / 10.88 | 16.16 / 16.25 |
-| gross handover charge, worst (fC) | 1.25 | 3.13 | 1.20 | 2.35 | 2.91 |
-| VDDA current (uA) | 54.7 | 87.4 | 52.2 | 95.3 | 67.6 |
-| VC / unit gate peak-to-peak (mV) | 0.59 / 0.61 | 0.53 / 0.60 | 0.56 / 0.56 | 0.54 / 0.73 | 0.44 / 0.97 |
-| ripple peak-to-peak (%) | 50.5 | 17.2 | 63.1 | 19.9 | 16.3 |
-| lsel: select rail VSH (V) | 2.30 | 1.05 | 2.16 | 1.62 | 1.01 |
-| lsel: overlap (ns) | 5.83 | 14.36 | 5.88 | 10.85 | 16.21 |
-| lsel: pair midpoint skew, switch-on / switch-off (ns) | -0.02 / 0.04 | 0.28 / -0.59 | -0.01 / 0.03 | 0.14 / -0.33 | 0.33 / -0.64 |
+| overlap, smallest / largest (ns) | 5.81 / 5.89 | 14.15 / 14.24 | 5.87 / 5.93 | 10.73 / 10.82 | 15.99 / 16.09 |
+| gross handover charge, worst (fC) | 1.37 | 3.18 | 1.31 | 2.42 | 2.97 |
+| VDDA current (uA) | 54.9 | 87.5 | 52.4 | 95.2 | 67.7 |
+| VC / unit gate peak-to-peak (mV) | 0.91 / 0.61 | 0.43 / 0.56 | 0.85 / 0.57 | 0.39 / 0.62 | 0.36 / 0.92 |
+| ripple peak-to-peak (%) | 54.3 | 14.8 | 68.6 | 14.9 | 13.2 |
+| lsel: select rail VSH (V) | 2.34 | 1.16 | 2.20 | 1.73 | 1.12 |
+| lsel: overlap (ns) | 5.80 | 14.21 | 5.84 | 10.77 | 16.07 |
+| lsel: pair midpoint skew, switch-on / switch-off (ns) | -0.03 / 0.05 | 0.22 / -0.49 | -0.02 / 0.04 | 0.11 / -0.27 | 0.25 / -0.51 |
 | dumphold: SD against a summing node at 0 / 10 uA (mV) | -4.4 / -4.6 | -3.3 / -1.9 | -5.9 / -4.1 | -3.2 / -2.5 | -3.1 / -1.6 |
 
-Every output stays within 2 to 12 uA and every overlap within 4 to 20 ns, the longest 16.2 ns
-at x_ss_hot_lv; VC stays within 1 mV. The handover charge misses its 0.3 fC here as at the
-corners, most at the hot crossings, where the rising line of a pair crosses its midpoint 0.14
-to 0.33 ns after the falling one at a switch-on and 0.33 to 0.64 ns after it at a switch-off
-(lsel bench with the drawn lines' loads; at the lock's corners 0.02 to 0.10 ns and 0.03 to
-0.21 ns). Why the rising line lags most when hot was not separated by a run. The lsel bench's figure in PD (0.21 to 0.42 uA)
-is a held-high line's follower current while the bench keeps the rail running; the whole
-circuit's pd bench powers the rail down.
+Every output stays within 2 to 12 uA and every overlap within 4 to 20 ns, the longest 16.1 ns
+at x_ss_hot_lv. VC stays within the 1 mV of vc_swing, with little margin at the two cold
+crossings (0.91 and 0.85 mV). The handover charge misses its 0.3 fC here as at the corners, most
+at the hot crossings, where the rising line of a pair crosses its midpoint 0.11 to 0.25 ns after
+the falling one at a switch-on and 0.27 to 0.51 ns after it at a switch-off (lsel bench with the
+drawn lines' loads; at the lock's corners 0.01 to 0.08 ns and 0.02 to 0.17 ns). Why the rising
+line lags most when hot was not separated by a run. The lsel bench's figure in PD (0.20 to
+0.40 uA) is a held-high line's follower current while the bench keeps the rail running; the
+whole circuit's pd bench powers the rail down.
 
 The sections below are from the full-swing select drivers of commit 06a0e71 and earlier, at the
 first four crossings; their blocks, except am_lsel and the path bench's drivers, are unchanged.

@@ -124,16 +124,16 @@ stays high (Figure 5).
 
 **Power-down.** PD high reaches the macro directly and does not wait for a clock. Every unit
 gate and bias line is clamped to its rail and the VDDA current drops to the pd_current row.
-After PD is released, each output first delivers about 0.9 pC, the charge its summing node
-gathered in power-down, and the groups rejoin after the sequencer's synchroniser delay
-(Figure 2).
+After PD is released, each output first delivers the charge its summing node gathered in
+power-down (a pulse of up to 2.6 uA for about half a microsecond at tt), and the groups rejoin
+after the sequencer's synchroniser delay (Figure 2).
 
 **Reset.** RST_N is asynchronous. A reset during operation parks every group at once, so all
 outputs stop sourcing current until the rotation restarts.
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run` on a clean clone of commit CIREF,
+Every figure below comes from the CI run of `signoff run` on a clean clone of commit 9dfe977,
 except where a row names another run. The view says what was simulated: extracted (the unit
 array drawn and extracted, capacitance only, every other block from its schematic with
 estimated wire loads), schematic (blocks alone from their schematics), model (the real-number
@@ -144,48 +144,48 @@ Rows marked unmet are listed with their reasons in signoff/pending.
 
 | row | bench | limit | view | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| out_min: lowest output, rotation average (uA) | func | >= 2 | extracted | {out_min_tt} | {out_min_slow} | {out_min_fast} |
-| out_max: highest output, rotation average (uA) | func | <= 12 | extracted | {out_max_tt} | {out_max_slow} | {out_max_fast} |
-| output current, output 0 (uA) | model | | model | {model0_tt} | {model0_slow} | {model0_fast} |
-| func_typical: deviation from 5 uA (%) | func | <= 10 | extracted | {func_typical_tt} | | |
+| out_min: lowest output, rotation average (uA) | func | >= 2 | extracted | 5.023 | 3.794 | 7.281 |
+| out_max: highest output, rotation average (uA) | func | <= 12 | extracted | 5.024 | 3.795 | 7.282 |
+| output current, output 0 (uA) | model | | model | 5.024 | 3.796 | 7.282 |
+| func_typical: deviation from 5 uA (%) | func | <= 10 | extracted | 0.47 | | |
 | func_corners: wrong states in a rotation | func | 0 | extracted | 0 | 0 | 0 |
-| supply_current: VDDA, outputs included (uA) | func | <= 85 | extracted | {supply_tt} | | |
-| state_match: within-state deviation (%) | mc | <= 2 | extracted | {state_match} | | |
-| rotation_match: rotation-average deviation (%) | mc | <= 0.2 | extracted | {rotation_match} | | |
-| line: 2.4 V against 3.6 V (%) | line | <= 2 | extracted | {line_tt} | {line_slow} | {line_fast} |
-| pd_current: VDDA in power-down (nA) | pd | <= 100 | extracted | {pd_tt} | {pd_slow} | {pd_fast} |
-| ref_startup: lowest output 50 us after release or ramp (uA) | start | >= 2 | extracted | {start_tt} | {start_slow} | {start_fast} |
-| ref_stability: reference loop gain (V/V) | refloop | <= 0.9 | schematic | {refloop_tt} | {refloop_slow} | {refloop_fast} |
-| aging_drift: 30 mV on the most stressed instance (%) | aging | <= 0.3 | extracted | {aging_tt} | {aging_slow} | {aging_fast} |
-| model_agreement: model against transistors (%) | model | <= 3 | model, extracted | {model_tt} | {model_slow} | {model_fast} |
+| supply_current: VDDA, outputs included (uA) | func | <= 85 | extracted | 66.9 | | |
+| state_match: within-state deviation (%) | mc | <= 2 | extracted | 0.55 | | |
+| rotation_match: rotation-average deviation (%) | mc | <= 0.2 | extracted | 0.058 | | |
+| line: 2.4 V against 3.6 V (%) | line | <= 2 | extracted | 0.56 | 0.82 | 0.34 |
+| pd_current: VDDA in power-down (nA) | pd | <= 100 | extracted | 10.4 | 7.65 | 63.3 |
+| ref_startup: lowest output 50 us after release or ramp (uA) | start | >= 2 | extracted | 5.024 | 3.796 | 7.282 |
+| ref_stability: reference loop gain (V/V) | refloop | <= 0.9 | schematic | 0.586 | 0.592 | 0.587 |
+| aging_drift: 30 mV on the most stressed instance (%) | aging | <= 0.3 | extracted | 0.065 | 0.097 | 0.059 |
+| model_agreement: model against transistors (%) | model | <= 3 | model, extracted | 0.013 | 0.035 | 0.010 |
 | seq_bench: mismatches against the reference | seq | 0 | RTL | 0 | | |
 | seq_reset: unknown outputs after reset | seq_reset | 0 | RTL | 0 | | |
 | flow_clean: routing, DRC, antenna violations | flow | 0 | routed | 0 | | |
-| flow_setup: worst setup slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | {setup} | | |
-| flow_hold: worst hold slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | {hold} | | |
-| settle (stretch): within 1% after PD release (us) | start | <= 20 | extracted | {settle_tt} | {settle_slow} | {settle_fast} |
-| ripple (stretch): peak-to-peak into a diode load (%) | func | <= 0.5 | extracted | {ripple_tt} (unmet) | | |
-| standby_shift: worst of EN = 1110, 1100, 1000, 1010 (%) | standby | <= 0.5 | extracted | {standby_tt} | {standby_slow} | {standby_fast} |
-| aging_drift_analog: 30 mV on the most stressed current-carrying device (%) | aging | <= 0.3 | extracted | {aginga_tt} | {aginga_slow} | {aginga_fast} |
-| overlap_min: smallest make-before-break overlap (ns) | func | >= 4 | extracted | {ovmin_tt} | {ovmin_slow} | {ovmin_fast} |
-| overlap_max: largest overlap (ns) | func | <= 20 | extracted | {ovmax_tt} | {ovmax_slow} | {ovmax_fast} |
-| overlap_min_mc: smallest overlap of any sample (ns) | mc | >= 4 | extracted | {ovmc} | | |
-| gradient_match: threshold gradient over the drawn positions (%) | gradient | <= 0.05 | extracted | {grad_tt} | {grad_slow} | {grad_fast} |
-| handover_charge: gross charge of a handover into an output (fC) | func | <= 0.3 | extracted | {q_tt} (unmet) | {q_slow} (unmet) | {q_fast} (unmet) |
-| vc_swing: VC peak-to-peak (mV) | func | <= 1 | extracted | {vc_tt} | {vc_slow} | {vc_fast} |
-| vg_swing: unit gate peak-to-peak (mV) | func | <= 0.1 | extracted | {vg_tt} (unmet) | {vg_slow} (unmet) | {vg_fast} (unmet) |
-| array_match: the array alone (%) | array | <= 2 | extracted | {array_match} | | |
+| flow_setup: worst setup slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | 4.677 | | |
+| flow_hold: worst hold slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | 0.264 | | |
+| settle (stretch): within 1% after PD release (us) | start | <= 20 | extracted | 4.83 | 4.13 | 4.13 |
+| ripple (stretch): peak-to-peak into a diode load (%) | func | <= 0.5 | extracted | 28.3 (unmet) | | |
+| standby_shift: worst of EN = 1110, 1100, 1000, 1010 (%) | standby | <= 0.5 | extracted | 0.094 | 0.134 | 0.098 |
+| aging_drift_analog: 30 mV on the most stressed current-carrying device (%) | aging | <= 0.3 | extracted | 0.133 | 0.155 | 0.106 |
+| overlap_min: smallest make-before-break overlap (ns) | func | >= 4 | extracted | 7.63 | 9.74 | 8.83 |
+| overlap_max: largest overlap (ns) | func | <= 20 | extracted | 7.71 | 9.81 | 8.91 |
+| overlap_min_mc: smallest overlap of any sample (ns) | mc | >= 4 | extracted | 7.56 | | |
+| gradient_match: threshold gradient over the drawn positions (%) | gradient | <= 0.05 | extracted | 0.0026 | 0.0033 | 0.0021 |
+| handover_charge: gross charge of a handover into an output (fC) | func | <= 0.3 | extracted | 1.32 (unmet) | 1.03 (unmet) | 1.74 (unmet) |
+| vc_swing: VC peak-to-peak (mV) | func | <= 1 | extracted | 0.48 | 0.21 | 0.47 |
+| vg_swing: unit gate peak-to-peak (mV) | func | <= 0.1 | extracted | 0.55 (unmet) | 0.57 (unmet) | 0.58 (unmet) |
+| array_match: the array alone (%) | array | <= 2 | extracted | 0.58 | | |
 | lu_b: N+ area over 20 um from a substrate tie | kit_rules | 0 | layout | 0 | | |
 | wide_metal_space: wide-metal spacing violations | kit_rules | 0 | layout | 0 | | |
-| coupling_vg: switching nets into VG (fF) | coupling | <= 0.3 | extracted | {cvg} | | |
-| coupling_summing: switching nets into a summing node (fF) | coupling | <= 0.75 | extracted | {csum} | | |
+| coupling_vg: switching nets into VG (fF) | coupling | <= 0.3 | extracted | 0.225 | | |
+| coupling_summing: switching nets into a summing node (fF) | coupling | <= 0.75 | extracted | 0.595 | | |
 
 The last five rows belong to the drawn array's own configuration (signoff/am_array.toml). The
 kit_rules and coupling figures have one value for all corners.
 
 Beyond the corners (doc/crossings.md, `make crossings`, extracted array): every output stays
 within 2 to 12 uA and every overlap within 4 to 20 ns at the five crossings, the longest at ss,
-125 C, 2.4 V; VC stays within 1 mV; the gross handover charge reads {q_cross} fC, most at the hot
+125 C, 2.4 V; VC stays within 1 mV; the gross handover charge reads 1.31 to 3.18 fC, most at the hot
 crossings. The 100-sample mismatch runs of doc/mismatch.md are of the full-swing select drivers
 and have not been repeated.
 
@@ -193,10 +193,10 @@ Reported only, without a limit:
 
 | figure | bench | view | tt | slow | fast |
 |---|---|---|---|---|---|
-| VDDL current in power-down (nA) | pd | extracted | {iddl_tt} | {iddl_slow} | {iddl_fast} |
-| VDDA current, outputs included (uA) | func | extracted | {supply_tt} | {supply_slow} | {supply_fast} |
-| select rail VSH (V) | lsel | schematic | {vsh_tt} | {vsh_slow} | {vsh_fast} |
-| aging drift with the rotation frozen, both scales (%) | aging | extracted | {frozen_tt} | {frozen_slow} | {frozen_fast} |
+| VDDL current in power-down (nA) | pd | extracted | 3.04 | 0.432 | 115 |
+| VDDA current, outputs included (uA) | func | extracted | 66.9 | 48.0 | 95.0 |
+| select rail VSH (V) | lsel | schematic | 2.04 | 1.19 | 2.21 |
+| aging drift with the rotation frozen, both scales (%) | aging | extracted | 1.49 / 3.28 | 2.95 / 5.09 | 1.03 / 1.92 |
 | unit array area, drawn (497.0 x 186.1 um) | layout | layout | 92,500 um2 | | |
 | sequencer, routed: cells besides fill / flops / cell area | flow | routed | 194 / 44 / 3,567 um2 | | |
 
@@ -210,8 +210,8 @@ The PNGs below are generated by `make plots` (doc/plots.py) from the benches' ow
 title names its bench, view and run. The committed pictures were made with
 
     python3 doc/plots.py CI_RUN --only handover start aging mc \
-        --label "handover=CI run of commit CIREF" --label "start=CI run of commit CIREF" \
-        --label "aging=CI run of commit CIREF" --label "mc=CI run of commit CIREF, 30 samples"
+        --label "handover=CI run of commit 9dfe977" --label "start=CI run of commit 9dfe977" \
+        --label "aging=CI run of commit 9dfe977" --label "mc=CI run of commit 9dfe977, 30 samples"
 
 where CI_RUN is the run folder of the CI run named above (build/signoff/ankle_mirror of its
 clone). Figure 1 is older: `make sweep` and `doc/plots.py --only sweep` on commit b26bd64, with
@@ -242,9 +242,8 @@ the outputs fall at once and the groups are parked about 2.5 us after PD rises, 
 passed the sequencer's flip-flops. After release, each output first carries the charge that
 its summing node gathered in power-down (the node floats up to about VDDA - 0.13 V): VC comes
 up, undershoots for about 0.4 us, and the output cascodes discharge the node into the load, a
-pulse of up to 2.4 uA from 0.3 to 0.8 us after release (0.9 pC) while every group is still
-parked. The groups join at the third rising clock edge after release with an overshoot, and
-every output stays within 1% from {settle_tt} us after release.
+pulse of up to 2.6 uA from 0.3 to 0.8 us after release while every group is still parked. The groups join at the third rising clock edge after release with an overshoot, and
+every output stays within 1% from 4.83 us after release.
 
 ### Handover into the diode load
 
