@@ -44,7 +44,7 @@ ct2 YT2 0 107f
 cp2 YB2 YT2 42.7f
 * the devices on each pair: four drain switches on YB, eight half-width compensating devices on
 * YT, their channels on a copy of the rail's summing-node replica
-esn SN 0 xrail.RD 0 1
+esn SN 0 xrail.xcore.RD 0 1
 xs10 SN YB1 SN VDDA1 sg13_hv_pmos w=1u l=0.5u ng=1
 xs11 SN YB1 SN VDDA1 sg13_hv_pmos w=1u l=0.5u ng=1
 xs12 SN YB1 SN VDDA1 sg13_hv_pmos w=1u l=0.5u ng=1

@@ -5,7 +5,8 @@
 * rotation_match 0.13%, 16 nA 0.52%, 0.16 nA 0.058% (mc, 30 samples at tt).
 * GH: the gate rail of the select followers, one NMOS V_GS above VSH. In power-down the buffer
 * gates go to VDDA, VSH rises toward VDDA and GH sits on it.
-.subckt am_selrail VDDA VSS VGM VC VBN VBP PDA PDAB VSH GH
+* core with the replica loop split at XMR's gate (VRX), as the railloop bench breaks it
+.subckt am_selrail_core VDDA VSS VGM VC VBN VBP PDA PDAB VSH GH VR VRX
 
 * summing-node replica: a unit, an on drain switch and a quarter output cascode at 1.25 uA
 XRU RD VGM VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
@@ -13,7 +14,7 @@ XRS RS VSS RD VDDA sg13_hv_pmos w=1u l=0.5u ng=1
 XRC VSS VC RS VDDA sg13_hv_pmos w=2u l=3u ng=1       ; 8u/3u at 5 uA, a quarter of it
 
 * drain-switch replica: its current, 1/25 of the string's, sets where VR sits
-XMR ND VR RD VDDA sg13_hv_pmos w=160u l=0.5u ng=8    ; W/L 320 at 50 nA: 0.16 nA per square
+XMR ND VRX RD VDDA sg13_hv_pmos w=160u l=0.5u ng=8    ; W/L 320 at 50 nA: 0.16 nA per square
 XMN1 ND ND VSS VSS sg13_hv_nmos w=1u l=4u ng=1
 XMN2 PG ND VSS VSS sg13_hv_nmos w=5u l=4u ng=1
 XMP1 PG PG VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1
@@ -23,8 +24,10 @@ XMGH GHR PG VDDA VDDA sg13_hv_pmos w=5u l=4u ng=1    ; x25 of XMR's current into
 XMNR GHR GHR VR VSS sg13_hv_nmos w=10u l=1u ng=1
 XMPR GLR GLR VR VR sg13_hv_pmos w=4u l=1u ng=1       ; well at its source, as the buffer's
 XMGL GLR VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1     ; 1.25 uA: the string's current
-XCHR VSS GHR VSS VSS sg13_hv_nmos w=20u l=20u ng=1   ; about 1.9 pF: the loop's dominant pole
-XCLR VDDA GLR VDDA VDDA sg13_hv_pmos w=20u l=20u ng=1
+* about 7.4 pF each, the loop's dominant pole: 1.9 pF left 39 degrees of phase margin at tt
+* against the pole of ND, where XMR's 160u drain sits (railloop bench)
+XCHR VSS GHR VSS VSS sg13_hv_nmos w=40u l=40u ng=1
+XCLR VDDA GLR VDDA VDDA sg13_hv_pmos w=40u l=40u ng=1
 
 * VSH buffer: four times the string, 5 uA class AB
 XMVN VDDA GHR VSH VSS sg13_hv_nmos w=40u l=1u ng=1
@@ -44,4 +47,8 @@ XPD1 GH PDAB VSH VDDA sg13_hv_pmos w=1u l=1u ng=1
 XPD4 ND PDA VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 XPD2 GHR PDAB VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1
 XPD3 GLR PDAB VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1
+.ends am_selrail_core
+
+.subckt am_selrail VDDA VSS VGM VC VBN VBP PDA PDAB VSH GH
+XCORE VDDA VSS VGM VC VBN VBP PDA PDAB VSH GH VR VR am_selrail_core
 .ends am_selrail

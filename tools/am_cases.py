@@ -205,7 +205,10 @@ START_CASES = {
     # PD is entered at 4 us, after the groups have joined (2.5 us), and released at 15 us
     "pd_release": (SUPPLIES, dict(HELD, pd_b=1, t_pd="4u", pd_c=0, t_pd2="15u"), "", 15e-6, 21),
     "ramp_1us": (VDDA_1US + "\nvddl VDDL 0 {vddl}", RAMPED, "", 2e-6, 6),
-    "ramp_100us": ("vdda VDDA 0 PWL(0 0 1u 0 101u {vdd})\nvddl VDDL 0 {vddl}", RAMPED, "", 101e-6, 6),
+    # reltol 1e-4: at 1e-3 and 5e-4 the slow corner stopped at 32 and 35 us ('timestep too small'
+    # on PD, then SEL0, with VDDA near 0.8 V) once the select rail's loop took 7.4 pF; 1e-4 runs it
+    "ramp_100us": ("vdda VDDA 0 PWL(0 0 1u 0 101u {vdd})\nvddl VDDL 0 {vddl}", RAMPED, ".option reltol=1e-4",
+                   101e-6, 6),
     # reltol 1e-4: at 5e-4 the fast corner stopped at 24.1 us ('timestep too small' on SEL0, as
     # the groups join) once C_VC, C_S and the dummy cascode changed; 1e-4 runs it
     "vddl_late": (VDDA_1US + "\nvddl VDDL 0 PWL(0 0 20u 0 21u {vddl})", dict(RAMPED, t_rst="22u"),

@@ -22,7 +22,7 @@ CROSSINGS = [
 ]
 
 # whole circuit, then each block's shortest bench
-BENCHES = ["func", "ref", "refloop", "pdclamp", "lsel", "lpark", "path", "dumphold"]
+BENCHES = ["func", "ref", "refloop", "railloop", "pdclamp", "lsel", "lpark", "path", "dumphold"]
 
 # benches that probe a unit's operating point by device name, which the extracted array renumbers
 SCHEMATIC = {"path"}

@@ -144,6 +144,7 @@ every row with its view.
 | pd_current: VDDA in power-down | pd | <= 100 nA | 10.4 | 7.65 | 63.3 |
 | ref_startup: lowest output 50 us after PD release, 1 us and 100 us ramps, VDDL late, brown-out, collapse | start | >= 2 uA | 5.024 | 3.796 | 7.282 |
 | ref_stability: reference loop gain | refloop | <= 0.9 | 0.586 | 0.592 | 0.587 |
+| rail_stability: select rail loop, phase margin | railloop | >= 45 deg | RLTT | RLSLOW | RLFAST |
 | aging_drift: 30 mV on the most stressed instance | aging | <= 0.3% | 0.065 | 0.097 | 0.059 |
 | aging_drift_analog: 30 mV on the most stressed current-carrying device | aging | <= 0.3% | 0.133 | 0.155 | 0.106 |
 | standby_shift: worst of EN = 1110, 1100, 1000, 1010 (one pattern of each class) | standby | <= 0.5% | 0.094 | 0.134 | 0.098 |
@@ -285,8 +286,8 @@ sources with 0.2 ns edges, and drives the shifters through DAC bridges with 0.1 
 2 kohm series resistors, like a stdcell output. The outputs drive sg13_hv NMOS diode loads
 (W/L = 2/1). tools/am_measure.py reads the waveforms that the decks write and prints the
 figures; it has its own tests in tests/. The solver runs gear integration with KLU at reltol
-1e-3 (standby 3e-4, path 1e-4 and the start case vddl_late 1e-4, each said in its deck or
-case).
+1e-3 (standby 3e-4, path 1e-4 and the start cases vddl_late and ramp_100us 1e-4, each said in
+its deck or case).
 
 | bench | what it runs | simulated per run | CPU at tt, one run | runs in CI |
 |---|---|---|---|---|
@@ -299,6 +300,7 @@ case).
 | aging | stress rotating and frozen with EN0 low, references, four aged runs | 50.8 us in eight runs | (570 s) | 3 |
 | model | block runs, the model in Icarus, func's transient | 8.6 us and operating points | (103 s) | 3 |
 | refloop | am_ref_core, loop broken at the mirror gate, .ac | | under 2 s | 3 |
+| railloop | am_selrail_core with am_ref and am_master, loop broken at the replica switch's gate, .ac | | a few s | 3 |
 | gradient | the extracted array alone in its four static states, threshold gradient over the drawn positions | operating points | a few s | 3, 3 more for the layout fault |
 | seq, seq_reset | the sequencer's bench and reset test in Icarus | 20 ms, 14.5 us | 3 s, 1 s | once, once more for the logic fault |
 | flow | am_seq through OpenROAD-flow-scripts, slow and fast | | 88 s | once |

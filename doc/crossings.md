@@ -39,6 +39,7 @@ ea9fcbc (am_dumphold is the same in both).
 | lsel: overlap (ns) | 5.80 | 14.21 | 5.84 | 10.77 | 16.07 |
 | lsel: pair midpoint skew, switch-on / switch-off (ns) | -0.03 / 0.05 | 0.22 / -0.49 | -0.02 / 0.04 | 0.11 / -0.27 | 0.25 / -0.51 |
 | dumphold: SD against a summing node at 0 / 10 uA (mV) | -4.4 / -4.6 | -3.3 / -1.9 | -5.9 / -4.1 | -3.2 / -2.5 | -3.1 / -1.6 |
+| railloop: loop gain at 1 Hz (dB) / phase margin (deg) | 2.3 / 140 | 48.4 / 75.8 | 0.4 / 163 | 54.6 / 74.6 | 44.1 / 76.4 |
 
 Every output stays within 2 to 12 uA and every overlap within 4 to 20 ns, the longest 16.1 ns
 at x_ss_hot_lv. VC stays within the 1 mV of vc_swing, with little margin at the two cold
@@ -46,7 +47,13 @@ crossings (0.91 and 0.85 mV). The handover charge misses its 0.3 fC here as at t
 at the hot crossings, where the rising line of a pair crosses its midpoint 0.11 to 0.25 ns after
 the falling one at a switch-on and 0.27 to 0.51 ns after it at a switch-off (lsel bench with the
 drawn lines' loads; at the lock's corners 0.01 to 0.08 ns and 0.02 to 0.17 ns). Why the rising
-line lags most when hot was not separated by a run. The lsel bench's figure in PD (0.20 to
+line lags most when hot was not separated by a run. The railloop rows are from `signoff sim
+build/crossings/crossings.toml railloop` on the change that split am_selrail's loop (7.4 pF on
+GHR and GLR). At the two cold crossings with VDDA at 3.3 and 3.6 V the replica loop has almost
+no gain: the string's top node GHR sits 60 mV below VDDA at x_ff_cold_wcs (operating point of
+that deck), so XMGH runs out of headroom and VR, and with it VSH, is not regulated there (VSH
+2.20 and 2.34 V); the outputs, the overlaps and the handover charge there are in the table
+above. It is listed in signoff/pending. The lsel bench's figure in PD (0.20 to
 0.40 uA) is a held-high line's follower current while the bench keeps the rail running; the
 whole circuit's pd bench powers the rail down.
 

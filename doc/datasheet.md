@@ -155,6 +155,7 @@ Rows marked unmet are listed with their reasons in signoff/pending.
 | line: 2.4 V against 3.6 V (%) | line | <= 2 | extracted | 0.56 | 0.82 | 0.34 |
 | pd_current: VDDA in power-down (nA) | pd | <= 100 | extracted | 10.4 | 7.65 | 63.3 |
 | ref_startup: lowest output 50 us after release or ramp (uA) | start | >= 2 | extracted | 5.024 | 3.796 | 7.282 |
+| rail_stability: select rail loop, phase margin (deg) | railloop | >= 45 | schematic | RLTT | RLSLOW | RLFAST |
 | ref_stability: reference loop gain (V/V) | refloop | <= 0.9 | schematic | 0.586 | 0.592 | 0.587 |
 | aging_drift: 30 mV on the most stressed instance (%) | aging | <= 0.3 | extracted | 0.065 | 0.097 | 0.059 |
 | model_agreement: model against transistors (%) | model | <= 3 | model, extracted | 0.013 | 0.035 | 0.010 |

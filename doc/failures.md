@@ -499,3 +499,19 @@ five times (18 nA); and the buffer's NMOS XMVN sourced 57 nA into VSH, of which 
 rail for the shifters. Fixes: GH sits on VSH in power-down (76.8 nA) and ND is clamped to VSS
 (63.3 nA, `signoff sim ... pd --corner fast`). Where the rest of XMVN's current goes (the
 junctions on VSH of the rail's wide devices, most likely) was not separated.
+
+## Select rail: the replica loop's phase margin
+The replica loop (XMR's current, mirrored 25 times into the string whose middle VR is XMR's
+gate) had its dominant pole on GHR and GLR, 1.9 pF each. Broken at XMR's gate with a 1 GH
+inductor and driven through 1 F (a scratch copy of the lsel bench's deck at tt), its gain was
+33 dB at 10 Hz and crossed unity at 946 kHz with 39 degrees of phase margin: ND, where XMR's
+160u drain and the mirror's 4u-long gates sit at 50 nA, has its pole near 1 MHz. With 7.4 pF on
+each the loop crosses at 0.30 to 0.34 MHz with 75 to 78 degrees (railloop bench, tt, slow and
+fast, `signoff sim ... railloop`); the cell now splits the loop at VRX for that bench, as am_ref
+splits its core for refloop, and the row rail_stability holds the margin at 45 degrees.
+
+## Start bench: ramp_100us stopped at slow after the rail's loop capacitors grew
+With 7.4 pF on GHR and GLR the start case ramp_100us stopped at slow 32 us into the run ('timestep
+too small' on PD, VDDA near 0.8 V; `signoff sim ... start --corner slow`); at reltol 5e-4 it
+stopped at 35 us on SEL0, and at 1e-4 it runs to its end (the case's deck alone, each tolerance).
+The case sets reltol 1e-4 for itself, as vddl_late does.
