@@ -109,13 +109,13 @@ after `make rtl layout`.
 
 CI runs `.ci/run`, which installs what is missing, builds everything from source, runs
 `make check`, prints the pending list and its own wall time. Its last run, on a clean clone of
-commit 9dfe977 with an empty HOME (the run that gives the results below), took 30.2 minutes on 8
-cores and 171 CPU-minutes (user and system time of `.ci/run`); the earlier runs and the cuts that
+commit bb9db5f with an empty HOME (the run that gives the results below), took 35.8 minutes on 8
+cores shared with other work and 177 CPU-minutes (user and system time of `.ci/run`); the earlier runs and the cuts that
 moved their time are in doc/failures.md (CI time).
 
 ## Results
 
-Every figure below is from the CI run of `signoff run` on a clean clone of commit 9dfe977
+Every figure below is from the CI run of `signoff run` on a clean clone of commit bb9db5f
 (verdict SIGNOFF PASS for the drawn array's configuration and SIGNOFF OPEN for the block's, its
 open items, handover_charge and vg_swing, being in signoff/pending), with the unit array drawn
 and extracted (capacitance only) and every other block from its schematic with the estimated
@@ -141,10 +141,10 @@ every row with its view.
 | rotation_match: rotation-average deviation | mc | <= 0.2% | 0.058 | | |
 | overlap_min_mc: smallest overlap of any sample | mc | >= 4 ns | 7.56 | | |
 | line: 2.4 V against 3.6 V | line | <= 2% | 0.56 | 0.82 | 0.34 |
-| pd_current: VDDA in power-down | pd | <= 100 nA | 10.4 | 7.65 | 63.3 |
+| pd_current: VDDA in power-down | pd | <= 100 nA | 10.9 | 8.46 | 63.8 |
 | ref_startup: lowest output 50 us after PD release, 1 us and 100 us ramps, VDDL late, brown-out, collapse | start | >= 2 uA | 5.024 | 3.796 | 7.282 |
 | ref_stability: reference loop gain | refloop | <= 0.9 | 0.586 | 0.592 | 0.587 |
-| rail_stability: select rail loop, phase margin | railloop | >= 45 deg | RLTT | RLSLOW | RLFAST |
+| rail_stability: select rail loop, phase margin | railloop | >= 45 deg | 78.0 | 75.5 | 75.6 |
 | aging_drift: 30 mV on the most stressed instance | aging | <= 0.3% | 0.065 | 0.097 | 0.059 |
 | aging_drift_analog: 30 mV on the most stressed current-carrying device | aging | <= 0.3% | 0.133 | 0.155 | 0.106 |
 | standby_shift: worst of EN = 1110, 1100, 1000, 1010 (one pattern of each class) | standby | <= 0.5% | 0.094 | 0.134 | 0.098 |
@@ -154,7 +154,7 @@ every row with its view.
 | seq_reset: unknown outputs after reset | seq_reset | 0 | 0 | | |
 | flow_clean: routing, DRC and antenna violations | flow | 0 | 0 | | |
 | flow_setup / flow_hold: worst slack at slow and fast, 5% derate | flow | >= 0 ns | 4.677 / 0.264 | | |
-| settle (stretch): within 1% after PD release | start | <= 20 us | 4.83 | 4.13 | 4.13 |
+| settle (stretch): within 1% after PD release | start | <= 20 us | 4.63 | 4.13 | 4.13 |
 | ripple (stretch): peak-to-peak into a diode load | func | <= 0.5% | 28.3 (unmet) | (21.7) | (20.3) |
 
 The drawn array's own configuration (signoff/am_array.toml, same CI run): DRC clean, LVS

@@ -133,7 +133,7 @@ outputs stop sourcing current until the rotation restarts.
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run` on a clean clone of commit 9dfe977,
+Every figure below comes from the CI run of `signoff run` on a clean clone of commit bb9db5f,
 except where a row names another run. The view says what was simulated: extracted (the unit
 array drawn and extracted, capacitance only, every other block from its schematic with
 estimated wire loads), schematic (blocks alone from their schematics), model (the real-number
@@ -153,9 +153,9 @@ Rows marked unmet are listed with their reasons in signoff/pending.
 | state_match: within-state deviation (%) | mc | <= 2 | extracted | 0.55 | | |
 | rotation_match: rotation-average deviation (%) | mc | <= 0.2 | extracted | 0.058 | | |
 | line: 2.4 V against 3.6 V (%) | line | <= 2 | extracted | 0.56 | 0.82 | 0.34 |
-| pd_current: VDDA in power-down (nA) | pd | <= 100 | extracted | 10.4 | 7.65 | 63.3 |
+| pd_current: VDDA in power-down (nA) | pd | <= 100 | extracted | 10.9 | 8.46 | 63.8 |
 | ref_startup: lowest output 50 us after release or ramp (uA) | start | >= 2 | extracted | 5.024 | 3.796 | 7.282 |
-| rail_stability: select rail loop, phase margin (deg) | railloop | >= 45 | schematic | RLTT | RLSLOW | RLFAST |
+| rail_stability: select rail loop, phase margin (deg) | railloop | >= 45 | schematic | 78.0 | 75.5 | 75.6 |
 | ref_stability: reference loop gain (V/V) | refloop | <= 0.9 | schematic | 0.586 | 0.592 | 0.587 |
 | aging_drift: 30 mV on the most stressed instance (%) | aging | <= 0.3 | extracted | 0.065 | 0.097 | 0.059 |
 | model_agreement: model against transistors (%) | model | <= 3 | model, extracted | 0.013 | 0.035 | 0.010 |
@@ -164,7 +164,7 @@ Rows marked unmet are listed with their reasons in signoff/pending.
 | flow_clean: routing, DRC, antenna violations | flow | 0 | routed | 0 | | |
 | flow_setup: worst setup slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | 4.677 | | |
 | flow_hold: worst hold slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | 0.264 | | |
-| settle (stretch): within 1% after PD release (us) | start | <= 20 | extracted | 4.83 | 4.13 | 4.13 |
+| settle (stretch): within 1% after PD release (us) | start | <= 20 | extracted | 4.63 | 4.13 | 4.13 |
 | ripple (stretch): peak-to-peak into a diode load (%) | func | <= 0.5 | extracted | 28.3 (unmet) | | |
 | standby_shift: worst of EN = 1110, 1100, 1000, 1010 (%) | standby | <= 0.5 | extracted | 0.094 | 0.134 | 0.098 |
 | aging_drift_analog: 30 mV on the most stressed current-carrying device (%) | aging | <= 0.3 | extracted | 0.133 | 0.155 | 0.106 |

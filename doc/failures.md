@@ -288,7 +288,8 @@ moved them; the allowance is 200 CPU-minutes.
 | 6a64249 | 23.1 minutes | 143 | documents only changed; every figure the same |
 | 0c64165 | 29.8 minutes | 165 | the select rail (41% more CPU a whole-circuit run at 5e-4), am_dumphold, the standby bench's fourth pattern, reltol 1e-3 (18% less); the crossed-select fault's patch no longer applied, so its three func runs are missing and the run failed |
 | 5f4d6c7 | 33.6 minutes | 190 | every fault again; nothing else ran beside it |
-| 9dfe977 | 30.2 minutes | 171 | the rail's power-down change only; the README's results come from this run |
+| 9dfe977 | 30.2 minutes | 171 | the rail's power-down change only |
+| bb9db5f | 35.8 minutes, with three layout runs beside it | 177 | the select rail's loop capacitors, the railloop bench, ramp_100us at reltol 1e-4; the README's results come from this run |
 
 Runs side by side on all eight cores each take about 1.3 to 1.4 times the CPU time of a run
 alone, which the sum of the single-run figures of the README's bench table (about 140
