@@ -19,19 +19,19 @@ $(VVP): $(RTL)
 
 # drawn blocks, each by layout/NAME.py from the kit's PCells, driven by its schematic
 # cells/NAME.spice, into build/gds/NAME.gds; the one place that draws
-DRAWN := am_array
+DRAWN := am_array am_lsel am_lpark am_pdclamp am_selrail
 GDS := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.py layout/am_units.py cells/%.spice
+build/gds/%.gds: layout/%.py layout/am_draw.py layout/am_units.py cells/%.spice
 	mkdir -p $(dir $@)
 	klayout -zz -r layout/$*.py
 
-# the array's picture in doc/, generated from its GDS
-plot: build/gds/am_array.gds
+# the layout pictures in doc/ (the array; the drivers, clamps and rail), generated from the GDS
+plot: $(GDS)
 	klayout -zz -r layout/plot.py
 
 # whole circuit at typical

@@ -54,7 +54,9 @@ let onr = (v(RUN) gt vh) + (v(RUNB) lt vh) gt 0
 let onp = (v(PCH) gt vh) + (v(PCHB) lt vh) gt 0
 let onk = v(PRKB) lt vh
 let both = onr*onp + onr*onk + onp*onk
-let conflict = vecmax(both)
+* count from 0.2 us, after the VDDA ramp, where every output reads on against mid-rail
+let both_run = both * (time gt 0.2u)
+let conflict = vecmax(both_run)
 * park must not flash on between pre-charge and run (1 = fault)
 meas tran prkb_min_b min v(PRKB) from=1u to=1.3u
 let park_glitch = prkb_min_b lt vh

@@ -17,7 +17,7 @@ vpdr PDR 0 0
 vpdbr PDBR 0 {vdd}
 xref VDDB 0 PDR PDBR VGM VGP VBN VBP am_ref
 xm VDDB 0 VBN VGM VGP VC am_master
-xrail VDDB 0 VGM VC VBN VBP PDR PDBR VSH GH am_selrail
+xrail VDDB 0 VGM VC VBN VBP PDR PDBR VSH GH VR VR am_selrail
 
 * PDB: VDDA level, low from 2 us to 10.5 us, through 2 kohm
 vpdb PDBS 0 PWL(0 {vdd} 2.0u {vdd} 2.0002u 0 10.5u 0 10.5002u {vdd})
@@ -44,7 +44,7 @@ ct2 YT2 0 107f
 cp2 YB2 YT2 42.7f
 * the devices on each pair: four drain switches on YB, eight half-width compensating devices on
 * YT, their channels on a copy of the rail's summing-node replica
-esn SN 0 xrail.xcore.RD 0 1
+esn SN 0 xrail.RD 0 1
 xs10 SN YB1 SN VDDA1 sg13_hv_pmos w=1u l=0.5u ng=1
 xs11 SN YB1 SN VDDA1 sg13_hv_pmos w=1u l=0.5u ng=1
 xs12 SN YB1 SN VDDA1 sg13_hv_pmos w=1u l=0.5u ng=1

@@ -27,7 +27,7 @@ XPBD VBP VBP VDDB VDDB sg13_hv_pmos w=6u l=4u ng=1
 
 xm VDDAM 0 VBN VGM VGP VC am_master
 * select rail: the other groups' select lines sit at VSH (off) or VSS
-xr VDDA 0 VGM VC VBN VBP 0 VDDA VSH GH am_selrail
+xr VDDA 0 VGM VC VBN VBP 0 VDDA VSH GH VR VR am_selrail
 xf VDDA 0 VGM VG VGP VC S0 S1 S2 S3 OUT0 OUT1 OUT2 OUT3 am_filtcas
 xh VDDA 0 VBN VGP VC SD am_dumphold
 * ammeters into the array's VG and VGP ports: charge per park and unpark pair

@@ -1,10 +1,9 @@
-* pdclamp: am_pdclamp with am_ref, run, power-down, VDDL missing
+* pdclamp: am_pdclamp alone, run, power-down, VDDL missing
 .include $ROOT/cells/am_pdclamp.spice
-.include $ROOT/cells/am_ref.spice
 
 .param vdd=3.3 vddl=1.2
 vdd VDDA 0 {vdd}
-* the two blocks' supply, through an ammeter
+* the block's supply, through an ammeter
 vblk VDDA VDB 0
 * VDDL: present until 90 us, then gone
 vvl VDDL 0 pwl(0 {vddl} 90u {vddl} 91u 0)
@@ -12,58 +11,53 @@ vvl VDDL 0 pwl(0 {vddl} 90u {vddl} 91u 0)
 vpd PDS 0 pwl(0 {vddl} 5u {vddl} 5.01u 0 40u 0 40.01u {vddl} 70u {vddl} 70.01u 0)
 rpd PDS PD 1k
 xpc VDB VDDL 0 PD PDA PDAB VGM VG VGP VC VBN VBP am_pdclamp
-xref VDB 0 PDA PDAB IREF IREFP VBN VBP am_ref
-* master replicas on IREF and IREFP
-xma0 IREF IREF VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
-xma1 IREF IREF VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
-xma2 IREF IREF VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
-xma3 IREF IREF VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
-xmb0 IREFP IREFP VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
-xmb1 IREFP IREFP VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
-xmb2 IREFP IREFP VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
-xmb3 IREFP IREFP VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
-* the master's bias lines at their run levels (VDDA in PD), through 1 Mohm
+
+* bias lines at their run levels (VDDA, VSS for VBN, in PD), each through 1 Mohm and an ammeter:
+* in run the ammeter carries the clamp's leakage, the node's only other path
 vbl VBL 0 pwl(0 {vdd} 5u {vdd} 5.01u {vdd-1.2} 40u {vdd-1.2} 40.01u {vdd} 70u {vdd} 70.01u {vdd-1.2})
 vbc VBC 0 pwl(0 {vdd} 5u {vdd} 5.01u {vdd-1.6} 40u {vdd-1.6} 40.01u {vdd} 70u {vdd} 70.01u {vdd-1.6})
-rgm VBL VGM 1meg
-rg  VBL VG  1meg
-cg  VG VDDA 10p
-rgp VBL VGP 1meg
-rc  VBC VC  1meg
+vbb VBB 0 pwl(0 0 5u 0 5.01u 0.8 40u 0.8 40.01u 0 70u 0 70.01u 0.8)
+rgm VBL RGM 1meg
+vlgm RGM VGM 0
+rg  VBL RG  1meg
+vlg RG VG 0
+rgp VBL RGP 1meg
+vlgp RGP VGP 0
+rc  VBC RC  1meg
+vlc RC VC 0
+rbp VBL RBP 1meg
+vlbp RBP VBP 0
+rbn VBB RBN 1meg
+vlbn RBN VBN 0
 
 .control
 set num_threads=1
-save v(VDDA) v(PDA) v(PDAB) v(VBN) v(VBP) i(vblk) @n.xpc.xmpu.nsg13_hv_pmos[ids] @n.xpc.xcg.nsg13_hv_pmos[ids] @n.xpc.xcgm.nsg13_hv_pmos[ids] @n.xpc.xcgp.nsg13_hv_pmos[ids] @n.xpc.xcc.nsg13_hv_pmos[ids] @n.xpc.xcbn.nsg13_hv_nmos[ids] @n.xpc.xcbp.nsg13_hv_pmos[ids]
+save v(VDDA) v(PDA) v(PDAB) v(VBN) v(VBP) i(vblk) i(vlgm) i(vlg) i(vlgp) i(vlc) i(vlbp) i(vlbn)
 tran 20n 120u
 meas tran pda_run_v find v(PDA) at=38u
 meas tran pdab_run_v find v(PDAB) at=38u
-meas tran m_irun avg @n.xpc.xmpu.nsg13_hv_pmos[ids] from=35u to=40u
+* the pull-up's current in run is the block's whole supply current there
+meas tran m_irun avg i(vblk) from=35u to=40u
 let irun_na = abs(m_irun)*1e9
 echo "irun_na = $&irun_na"
 * run-mode leakage of each clamp into its node
-let ilk = abs(@n.xpc.xcg.nsg13_hv_pmos[ids])
-meas tran m_lkvg find ilk at=38u
-let ileak_vg_na = m_lkvg*1e9
+meas tran m_lkvg find i(vlg) at=38u
+let ileak_vg_na = abs(m_lkvg)*1e9
 echo "ileak_vg_na = $&ileak_vg_na"
-let ilk = abs(@n.xpc.xcgm.nsg13_hv_pmos[ids])
-meas tran m_lkvgm find ilk at=38u
-let ileak_vgm_na = m_lkvgm*1e9
+meas tran m_lkvgm find i(vlgm) at=38u
+let ileak_vgm_na = abs(m_lkvgm)*1e9
 echo "ileak_vgm_na = $&ileak_vgm_na"
-let ilk = abs(@n.xpc.xcgp.nsg13_hv_pmos[ids])
-meas tran m_lkvgp find ilk at=38u
-let ileak_vgp_na = m_lkvgp*1e9
+meas tran m_lkvgp find i(vlgp) at=38u
+let ileak_vgp_na = abs(m_lkvgp)*1e9
 echo "ileak_vgp_na = $&ileak_vgp_na"
-let ilk = abs(@n.xpc.xcc.nsg13_hv_pmos[ids])
-meas tran m_lkvc find ilk at=38u
-let ileak_vc_na = m_lkvc*1e9
+meas tran m_lkvc find i(vlc) at=38u
+let ileak_vc_na = abs(m_lkvc)*1e9
 echo "ileak_vc_na = $&ileak_vc_na"
-let ilk = abs(@n.xpc.xcbn.nsg13_hv_nmos[ids])
-meas tran m_lkvbn find ilk at=38u
-let ileak_vbn_na = m_lkvbn*1e9
+meas tran m_lkvbn find i(vlbn) at=38u
+let ileak_vbn_na = abs(m_lkvbn)*1e9
 echo "ileak_vbn_na = $&ileak_vbn_na"
-let ilk = abs(@n.xpc.xcbp.nsg13_hv_pmos[ids])
-meas tran m_lkvbp find ilk at=38u
-let ileak_vbp_na = m_lkvbp*1e9
+meas tran m_lkvbp find i(vlbp) at=38u
+let ileak_vbp_na = abs(m_lkvbp)*1e9
 echo "ileak_vbp_na = $&ileak_vbp_na"
 meas tran vbn_run_v find v(VBN) at=38u
 meas tran pda_pd_v find v(PDA) at=68u
@@ -79,8 +73,11 @@ echo "trun_ns = $&trun_ns"
 
 meas tran pdab_pd_v find v(PDAB) at=68u
 meas tran m_ipd avg i(vblk) from=60u to=70u
-let ivdda_pd_na = m_ipd*1e9
+let ivdda_pd_na = abs(m_ipd)*1e9
 echo "ivdda_pd_na = $&ivdda_pd_na"
 meas tran pda_novddl_v find v(PDA) at=120u
+* PDA's distance below VDDA with VDDL missing: the clamps' gate drive
+let pda_drop_novddl_mv = (m_vdd - pda_novddl_v)*1e3
+echo "pda_drop_novddl_mv = $&pda_drop_novddl_mv"
 .endc
 .end

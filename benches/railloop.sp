@@ -9,7 +9,7 @@ vpd PD 0 0
 vpdb PDB 0 {vdd}
 xref VDDA 0 PD PDB VGM VGP VBN VBP am_ref
 xm VDDA 0 VBN VGM VGP VC am_master
-xcore VDDA 0 VGM VC VBN VBP PD PDB VSH GH VR VRX am_selrail_core
+xrail VDDA 0 VGM VC VBN VBP PD PDB VSH GH VR VRX am_selrail
 * DC closed through a huge inductor, AC driven through a huge capacitor
 lbrk VR VRX 1e9
 cin VRX DRV 1

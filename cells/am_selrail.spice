@@ -5,8 +5,9 @@
 * rotation_match 0.13%, 16 nA 0.52%, 0.16 nA 0.058% (mc, 30 samples at tt).
 * GH: the gate rail of the select followers, one NMOS V_GS above VSH. In power-down the buffer
 * gates go to VDDA, VSH rises toward VDDA and GH sits on it.
-* core with the replica loop split at XMR's gate (VRX), as the railloop bench breaks it
-.subckt am_selrail_core VDDA VSS VGM VC VBN VBP PDA PDAB VSH GH VR VRX
+* VR and VRX: the replica loop, split at XMR's gate and closed by the level above (VRX on VR);
+* the railloop bench opens it there. Both are ports of the drawn block.
+.subckt am_selrail VDDA VSS VGM VC VBN VBP PDA PDAB VSH GH VR VRX
 
 * summing-node replica: a unit, an on drain switch and a quarter output cascode at 1.25 uA
 XRU RD VGM VDDA VDDA sg13_hv_pmos w=2.8u l=7u ng=1
@@ -30,14 +31,14 @@ XCHR VSS GHR VSS VSS sg13_hv_nmos w=40u l=40u ng=1
 XCLR VDDA GLR VDDA VDDA sg13_hv_pmos w=40u l=40u ng=1
 
 * VSH buffer: four times the string, 5 uA class AB
-XMVN VDDA GHR VSH VSS sg13_hv_nmos w=40u l=1u ng=1
+XMVN VDDA GHR VSH VSS sg13_hv_nmos w=40u l=1u ng=4
 XMVP VSS GLR VSH VSH sg13_hv_pmos w=16u l=1u ng=1
 * about 50 pF: VSH moves 9 to 18 mV peak-to-peak over a rotation (func at the corners)
 XCH VDDA VSH VDDA VDDA sg13_hv_pmos w=104u l=104u ng=1
 
 * GH: a follower's V_GS above VSH at 50 nA per square
 XSGH GH VBP VDDA VDDA sg13_hv_pmos w=4.8u l=4u ng=1  ; 1 uA from am_ref's PMOS bias
-XMGD GH GH VSH VSS sg13_hv_nmos w=40u l=0.6u ng=1    ; a held-high line's follower carries 0.25 uA
+XMGD GH GH VSH VSS sg13_hv_nmos w=40u l=0.6u ng=4    ; a held-high line's follower carries 0.25 uA
 XCGH VSS GH VSS VSS sg13_hv_nmos w=40u l=40u ng=1    ; about 7.4 pF for the followers' gate charge
 
 * power-down: GH onto VSH (the followers and XMGD off; GH at VDDA drew 22 nA through XMGD at
@@ -47,8 +48,4 @@ XPD1 GH PDAB VSH VDDA sg13_hv_pmos w=1u l=1u ng=1
 XPD4 ND PDA VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 XPD2 GHR PDAB VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1
 XPD3 GLR PDAB VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1
-.ends am_selrail_core
-
-.subckt am_selrail VDDA VSS VGM VC VBN VBP PDA PDAB VSH GH
-XCORE VDDA VSS VGM VC VBN VBP PDA PDAB VSH GH VR VR am_selrail_core
 .ends am_selrail

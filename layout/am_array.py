@@ -20,6 +20,8 @@ import klayout.db as db
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import am_units  # noqa: E402
+from am_draw import (M1_PAD, RISER_W, TEXT, V, Drawing, label, params, rect,  # noqa: E402
+                     square, stack)
 
 ROOT = os.path.dirname(HERE)
 SPICE = os.environ.get("AM_ARRAY_SPICE", os.path.join(ROOT, "cells", "am_array.spice"))
@@ -42,121 +44,13 @@ PLATE_CLEAR = 880    # plate edge to the first control track
 CH_MARGIN = 1300     # device edge to the first bus track
 CTL_MARGIN = 1500    # device edge to the first control track
 POLY_EXT, CONT_Y = 530, 380
-CONT, CONT_ENC = 160, 70  # contact side; Activ and Metal1 end cover of a contact
 # gate-side switches: their one contact a further 0.3 um from the gate (0.41 um in all), so
 # that the Metal1 on VG sees less of its switch's own gate (coupling_vg)
 SETBACK = 300
 STRAP_GAP = 3000     # row edge to the first strap
-V = 190              # via side
-M1_PAD, MX_PAD = 290, 390
-RISER_W = 260
 TAP = {"w": "1u", "l": "1u"}  # 1 um ties (NBL.a)
 TAP_EVERY = 16000    # n-well tie spacing along line 1
 GROUP_GAP = 1600     # between a switch and its compensators and the next switch
-
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-          "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-          "Via4": (66, 0), "Metal5": (67, 0), "NWell": (31, 0), "ThickGateOx": (44, 0)}
-TEXT = {"Metal2": (10, 25), "Metal3": (30, 25), "Metal5": (67, 25)}
-PIN = {"Metal3": (30, 2), "Metal5": (67, 2)}
-
-
-class Drawing:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.layer = {name: self.layout.layer(*ln) for name, ln in LAYERS.items()}
-        self.pcells = {}
-
-    def pcell(self, name, params, end=None, setback=0):
-        """The kit's PCell; with end 'top' or 'bottom', a copy whose source and drain each
-        keep one contact at that end of the diffusion, set back from the gate by setback
-        (see one_contact)."""
-        key = (name, tuple(sorted(params.items())), end, setback)
-        if key not in self.pcells:
-            cell = self.layout.create_cell(name, "SG13_dev", dict(params))
-            if cell is None:
-                raise RuntimeError(f"the kit's PCell {name} did not build (KLAYOUT_PATH?)")
-            if end is not None:
-                cell = self.one_contact(cell, end, setback)
-            self.pcells[key] = (cell, shape_of(self.layout, cell))
-        return self.pcells[key]
-
-    def one_contact(self, pcell, end, setback):
-        """A switch's terminals with one contact each, at the end of the diffusion that faces
-        the bus channel, and Metal1 only over it. The PCell's full-width Metal1 strip sits
-        0.11 um from the gate along the whole width, and its fringe to the gate poly is about
-        24 aF per um in the extraction: a switching gate beside an analog net. One contact
-        leaves 0.3 um of strip beside the gate; the switches carry about 1.25 uA, so the
-        contact resistance (tens of ohms) against R_on (about 10 kohm) does not count."""
-        layout = self.layout
-        cell = layout.create_cell(f"{pcell.name}_c1{end[0]}{setback}")
-        shape = shape_of(layout, pcell)
-        a = shape["activ"]
-        gate = shape["poly"][0]
-        if len(shape["poly"]) != 1:
-            raise RuntimeError(f"{pcell.name}: one contact per terminal is drawn for one finger only")
-
-        def moved(box):
-            """A box of the PCell with the diffusion stretched by setback on each side of the
-            gate: pieces beside the gate move out, pieces across it grow, the gate stays."""
-            if box.left < gate.left and box.right > gate.right:
-                return db.Box(box.left - setback, box.bottom, box.right + setback, box.top)
-            if box.right <= gate.left:
-                return box.moved(-setback, 0)
-            if box.left >= gate.right:
-                return box.moved(setback, 0)
-            return box
-        if end == "top":
-            cy0, cy1 = a.top - CONT_ENC - CONT, a.top - CONT_ENC
-            my0, my1 = cy0 - CONT_ENC, a.top
-        else:
-            cy0, cy1 = a.bottom + CONT_ENC, a.bottom + CONT_ENC + CONT
-            my0, my1 = a.bottom, cy1 + CONT_ENC
-        conts = (layout.layer(*LAYERS["Cont"]),)
-        metal = (layout.layer(*LAYERS["Metal1"]), layout.layer(8, 2))
-        for li in layout.layer_indexes():
-            if li in conts or li in metal:
-                boxes = (it.shape().bbox().transformed(it.trans())
-                         for it in pcell.begin_shapes_rec(li))
-                columns = sorted({(b.left, b.right) for b in boxes})
-                y0, y1 = (cy0, cy1) if li in conts else (my0, my1)
-                for x0, x1 in columns:
-                    box = moved(db.Box(x0, y0, x1, y1))
-                    rect(cell, li, box.left, box.bottom, box.right, box.top)
-                continue
-            for it in pcell.begin_shapes_rec(li):
-                shape = it.shape()
-                if shape.is_box():
-                    cell.shapes(li).insert(moved(shape.box.transformed(it.trans())))
-                else:
-                    cell.shapes(li).insert(shape, it.trans())
-        return cell
-
-
-def shape_of(layout, cell):
-    """Activ box, Metal1 strips (left to right) and gate fingers of a PCell, in its frame."""
-    def boxes(name):
-        region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
-        return sorted((b for b in region.each()), key=lambda p: p.bbox().left)
-    activ = boxes("Activ")
-    if not activ:
-        raise RuntimeError(f"{cell.name}: no Activ")
-    box = activ[0].bbox()
-    for other in activ[1:]:
-        box += other.bbox()
-    return {"activ": box, "m1": [p.bbox() for p in boxes("Metal1")],
-            "poly": [p.bbox() for p in boxes("GatPoly")]}
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.shapes(layer).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(cell, layer, x, y, side):
-    h = side // 2
-    rect(cell, layer, x - h, y - h, x + h, y + h)
 
 
 class Placed:
@@ -459,7 +353,7 @@ class Array:
                         ys = self.lo_y if p.line == 1 else self.hi_y
                         ty = ys[lines.index(net)]
                         rect(cell, L["Metal1"], gx - RISER_W // 2, start, gx + RISER_W // 2, ty)
-                        self.stack(cell, gx, ty, ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3"])
+                        stack(self.drawing, cell, gx, ty, ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3"])
                         first = self.ctl_start.get((y0, ty), tx + gx)
                         self.ctl_start[(y0, ty)] = min(first, tx + gx)
                         continue
@@ -528,16 +422,6 @@ class Array:
         cy = edge + sign * CONT_Y
         square(cell, L["Cont"], gx, cy, 160)
         square(cell, L["Metal1"], gx, cy, RISER_W)
-
-    def stack(self, cell, x, y, layers):
-        L = self.drawing.layer
-        for name in layers:
-            if name.startswith("Via"):
-                square(cell, L[name], x, y, V)
-            elif name == "Metal1":
-                square(cell, L[name], x, y, M1_PAD)
-            else:
-                square(cell, L[name], x, y, MX_PAD)
 
     def track_of(self, net, line):
         candidates = [k for k, n in enumerate(self.tracks) if n == net]
@@ -612,7 +496,7 @@ class Array:
         labelled = set()
         for net, x in zip(self.strap_nets, self.left_x):
             if net not in labelled:
-                self.label(top, "Metal3", net, x, (lo + hi) // 2)
+                label(self.drawing, top, "Metal3", net, x, (lo + hi) // 2, TRACK_W)
                 labelled.add(net)
         lo = ya + (self.lo_y[0] if self.lo_y else self.hi_y[0]) - 400
         hi = yb + (self.hi_y[-1] if self.hi_y else self.lo_y[-1]) + 400
@@ -623,23 +507,14 @@ class Array:
                     for n, y in zip(lines, ys):
                         if n == net:
                             square(top, L["Via4"], x, y0 + y, V)
-            self.label(top, "Metal5", net, x, (lo + hi) // 2)
+            label(self.drawing, top, "Metal5", net, x, (lo + hi) // 2, TRACK_W)
         missing = [p for p in self.ports if p not in labelled and p not in self.ctl_nets]
         if missing:
             raise RuntimeError(f"ports with no strap: {missing}")
 
-    def label(self, cell, metal, net, x, y):
-        layout = self.drawing.layout
-        cell.shapes(layout.layer(*TEXT[metal])).insert(db.Text(net, db.Trans(x, y)))
-        square(cell, layout.layer(*PIN[metal]), x, y, TRACK_W)
-
     def write(self, path):
         os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
         self.drawing.layout.write(path)
-
-
-def params(dev):
-    return {"w": f"{dev.w:g}u", "l": f"{dev.l:g}u", "ng": str(dev.ng)}
 
 
 def main():

@@ -51,14 +51,14 @@ def spice_lines(text):
     return lines
 
 
-def read_array(path, name="am_array"):
-    """Ports and transistors of the subcircuit, in the order written."""
+def subckt(path, name):
+    """Ports of one subcircuit and its statements, split into words, in the order written."""
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
         raise NetlistError(f"{path}: {error}")
-    ports, found, inside = None, [], False
+    ports, body, inside = None, [], False
     for line in spice_lines(text):
         words = line.split()
         head = words[0].lower()
@@ -66,16 +66,32 @@ def read_array(path, name="am_array"):
             ports, inside = [w for w in words[2:] if "=" not in w], True
         elif head.startswith(".ends"):
             inside = False
-        elif inside and head.startswith("x"):
-            positional = [w for w in words[1:] if "=" not in w]
-            params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+        elif inside:
+            body.append(words)
+    if ports is None:
+        raise NetlistError(f"{path}: no subcircuit {name}")
+    return ports, body
+
+
+def instance(words):
+    """(nodes and model, parameters) of an instance line."""
+    positional = [w for w in words[1:] if "=" not in w]
+    params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+    return positional, params
+
+
+def read_array(path, name="am_array"):
+    """Ports and transistors of the subcircuit, in the order written."""
+    ports, body = subckt(path, name)
+    found = []
+    for words in body:
+        if words[0].lower().startswith("x"):
+            positional, params = instance(words)
             if len(positional) != 5:
                 raise NetlistError(f"{words[0]}: a transistor needs four nodes and a model")
             if positional[-1] not in PCELLS:
                 raise NetlistError(f"{words[0]}: no PCell for model {positional[-1]}")
             found.append(Device(words[0], positional[:4], positional[-1], params))
-    if ports is None:
-        raise NetlistError(f"{path}: no subcircuit {name}")
     if not found:
         raise NetlistError(f"{path}: {name} holds no transistor")
     return ports, found

@@ -17,16 +17,24 @@ TARGETS = ["sim", "mc", "aged", "sweep", "crossings", "overlap", "check",
 # dry-run lines that give a target away as a simulation of the whole circuit
 SIMULATES = re.compile(r"\bsignoff (sim|run)\b|\bngspice\b|tools/(crossings|overlap)\.py")
 
+# the drawn blocks, whose extracted netlists every whole-circuit bench reads
+DRAWN = ("am_array", "am_lsel", "am_lpark", "am_pdclamp", "am_selrail")
+
+
+def draws_all(dry_run):
+    return all(re.search(rf"^klayout\s.*\blayout/{name}\.py\b", dry_run, re.M) for name in DRAWN)
+
+
 # the two builds that every simulation reads, as make -n prints them
 STEPS = {
-    "layout": re.compile(r"^klayout\s.*\blayout/am_array\.py\b", re.M),
-    "rtl": re.compile(r"^iverilog\s", re.M),
+    "layout": draws_all,
+    "rtl": lambda dry_run: re.search(r"^iverilog\s", dry_run, re.M) is not None,
 }
 
 
 def missing_steps(dry_run):
     """Names of the builds absent from a dry run's text, in STEPS's order."""
-    return [name for name, pattern in STEPS.items() if not pattern.search(dry_run)]
+    return [name for name, found in STEPS.items() if not found(dry_run)]
 
 
 def tool(name):
@@ -115,13 +123,28 @@ class CleanTree(unittest.TestCase):
             dry_run(self.folder, "nosuchtarget")
 
 
+LAYOUTS = "".join(f"klayout -zz -r layout/{name}.py\n" for name in DRAWN)
+
+
 class MissingSteps(unittest.TestCase):
     def test_known_answers(self):
-        both = "mkdir -p build/rtl/\niverilog -g2012 -o x.vvp a.sv\nklayout -zz -r layout/am_array.py\nsignoff sim c func\n"
+        both = "mkdir -p build/rtl/\niverilog -g2012 -o x.vvp a.sv\n" + LAYOUTS + "signoff sim c func\n"
         self.assertEqual(missing_steps(both), [])
         self.assertEqual(missing_steps(""), ["layout", "rtl"])
         self.assertEqual(missing_steps("iverilog -o x.vvp a.sv\n"), ["layout"])
-        self.assertEqual(missing_steps("klayout -zz -r layout/am_array.py\n"), ["rtl"])
+        self.assertEqual(missing_steps(LAYOUTS), ["rtl"])
+
+    def test_one_block_missing_is_caught(self):
+        print("missing_steps: a dry run that draws every block but am_lpark misses the layout step")
+        partial = LAYOUTS.replace("klayout -zz -r layout/am_lpark.py\n", "")
+        self.assertEqual(missing_steps(partial + "iverilog -o x a.sv\n"), ["layout"])
+
+    def test_drawn_list_is_the_makefile_s(self):
+        print("Makefile: DRAWN lists the blocks that this test looks for")
+        with open(os.path.join(ROOT, "Makefile")) as handle:
+            found = re.search(r"^DRAWN := (.*)$", handle.read(), re.M)
+        self.assertIsNotNone(found, "the Makefile has no DRAWN line")
+        self.assertEqual(sorted(found.group(1).split()), sorted(DRAWN))
 
     def test_other_script_or_mention_is_not_the_step(self):
         print("missing_steps: the picture's script or a mention inside another command is not a build")

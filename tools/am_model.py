@@ -114,7 +114,7 @@ def block_deck(header, netlist, vdda, temp):
         "xm VDDA 0 VBN VGM VGP VC am_master",
         "xf VDDA 0 VGM VG VGP VC S0 S1 S2 S3 OUT0 OUT1 OUT2 OUT3 am_filtcas",
         "xh VDDA 0 VBN VGP VC SD am_dumphold",
-        "xr VDDA 0 VGM VC VBN VBP PD PDB VSH GH am_selrail",
+        "xr VDDA 0 VGM VC VBN VBP PD PDB VSH GH VR VR am_selrail",
         "xa " + " ".join(ARRAY_PINS) + " am_array",
         "",
         "* outputs into func's diode loads, W/L = 2/1, through a series source and an ammeter",

@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""Write cells/ankle_mirror.spice, the top netlist: its shifters and wire loads are regular."""
+"""Write cells/ankle_mirror.spice, the top netlist: the blocks and the wiring between them only."""
 
 import os
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
-# wiring outside the drawn array, whose own wires and couplings come from its extraction:
-# the runs from the array's edge to the shifters, the filter and the cascodes beside it,
-# 25 to 50 um of Metal2 at about 0.2 fF/um
+# The top holds only the wiring between blocks: each drawn block (the array, the shifters, the
+# gate-side drivers, the clamps and the select rail) brings its own wires and couplings from its
+# extraction. The loads below are the runs between blocks until the macro is placed: from the
+# array's edge to the shifters, the filter and the cascodes beside it, 25 to 50 um of Metal2 at
+# about 0.2 fF/um
 OUTSIDE_FF = {"analog": 10, "control": 5}
 ANALOG_NETS = ("VG", "VGP", "SD", "S0", "S1", "S2", "S3")
 
@@ -26,7 +28,7 @@ def control_lines():
 
 def outside_wire_loads():
     """Loads of the wires between the drawn array and the blocks beside it."""
-    lines = ["* wiring outside the drawn array (the array's own comes from its extraction)"]
+    lines = ["* wiring between the blocks (each drawn block's own comes from its extraction)"]
     lines += [f"cw_{net.lower()} {net} VSS {OUTSIDE_FF['analog']}f" for net in ANALOG_NETS]
     lines += [f"cw_{line.lower()} {line} VSS {OUTSIDE_FF['control']}f" for line in control_lines()]
     return lines
@@ -54,8 +56,8 @@ def top():
         "* dump node held at the summing nodes' level",
         "xdumphold VDDA VSS VBN VGP VC SD am_dumphold",
         "",
-        "* select rail and the select followers' gate rail",
-        "xselrail VDDA VSS VGM VC VBN VBP PDA PDAB VSH GH am_selrail",
+        "* select rail and the select followers' gate rail; VR on VR closes its replica loop",
+        "xselrail VDDA VSS VGM VC VBN VBP PDA PDAB VSH GH VR VR am_selrail",
         "",
         "* unit array",
         "xarray VDDA VSS VG VGP S0 S1 S2 S3 SD",

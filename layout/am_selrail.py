@@ -1,0 +1,194 @@
+"""am_selrail: the select rail drawn from the kit's PCells (klayout -zz -r layout/am_selrail.py),
+driven by cells/am_selrail.spice"""
+
+# Two rows (layout/am_draw.py, Rows) for the transistors, the MOS capacitors as stacks of their
+# own. PMOS row, left to right: XMR, the summing-node replica on RD (XRU, XRS, XRC), the PG
+# mirror (XMP1, XMGH), the power-down pull-ups among the GHR, GH and GLR devices, then XMPR in
+# its VR well and XMVP in its VSH well. NMOS row: XPD4 and the ND mirror (XMN1, XMN2), XMNR and
+# XMVN on GHR, XMGL, XMGD. XMR and the ND mirror open their rows: ND's tracks, which run from the
+# strap on the left, are then shortest, and ND's wiring sets the loop's second pole (railloop
+# at tt: 74.9 degrees with ND's devices mid-row, 76.5 with them first).
+# XCHR hangs under the NMOS row and XCGH under it, XCLR stands on the PMOS row, all three
+# rising to the channel past the rows' ends; XCH stands right of everything over the whole
+# height, on VDDA's and VSH's tracks.
+#
+# A capacitor of 40 or 104 um in one finger holds diffusion more than 20 um from any tie
+# (LU.a, LU.b), so each is drawn as parallel pieces of its length, 20 or 26 um wide, with a
+# tie stripe above and below every piece; LVS adds the pieces' widths back up. XMVN and XMGD,
+# 40 um in one finger, are folded into four: 10 um tall like XMNR, they bring the capacitors
+# under the NMOS row 30 um nearer to it (the block 124 um tall, not 154).
+
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import am_draw  # noqa: E402
+from am_draw import CONT, M1_PAD, PCELLS, RISER_W, V, WELL, NetlistError, db, rect, square  # noqa: E402
+
+ROOT = os.path.dirname(HERE)
+SPICE = os.path.join(ROOT, "cells", "am_selrail.spice")
+GDS = os.environ.get("AM_SELRAIL_GDS", os.path.join(ROOT, "build", "gds", "am_selrail.gds"))
+
+PMOS = ["XMR", "XRU", "XRS", "XRC", "XMP1", "XMGH", "XPD2", "XSGH", "XPD1", "XPD3", "|", "XMPR",
+        "|", "XMVP"]
+NMOS = ["XPD4", "XMN1", "XMN2", "XMNR", "XMVN", "XMGL", "XMGD"]
+FOLD = {"XMVN": 4, "XMGD": 4}          # fingers of 10 um
+# capacitor: (fingers side by side, pieces stacked): 80 x 20 um for the 40 um ones, to lie along
+# a row; XCH 105 x 116 um, about the rows' height
+CAPS = {"XCHR": (2, 1), "XCGH": (2, 1), "XCLR": (2, 1), "XCH": (1, 4)}
+
+TIE_H = 1000         # a tie stripe's height (ptap1 or ntap1 with l = 1u)
+TIE_GAP = 800        # an active's plain edge to the tie stripe beside it
+GATE_SIDE = 1000     # a piece's gate edge to the tie stripe above it: the poly bar between
+BAR_OFF, BAR_W = 250, 300    # poly bar above a piece's active, as the rows' gate bars
+BAR_M1 = (270, 530)  # the gate's Metal1 bar over the contacts, above the active
+CONT_PITCH = 2000
+RAIL = (300, 600)    # the gate rail, right of the pieces' active
+STACK_X = -1000      # the stacks' active left of the rows' first tie: room for two risers
+STACK_GAP = 1200     # between the two NMOS stacks
+SIDE_GAP = 3000      # the rows' right end (gate rails) to XCH's active
+
+
+class Stack:
+    """A MOS capacitor (source, drain and body on one net) in its own cell: pieces of the same
+    length stacked, each a PCell of one or more fingers, a tie stripe above and below every
+    piece. Frame: the top tie stripe's top at y = 0, the active from x = 0 to width, the gate
+    rail right of it. Every piece has its gate bar on its top edge; its left strip runs the
+    stack's height as the rail of the other net, its other strips reach down to the tie below."""
+
+    def __init__(self, rows, element, fingers, pieces):
+        d, L = rows.drawing, rows.drawing.layer
+        if not (element.s == element.d == element.b):
+            raise NetlistError(f"{element.name}: not a MOS capacitor (source, drain and body differ)")
+        width_nm = round(element.w * 1000)
+        if width_nm % (10 * fingers * pieces):
+            raise NetlistError(f"{element.name}: {element.w:g} um does not split into "
+                               f"{fingers * pieces} fingers")
+        self.gate, self.net, self.pmos = element.g, element.s, element.pmos
+        piece, shape = d.pcell(PCELLS[element.model], {"w": f"{width_nm // pieces / 1000:g}u",
+                                                      "l": f"{element.l:g}u", "ng": str(fingers)})
+        a, strips, polys = shape["activ"], shape["m1"], shape["poly"]
+        if a.left != 0 or a.bottom != 0 or len(strips) != fingers + 1:
+            raise NetlistError(f"{element.name}: a piece's PCell is not {fingers} fingers at the origin")
+        self.width, h = a.width(), a.height()
+        self.cell = cell = d.layout.create_cell(f"am_selrail_{element.name.lower()}")
+        tie, tshape = d.pcell("ntap1" if self.pmos else "ptap1",
+                              {"w": f"{self.width / 1000:g}u", "l": f"{TIE_H / 1000:g}u"})
+        # place the pieces from the top, each with a tie stripe above it and one below the last
+        tops, ties = [], [-TIE_H]
+        y = -TIE_H - GATE_SIDE
+        for _ in range(pieces):
+            tops.append(y)
+            ties.append(y - h - TIE_GAP - TIE_H)
+            y -= h + TIE_GAP + TIE_H + GATE_SIDE
+        self.bottom = ties[-1]
+        for top in tops:
+            cell.insert(db.CellInstArray(piece.cell_index(), db.Trans(0, top - h)))
+        for bottom in ties:
+            cell.insert(db.CellInstArray(tie.cell_index(), db.Trans(0, bottom - tshape["activ"].bottom)))
+        # join each piece's gate: its fingers up to a poly bar, contacts, a Metal1 bar to the rail
+        for top in tops:
+            for p in polys:
+                rect(cell, L["GatPoly"], p.left, top, p.right, top + BAR_OFF + BAR_W)
+            rect(cell, L["GatPoly"], polys[0].left, top + BAR_OFF, polys[-1].right, top + BAR_OFF + BAR_W)
+            x = polys[0].left + 360
+            while x + CONT // 2 + 70 <= polys[-1].right:
+                square(cell, L["Cont"], x, top + BAR_OFF + BAR_W // 2, CONT)
+                x += CONT_PITCH
+            rect(cell, L["Metal1"], polys[0].left + 210, top + BAR_M1[0], self.width + RAIL[1], top + BAR_M1[1])
+        self.rail_x = self.width + (RAIL[0] + RAIL[1]) // 2
+        rect(cell, L["Metal1"], self.width + RAIL[0], tops[-1] + BAR_M1[0], self.width + RAIL[1], 0)
+        # join the other net: the left strips as one rail through every tie, the others down
+        # to the tie below their piece (to its middle)
+        left = strips[0]
+        self.net_x = (left.left + left.right) // 2
+        rect(cell, L["Metal1"], left.left, ties[-1] + TIE_H // 2, left.right, ties[0] + TIE_H // 2)
+        for top in tops:
+            for strip in strips[1:]:
+                rect(cell, L["Metal1"], strip.left, top - h - TIE_GAP - TIE_H // 2, strip.right, top - h)
+        # cover the stack: one thick oxide, and for a PMOS one n-well on its net
+        for name in ("ThickGateOx", "NWell") if self.pmos else ("ThickGateOx",):
+            rect(cell, L[name], -WELL, self.bottom - WELL, self.width + WELL, WELL)
+
+    @property
+    def height(self):
+        return -self.bottom
+
+
+def riser(rows, row, net, x, y0, width=RISER_W):
+    """A Metal1 riser from y0 to net's track in channel row, with its via."""
+    L = rows.drawing.layer
+    ty = rows.reach(net, row, x)
+    rect(rows.top, L["Metal1"], x - width // 2, y0, x + width // 2, ty)
+    square(rows.top, L["Metal1"], x, ty, M1_PAD)
+    square(rows.top, L["Via1"], x, ty, V)
+
+
+def place_caps(rows, stacks):
+    """The 40 um capacitors behind the rows, their rails rising past the rows' ends into the
+    channel; XCH right of everything, on VSH's and VDDA's tracks."""
+    L = rows.drawing.layer
+    top = rows.top
+    for name in ("XCHR", "XCGH", "XCLR"):
+        if stacks[name].width != stacks["XCHR"].width:
+            raise NetlistError(f"{name}: the 40 um capacitors are drawn as one shape")
+    x1 = min(i.activ.left for r in ("N", "P") for i in rows.items[r]) + STACK_X
+    width, rail_w = stacks["XCHR"].width, RAIL[1] - RAIL[0]
+    # hang XCHR under the NMOS row, and XCGH under XCHR mirrored, so that its gate rail rises
+    # on the left past XCHR; join their ties
+    under = min(i.activ.bottom for i in rows.items["N"]) - TIE_GAP
+    a, b = stacks["XCHR"], stacks["XCGH"]
+    yb = under - a.height - STACK_GAP
+    top.insert(db.CellInstArray(a.cell.cell_index(), db.Trans(x1, under)))
+    top.insert(db.CellInstArray(b.cell.cell_index(), db.Trans(db.Trans.M90, x1 + width, yb)))
+    riser(rows, "N", a.net, x1 + a.net_x, under - TIE_H // 2)
+    riser(rows, "N", a.gate, x1 + a.rail_x, under, rail_w)
+    riser(rows, "N", b.gate, x1 + width - b.rail_x, yb, rail_w)
+    centre = x1 + width // 2
+    rect(top, L["Metal1"], centre - 1000, under - a.height + TIE_H // 2, centre + 1000, yb - TIE_H // 2)
+    # stand XCLR on the PMOS row, mirrored, its rails down past the row's ends
+    c = stacks["XCLR"]
+    over = max(i.activ.top for i in rows.items["P"]) + TIE_GAP
+    top.insert(db.CellInstArray(c.cell.cell_index(), db.Trans(db.Trans.M0, x1, over)))
+    riser(rows, "P", c.net, x1 + c.net_x, over + TIE_H // 2)
+    riser(rows, "P", c.gate, x1 + c.rail_x, over, rail_w)
+    # centre XCH on the rows' height; take VDDA by Metal1 onto its left rail, VSH over it to
+    # its gate rail
+    stack = stacks["XCH"]
+    low, high = yb - b.height, over + c.height
+    x = x1 + width + RAIL[1] + SIDE_GAP
+    y = (low + high + stack.height) // 2
+    top.insert(db.CellInstArray(stack.cell.cell_index(), db.Trans(x, y)))
+    xv = x - WELL - M1_PAD
+    ty = rows.reach(stack.net, "N", xv)
+    square(top, L["Metal1"], xv, ty, M1_PAD)
+    square(top, L["Via1"], xv, ty, V)
+    rect(top, L["Metal1"], xv, ty - RISER_W // 2, x + stack.net_x, ty + RISER_W // 2)
+    xg = x + stack.rail_x
+    ty = rows.reach(stack.gate, "P", xg)
+    square(top, L["Metal1"], xg, ty, M1_PAD)
+    square(top, L["Via1"], xg, ty, V)
+
+
+def main():
+    try:
+        rows = am_draw.Rows("am_selrail", SPICE)
+        # take the capacitors out of the rows; fold the long single fingers
+        caps = {name: rows.mos.pop(name) for name in CAPS}
+        for name, fingers in FOLD.items():
+            if rows.mos[name].ng == 1:
+                rows.mos[name].ng = fingers
+        rows.place(PMOS, NMOS)
+        rows.build()
+        stacks = {name: Stack(rows, caps[name], *CAPS[name]) for name in CAPS}
+        place_caps(rows, stacks)
+        rows.finish()
+        w, h = rows.write(GDS)
+    except (NetlistError, RuntimeError) as error:
+        print(f"am_selrail.py: {error}", file=sys.stderr)
+        sys.exit(1)
+    print(f"am_selrail.py: wrote {GDS}, {w:.1f} x {h:.1f} um")
+
+
+main()

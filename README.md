@@ -75,9 +75,10 @@ in signoff/pending. matplotlib is needed only for `make plots`.
 
 On a fresh clone, `make sim` is the first command. Like every target that simulates the whole
 circuit, it first builds what the benches read: the sequencer for ngspice's d_cosim
-(build/rtl/am_seq_cosim.vvp, from rtl/ by Icarus) and the drawn unit array
-(build/gds/am_array.gds, by `make layout`, which signoff extracts for every whole-circuit
-bench; the Makefile points KLAYOUT_PATH at the kit's KLayout folder under PDK_ROOT). It then
+(build/rtl/am_seq_cosim.vvp, from rtl/ by Icarus) and the drawn blocks (build/gds/, the unit
+array, the shifters, the gate-side drivers, the clamps and the select rail, by `make layout`,
+which signoff extracts for every whole-circuit bench; the Makefile points KLAYOUT_PATH at the
+kit's KLayout folder under PDK_ROOT). It then
 runs func at tt through `signoff sim` and prints every figure and row of the bench; the run's
 folder is named on its last line (build/signoff/ankle_mirror.sim.func). `signoff sim` runs
 benches and is not a sign-off; it exits with an error when a row is missed, and at tt func
@@ -86,10 +87,10 @@ Status), so `make sim` ends with an error after printing them.
 
 | command | what it does |
 |---|---|
-| `make`, `make rtl`, `make layout` | both builds; the sequencer for d_cosim alone; the unit array alone (layout/am_array.py), the one target that draws |
+| `make`, `make rtl`, `make layout` | both builds; the sequencer for d_cosim alone; the drawn blocks alone (layout/NAME.py for each), the one target that draws |
 | `make sim` | the whole circuit at tt with the sequencer in the loop (func) |
 | `make check` | the project's tests and `signoff run` on every configuration in signoff/ |
-| `make plot` | render doc/am_array_layout.png from the array's GDS |
+| `make plot` | render doc/am_array_layout.png and doc/am_blocks_layout.png from the GDS |
 | `make mc`, `make mc SAMPLES=100` | the mismatch bench at tt, 30 fixed seeds or 100 (doc/mismatch.md) |
 | `make aged` | the aging case at tt |
 | `make model-check` | the model bench at tt: block runs, the model in Icarus, the transistors, model.err_pct |
@@ -204,7 +205,20 @@ enabled outputs, so the standby shift grew as fewer outputs were enabled: 0.28% 
 state_match and rotation_match are over the CI's 30 fixed seeds; the 100-sample runs in
 doc/mismatch.md are of the full-swing drivers and have not been repeated.
 
-## Layout of the unit array
+## Layout
+
+Five blocks are drawn, each by a short klayout.db script in layout/ from the kit's PCells,
+driven by its schematic in cells/; layout/am_draw.py holds what the scripts share (PCell
+placement, contacts, vias, labels, the schematic reader and the two-row scheme of the small
+blocks). Each block has its own configuration in signoff/, which runs the kit's KLayout DRC deck,
+LVS, a capacitance-only extraction, the project's own measure of LU.b and wide-metal spacing
+(tools/kit_rules.py) and one row on the block alone at tt, slow and fast. Every whole-circuit
+bench simulates all five extracted; am_ref, am_master, am_filtcas and am_dumphold are still
+schematics, and the top netlist's wire loads cover only the wiring between blocks.
+
+BLOCKTABLE
+
+### The unit array
 
 ![am_array](doc/am_array_layout.png)
 
@@ -222,8 +236,21 @@ on Metal2 between VDDA shield tracks, a Metal3 VDDA plate covers the buses and t
 DRC deck, LVS and a capacitance-only extraction, the array bench (the extracted array alone in
 its four static states), the project's own measure of the kit's rules LU.b and wide-metal
 spacing (tools/kit_rules.py), and the extracted coupling from switching nets into VG and the
-summing nodes. Every whole-circuit bench simulates the extracted array; the top netlist's wire
-loads cover only the wiring outside it.
+summing nodes.
+
+### The drivers, clamps and rail
+
+![drawn blocks](doc/am_blocks_layout.png)
+
+From the top: am_pdclamp, am_lpark and am_lsel side by side, am_selrail. Each is drawn in two
+rows (PMOS over NMOS) facing two channels of Metal2 tracks, every terminal on a straight Metal1
+riser to its net's track and Metal3 straps joining the channels; layout/am_draw.py draws this
+scheme, and am_lpark and am_lsel let nets share a track where their spans do not meet, which
+halved their wiring against a track a net. am_lsel draws the YB and YT drivers as mirror images
+about the timing pair, so the two lines of a select pair see alike wiring. am_pdclamp's width is
+its 200 um pull-up; am_selrail's area is its MOS capacitors, the 104 by 104 um VSH decoupling
+in four pieces and the loop's three 40 by 40 um capacitors, each drawn as pieces with a tie
+stripe beside every one (LU.a).
 
 ## The model
 
@@ -291,7 +318,7 @@ its deck or case).
 
 | bench | what it runs | simulated per run | CPU at tt, one run | runs in CI |
 |---|---|---|---|---|
-| func | whole circuit, settle, one rotation | 8.6 us | 85 s | 3 corners, 3 more for the crossed-select fault, 1 for the master fault |
+| func | whole circuit, settle, one rotation | 8.6 us | 100 s | 3 corners, 3 more for the crossed-select fault, 1 for the master fault |
 | mc | func with mismatch | 8.6 us | (77 s) | 30 samples at tt |
 | standby | one rotation all enabled, then one each with EN = 1110, 1100, 1000 and 1010 (one pattern of each class) | 28.6 us | (435 s) | 3 |
 | line | one rotation at 2.4 V, one at 3.6 V | 14.6 us | (124 s) | 3 |
@@ -300,19 +327,24 @@ its deck or case).
 | aging | stress rotating and frozen with EN0 low, references, four aged runs | 50.8 us in eight runs | (570 s) | 3 |
 | model | block runs, the model in Icarus, func's transient | 8.6 us and operating points | (103 s) | 3 |
 | refloop | am_ref_core, loop broken at the mirror gate, .ac | | under 2 s | 3 |
-| railloop | am_selrail_core with am_ref and am_master, loop broken at the replica switch's gate, .ac | | a few s | 3 |
+| railloop | am_selrail with am_ref and am_master, loop broken at the replica switch's gate (VRX), .ac | | a few s | 3, 3 more in signoff/am_selrail.toml |
 | gradient | the extracted array alone in its four static states, threshold gradient over the drawn positions | operating points | a few s | 3, 3 more for the layout fault |
 | seq, seq_reset | the sequencer's bench and reset test in Icarus | 20 ms, 14.5 us | 3 s, 1 s | once, once more for the logic fault |
 | flow | am_seq through OpenROAD-flow-scripts, slow and fast | | 88 s | once |
 | array (signoff/am_array.toml) | the extracted array alone in its four static states with the master and cascodes | operating points | | 30 samples at tt |
 | kit_rules, coupling (signoff/am_array.toml) | the project's measure of LU.b and wide-metal spacing on the GDS; extracted coupling into VG and the summing nodes | | | once |
+| lsel (signoff/am_lsel.toml) | two extracted shifters on the select rail, with the array's line loads: overlap, pair timing, power-down, leakage | 11.5 us | | 3 in each configuration |
+| lpark (signoff/am_lpark.toml) | the extracted gate-side driver through park, pre-charge and run: dead times, conflicts, leakage | 3.6 us | | 3 in each configuration |
+| pdclamp (signoff/am_pdclamp.toml) | the extracted clamps alone: run, power-down, VDDL missing; each clamp's leakage from an ammeter on its node | 120 us | | 3 in each configuration |
+| kit_rules (each block's configuration) | LU.b and wide-metal spacing on the block's GDS | | | once a block |
 
 The CPU column is from single runs at tt with one ngspice thread. func's is of this design at
-reltol 1e-3, timed beside one other run; the figures in parentheses are of the full-swing select
+reltol 1e-3 with the five blocks extracted, timed alone; the figures in parentheses are of the full-swing select
 drivers at reltol 5e-4 (standby's of the four pattern classes, timed beside other runs; start
 and pd at an earlier 20 ns print step) and were not timed again: func at tt took 83 s with those
 drivers and 117 s with the select rail at 5e-4, side by side (doc/failures.md). ref, pdclamp, lsel, lpark, dumphold, path and sweep are benches that
-no row uses, for work on one block: `signoff sim
+no row of signoff/ankle_mirror.toml uses (pdclamp, lsel and lpark hold their blocks' own rows in
+their configurations), for work on one block: `signoff sim
 signoff/ankle_mirror.toml lsel --corner slow` runs one of them.
 
 ## Status

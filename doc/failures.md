@@ -516,3 +516,51 @@ With 7.4 pF on GHR and GLR the start case ramp_100us stopped at slow 32 us into 
 too small' on PD, VDDA near 0.8 V; `signoff sim ... start --corner slow`); at reltol 5e-4 it
 stopped at 35 us on SEL0, and at 1e-4 it runs to its end (the case's deck alone, each tolerance).
 The case sets reltol 1e-4 for itself, as vddl_late does.
+
+## Drivers, clamps and rail drawn: a track a net was too slow
+
+The first drawing of am_lsel and am_lpark with the two-row scheme as it stood (layout/am_draw.py,
+a Metal2 track a net across the whole block and every strap on the block's left) gave am_lsel
+92.7 by 43.3 um and am_lpark 124 by 43 um. The extraction put 38 to 68 fF on each of am_lsel's
+driver gates and its starved node W, and 50 to 77 fF on am_lpark's internal nodes, against the
+40 fF loads the schematics were sized for: the lsel bench's overlap at slow read 22.3 ns against
+9.9 ns on the schematic, and YT rose in 3.98 ns instead of 0.77; am_lpark's dead time read 13.4,
+20.9 and 14.1 ns (tt, slow, fast) against 2.6 to 3.6 ns. Fix: nets whose spans do not meet share
+a track, and each net in both channels is joined by its own strap inside its span
+(am_draw.PackedRows for am_lpark; am_lsel's own variant keeps its mirror). am_lpark came to
+2,438 um2 with 15 to 33 fF a node and dead times of 4.6, 7.0 and 5.0 ns; am_lsel to 2,219 um2 and
+an overlap at slow of 11.4 ns (lsel bench, extracted).
+
+## am_lsel drawn: the pair's two drivers wired unequally
+
+With the VDDL well at the left, the two rows' mirror axes were offset and the ties every 15 um
+fell differently in the two halves: KB/KT carried 9.8 and 4.9 fF, NB/NT 9.1 and 7.2, GB/GT 6.7
+and 8.7. Fix: the NMOS row shifted onto the PMOS row's axis, the groups placed so the ties fall
+symmetrically (the script stops if a YB device and its YT image are more than 10 nm off the
+axis), mirrored straps: GB/GT 7.3/6.9 fF, KB/KT 6.4/6.2, NB/NT 6.3/7.2, YB/YT 3.3/2.3. With the
+front end between the drivers, W2, WT and WB crossed it and the overlap at the crossing ss, 125 C,
+2.4 V read 19.79 ns on the lsel bench; the front end moved to the left end, 18.50 ns (16.06 ns on
+the schematic; most of the rest is the wiring on X and W).
+
+## am_selrail drawn: latch-up reach across the MOS capacitors
+
+The first drawing placed the 40 by 40 um capacitors as single fingers at the row ends: the kit
+deck flagged LU.a twice (P+ of XCLR and XCH more than 20 um from an n-well tie, the channel
+counting as P+) and the project's LU.b measure flagged 47 um2 at each of XCHR's and XCGH's
+centres, which the kit's LU.b let through since it flags only a device that no tie reaches at all.
+Fix: every capacitor drawn as parallel pieces 20 or 26 um wide, with a tie stripe above and below
+each. railloop at slow then gave no value: the operating point failed without KLU (gmin and
+source stepping), the schematic's too, and the transient fallback left the loop at -99 dB; the
+block's configuration runs with KLU, as the whole circuit's does. Phase margin extracted: 76.5,
+73.9 and 74.1 deg against 78.0, 75.5 and 75.6 on the schematic; with XMR and the ND mirror
+mid-row it was 74.9 deg at tt, so they stand first in their rows (ND's wiring sets the second pole).
+
+## am_pdclamp drawn: thick oxide by a tie, and the 200 um pull-up
+
+The first drawing failed TGO.b (a VDDA-well tie outside the thick oxide, 0.18 um from its edge),
+LU.a (the 200 um pull-up's channel more than 20 um from a tie), V1.c1 (the MIM's via stacks began
+with a Via1 on no Metal1) and TM1.a (a TopMetal1 strap under 1.64 um). Fix: ties take the oxide of
+the devices beside them, a line of ties on Metal1 along the far side of any device longer than
+12 um, stacks that start on the Metal2 track, a 1.8 um TopMetal1 strap. The pdclamp bench probed
+the clamps' device currents, which an extracted netlist renumbers: each clamp node now reads its
+leakage from an ammeter, and the bench runs the block alone.
