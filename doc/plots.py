@@ -18,7 +18,7 @@ from am_measure import MeasureError  # noqa: E402
 CORNERS = ("tt", "slow", "fast")
 CORNER_LABELS = {"tt": "tt, 3.3 V, 27 C", "slow": "ss, 2.4 V, -40 C", "fast": "ff, 3.6 V, 125 C"}
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
-VIEW = "extracted array, other blocks schematic"
+VIEW = "drawn blocks extracted, the rest schematic"
 WIDTH, HEIGHT, DPI = 8.0, 5.0, 100
 LARGEST_PNG = 150_000
 

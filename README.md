@@ -110,17 +110,18 @@ after `make rtl layout`.
 
 CI runs `.ci/run`, which installs what is missing, builds everything from source, runs
 `make check`, prints the pending list and its own wall time. Its last run, on a clean clone of
-commit bb9db5f with an empty HOME (the run that gives the results below), took 35.8 minutes on 8
-cores shared with other work and 177 CPU-minutes (user and system time of `.ci/run`); the earlier runs and the cuts that
+commit 0ea06e7 with an empty HOME (the run that gives the results below), took 34.0 minutes on 8
+cores, with the crossings running beside it for its first ten minutes, and 181 CPU-minutes (user and system time of `.ci/run`); the earlier runs and the cuts that
 moved their time are in doc/failures.md (CI time).
 
 ## Results
 
-Every figure below is from the CI run of `signoff run` on a clean clone of commit bb9db5f
-(verdict SIGNOFF PASS for the drawn array's configuration and SIGNOFF OPEN for the block's, its
-open items, handover_charge and vg_swing, being in signoff/pending), with the unit array drawn
-and extracted (capacitance only) and every other block from its schematic with the estimated
-wire loads of the wiring outside the array. The corners are typical (tt, 3.3 V, 27 C), slow (ss,
+Every figure below is from the CI run of `signoff run` on a clean clone of commit 0ea06e7
+(verdict SIGNOFF PASS for each drawn block's own configuration and SIGNOFF OPEN for the block's,
+its open items, handover_charge and vg_swing, being in signoff/pending), with the unit array, the
+shifters, the gate-side drivers, the clamps and the select rail drawn and extracted (capacitance
+only), am_ref, am_master, am_filtcas and am_dumphold from their schematics, and the estimated
+wire loads of the wiring between blocks. The corners are typical (tt, 3.3 V, 27 C), slow (ss,
 2.4 V, -40 C, resistors and capacitors wcs, VDDL 1.08 V) and fast (ff, 3.6 V, 125 C, bcs, VDDL
 1.32 V). The mismatch figures are over 30 fixed seeds at typical, as mean plus three sigma.
 model_agreement compares the real-number model (model/am_model.sv) with the same transistors;
@@ -130,33 +131,33 @@ every row with its view.
 | row | bench | limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | out_min: lowest output, rotation average | func | >= 2 uA | 5.023 | 3.794 | 7.281 |
-| out_max: highest output, rotation average | func | <= 12 uA | 5.024 | 3.795 | 7.282 |
+| out_max: highest output, rotation average | func | <= 12 uA | 5.023 | 3.795 | 7.282 |
 | func_typical: deviation from 5 uA | func | <= 10% | 0.47 | | |
 | func_corners: wrong states in a rotation | func | 0 | 0 | 0 | 0 |
-| supply_current: VDDA, outputs included | func | <= 85 uA | 66.9 | (48.0) | (95.0) |
-| overlap_min / overlap_max: make-before-break | func | 4 to 20 ns | 7.63 / 7.71 | 9.74 / 9.81 | 8.83 / 8.91 |
-| handover_charge: gross charge of a handover into an output | func | <= 0.3 fC | 1.32 (unmet) | 1.03 (unmet) | 1.74 (unmet) |
-| vc_swing: VC peak-to-peak | func | <= 1 mV | 0.48 | 0.21 | 0.47 |
-| vg_swing: unit gate peak-to-peak | func | <= 0.1 mV | 0.55 (unmet) | 0.57 (unmet) | 0.58 (unmet) |
-| state_match: within-state deviation | mc | <= 2% | 0.55 | | |
-| rotation_match: rotation-average deviation | mc | <= 0.2% | 0.058 | | |
-| overlap_min_mc: smallest overlap of any sample | mc | >= 4 ns | 7.56 | | |
-| line: 2.4 V against 3.6 V | line | <= 2% | 0.56 | 0.82 | 0.34 |
-| pd_current: VDDA in power-down | pd | <= 100 nA | 10.9 | 8.46 | 63.8 |
+| supply_current: VDDA, outputs included | func | <= 85 uA | 67.8 | (48.4) | (96.0) |
+| overlap_min / overlap_max: make-before-break | func | 4 to 20 ns | 8.71 / 8.79 | 11.25 / 11.32 | 9.99 / 10.08 |
+| handover_charge: gross charge of a handover into an output | func | <= 0.3 fC | 1.45 (unmet) | 1.13 (unmet) | 1.88 (unmet) |
+| vc_swing: VC peak-to-peak | func | <= 1 mV | 0.61 | 0.26 | 0.59 |
+| vg_swing: unit gate peak-to-peak | func | <= 0.1 mV | 0.59 (unmet) | 0.53 (unmet) | 0.56 (unmet) |
+| state_match: within-state deviation | mc | <= 2% | 0.70 | | |
+| rotation_match: rotation-average deviation | mc | <= 0.2% | 0.063 | | |
+| overlap_min_mc: smallest overlap of any sample | mc | >= 4 ns | 8.62 | | |
+| line: 2.4 V against 3.6 V | line | <= 2% | 0.58 | 0.84 | 0.35 |
+| pd_current: VDDA in power-down | pd | <= 100 nA | 11.6 | 9.06 | 58.9 |
 | ref_startup: lowest output 50 us after PD release, 1 us and 100 us ramps, VDDL late, brown-out, collapse | start | >= 2 uA | 5.024 | 3.796 | 7.282 |
 | ref_stability: reference loop gain | refloop | <= 0.9 | 0.586 | 0.592 | 0.587 |
-| rail_stability: select rail loop, phase margin | railloop | >= 45 deg | 78.0 | 75.5 | 75.6 |
-| aging_drift: 30 mV on the most stressed instance | aging | <= 0.3% | 0.065 | 0.097 | 0.059 |
-| aging_drift_analog: 30 mV on the most stressed current-carrying device | aging | <= 0.3% | 0.133 | 0.155 | 0.106 |
-| standby_shift: worst of EN = 1110, 1100, 1000, 1010 (one pattern of each class) | standby | <= 0.5% | 0.094 | 0.134 | 0.098 |
+| rail_stability: select rail loop, phase margin | railloop | >= 45 deg | 76.4 | 73.9 | 74.1 |
+| aging_drift: 30 mV on the most stressed instance | aging | <= 0.3% | 0.068 | 0.105 | 0.062 |
+| aging_drift_analog: 30 mV on the most stressed current-carrying device | aging | <= 0.3% | 0.141 | 0.167 | 0.112 |
+| standby_shift: worst of EN = 1110, 1100, 1000, 1010 (one pattern of each class) | standby | <= 0.5% | 0.262 | 0.406 | 0.169 |
 | gradient_match: threshold gradient over the drawn positions | gradient | <= 0.05% | 0.0026 | 0.0033 | 0.0021 |
-| model_agreement: model against transistors, rotation average | model | <= 3% | 0.013 | 0.035 | 0.010 |
+| model_agreement: model against transistors, rotation average | model | <= 3% | 0.015 | 0.039 | 0.011 |
 | seq_bench: sequencer mismatches against its reference | seq | 0 | 0 | | |
 | seq_reset: unknown outputs after reset | seq_reset | 0 | 0 | | |
 | flow_clean: routing, DRC and antenna violations | flow | 0 | 0 | | |
 | flow_setup / flow_hold: worst slack at slow and fast, 5% derate | flow | >= 0 ns | 4.677 / 0.264 | | |
-| settle (stretch): within 1% after PD release | start | <= 20 us | 4.63 | 4.13 | 4.13 |
-| ripple (stretch): peak-to-peak into a diode load | func | <= 0.5% | 28.3 (unmet) | (21.7) | (20.3) |
+| settle (stretch): within 1% after PD release | start | <= 20 us | 4.73 | 4.23 | 4.13 |
+| ripple (stretch): peak-to-peak into a diode load | func | <= 0.5% | 31.9 (unmet) | (19.7) | (20.0) |
 
 The drawn array's own configuration (signoff/am_array.toml, same CI run): DRC clean, LVS
 matched, array_match 0.58% (limit 2%, 3 sigma over 30 samples), LU.b and wide-metal spacing 0
@@ -172,21 +173,22 @@ Figures in parentheses are printed at corners where the row does not apply. The 
 holds the rotation (HOLD high), so its settle figure is the time from PD release until every
 output's current stays within 1% of its value 50 us after release. The aging bench also prints
 the frozen case, the same stress and shift with the rotation held (HOLD), as the known answer
-that the stress reaches the units: 1.49% (tt), 2.95% (slow) and 1.03% (fast) on the first
-scale, and 3.28%, 5.09% and 1.92% on the second. On the first scale the most stressed instance
+that the stress reaches the units: 1.55% (tt), 3.06% (slow) and 1.05% (fast) on the first
+scale, and 3.29%, 5.09% and 1.92% on the second. On the first scale the most stressed instance
 is a shifter's output device (the pull-down of a compensating line); on the second it is the
-triode device of the cascode bias in am_master. The VDDL current in power-down is 3.04 nA (tt)
-to 115 nA (fast), reported only.
+triode device of the cascode bias in am_master. The VDDL current in power-down is 2.96 nA (tt)
+to 114 nA (fast), reported only.
 
 The select drive sets the handover charge. Both lines of a select pair swing from VSS to VSH,
 which am_selrail sets where a drain switch whose source sits at the summing-node level carries
 0.16 nA per square, and both move from one timing node: each line is pulled down to VSS, pulled
 up by an NMOS follower from VDDA whose gate rail GH stands one V_GS above VSH, and finished and
-held by a keeper to VSH whose gate rises late. In the lsel bench, with the drawn lines' loads,
-the two lines cross within 8 ps at a switch-on and 20 ps at a switch-off at tt (0.08 and
-0.17 ns at slow). The gross charge of a handover into an output fell from 2.64 / 2.25 / 2.53 fC
-with the full-swing drivers to the figures above, and the ripple from 39.3% to 28.3% at tt, but
-the 0.3 fC row is not met: scratch runs with ideal drivers of equal edges on an ideal rail still
+held by a keeper to VSH whose gate rises late. In the lsel bench (signoff/am_lsel.toml, the
+shifters extracted, the drawn lines' loads), the two lines cross within 15 ps at a switch-on and
+16 ps at a switch-off at tt and within 0.30 ns at slow. The gross charge of a handover into an
+output fell from 2.64 / 2.25 / 2.53 fC with the full-swing drivers to 1.32 / 1.03 / 1.74 fC with
+the select rail's drivers as schematics (CI run of bb9db5f), and the ripple at tt from 39.3% to
+28.3%; with the drivers drawn they read the figures above (31.9%). The 0.3 fC row is not met: scratch runs with ideal drivers of equal edges on an ideal rail still
 give 1.04 fC at tt and leave a net 0.1 to 0.3 fC at each handover, so what is left lies in the
 array as drawn (doc/failures.md, "Handover charge row: three attempts"). VSH sits where an off
 switch's leakage is negligible: an off switch's source side stays on one summing node, so its
@@ -201,6 +203,13 @@ unpark tie SD, and the handovers tie the enabled summing nodes, into one node fo
 with SD at another level (the dummy cascode before) the charge that SD took was shared by the
 enabled outputs, so the standby shift grew as fewer outputs were enabled: 0.28% with one asleep,
 0.65% with three (doc/failures.md).
+With am_lpark drawn, a parking unit's gate rises 10 to 20 ns after the edge, while its drain
+still hands over from the summing node to SD, and an enabled output receives about 12 fC less at
+each park edge: standby_shift reads 0.26 / 0.41 / 0.17% against 0.09 / 0.13 / 0.10% before the
+blocks were drawn (CI run of bb9db5f) and 0.044% at tt with only am_lpark from its schematic
+(doc/failures.md, "Standby: the drawn gate-side driver parks later"). The
+row holds; parking the gate half a clock after the drain has moved would remove the dependence,
+and needs the sequencer to form it.
 
 state_match and rotation_match are over the CI's 30 fixed seeds; the 100-sample runs in
 doc/mismatch.md are of the full-swing drivers and have not been repeated.
@@ -216,7 +225,20 @@ LVS, a capacitance-only extraction, the project's own measure of LU.b and wide-m
 bench simulates all five extracted; am_ref, am_master, am_filtcas and am_dumphold are still
 schematics, and the top netlist's wire loads cover only the wiring between blocks.
 
-BLOCKTABLE
+Each block's own configuration in the CI run of commit 0ea06e7 (sizes as drawn, area from
+signoff; each ended in SIGNOFF PASS):
+
+| block | copies | size | area | its row (bench) | limit | tt | slow | fast |
+|---|---|---|---|---|---|---|---|---|
+| am_array (signoff/am_array.toml) | 1 | 497.0 x 186.1 um | 92,499 um2 | array_match, 3 sigma over 30 samples (array) | <= 2% | 0.58 | | |
+| am_lsel (signoff/am_lsel.toml) | 20 | 81.8 x 27.1 um | 2,219 um2 | overlap and overlap_max of a select pair (lsel) | 4 to 20 ns | 8.71 / 8.73 | 11.41 / 11.55 | 10.02 / 10.02 |
+| am_lpark (signoff/am_lpark.toml) | 4 | 109.6 x 22.2 um | 2,438 um2 | dead_time, least of four transitions (lpark) | >= 1 ns | 4.63 | 6.98 | 5.00 |
+| am_pdclamp (signoff/am_pdclamp.toml) | 1 | 255.8 x 19.9 um | 5,100 um2 | pd_level_novddl, PDA below VDDA with VDDL missing (pdclamp) | <= 100 mV | 0.37 | 1.56 | 1.81 |
+| am_selrail (signoff/am_selrail.toml) | 1 | 197.1 x 123.9 um | 24,434 um2 | railloop_pm, replica loop phase margin (railloop) | >= 45 deg | 76.5 | 73.9 | 74.1 |
+
+Every configuration also holds LU.b and wide-metal spacing at 0 violations. The drawn blocks add
+up to about 176,000 um2 with their copies, against the plan's 60,000 um2 for the placed macro
+(doc/review.md, K3).
 
 ### The unit array
 
@@ -349,12 +371,14 @@ signoff/ankle_mirror.toml lsel --corner slow` runs one of them.
 
 ## Status
 
-The unit array is drawn and extracted; every other block is schematic, and the sequencer is
-routed by the stock flow. What is not met is listed, with its reason, in signoff/pending: the
-gross handover charge (and the fault that would guard it), the unit gate's swing, the ripple
-stretch row, and standby over 100 mismatch samples (not run). The select drivers, the select
-rail and the clamps are drawn next, with the macro's floor plan (the array's control lines are
-about 400 um long today). The datasheet is doc/datasheet.md. The design review and its cases are
+The unit array, the select shifters, the gate-side drivers, the clamps and the select rail are
+drawn and extracted; am_ref, am_master, am_filtcas and am_dumphold are schematic, the macro is
+not placed, and the sequencer is routed by the stock flow. What is not met is listed, with its
+reason, in signoff/pending: the gross handover charge (and the fault that would guard it), the
+unit gate's swing, the ripple stretch row, the select rail's loop at the two cold crossings, and
+standby over 100 mismatch samples (not run). The drawn blocks take about 176,000 um2 against the
+plan's 60,000 um2 for the placed macro, and the array's control lines are still about 400 um
+long (doc/review.md, K3). The datasheet is doc/datasheet.md. The design review and its cases are
 in doc/design_review.rst, their state in doc/review.md, the crossings in doc/crossings.md, the
 longer mismatch runs in doc/mismatch.md, and each design failure met on the way in
 doc/failures.md.

@@ -6,7 +6,7 @@ configuration that tools/crossings.py writes (build/crossings/crossings.toml, th
 benches and cells with the five corners below and no locked rows). `make crossings` runs the
 whole circuit (func) and each block's shortest bench there:
 
-    python3 tools/crossings.py            # func ref refloop pdclamp lsel lpark path dumphold, 4 corners each
+    python3 tools/crossings.py            # func ref refloop railloop pdclamp lsel lpark path dumphold, 5 crossings each
 
 | crossing | process | VDDA | temperature | resistors, capacitors | VDDL |
 |---|---|---|---|---|---|
@@ -19,7 +19,41 @@ whole circuit (func) and each block's shortest bench there:
 The fifth crossing, x_ss_hot_lv, holds the longest overlap of the drain switches (slow devices
 and capacitors, hot, low supply).
 
-## The select rail (func, lsel, dumphold at five crossings)
+## The drawn drivers, clamps and rail (func, lsel, lpark, railloop, pdclamp at five crossings)
+
+From `python3 tools/crossings.py func lsel lpark railloop pdclamp -j 2` on commit 0ea06e7: the
+unit array, am_lsel, am_lpark, am_pdclamp and am_selrail drawn and extracted (capacitance only),
+am_ref, am_master, am_filtcas and am_dumphold schematic, reltol 1e-3 (the block benches their own).
+
+| figure | x_ss_cold_hv | x_ff_hot_lv | x_ff_cold_wcs | x_ss_hot_bcs | x_ss_hot_lv |
+|---|---|---|---|---|---|
+| output, lowest (uA) | 3.807 | 7.268 | 3.644 | 7.611 | 5.575 |
+| wrong states (errors) | 0 | 0 | 0 | 0 | 0 |
+| overlap, smallest / largest (ns) | 6.56 / 6.63 | 16.14 / 16.22 | 6.64 / 6.71 | 12.33 / 12.42 | 18.46 / 18.57 |
+| gross handover charge, worst (fC) | 1.46 | 3.41 | 1.41 | 2.61 | 3.21 |
+| VDDA current (uA) | 56.3 | 87.8 | 53.6 | 96.0 | 68.2 |
+| VC / unit gate peak-to-peak (mV) | 0.91 / 0.73 | 0.43 / 0.50 | 0.87 / 0.65 | 0.41 / 0.51 | 0.37 / 0.87 |
+| ripple peak-to-peak (%) | 61.1 | 12.6 | 80.6 | 13.2 | 10.8 |
+| lsel: overlap (ns) | 6.54 | 16.19 | 6.63 | 12.36 | 18.54 |
+| lsel: pair midpoint skew, switch-on / switch-off (ns) | -0.05 / 0.06 | 0.21 / -0.49 | -0.04 / 0.05 | 0.09 / -0.27 | 0.23 / -0.50 |
+| lpark: dead time, least / most (ns) | 3.52 / 5.14 | 8.76 / 12.32 | 3.30 / 4.72 | 6.58 / 9.41 | 10.98 / 15.42 |
+| railloop: loop gain at 1 Hz (dB) / phase margin (deg) | 2.2 / 140 | 48.4 / 74.4 | 0.4 / 164 | 54.6 / 72.7 | 44.2 / 74.8 |
+| pdclamp: PDA below VDDA with VDDL missing (mV) | 0.03 | 19.9 | 0.03 | 5.0 | 61.5 |
+
+Every output stays within 2 to 12 uA, every overlap within 4 to 20 ns and every dead time above
+1 ns. The drawn blocks lengthen the overlap at every crossing, most at x_ss_hot_lv (18.57 ns,
+against 16.09 ns with the drivers schematic below): 1.4 ns from the 20 ns bound. The lsel bench
+gives the same figure for two shifters alone (18.54 ns); with all of its wiring capacitors
+removed it read 13.7 ns at that crossing, most of the difference being the wiring on the
+latch's X and the starved node W. VC keeps within 1 mV, by 0.09 mV at x_ss_cold_hv. The handover
+charge rises with the drawn drivers at every crossing (1.41 to 3.41 fC against 1.31 to 3.18)
+and still misses its 0.3 fC; the unit gate moves 0.50 to 0.87 mV against 0.1. The replica loop
+of the select rail still has almost no gain at the two cold crossings (listed in
+signoff/pending). With VDDL missing at x_ss_hot_lv, PDA sits 61.5 mV under VDDA (hot leakage
+against the 200 um pull-up), within the 100 mV that am_pdclamp's own row holds at the lock's
+corners.
+
+## The select rail, drivers schematic (func, lsel, dumphold at five crossings)
 
 From `python3 tools/crossings.py func lsel -j 4` on commit 9dfe977 (the select rail at 0.16 nA
 per square, am_dumphold; unit array drawn and extracted, every other block schematic; reltol

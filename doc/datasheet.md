@@ -133,10 +133,11 @@ outputs stop sourcing current until the rotation restarts.
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run` on a clean clone of commit bb9db5f,
+Every figure below comes from the CI run of `signoff run` on a clean clone of commit 0ea06e7,
 except where a row names another run. The view says what was simulated: extracted (the unit
-array drawn and extracted, capacitance only, every other block from its schematic with
-estimated wire loads), schematic (blocks alone from their schematics), model (the real-number
+array, the shifters, the gate-side drivers, the clamps and the select rail drawn and extracted,
+capacitance only; am_ref, am_master, am_filtcas and am_dumphold from their schematics, with
+estimated wire loads between blocks), schematic (blocks alone from their schematics), model (the real-number
 model, model/am_model.sv, with its parameters from block runs at the same corner), RTL (the
 sequencer in Icarus) or routed (the sequencer after OpenROAD-flow-scripts). Mismatch rows are
 mean plus three sigma over 30 samples at tt. A blank corner is one where the row does not apply.
@@ -145,36 +146,36 @@ Rows marked unmet are listed with their reasons in signoff/pending.
 | row | bench | limit | view | tt | slow | fast |
 |---|---|---|---|---|---|---|
 | out_min: lowest output, rotation average (uA) | func | >= 2 | extracted | 5.023 | 3.794 | 7.281 |
-| out_max: highest output, rotation average (uA) | func | <= 12 | extracted | 5.024 | 3.795 | 7.282 |
+| out_max: highest output, rotation average (uA) | func | <= 12 | extracted | 5.023 | 3.795 | 7.282 |
 | output current, output 0 (uA) | model | | model | 5.024 | 3.796 | 7.282 |
 | func_typical: deviation from 5 uA (%) | func | <= 10 | extracted | 0.47 | | |
 | func_corners: wrong states in a rotation | func | 0 | extracted | 0 | 0 | 0 |
-| supply_current: VDDA, outputs included (uA) | func | <= 85 | extracted | 66.9 | | |
-| state_match: within-state deviation (%) | mc | <= 2 | extracted | 0.55 | | |
-| rotation_match: rotation-average deviation (%) | mc | <= 0.2 | extracted | 0.058 | | |
-| line: 2.4 V against 3.6 V (%) | line | <= 2 | extracted | 0.56 | 0.82 | 0.34 |
-| pd_current: VDDA in power-down (nA) | pd | <= 100 | extracted | 10.9 | 8.46 | 63.8 |
+| supply_current: VDDA, outputs included (uA) | func | <= 85 | extracted | 67.8 | | |
+| state_match: within-state deviation (%) | mc | <= 2 | extracted | 0.70 | | |
+| rotation_match: rotation-average deviation (%) | mc | <= 0.2 | extracted | 0.063 | | |
+| line: 2.4 V against 3.6 V (%) | line | <= 2 | extracted | 0.58 | 0.84 | 0.35 |
+| pd_current: VDDA in power-down (nA) | pd | <= 100 | extracted | 11.6 | 9.06 | 58.9 |
 | ref_startup: lowest output 50 us after release or ramp (uA) | start | >= 2 | extracted | 5.024 | 3.796 | 7.282 |
-| rail_stability: select rail loop, phase margin (deg) | railloop | >= 45 | schematic | 78.0 | 75.5 | 75.6 |
+| rail_stability: select rail loop, phase margin (deg) | railloop | >= 45 | extracted | 76.4 | 73.9 | 74.1 |
 | ref_stability: reference loop gain (V/V) | refloop | <= 0.9 | schematic | 0.586 | 0.592 | 0.587 |
-| aging_drift: 30 mV on the most stressed instance (%) | aging | <= 0.3 | extracted | 0.065 | 0.097 | 0.059 |
-| model_agreement: model against transistors (%) | model | <= 3 | model, extracted | 0.013 | 0.035 | 0.010 |
+| aging_drift: 30 mV on the most stressed instance (%) | aging | <= 0.3 | extracted | 0.068 | 0.105 | 0.062 |
+| model_agreement: model against transistors (%) | model | <= 3 | model, extracted | 0.015 | 0.039 | 0.011 |
 | seq_bench: mismatches against the reference | seq | 0 | RTL | 0 | | |
 | seq_reset: unknown outputs after reset | seq_reset | 0 | RTL | 0 | | |
 | flow_clean: routing, DRC, antenna violations | flow | 0 | routed | 0 | | |
 | flow_setup: worst setup slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | 4.677 | | |
 | flow_hold: worst hold slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | 0.264 | | |
-| settle (stretch): within 1% after PD release (us) | start | <= 20 | extracted | 4.63 | 4.13 | 4.13 |
-| ripple (stretch): peak-to-peak into a diode load (%) | func | <= 0.5 | extracted | 28.3 (unmet) | | |
-| standby_shift: worst of EN = 1110, 1100, 1000, 1010 (%) | standby | <= 0.5 | extracted | 0.094 | 0.134 | 0.098 |
-| aging_drift_analog: 30 mV on the most stressed current-carrying device (%) | aging | <= 0.3 | extracted | 0.133 | 0.155 | 0.106 |
-| overlap_min: smallest make-before-break overlap (ns) | func | >= 4 | extracted | 7.63 | 9.74 | 8.83 |
-| overlap_max: largest overlap (ns) | func | <= 20 | extracted | 7.71 | 9.81 | 8.91 |
-| overlap_min_mc: smallest overlap of any sample (ns) | mc | >= 4 | extracted | 7.56 | | |
+| settle (stretch): within 1% after PD release (us) | start | <= 20 | extracted | 4.73 | 4.23 | 4.13 |
+| ripple (stretch): peak-to-peak into a diode load (%) | func | <= 0.5 | extracted | 31.9 (unmet) | | |
+| standby_shift: worst of EN = 1110, 1100, 1000, 1010 (%) | standby | <= 0.5 | extracted | 0.262 | 0.406 | 0.169 |
+| aging_drift_analog: 30 mV on the most stressed current-carrying device (%) | aging | <= 0.3 | extracted | 0.141 | 0.167 | 0.112 |
+| overlap_min: smallest make-before-break overlap (ns) | func | >= 4 | extracted | 8.71 | 11.25 | 9.99 |
+| overlap_max: largest overlap (ns) | func | <= 20 | extracted | 8.79 | 11.32 | 10.08 |
+| overlap_min_mc: smallest overlap of any sample (ns) | mc | >= 4 | extracted | 8.62 | | |
 | gradient_match: threshold gradient over the drawn positions (%) | gradient | <= 0.05 | extracted | 0.0026 | 0.0033 | 0.0021 |
-| handover_charge: gross charge of a handover into an output (fC) | func | <= 0.3 | extracted | 1.32 (unmet) | 1.03 (unmet) | 1.74 (unmet) |
-| vc_swing: VC peak-to-peak (mV) | func | <= 1 | extracted | 0.48 | 0.21 | 0.47 |
-| vg_swing: unit gate peak-to-peak (mV) | func | <= 0.1 | extracted | 0.55 (unmet) | 0.57 (unmet) | 0.58 (unmet) |
+| handover_charge: gross charge of a handover into an output (fC) | func | <= 0.3 | extracted | 1.45 (unmet) | 1.13 (unmet) | 1.88 (unmet) |
+| vc_swing: VC peak-to-peak (mV) | func | <= 1 | extracted | 0.61 | 0.26 | 0.59 |
+| vg_swing: unit gate peak-to-peak (mV) | func | <= 0.1 | extracted | 0.59 (unmet) | 0.53 (unmet) | 0.56 (unmet) |
 | array_match: the array alone (%) | array | <= 2 | extracted | 0.58 | | |
 | lu_b: N+ area over 20 um from a substrate tie | kit_rules | 0 | layout | 0 | | |
 | wide_metal_space: wide-metal spacing violations | kit_rules | 0 | layout | 0 | | |
@@ -184,26 +185,31 @@ Rows marked unmet are listed with their reasons in signoff/pending.
 The last five rows belong to the drawn array's own configuration (signoff/am_array.toml). The
 kit_rules and coupling figures have one value for all corners.
 
-Beyond the corners (doc/crossings.md, `make crossings`, extracted array): every output stays
-within 2 to 12 uA and every overlap within 4 to 20 ns at the five crossings, the longest at ss,
-125 C, 2.4 V; VC stays within 1 mV; the gross handover charge reads 1.31 to 3.18 fC, most at the hot
-crossings. The 100-sample mismatch runs of doc/mismatch.md are of the full-swing select drivers
+Beyond the corners (doc/crossings.md, `make crossings` on commit 0ea06e7, the five blocks
+extracted): every output stays within 2 to 12 uA and every overlap within 4 to 20 ns at the five
+crossings, the longest 18.57 ns at ss, 125 C, 2.4 V; VC stays within 1 mV; the gross handover
+charge reads 1.41 to 3.41 fC, most at the hot crossings. The 100-sample mismatch runs of doc/mismatch.md are of the full-swing select drivers
 and have not been repeated.
 
 Reported only, without a limit:
 
 | figure | bench | view | tt | slow | fast |
 |---|---|---|---|---|---|
-| VDDL current in power-down (nA) | pd | extracted | 3.04 | 0.432 | 115 |
-| VDDA current, outputs included (uA) | func | extracted | 66.9 | 48.0 | 95.0 |
-| select rail VSH (V) | lsel | schematic | 2.04 | 1.19 | 2.21 |
-| aging drift with the rotation frozen, both scales (%) | aging | extracted | 1.49 / 3.28 | 2.95 / 5.09 | 1.03 / 1.92 |
+| VDDL current in power-down (nA) | pd | extracted | 2.96 | 0.423 | 114 |
+| VDDA current, outputs included (uA) | func | extracted | 67.8 | 48.4 | 96.0 |
+| select rail VSH (V) | lsel (signoff/am_lsel.toml) | schematic rail, extracted shifters | 2.04 | 1.18 | 2.21 |
+| aging drift with the rotation frozen, both scales (%) | aging | extracted | 1.55 / 3.29 | 3.06 / 5.09 | 1.05 / 1.92 |
 | unit array area, drawn (497.0 x 186.1 um) | layout | layout | 92,500 um2 | | |
+| am_lsel area, drawn (81.8 x 27.1 um), 20 in the block | layout | layout | 2,219 um2 | | |
+| am_lpark area, drawn (109.6 x 22.2 um), 4 in the block | layout | layout | 2,438 um2 | | |
+| am_pdclamp area, drawn (255.8 x 19.9 um) | layout | layout | 5,100 um2 | | |
+| am_selrail area, drawn (197.1 x 123.9 um) | layout | layout | 24,434 um2 | | |
 | sequencer, routed: cells besides fill / flops / cell area | flow | routed | 194 / 44 / 3,567 um2 | | |
 
-The area covers the drawn unit array and the routed sequencer only. The reference, master,
-filter and cascodes, the select rail (about 50 pF of MOS capacitance on VSH), the shifters and
-the clamps are not drawn yet, so the block's total area is not known.
+The drawn blocks come to about 176,000 um2 (the array, 20 shifters, 4 gate-side drivers, the
+clamps and the select rail, with about 50 pF of MOS capacitance on VSH). The reference, master,
+filter and cascodes are not drawn yet and the macro is not placed, so the block's total area is
+not known.
 
 ## Curves
 
@@ -211,16 +217,16 @@ The PNGs below are generated by `make plots` (doc/plots.py) from the benches' ow
 title names its bench, view and run. The committed pictures were made with
 
     python3 doc/plots.py CI_RUN --only handover start aging mc \
-        --label "handover=CI run of commit 9dfe977" --label "start=CI run of commit 9dfe977" \
-        --label "aging=CI run of commit 9dfe977" --label "mc=CI run of commit 9dfe977, 30 samples"
+        --label "handover=CI run of commit 0ea06e7" --label "start=CI run of commit 0ea06e7" \
+        --label "aging=CI run of commit 0ea06e7" --label "mc=CI run of commit 0ea06e7, 30 samples"
 
 where CI_RUN is the run folder of the CI run named above (build/signoff/ankle_mirror of its
 clone). Figure 1 is older: `make sweep` and `doc/plots.py --only sweep` on commit b26bd64, with
 the full-swing select drivers, whose off switches leaked less than a DC sweep can show; it was
 not drawn again.
 After `make check` and `make sweep`, a plain `make plots` draws every curve from the CI run
-folder build/signoff/ankle_mirror. Every curve below comes from the extracted view (the unit
-array extracted, the rest schematic).
+folder build/signoff/ankle_mirror. Every curve below comes from the extracted view (the drawn
+blocks extracted, the rest schematic), except Figure 1.
 
 ### Output current against supply and temperature
 
@@ -244,7 +250,7 @@ passed the sequencer's flip-flops. After release, each output first carries the 
 its summing node gathered in power-down (the node floats up to about VDDA - 0.13 V): VC comes
 up, undershoots for about 0.4 us, and the output cascodes discharge the node into the load, a
 pulse of up to 2.6 uA from 0.3 to 0.8 us after release while every group is still parked. The groups join at the third rising clock edge after release with an overshoot, and
-every output stays within 1% from 4.83 us after release.
+every output stays within 1% from 4.73 us after release.
 
 ### Handover into the diode load
 
@@ -280,3 +286,12 @@ high and shows what the rotation saves.
 Figure 6. The drawn unit array, 497 by 186 um, rendered from build/gds/am_array.gds by
 `make plot` (layout/plot.py). Two rows of eight tiles hold the four groups in a common
 centroid, with a dummy unit at each end of each row.
+
+### Layout of the drivers, clamps and rail
+
+![drawn drivers, clamps and rail](am_blocks_layout.png)
+
+Figure 7. From the top: am_pdclamp (255.8 by 19.9 um), am_lpark (109.6 by 22.2 um) and am_lsel
+(81.8 by 27.1 um) side by side, and am_selrail (197.1 by 123.9 um), at one scale, rendered from
+build/gds/ by `make plot`. Each is drawn in two rows, PMOS over NMOS, facing Metal2 tracks;
+am_selrail's area is its MOS capacitors, the VSH decoupling at the right.

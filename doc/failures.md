@@ -289,7 +289,8 @@ moved them; the allowance is 200 CPU-minutes.
 | 0c64165 | 29.8 minutes | 165 | the select rail (41% more CPU a whole-circuit run at 5e-4), am_dumphold, the standby bench's fourth pattern, reltol 1e-3 (18% less); the crossed-select fault's patch no longer applied, so its three func runs are missing and the run failed |
 | 5f4d6c7 | 33.6 minutes | 190 | every fault again; nothing else ran beside it |
 | 9dfe977 | 30.2 minutes | 171 | the rail's power-down change only |
-| bb9db5f | 35.8 minutes, with three layout runs beside it | 177 | the select rail's loop capacitors, the railloop bench, ramp_100us at reltol 1e-4; the README's results come from this run |
+| bb9db5f | 35.8 minutes, with three layout runs beside it | 177 | the select rail's loop capacitors, the railloop bench, ramp_100us at reltol 1e-4 |
+| 0ea06e7 | 34.0 minutes, the crossings beside it for ten minutes | 181 | am_lsel, am_lpark, am_pdclamp and am_selrail drawn: their four configurations, and every whole-circuit bench with them extracted (func at tt 100 s against 85); the README's results come from this run |
 
 Runs side by side on all eight cores each take about 1.3 to 1.4 times the CPU time of a run
 alone, which the sum of the single-run figures of the README's bench table (about 140
@@ -564,3 +565,30 @@ the devices beside them, a line of ties on Metal1 along the far side of any devi
 12 um, stacks that start on the Metal2 track, a 1.8 um TopMetal1 strap. The pdclamp bench probed
 the clamps' device currents, which an extracted netlist renumbers: each clamp node now reads its
 leakage from an ammeter, and the bench runs the block alone.
+
+## Standby: the drawn gate-side driver parks later and triples the shift
+
+With am_lpark drawn, standby_shift rose from 0.094 / 0.134 / 0.098% (CI run of bb9db5f) to
+0.262 / 0.406 / 0.169% (CI run of 0ea06e7), still under 0.5%; the worst class moved to 1010.
+Runs of the standby bench at tt with the other blocks drawn:
+
+| am_lpark | dead time, least (lpark bench, tt) | shift 1110 / 1100 / 1000 / 1010 (%) |
+|---|---|---|
+| schematic | 2.56 ns | 0.044 / 0.014 / 0.028 / 0.016 |
+| schematic, XF2, XF4, XF8 at L 8u | longer (not measured) | 0.109 / 0.059 / 0.113 / 0.091 |
+| drawn, XF2, XF4, XF8 at L 2u | 2.98 ns | 0.148 / 0.095 / 0.150 / 0.126 |
+| drawn, as committed | 4.63 ns | 0.089 / 0.154 / 0.141 / 0.262 |
+
+The waveforms of the 1010 rotation (standby, tt, drawn against schematic am_lpark) differ only
+at the clock edges, where a group parks: each enabled output receives about 12 fC less in the
+first 100 ns after every edge, and within a state the two runs agree to 0.2 nA. The drawn block's
+wiring (15 to 33 fF a node) doubles its delays (lpark bench at tt: the off edges at 3.0 to 4.0 ns
+against 1.5 to 2.0, the on edges at 7.9 to 10.4 ns against 4.2 to 5.1), so the parking unit's
+gate rises at about 10 to 20 ns instead of within 10 ns, which is while its drain hands over from
+the summing node to SD (overlap 8.7 ns at tt). Shortening the dead time alone (L 2u) recovers
+less than half; twice the drive in the NAND gates and the first driver stage moved the edges by
+0.3 to 1 ns only (scratch runs, not committed). The charge an enabled output receives at a park
+edge therefore depends on where the gate-side edge falls against the drain-side overlap; the
+candidate fix is an order that does not depend on it (the gate parked half a clock after the
+drain has moved to SD, formed in the sequencer), which changes the sequencer and the macro's
+ports and was not made here.
