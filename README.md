@@ -203,13 +203,13 @@ unpark tie SD, and the handovers tie the enabled summing nodes, into one node fo
 with SD at another level (the dummy cascode before) the charge that SD took was shared by the
 enabled outputs, so the standby shift grew as fewer outputs were enabled: 0.28% with one asleep,
 0.65% with three (doc/failures.md).
-With am_lpark drawn, a parking unit's gate rises 10 to 20 ns after the edge, while its drain
-still hands over from the summing node to SD, and an enabled output receives about 12 fC less at
-each park edge: standby_shift reads 0.26 / 0.41 / 0.17% against 0.09 / 0.13 / 0.10% before the
-blocks were drawn (CI run of bb9db5f) and 0.044% at tt with only am_lpark from its schematic
-(doc/failures.md, "Standby: the drawn gate-side driver parks later"). The
-row holds; parking the gate half a clock after the drain has moved would remove the dependence,
-and needs the sequencer to form it.
+With am_lpark drawn, a parking unit's gate rises 10 to 20 ns after the edge instead of within
+10 ns, and an enabled output receives about 12 fC less at each park edge: standby_shift reads
+0.26 / 0.41 / 0.17% against 0.09 / 0.13 / 0.10% before the blocks were drawn (CI run of bb9db5f)
+and 0.044% at tt with only am_lpark from its schematic (doc/failures.md, "Standby: the drawn
+gate-side driver parks later"). The row holds. The shift grows with the time from the edge to
+the gate's park (a park delayed on purpose by 30 ns made it worse), and which charge path
+carries it is not yet known.
 
 state_match and rotation_match are over the CI's 30 fixed seeds; the 100-sample runs in
 doc/mismatch.md are of the full-swing drivers and have not been repeated.

@@ -578,17 +578,19 @@ Runs of the standby bench at tt with the other blocks drawn:
 | schematic, XF2, XF4, XF8 at L 8u | longer (not measured) | 0.109 / 0.059 / 0.113 / 0.091 |
 | drawn, XF2, XF4, XF8 at L 2u | 2.98 ns | 0.148 / 0.095 / 0.150 / 0.126 |
 | drawn, as committed | 4.63 ns | 0.089 / 0.154 / 0.141 / 0.262 |
+| drawn, a starved park delay added (run off at 31 ns) | 5.90 ns | 0.140 / 0.163 / 0.147 / 0.328 |
 
 The waveforms of the 1010 rotation (standby, tt, drawn against schematic am_lpark) differ only
 at the clock edges, where a group parks: each enabled output receives about 12 fC less in the
 first 100 ns after every edge, and within a state the two runs agree to 0.2 nA. The drawn block's
 wiring (15 to 33 fF a node) doubles its delays (lpark bench at tt: the off edges at 3.0 to 4.0 ns
 against 1.5 to 2.0, the on edges at 7.9 to 10.4 ns against 4.2 to 5.1), so the parking unit's
-gate rises at about 10 to 20 ns instead of within 10 ns, which is while its drain hands over from
-the summing node to SD (overlap 8.7 ns at tt). Shortening the dead time alone (L 2u) recovers
-less than half; twice the drive in the NAND gates and the first driver stage moved the edges by
-0.3 to 1 ns only (scratch runs, not committed). The charge an enabled output receives at a park
-edge therefore depends on where the gate-side edge falls against the drain-side overlap; the
-candidate fix is an order that does not depend on it (the gate parked half a clock after the
-drain has moved to SD, formed in the sequencer), which changes the sequencer and the macro's
-ports and was not made here.
+gate rises at about 10 to 20 ns instead of within 10 ns. Shortening the dead time alone (L 2u)
+recovers less than half; twice the drive in the NAND gates and the first driver stage moved the
+edges by 0.3 to 1 ns only. A park delayed on purpose until the drain had moved to SD (a starved
+stage after the PARK shifter, run off at 31 ns and park on at 39 ns after the edge at tt, 24 to
+68 ns at the crossings) made it worse: 0.140 / 0.163 / 0.147 / 0.328% at tt and up to 0.457% at
+slow. So the shift grows with the time from the edge to the gate's park (4 ns: 0.044%, about
+8 ns: 0.26%, about 38 ns: 0.33% at tt), not with the park's place in the drain handover; which
+charge path carries it was not separated by a run. None of these changes was committed; the
+drawn am_lpark is as first drawn, and the row holds with 0.09 points of margin at slow.
