@@ -5,8 +5,11 @@
 XRF VGM VG VSS rppd w=2u l=76u
 * C_F: about 10 pF, to VDDA so VG follows the rail
 XCF VG VDDA cap_cmim w=82u l=82u
-* C_P: about 2 pF on the pre-charge line
-XCPP VGP VDDA cap_cmim w=36u l=36u
+* C_P: about 0.5 pF on the pre-charge line. Parked gates joining it step VGP up by up to 0.5 V
+* with two groups, and the replica brings it back within the half clock; 2 pF stepped it less but
+* left it 12.7 mV above VG at the unpark edge (standby, tt, EN 1010), and the joining gates
+* carried that into VG for the rest of the state
+XCPP VGP VDDA cap_cmim w=18u l=18u
 
 * C_S: summing-node capacitance, NMOS in inversion, about 0.23 pF. With the full-swing select
 * drivers more C_S traded the aged cascodes' offset at every overlap (drift_analog at slow
