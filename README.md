@@ -18,7 +18,7 @@ feeds the sequencer and the level shifters' inputs.
                                             4 units again               -> VGP (pre-charge)
                                             cascode bias                -> VC
                                              |
-                         am_filtcas: R_F, C_F (10 pF) VGM -> VG;  C_P on VGP
+                         am_filtcas: R_F, C_F (10 pF) VGM -> VG;  C_P (0.5 pF) on VGP
                                              |
   am_array (drawn): 16 units, gate to VG / VGP / VDDA (park), drain to S0..S3 or SD (dump);
                     each drain switch with two compensating devices on its complement line
@@ -110,13 +110,13 @@ after `make rtl layout`.
 
 CI runs `.ci/run`, which installs what is missing, builds everything from source, runs
 `make check`, prints the pending list and its own wall time. Its last run, on a clean clone of
-commit 0ea06e7 with an empty HOME (the run that gives the results below), took 34.0 minutes on 8
-cores, with the crossings running beside it for its first ten minutes, and 181 CPU-minutes (user and system time of `.ci/run`); the earlier runs and the cuts that
+commit 04c638b with an empty HOME (the run that gives the results below), took 34.2 minutes on 8
+cores and 190 CPU-minutes (user and system time of `.ci/run`); the earlier runs and the cuts that
 moved their time are in doc/failures.md (CI time).
 
 ## Results
 
-Every figure below is from the CI run of `signoff run` on a clean clone of commit 0ea06e7
+Every figure below is from the CI run of `signoff run` on a clean clone of commit 04c638b
 (verdict SIGNOFF PASS for each drawn block's own configuration and SIGNOFF OPEN for the block's,
 its open items, handover_charge and vg_swing, being in signoff/pending), with the unit array, the
 shifters, the gate-side drivers, the clamps and the select rail drawn and extracted (capacitance
@@ -130,34 +130,34 @@ every row with its view.
 
 | row | bench | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| out_min: lowest output, rotation average | func | >= 2 uA | 5.023 | 3.794 | 7.281 |
-| out_max: highest output, rotation average | func | <= 12 uA | 5.023 | 3.795 | 7.282 |
-| func_typical: deviation from 5 uA | func | <= 10% | 0.47 | | |
+| out_min: lowest output, rotation average | func | >= 2 uA | 5.023 | 3.795 | 7.281 |
+| out_max: highest output, rotation average | func | <= 12 uA | 5.024 | 3.795 | 7.282 |
+| func_typical: deviation from 5 uA | func | <= 10% | 0.48 | | |
 | func_corners: wrong states in a rotation | func | 0 | 0 | 0 | 0 |
 | supply_current: VDDA, outputs included | func | <= 85 uA | 67.8 | (48.4) | (96.0) |
 | overlap_min / overlap_max: make-before-break | func | 4 to 20 ns | 8.71 / 8.79 | 11.25 / 11.32 | 9.99 / 10.08 |
-| handover_charge: gross charge of a handover into an output | func | <= 0.3 fC | 1.45 (unmet) | 1.13 (unmet) | 1.88 (unmet) |
+| handover_charge: gross charge of a handover into an output | func | <= 0.3 fC | 1.45 (unmet) | 1.12 (unmet) | 1.88 (unmet) |
 | vc_swing: VC peak-to-peak | func | <= 1 mV | 0.61 | 0.26 | 0.59 |
-| vg_swing: unit gate peak-to-peak | func | <= 0.1 mV | 0.59 (unmet) | 0.53 (unmet) | 0.56 (unmet) |
+| vg_swing: unit gate peak-to-peak | func | <= 0.1 mV | 0.55 (unmet) | 0.44 (unmet) | 0.57 (unmet) |
 | state_match: within-state deviation | mc | <= 2% | 0.70 | | |
 | rotation_match: rotation-average deviation | mc | <= 0.2% | 0.063 | | |
 | overlap_min_mc: smallest overlap of any sample | mc | >= 4 ns | 8.62 | | |
-| line: 2.4 V against 3.6 V | line | <= 2% | 0.58 | 0.84 | 0.35 |
-| pd_current: VDDA in power-down | pd | <= 100 nA | 11.6 | 9.06 | 58.9 |
+| line: 2.4 V against 3.6 V | line | <= 2% | 0.57 | 0.83 | 0.34 |
+| pd_current: VDDA in power-down | pd | <= 100 nA | 11.6 | 9.03 | 58.8 |
 | ref_startup: lowest output 50 us after PD release, 1 us and 100 us ramps, VDDL late, brown-out, collapse | start | >= 2 uA | 5.024 | 3.796 | 7.282 |
 | ref_stability: reference loop gain | refloop | <= 0.9 | 0.586 | 0.592 | 0.587 |
 | rail_stability: select rail loop, phase margin | railloop | >= 45 deg | 76.4 | 73.9 | 74.1 |
-| aging_drift: 30 mV on the most stressed instance | aging | <= 0.3% | 0.068 | 0.105 | 0.062 |
-| aging_drift_analog: 30 mV on the most stressed current-carrying device | aging | <= 0.3% | 0.141 | 0.167 | 0.112 |
-| standby_shift: worst of EN = 1110, 1100, 1000, 1010 (one pattern of each class) | standby | <= 0.5% | 0.262 | 0.406 | 0.169 |
+| aging_drift: 30 mV on the most stressed instance | aging | <= 0.3% | 0.068 | 0.104 | 0.062 |
+| aging_drift_analog: 30 mV on the most stressed current-carrying device | aging | <= 0.3% | 0.140 | 0.166 | 0.112 |
+| standby_shift: worst of EN = 1110, 1100, 1000, 1010 (one pattern of each class) | standby | <= 0.5% | 0.171 | 0.178 | 0.140 |
 | gradient_match: threshold gradient over the drawn positions | gradient | <= 0.05% | 0.0026 | 0.0033 | 0.0021 |
-| model_agreement: model against transistors, rotation average | model | <= 3% | 0.015 | 0.039 | 0.011 |
+| model_agreement: model against transistors, rotation average | model | <= 3% | 0.007 | 0.025 | 0.008 |
 | seq_bench: sequencer mismatches against its reference | seq | 0 | 0 | | |
 | seq_reset: unknown outputs after reset | seq_reset | 0 | 0 | | |
 | flow_clean: routing, DRC and antenna violations | flow | 0 | 0 | | |
 | flow_setup / flow_hold: worst slack at slow and fast, 5% derate | flow | >= 0 ns | 4.677 / 0.264 | | |
 | settle (stretch): within 1% after PD release | start | <= 20 us | 4.73 | 4.23 | 4.13 |
-| ripple (stretch): peak-to-peak into a diode load | func | <= 0.5% | 31.9 (unmet) | (19.7) | (20.0) |
+| ripple (stretch): peak-to-peak into a diode load | func | <= 0.5% | 31.8 (unmet) | (19.7) | (20.0) |
 
 The drawn array's own configuration (signoff/am_array.toml, same CI run): DRC clean, LVS
 matched, array_match 0.58% (limit 2%, 3 sigma over 30 samples), LU.b and wide-metal spacing 0
@@ -174,7 +174,7 @@ holds the rotation (HOLD high), so its settle figure is the time from PD release
 output's current stays within 1% of its value 50 us after release. The aging bench also prints
 the frozen case, the same stress and shift with the rotation held (HOLD), as the known answer
 that the stress reaches the units: 1.55% (tt), 3.06% (slow) and 1.05% (fast) on the first
-scale, and 3.29%, 5.09% and 1.92% on the second. On the first scale the most stressed instance
+scale, and 3.28%, 5.08% and 1.92% on the second. On the first scale the most stressed instance
 is a shifter's output device (the pull-down of a compensating line); on the second it is the
 triode device of the cascode bias in am_master. The VDDL current in power-down is 2.96 nA (tt)
 to 114 nA (fast), reported only.
@@ -203,13 +203,16 @@ unpark tie SD, and the handovers tie the enabled summing nodes, into one node fo
 with SD at another level (the dummy cascode before) the charge that SD took was shared by the
 enabled outputs, so the standby shift grew as fewer outputs were enabled: 0.28% with one asleep,
 0.65% with three (doc/failures.md).
-With am_lpark drawn, a parking unit's gate rises 10 to 20 ns after the edge instead of within
-10 ns, and an enabled output receives about 12 fC less at each park edge: standby_shift reads
-0.26 / 0.41 / 0.17% against 0.09 / 0.13 / 0.10% before the blocks were drawn (CI run of bb9db5f)
-and 0.044% at tt with only am_lpark from its schematic (doc/failures.md, "Standby: the drawn
-gate-side driver parks later"). The row holds. The shift grows with the time from the edge to
-the gate's park (a park delayed on purpose by 30 ns made it worse), and which charge path
-carries it is not yet known.
+With am_lpark drawn, standby_shift first read 0.26 / 0.41 / 0.17% (CI run of 0ea06e7) against
+0.09 / 0.13 / 0.10% with the drivers as schematics. Two parts make it (standby, tt, EN 1010):
+at each park edge, the schematic driver parked the leaving gates at about 8 ns, while their
+drains were still tied to the summing node, which moved +6 fC into each enabled output, and
+the drawn driver parks them at 13 to 15 ns, after the drains have left (-6 fC); over the rest
+of the state, the unparked gates had joined VG 12.7 mV high, because the pre-charge line (C_P
+2 pF) had not recovered from the parked gates' charge within the half clock (-7 fC). C_P is now
+0.5 pF, which recovers in time (-3 fC), and standby_shift reads the figures above. The first part
+depends on where the gate-side edge falls against the drain handover and is not removed
+(doc/failures.md, "Standby: the drawn gate-side driver parks later").
 
 state_match and rotation_match are over the CI's 30 fixed seeds; the 100-sample runs in
 doc/mismatch.md are of the full-swing drivers and have not been repeated.
@@ -225,7 +228,7 @@ LVS, a capacitance-only extraction, the project's own measure of LU.b and wide-m
 bench simulates all five extracted; am_ref, am_master, am_filtcas and am_dumphold are still
 schematics, and the top netlist's wire loads cover only the wiring between blocks.
 
-Each block's own configuration in the CI run of commit 0ea06e7 (sizes as drawn, area from
+Each block's own configuration in the CI run of commit 04c638b (sizes as drawn, area from
 signoff; each ended in SIGNOFF PASS):
 
 | block | copies | size | area | its row (bench) | limit | tt | slow | fast |

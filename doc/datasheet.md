@@ -21,7 +21,7 @@ SystemVerilog) that you place in the 1.2 V logic domain beside it.
      │
    am_master    4 units as a cascoded diode -> VGM; 4 more as the pre-charge replica -> VGP;
      │          cascode bias VC referred to VDDA
-   am_filtcas   R_F and C_F (10 pF) from VGM to the unit gate line VG; C_P on VGP
+   am_filtcas   R_F and C_F (10 pF) from VGM to the unit gate line VG; C_P (0.5 pF) on VGP
      │
    am_array     16 PMOS units (drawn): gate to VG, VGP or VDDA (park);
      │          drain to one summing node S0..S3, or to the dump node SD
@@ -133,7 +133,7 @@ outputs stop sourcing current until the rotation restarts.
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run` on a clean clone of commit 0ea06e7,
+Every figure below comes from the CI run of `signoff run` on a clean clone of commit 04c638b,
 except where a row names another run. The view says what was simulated: extracted (the unit
 array, the shifters, the gate-side drivers, the clamps and the select rail drawn and extracted,
 capacitance only; am_ref, am_master, am_filtcas and am_dumphold from their schematics, with
@@ -145,37 +145,37 @@ Rows marked unmet are listed with their reasons in signoff/pending.
 
 | row | bench | limit | view | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| out_min: lowest output, rotation average (uA) | func | >= 2 | extracted | 5.023 | 3.794 | 7.281 |
-| out_max: highest output, rotation average (uA) | func | <= 12 | extracted | 5.023 | 3.795 | 7.282 |
+| out_min: lowest output, rotation average (uA) | func | >= 2 | extracted | 5.023 | 3.795 | 7.281 |
+| out_max: highest output, rotation average (uA) | func | <= 12 | extracted | 5.024 | 3.795 | 7.282 |
 | output current, output 0 (uA) | model | | model | 5.024 | 3.796 | 7.282 |
-| func_typical: deviation from 5 uA (%) | func | <= 10 | extracted | 0.47 | | |
+| func_typical: deviation from 5 uA (%) | func | <= 10 | extracted | 0.48 | | |
 | func_corners: wrong states in a rotation | func | 0 | extracted | 0 | 0 | 0 |
 | supply_current: VDDA, outputs included (uA) | func | <= 85 | extracted | 67.8 | | |
 | state_match: within-state deviation (%) | mc | <= 2 | extracted | 0.70 | | |
 | rotation_match: rotation-average deviation (%) | mc | <= 0.2 | extracted | 0.063 | | |
-| line: 2.4 V against 3.6 V (%) | line | <= 2 | extracted | 0.58 | 0.84 | 0.35 |
-| pd_current: VDDA in power-down (nA) | pd | <= 100 | extracted | 11.6 | 9.06 | 58.9 |
+| line: 2.4 V against 3.6 V (%) | line | <= 2 | extracted | 0.57 | 0.83 | 0.34 |
+| pd_current: VDDA in power-down (nA) | pd | <= 100 | extracted | 11.6 | 9.03 | 58.8 |
 | ref_startup: lowest output 50 us after release or ramp (uA) | start | >= 2 | extracted | 5.024 | 3.796 | 7.282 |
 | rail_stability: select rail loop, phase margin (deg) | railloop | >= 45 | extracted | 76.4 | 73.9 | 74.1 |
 | ref_stability: reference loop gain (V/V) | refloop | <= 0.9 | schematic | 0.586 | 0.592 | 0.587 |
-| aging_drift: 30 mV on the most stressed instance (%) | aging | <= 0.3 | extracted | 0.068 | 0.105 | 0.062 |
-| model_agreement: model against transistors (%) | model | <= 3 | model, extracted | 0.015 | 0.039 | 0.011 |
+| aging_drift: 30 mV on the most stressed instance (%) | aging | <= 0.3 | extracted | 0.068 | 0.104 | 0.062 |
+| model_agreement: model against transistors (%) | model | <= 3 | model, extracted | 0.007 | 0.025 | 0.008 |
 | seq_bench: mismatches against the reference | seq | 0 | RTL | 0 | | |
 | seq_reset: unknown outputs after reset | seq_reset | 0 | RTL | 0 | | |
 | flow_clean: routing, DRC, antenna violations | flow | 0 | routed | 0 | | |
 | flow_setup: worst setup slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | 4.677 | | |
 | flow_hold: worst hold slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | 0.264 | | |
 | settle (stretch): within 1% after PD release (us) | start | <= 20 | extracted | 4.73 | 4.23 | 4.13 |
-| ripple (stretch): peak-to-peak into a diode load (%) | func | <= 0.5 | extracted | 31.9 (unmet) | | |
-| standby_shift: worst of EN = 1110, 1100, 1000, 1010 (%) | standby | <= 0.5 | extracted | 0.262 | 0.406 | 0.169 |
-| aging_drift_analog: 30 mV on the most stressed current-carrying device (%) | aging | <= 0.3 | extracted | 0.141 | 0.167 | 0.112 |
+| ripple (stretch): peak-to-peak into a diode load (%) | func | <= 0.5 | extracted | 31.8 (unmet) | | |
+| standby_shift: worst of EN = 1110, 1100, 1000, 1010 (%) | standby | <= 0.5 | extracted | 0.171 | 0.178 | 0.140 |
+| aging_drift_analog: 30 mV on the most stressed current-carrying device (%) | aging | <= 0.3 | extracted | 0.140 | 0.166 | 0.112 |
 | overlap_min: smallest make-before-break overlap (ns) | func | >= 4 | extracted | 8.71 | 11.25 | 9.99 |
 | overlap_max: largest overlap (ns) | func | <= 20 | extracted | 8.79 | 11.32 | 10.08 |
 | overlap_min_mc: smallest overlap of any sample (ns) | mc | >= 4 | extracted | 8.62 | | |
 | gradient_match: threshold gradient over the drawn positions (%) | gradient | <= 0.05 | extracted | 0.0026 | 0.0033 | 0.0021 |
-| handover_charge: gross charge of a handover into an output (fC) | func | <= 0.3 | extracted | 1.45 (unmet) | 1.13 (unmet) | 1.88 (unmet) |
+| handover_charge: gross charge of a handover into an output (fC) | func | <= 0.3 | extracted | 1.45 (unmet) | 1.12 (unmet) | 1.88 (unmet) |
 | vc_swing: VC peak-to-peak (mV) | func | <= 1 | extracted | 0.61 | 0.26 | 0.59 |
-| vg_swing: unit gate peak-to-peak (mV) | func | <= 0.1 | extracted | 0.59 (unmet) | 0.53 (unmet) | 0.56 (unmet) |
+| vg_swing: unit gate peak-to-peak (mV) | func | <= 0.1 | extracted | 0.55 (unmet) | 0.44 (unmet) | 0.57 (unmet) |
 | array_match: the array alone (%) | array | <= 2 | extracted | 0.58 | | |
 | lu_b: N+ area over 20 um from a substrate tie | kit_rules | 0 | layout | 0 | | |
 | wide_metal_space: wide-metal spacing violations | kit_rules | 0 | layout | 0 | | |
@@ -198,7 +198,7 @@ Reported only, without a limit:
 | VDDL current in power-down (nA) | pd | extracted | 2.96 | 0.423 | 114 |
 | VDDA current, outputs included (uA) | func | extracted | 67.8 | 48.4 | 96.0 |
 | select rail VSH (V) | lsel (signoff/am_lsel.toml) | schematic rail, extracted shifters | 2.04 | 1.18 | 2.21 |
-| aging drift with the rotation frozen, both scales (%) | aging | extracted | 1.55 / 3.29 | 3.06 / 5.09 | 1.05 / 1.92 |
+| aging drift with the rotation frozen, both scales (%) | aging | extracted | 1.55 / 3.28 | 3.06 / 5.08 | 1.05 / 1.92 |
 | unit array area, drawn (497.0 x 186.1 um) | layout | layout | 92,500 um2 | | |
 | am_lsel area, drawn (81.8 x 27.1 um), 20 in the block | layout | layout | 2,219 um2 | | |
 | am_lpark area, drawn (109.6 x 22.2 um), 4 in the block | layout | layout | 2,438 um2 | | |
@@ -217,8 +217,8 @@ The PNGs below are generated by `make plots` (doc/plots.py) from the benches' ow
 title names its bench, view and run. The committed pictures were made with
 
     python3 doc/plots.py CI_RUN --only handover start aging mc \
-        --label "handover=CI run of commit 0ea06e7" --label "start=CI run of commit 0ea06e7" \
-        --label "aging=CI run of commit 0ea06e7" --label "mc=CI run of commit 0ea06e7, 30 samples"
+        --label "handover=CI run of commit 04c638b" --label "start=CI run of commit 04c638b" \
+        --label "aging=CI run of commit 04c638b" --label "mc=CI run of commit 04c638b, 30 samples"
 
 where CI_RUN is the run folder of the CI run named above (build/signoff/ankle_mirror of its
 clone). Figure 1 is older: `make sweep` and `doc/plots.py --only sweep` on commit b26bd64, with

@@ -290,7 +290,8 @@ moved them; the allowance is 200 CPU-minutes.
 | 5f4d6c7 | 33.6 minutes | 190 | every fault again; nothing else ran beside it |
 | 9dfe977 | 30.2 minutes | 171 | the rail's power-down change only |
 | bb9db5f | 35.8 minutes, with three layout runs beside it | 177 | the select rail's loop capacitors, the railloop bench, ramp_100us at reltol 1e-4 |
-| 0ea06e7 | 34.0 minutes, the crossings beside it for ten minutes | 181 | am_lsel, am_lpark, am_pdclamp and am_selrail drawn: their four configurations, and every whole-circuit bench with them extracted (func at tt 100 s against 85); the README's results come from this run |
+| 0ea06e7 | 34.0 minutes, the crossings beside it for ten minutes | 181 | am_lsel, am_lpark, am_pdclamp and am_selrail drawn: their four configurations, and every whole-circuit bench with them extracted (func at tt 100 s against 85) |
+| 04c638b | 34.2 minutes | 190 | C_P 0.5 pF (the standby runs take longer); the README's results come from this run |
 
 Runs side by side on all eight cores each take about 1.3 to 1.4 times the CPU time of a run
 alone, which the sum of the single-run figures of the README's bench table (about 140
@@ -593,4 +594,20 @@ stage after the PARK shifter, run off at 31 ns and park on at 39 ns after the ed
 slow. So the shift grows with the time from the edge to the gate's park (4 ns: 0.044%, about
 8 ns: 0.26%, about 38 ns: 0.33% at tt), not with the park's place in the drain handover; which
 charge path carries it was not separated by a run. None of these changes was committed; the
-drawn am_lpark is as first drawn, and the row holds with 0.09 points of margin at slow.
+drawn am_lpark is as first drawn.
+
+A scratch copy of the standby bench with the gate-side lines, SD, S0 to S3, VGP and the sixteen
+unit gates saved split the charge into an enabled output over a 1010 state (output 3, against
+the all-enabled mean): in the first 100 ns after the edge -6 fC with am_lpark drawn and +6 fC with
+its schematic, and -7 fC over the rest of the state in both. The first part follows the parking
+gates: with the schematic driver they rise (2.18 to 3.3 V) at about 8 ns, while their drains are
+still tied to the summing node, and S1 and S3 step up by 18 mV; with the drawn driver they rise at
+13 to 15 ns, after the drains have left, and only SD steps. The rest comes from the pre-charge:
+the parked gates joining VGP at the falling edge step it up by 185 mV (two groups, C_P 2 pF), and
+it is still 12.7 mV above VG when the gates join VG at the next rising edge, so VG rises 1.5 mV
+and every enabled unit gives less current for the rest of the state. The schematic driver's early
+park had offset that second part. Fix: C_P 0.5 pF (18 by 18 um), whose larger step the replica
+brings back within the half clock: scratch runs with the drivers drawn gave 0.171 / 0.178 /
+0.140% (tt / slow / fast, worst class 1010) against 0.262 / 0.406 / 0.169%, the rest of the state
+-3 fC instead of -7; start at slow unchanged (3.796 uA, settled in 4.23 us). The first part, the
+park's place against the drain handover, stays.
