@@ -10,7 +10,9 @@ vpdb PDB 0 {vdd}
 xref VDDA 0 PD PDB VGM VGP VBN VBP am_ref
 xm VDDA 0 VBN VGM VGP VC am_master
 xrail VDDA 0 VGM VC VBN VBP PD PDB VSH GH VR VRX am_selrail
-* DC closed through a huge inductor, AC driven through a huge capacitor
+* DC closed through a huge inductor, AC driven through a huge capacitor. VR no longer carries
+* XMR's gate here; 0.3 pF added on VR moved pm_deg by -0.26 deg at tt and -0.25 at slow and
+* fast (am_selrail drawn, scratch copy of this deck), so it is left off
 lbrk VR VRX 1e9
 cin VRX DRV 1
 vac DRV 0 dc 0 ac 1

@@ -5,10 +5,10 @@
 XRF VGM VG VSS rppd w=2u l=76u
 * C_F: about 10 pF, to VDDA so VG follows the rail
 XCF VG VDDA cap_cmim w=82u l=82u
-* C_P: about 0.5 pF on the pre-charge line. Parked gates joining it step VGP up by up to 0.5 V
-* with two groups, and the replica brings it back within the half clock; 2 pF stepped it less but
-* left it 12.7 mV above VG at the unpark edge (standby, tt, EN 1010), and the joining gates
-* carried that into VG for the rest of the state
+* C_P: about 0.5 pF on the pre-charge line. Two parked groups joining it step VGP up by 0.33 V,
+* and at the unpark edge it is 3.0 mV above VG; 2 pF stepped it by 0.19 V but left it 12.7 mV
+* above VG there, which the joining gates carried into VG for the rest of the state (standby at
+* tt, EN 1010, VGP saved)
 XCPP VGP VDDA cap_cmim w=18u l=18u
 
 * C_S: summing-node capacitance, NMOS in inversion, about 0.23 pF. With the full-swing select

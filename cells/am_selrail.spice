@@ -31,14 +31,14 @@ XCHR VSS GHR VSS VSS sg13_hv_nmos w=40u l=40u ng=1
 XCLR VDDA GLR VDDA VDDA sg13_hv_pmos w=40u l=40u ng=1
 
 * VSH buffer: four times the string, 5 uA class AB
-XMVN VDDA GHR VSH VSS sg13_hv_nmos w=40u l=1u ng=4
+XMVN VDDA GHR VSH VSS sg13_hv_nmos w=40u l=1u ng=4    ; four 10u fingers, as drawn
 XMVP VSS GLR VSH VSH sg13_hv_pmos w=16u l=1u ng=1
 * about 50 pF: VSH moves 9 to 18 mV peak-to-peak over a rotation (func at the corners)
 XCH VDDA VSH VDDA VDDA sg13_hv_pmos w=104u l=104u ng=1
 
 * GH: a follower's V_GS above VSH at 50 nA per square
 XSGH GH VBP VDDA VDDA sg13_hv_pmos w=4.8u l=4u ng=1  ; 1 uA from am_ref's PMOS bias
-XMGD GH GH VSH VSS sg13_hv_nmos w=40u l=0.6u ng=4    ; a held-high line's follower carries 0.25 uA
+XMGD GH GH VSH VSS sg13_hv_nmos w=40u l=0.6u ng=4    ; a held-high line's follower carries 0.25 uA; four fingers, as drawn
 XCGH VSS GH VSS VSS sg13_hv_nmos w=40u l=40u ng=1    ; about 7.4 pF for the followers' gate charge
 
 * power-down: GH onto VSH (the followers and XMGD off; GH at VDDA drew 22 nA through XMGD at

@@ -401,7 +401,6 @@ class Rows:
     def build(self):
         d, L = self.drawing, self.drawing.layer
         nets = {row: self.channel_nets(row) for row in ("N", "P")}
-        h = {row: max(i.shape["activ"].height() for i in self.items[row]) for row in ("N", "P")}
         self.y_n = 0
         y = self.y_n + CH_MARGIN
         self.track_y = {"N": {}, "P": {}}
@@ -413,6 +412,11 @@ class Rows:
             self.track_y["P"][net] = y
             y += TRACK_P
         self.y_p = y - TRACK_P + CH_MARGIN
+        self.draw_rows()
+
+    def draw_rows(self):
+        """Devices and ties at their rows' lines (y_n, y_p), each terminal on its track, the
+        far-side ties, the n-wells and the thick oxide; track_y must be set."""
         for row in ("N", "P"):
             for item in self.items[row]:
                 a = item.shape["activ"]
@@ -422,7 +426,6 @@ class Rows:
         for row in ("N", "P"):
             self.far_ties(row)
         self.wells()
-        self.h = h
 
     def connect(self, item):
         L = self.drawing.layer
@@ -586,15 +589,7 @@ class PackedRows(Rows):
         self.track_y = {
             "N": {net: self.y_n + CH_MARGIN + k * TRACK_P for net, k in slot_n.items()},
             "P": {net: self.y_p - CH_MARGIN - k * TRACK_P for net, k in slot_p.items()}}
-        for row in ("N", "P"):
-            for item in self.items[row]:
-                a = item.shape["activ"]
-                item.y = self.y_p - a.bottom if row == "P" else self.y_n - a.top
-                self.top.insert(db.CellInstArray(item.pcell.cell_index(), db.Trans(item.x, item.y)))
-                self.connect(item)
-        for row in ("N", "P"):
-            self.far_ties(row)
-        self.wells()
+        self.draw_rows()
 
     def finish(self):
         d, L = self.drawing, self.drawing.layer

@@ -7,7 +7,6 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-import am_draw  # noqa: E402
 from am_draw import NetlistError, PackedRows  # noqa: E402
 
 ROOT = os.path.dirname(HERE)

@@ -126,19 +126,10 @@ class SharedRows(am_draw.Rows):
             self.extent[row] = spans
             self.track_y[row] = {net: y + k * TRACK_P for net, k in line.items()}
             y += count * TRACK_P + CH_GAP - TRACK_P
-        # place the devices and their risers as Rows.build does
+        # place the devices and their risers
         self.y_n = 0
         self.y_p = y - CH_GAP + CH_MARGIN
-        for row in ("N", "P"):
-            for item in self.items[row]:
-                a = item.shape["activ"]
-                item.y = self.y_p - a.bottom if row == "P" else self.y_n - a.top
-                self.top.insert(am_draw.db.CellInstArray(item.pcell.cell_index(),
-                                                         am_draw.db.Trans(item.x, item.y)))
-                self.connect(item)
-        for row in ("N", "P"):
-            self.far_ties(row)
-        self.wells()
+        self.draw_rows()
 
     def finish(self):
         """Tracks, straps and port labels."""

@@ -13,7 +13,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import am_draw  # noqa: E402
-from am_draw import V, rect, square, stack  # noqa: E402
+from am_draw import rect, square, stack  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
 SPICE = os.path.join(ROOT, "cells", "am_pdclamp.spice")

@@ -14,9 +14,9 @@ driven by cells/am_selrail.spice"""
 #
 # A capacitor of 40 or 104 um in one finger holds diffusion more than 20 um from any tie
 # (LU.a, LU.b), so each is drawn as parallel pieces of its length, 20 or 26 um wide, with a
-# tie stripe above and below every piece; LVS adds the pieces' widths back up. XMVN and XMGD,
-# 40 um in one finger, are folded into four: 10 um tall like XMNR, they bring the capacitors
-# under the NMOS row 30 um nearer to it (the block 124 um tall, not 154).
+# tie stripe above and below every piece; LVS adds the pieces' widths back up. XMVN and XMGD
+# are four fingers in the schematic: 10 um tall like XMNR, they bring the capacitors under the
+# NMOS row 30 um nearer to it (the block 124 um tall, not 154 with one 40 um finger).
 
 import os
 import sys
@@ -33,7 +33,6 @@ GDS = os.environ.get("AM_SELRAIL_GDS", os.path.join(ROOT, "build", "gds", "am_se
 PMOS = ["XMR", "XRU", "XRS", "XRC", "XMP1", "XMGH", "XPD2", "XSGH", "XPD1", "XPD3", "|", "XMPR",
         "|", "XMVP"]
 NMOS = ["XPD4", "XMN1", "XMN2", "XMNR", "XMVN", "XMGL", "XMGD"]
-FOLD = {"XMVN": 4, "XMGD": 4}          # fingers of 10 um
 # capacitor: (fingers side by side, pieces stacked): 80 x 20 um for the 40 um ones, to lie along
 # a row; XCH 105 x 116 um, about the rows' height
 CAPS = {"XCHR": (2, 1), "XCGH": (2, 1), "XCLR": (2, 1), "XCH": (1, 4)}
@@ -174,11 +173,8 @@ def place_caps(rows, stacks):
 def main():
     try:
         rows = am_draw.Rows("am_selrail", SPICE)
-        # take the capacitors out of the rows; fold the long single fingers
+        # take the capacitors out of the rows
         caps = {name: rows.mos.pop(name) for name in CAPS}
-        for name, fingers in FOLD.items():
-            if rows.mos[name].ng == 1:
-                rows.mos[name].ng = fingers
         rows.place(PMOS, NMOS)
         rows.build()
         stacks = {name: Stack(rows, caps[name], *CAPS[name]) for name in CAPS}
