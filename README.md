@@ -210,7 +210,8 @@ drains were still tied to the summing node, which moved +6 fC into each enabled 
 the drawn driver parks them at 13 to 15 ns, after the drains have left (-6 fC); over the rest
 of the state, the unparked gates had joined VG 12.7 mV high, because the pre-charge line (C_P
 2 pF) had not recovered from the parked gates' charge within the half clock (-7 fC). C_P is now
-0.5 pF, which recovers in time (-3 fC), and standby_shift reads the figures above. The first part
+0.5 pF, which leaves VGP 3.0 mV above VG at the unpark edge instead of 12.7 mV (-3 fC), and
+standby_shift reads the figures above. The first part
 depends on where the gate-side edge falls against the drain handover and is not removed
 (doc/failures.md, "Standby: the drawn gate-side driver parks later").
 
@@ -235,11 +236,14 @@ signoff; each ended in SIGNOFF PASS):
 |---|---|---|---|---|---|---|---|---|
 | am_array (signoff/am_array.toml) | 1 | 497.0 x 186.1 um | 92,499 um2 | array_match, 3 sigma over 30 samples (array) | <= 2% | 0.58 | | |
 | am_lsel (signoff/am_lsel.toml) | 20 | 81.8 x 27.1 um | 2,219 um2 | overlap and overlap_max of a select pair (lsel) | 4 to 20 ns | 8.71 / 8.73 | 11.41 / 11.55 | 10.02 / 10.02 |
-| am_lpark (signoff/am_lpark.toml) | 4 | 109.6 x 22.2 um | 2,438 um2 | dead_time, least of four transitions (lpark) | >= 1 ns | 4.63 | 6.98 | 5.00 |
+| am_lpark (signoff/am_lpark.toml) | 4 | 109.6 x 22.2 um | 2,438 um2 | dead_time, least of four transitions (lpark) | >= 1 ns | 5.02 | 7.58 | 5.41 |
 | am_pdclamp (signoff/am_pdclamp.toml) | 1 | 255.8 x 19.9 um | 5,100 um2 | pd_level_novddl, PDA below VDDA with VDDL missing (pdclamp) | <= 100 mV | 0.37 | 1.56 | 1.81 |
 | am_selrail (signoff/am_selrail.toml) | 1 | 197.1 x 123.9 um | 24,434 um2 | railloop_pm, replica loop phase margin (railloop) | >= 45 deg | 76.5 | 73.9 | 74.1 |
 
-Every configuration also holds LU.b and wide-metal spacing at 0 violations. The drawn blocks add
+The am_lpark row is from `signoff run signoff/am_lpark.toml` on commit 43561f7 (SIGNOFF PASS),
+whose lpark bench loads the outputs with the array's extracted line wiring (95 to 119 fF) plus
+the top netlist's 5 fF instead of 40 fF; the CI run of 04c638b read 4.63 / 6.98 / 5.00 ns with
+40 fF. Every configuration also holds LU.b and wide-metal spacing at 0 violations. The drawn blocks add
 up to about 176,000 um2 with their copies, against the plan's 60,000 um2 for the placed macro
 (doc/review.md, K3).
 
@@ -359,7 +363,7 @@ its deck or case).
 | array (signoff/am_array.toml) | the extracted array alone in its four static states with the master and cascodes | operating points | | 30 samples at tt |
 | kit_rules, coupling (signoff/am_array.toml) | the project's measure of LU.b and wide-metal spacing on the GDS; extracted coupling into VG and the summing nodes | | | once |
 | lsel (signoff/am_lsel.toml) | two extracted shifters on the select rail, with the array's line loads: overlap, pair timing, power-down, leakage | 11.5 us | | 3 in each configuration |
-| lpark (signoff/am_lpark.toml) | the extracted gate-side driver through park, pre-charge and run: dead times, conflicts, leakage | 3.6 us | | 3 in each configuration |
+| lpark (signoff/am_lpark.toml) | the extracted gate-side driver through park, pre-charge and run, its outputs loaded as the drawn array's lines: dead times, conflicts, leakage | 3.6 us | | 3 in each configuration |
 | pdclamp (signoff/am_pdclamp.toml) | the extracted clamps alone: run, power-down, VDDL missing; each clamp's leakage from an ammeter on its node | 120 us | | 3 in each configuration |
 | kit_rules (each block's configuration) | LU.b and wide-metal spacing on the block's GDS | | | once a block |
 

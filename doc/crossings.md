@@ -36,7 +36,8 @@ am_ref, am_master, am_filtcas and am_dumphold schematic, reltol 1e-3 (the block 
 | ripple peak-to-peak (%) | 61.1 | 12.6 | 80.6 | 13.2 | 10.8 |
 | lsel: overlap (ns) | 6.54 | 16.19 | 6.63 | 12.36 | 18.54 |
 | lsel: pair midpoint skew, switch-on / switch-off (ns) | -0.05 / 0.06 | 0.21 / -0.49 | -0.04 / 0.05 | 0.09 / -0.27 | 0.23 / -0.50 |
-| lpark: dead time, least / most (ns) | 3.52 / 5.14 | 8.76 / 12.32 | 3.30 / 4.72 | 6.58 / 9.41 | 10.98 / 15.42 |
+| lpark: dead time, least / most (ns), 40 fF loads | 3.52 / 5.14 | 8.76 / 12.32 | 3.30 / 4.72 | 6.58 / 9.41 | 10.98 / 15.42 |
+| lpark: the same with the array's line loads, commit 43561f7 | 3.90 / 5.74 | 9.54 / 13.23 | 3.59 / 5.21 | 7.21 / 10.32 | 12.03 / 16.56 |
 | railloop: loop gain at 1 Hz (dB) / phase margin (deg) | 2.2 / 140 | 48.4 / 74.4 | 0.4 / 164 | 54.6 / 72.7 | 44.2 / 74.8 |
 | pdclamp: PDA below VDDA with VDDL missing (mV) | 0.03 | 19.9 | 0.03 | 5.0 | 61.5 |
 

@@ -600,14 +600,16 @@ A scratch copy of the standby bench with the gate-side lines, SD, S0 to S3, VGP 
 unit gates saved split the charge into an enabled output over a 1010 state (output 3, against
 the all-enabled mean): in the first 100 ns after the edge -6 fC with am_lpark drawn and +6 fC with
 its schematic, and -7 fC over the rest of the state in both. The first part follows the parking
-gates: with the schematic driver they rise (2.18 to 3.3 V) at about 8 ns, while their drains are
-still tied to the summing node, and S1 and S3 step up by 18 mV; with the drawn driver they rise at
-13 to 15 ns, after the drains have left, and only SD steps. The rest comes from the pre-charge:
+gates: with the schematic driver they pass 2.75 V at 7.7 ns, while their drains are still tied to
+the summing node (the leaving drain switch's SELB3 rises at 11.0 ns), and S1 and S3 step up by
+18 mV; with the drawn driver they pass it at 13.2 ns, after the drains have left, and only SD
+steps. The rest comes from the pre-charge:
 the parked gates joining VGP at the falling edge step it up by 185 mV (two groups, C_P 2 pF), and
 it is still 12.7 mV above VG when the gates join VG at the next rising edge, so VG rises 1.5 mV
 and every enabled unit gives less current for the rest of the state. The schematic driver's early
-park had offset that second part. Fix: C_P 0.5 pF (18 by 18 um), whose larger step the replica
-brings back within the half clock: scratch runs with the drivers drawn gave 0.171 / 0.178 /
+park had offset that second part. Fix: C_P 0.5 pF (18 by 18 um): VGP steps by 0.33 V and is
+3.0 mV above VG at the unpark edge (the scratch copy of the standby bench, tt, commit 04c638b);
+scratch runs with the drivers drawn gave 0.171 / 0.178 /
 0.140% (tt / slow / fast, worst class 1010) against 0.262 / 0.406 / 0.169%, the rest of the state
 -3 fC instead of -7; start at slow unchanged (3.796 uA, settled in 4.23 us). The first part, the
 park's place against the drain handover, stays.
