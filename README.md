@@ -110,8 +110,9 @@ after `make rtl layout`.
 
 CI runs `.ci/run`, which installs what is missing, builds everything from source, runs
 `make check`, prints the pending list and its own wall time. Its last run, on a clean clone of
-commit 04c638b with an empty HOME (the run that gives the results below), took 34.2 minutes on 8
-cores and 190 CPU-minutes (user and system time of `.ci/run`); the earlier runs and the cuts that
+commit 39193b9 with an empty HOME took 33.2 minutes on 8 cores and 180 CPU-minutes; its
+whole-circuit figures are those of the run of 04c638b (34.2 minutes, 190 CPU-minutes), which
+gives the results below, to every digit printed (user and system time of `.ci/run`); the earlier runs and the cuts that
 moved their time are in doc/failures.md (CI time).
 
 ## Results

@@ -292,6 +292,7 @@ moved them; the allowance is 200 CPU-minutes.
 | bb9db5f | 35.8 minutes, with three layout runs beside it | 177 | the select rail's loop capacitors, the railloop bench, ramp_100us at reltol 1e-4 |
 | 0ea06e7 | 34.0 minutes, the crossings beside it for ten minutes | 181 | am_lsel, am_lpark, am_pdclamp and am_selrail drawn: their four configurations, and every whole-circuit bench with them extracted (func at tt 100 s against 85) |
 | 04c638b | 34.2 minutes | 190 | C_P 0.5 pF (the standby runs take longer); the README's results come from this run |
+| 39193b9 | 33.2 minutes | 180 | the layout helpers merged (the same GDS), the lpark bench's line loads; the same whole-circuit figures |
 
 Runs side by side on all eight cores each take about 1.3 to 1.4 times the CPU time of a run
 alone, which the sum of the single-run figures of the README's bench table (about 140

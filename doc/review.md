@@ -53,7 +53,7 @@ unless a CI run is named.
 | P2 | after PD release each output first carries the charge its summing node gathered in PD (up to 2.4 uA for about 0.4 us, 0.9 pC at tt, CI run of commit 6388d04; 5.6 uA and 1.3 pC with C_S at 0.47 pF) | start bench, case pd_release (doc/datasheet.md, Figure 2) | explained and stated in the datasheet; no row covers it |
 | P3 | refloop could pass on a false operating point (transient fallback with the mirror gate at 0 V) | refloop bench | mended: Newton starts in the running state and no figure is written from a rail state |
 | P4 | the re-arm pull-up of am_ref is one 0.3u/1200u device | am_ref schematic | simulated only: drawn, it is a long serpentine; am_ref is not drawn yet |
-| P5 | CI's CPU time | .ci/run's user and system time | met: 190 CPU-minutes and 34.2 minutes on 8 cores in the clean-clone CI run of commit 04c638b with the drivers, clamps and rail drawn (181 for 0ea06e7, 177 for bb9db5f, 171 for 9dfe977, 190 for 5f4d6c7, 166 for 6388d04; the runs are in doc/failures.md), under the 200 allowed |
+| P5 | CI's CPU time | .ci/run's user and system time | met: 180 CPU-minutes and 33.2 minutes on 8 cores in the clean-clone CI run of commit 39193b9 with the drivers, clamps and rail drawn (190 for 04c638b, 181 for 0ea06e7, 177 for bb9db5f, 171 for 9dfe977, 190 for 5f4d6c7, 166 for 6388d04; the runs are in doc/failures.md), under the 200 allowed |
 
 The repeats that `duplicates` found in the review after the drawn array (GDS loading in
 tools/am_gradient.py, SPICE line joining in layout/am_units.py, two Swings tests) are merged:
