@@ -21,6 +21,14 @@ XCS1 VSS S1 VSS VSS sg13_hv_nmos w=7u l=7u ng=1
 XCS2 VSS S2 VSS VSS sg13_hv_nmos w=7u l=7u ng=1
 XCS3 VSS S3 VSS VSS sg13_hv_nmos w=7u l=7u ng=1
 
+* C_O: about 3 pF on each output to VSS, where nothing ties two outputs. With the 2/1 diode load
+* it holds tau_O = C_O / gm under 0.18 us at every corner, so five tau_O and a baseline fit in a
+* state. OUT first: the Metal5 plate, which faces the control lines, is the VSS side
+XCO0 OUT0 VSS cap_cmim w=45u l=45u
+XCO1 OUT1 VSS cap_cmim w=45u l=45u
+XCO2 OUT2 VSS cap_cmim w=45u l=45u
+XCO3 OUT3 VSS cap_cmim w=45u l=45u
+
 * output cascodes: W*L 24 um2
 XC0 OUT0 VC S0 VDDA sg13_hv_pmos w=8u l=3u ng=1
 XC1 OUT1 VC S1 VDDA sg13_hv_pmos w=8u l=3u ng=1
