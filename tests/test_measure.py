@@ -16,6 +16,8 @@ CASES = os.path.join(HERE, "cases")
 SCRIPT = os.path.join(HERE, "..", "tools", "am_measure.py")
 PERIOD = 1e-6
 VDDA = 3.3
+# the output filter's longest time constant, as the func bench gives it
+TAU_OUT = 0.18e-6
 
 
 def synthetic(state_currents, overlap_ns=None, first_state=0, step=1, crossed_group=None, start=0.5e-6,
@@ -215,6 +217,37 @@ class Standby(unittest.TestCase):
         with self.assertRaises(am_measure.MeasureError):
             am_measure.standby_figures(waves, 0.4e-6, dict(self.AFTER, **{"1110": 2.4e-6}))
 
+    def woken(self, tau, wake_at=16.5e-6, size=0.1):
+        # output 1 wakes into 1010 and recovers as 1 - size * exp(-t / tau) from its unpark edge
+        waves = self.waves([0.0, 5.0, 5.0, 5.0], [0.0, 0.0, 5.0, 5.0], [0.0, 0.0, 0.0, 5.0], [0.0, 5.0, 0.0, 5.0])
+        time = waves["time"]
+        late = time >= wake_at
+        current = np.where(late, 5e-6 * (1 - size * np.exp(-(time - wake_at) / tau)), 0.0)
+        waves["iout1"] = np.where(time >= 16.5e-6 - 1e-6, current, waves["iout1"])
+        return waves
+
+    def test_wake_known_answer(self):
+        print("standby: a woken output 1 us after its unpark edge, recovering with 0.3 us and 0.6 us")
+        for tau in (0.3e-6, 0.6e-6):
+            with self.subTest(tau=tau):
+                waves = self.woken(tau)
+                time = np.linspace(0, 4e-6, 400001)
+                recovery = 1 - 0.1 * np.exp(-time / tau)
+                window = (time >= 0.9e-6) & (time <= 0.99e-6)
+                expected = abs(recovery[window].mean() / recovery.mean() - 1) * 100
+                figures = am_measure.standby_figures(waves, 0.4e-6, self.AFTER)
+                self.assertAlmostEqual(figures["wake_pct"], expected, delta=0.01 * expected)
+                self.assertAlmostEqual(figures["wake_1010_out1_edge_us"], 16.5, places=3)
+
+    def test_wake_not_at_an_edge_fails(self):
+        print("standby: an output that wakes between clock edges, or never, fails")
+        with self.assertRaises(am_measure.MeasureError):
+            am_measure.standby_figures(self.woken(0.3e-6, wake_at=16.9e-6), 0.4e-6, self.AFTER)
+        asleep = self.waves([0.0, 5.0, 5.0, 5.0], [0.0, 0.0, 5.0, 5.0], [0.0, 0.0, 0.0, 5.0], [0.0, 5.0, 0.0, 5.0])
+        asleep["iout1"] = np.where(asleep["time"] >= 8.5e-6, 0.0, asleep["iout1"])
+        with self.assertRaises(am_measure.MeasureError):
+            am_measure.standby_figures(asleep, 0.4e-6, self.AFTER)
+
     def test_pattern_items(self):
         print("standby: pattern times from the command line; garbled or repeated items fail")
         self.assertEqual(am_measure.pattern_times(["1110=1e-6", "1010=2e-6"]), {"1110": 1e-6, "1010": 2e-6})
@@ -250,7 +283,7 @@ class Swings(unittest.TestCase):
         for vc_pp, vgate_pp in ((2e-3, 0.1e-3), (1e-3, 4e-3)):
             with self.subTest(vc_pp=vc_pp, vgate_pp=vgate_pp):
                 waves = with_swings(synthetic(flat([5, 5, 5, 5])), vc_pp, vgate_pp)
-                figures = am_measure.handover_figures(waves, 0.4e-6)
+                figures = am_measure.handover_figures(waves, 0.4e-6, TAU_OUT)
                 self.assertAlmostEqual(figures["vc_pp_mv"], vc_pp * 1e3, delta=0.0025 * vc_pp * 1e3)
                 self.assertAlmostEqual(figures["vg_pp_mv"], vgate_pp * 1e3, delta=0.0025 * vgate_pp * 1e3)
 
@@ -258,16 +291,16 @@ class Swings(unittest.TestCase):
         print("a 50 mV glitch counts inside the rotation, not before it")
         inside = with_swings(synthetic(flat([5, 5, 5, 5])), 1e-3, 0.1e-3, glitch_at=1.7e-6)
         outside = with_swings(synthetic(flat([5, 5, 5, 5])), 1e-3, 0.1e-3, glitch_at=0.2e-6)
-        self.assertGreater(am_measure.handover_figures(inside, 0.4e-6)["vc_pp_mv"], 45)
-        self.assertAlmostEqual(am_measure.handover_figures(outside, 0.4e-6)["vc_pp_mv"], 1.0, delta=0.01)
+        self.assertGreater(am_measure.handover_figures(inside, 0.4e-6, TAU_OUT)["vc_pp_mv"], 45)
+        self.assertAlmostEqual(am_measure.handover_figures(outside, 0.4e-6, TAU_OUT)["vc_pp_mv"], 1.0, delta=0.01)
 
     def test_both_orders(self):
         print("a rise then a fall and a fall then a rise read the same")
         up = with_swings(synthetic(flat([5, 5, 5, 5])), 1e-3, 0.1e-3)
         down = with_swings(synthetic(flat([5, 5, 5, 5])), 1e-3, 0.1e-3)
         down["vc"] = 2.6 - down["vc"]
-        self.assertAlmostEqual(am_measure.handover_figures(up, 0.4e-6)["vc_pp_mv"],
-                               am_measure.handover_figures(down, 0.4e-6)["vc_pp_mv"], places=6)
+        self.assertAlmostEqual(am_measure.handover_figures(up, 0.4e-6, TAU_OUT)["vc_pp_mv"],
+                               am_measure.handover_figures(down, 0.4e-6, TAU_OUT)["vc_pp_mv"], places=6)
 
     def test_missing_vector_fails(self):
         print("no VC or no unit-gate vector fails")
@@ -275,7 +308,7 @@ class Swings(unittest.TestCase):
             waves = with_swings(synthetic(flat([5, 5, 5, 5])), 1e-3, 0.1e-3)
             del waves[name]
             with self.assertRaises(am_measure.MeasureError):
-                am_measure.handover_figures(waves, 0.4e-6)
+                am_measure.handover_figures(waves, 0.4e-6, TAU_OUT)
 
     def test_empty_window_fails(self):
         waves = with_swings(synthetic(flat([5, 5, 5, 5])), 1e-3, 0.1e-3)
@@ -292,6 +325,16 @@ def with_pulses(waves, pulses, sigma=0.3e-9):
     return waves
 
 
+def low_pass(time, value, tau):
+    """A first-order filter of time constant tau, started settled at the first value."""
+    out = np.empty_like(value)
+    out[0] = value[0]
+    for n in range(1, len(value)):
+        a = 1 - np.exp(-(time[n] - time[n - 1]) / tau)
+        out[n] = out[n - 1] + a * (value[n] - out[n - 1])
+    return out
+
+
 HANDOVERS = [0.5e-6 + h * PERIOD for h in range(4)]
 FC = 1e-15
 
@@ -300,11 +343,11 @@ class HandoverCharge(unittest.TestCase):
     def charges(self, pulses, **kwargs):
         waves = with_pulses(synthetic(flat([5.0] * 4), **kwargs), pulses)
         edges, _ = am_measure.rotation(waves, 0.4e-6)
-        return am_measure.handover_charges(waves, edges)
+        return am_measure.handover_charges(waves, edges, TAU_OUT)
 
     def figures(self, pulses):
         waves = with_pulses(synthetic(flat([5.0] * 4)), pulses)
-        return am_measure.handover_figures(waves, 0.4e-6)
+        return am_measure.handover_figures(waves, 0.4e-6, TAU_OUT)
 
     def test_pulse_pair(self):
         print("handover charge: +2.0 fC then -1.2 fC 6 ns later, gross 3.2 fC, net 0.8 fC")
@@ -356,7 +399,7 @@ class HandoverCharge(unittest.TestCase):
         for j in range(4):
             waves[f"iout{j}"] = waves[f"iout{j}"] + (-1) ** j * 5e-9 * waves["time"] / 1e-6
         edges, _ = am_measure.rotation(waves, 0.4e-6)
-        gross, net = am_measure.handover_charges(waves, edges)
+        gross, net = am_measure.handover_charges(waves, edges, TAU_OUT)
         self.assertLess(gross.max() / FC, 0.01)
         self.assertLess(np.abs(net).max() / FC, 0.01)
 
@@ -364,12 +407,45 @@ class HandoverCharge(unittest.TestCase):
         print("handover charge: a waveform that starts in the first pre window or ends in the last post window fails")
         waves = synthetic(flat([5.0] * 4))
         edges, _ = am_measure.rotation(waves, 0.4e-6)
-        late = {name: value[waves["time"] >= 0.3e-6] for name, value in waves.items()}
+        # the first handover is at 0.5 us; its pre window runs from 0.4 to 0.49 us
+        late = {name: value[waves["time"] >= 0.45e-6] for name, value in waves.items()}
         with self.assertRaises(am_measure.MeasureError):
-            am_measure.handover_figures(late, 0.4e-6)
+            am_measure.handover_figures(late, 0.4e-6, TAU_OUT)
         early = {name: value[waves["time"] <= 3.9e-6] for name, value in waves.items()}
         with self.assertRaises(am_measure.MeasureError):
-            am_measure.handover_charges(early, edges)
+            am_measure.handover_charges(early, edges, TAU_OUT)
+
+    def test_filtered_pulse_pair(self):
+        print("handover charge: +2.0 fC then -1.2 fC 6 ns apart through a 150 ns output filter, net and gross 0.8 fC")
+        for output in (0, 2):
+            with self.subTest(output=output):
+                waves = with_pulses(synthetic(flat([5.0] * 4)),
+                                    [(output, HANDOVERS[1] + 2e-9, 2.0 * FC), (output, HANDOVERS[1] + 8e-9, -1.2 * FC)])
+                waves[f"iout{output}"] = low_pass(waves["time"], waves[f"iout{output}"], 150e-9)
+                edges, _ = am_measure.rotation(waves, 0.4e-6)
+                gross, net = am_measure.handover_charges(waves, edges, TAU_OUT)
+                self.assertAlmostEqual(net[1, output] / FC, 0.8, delta=0.02 * 0.8)
+                self.assertAlmostEqual(gross[1, output] / FC, 0.8, delta=0.02 * 0.8)
+                self.assertLess(np.delete(gross.ravel(), 1 * 4 + output).max() / FC, 0.01)
+
+    def test_filtered_response_in_the_old_window(self):
+        print("handover charge: a 100 ns span (the old measure) holds about 49% of a 150 ns response; 5 tau all of it")
+        waves = with_pulses(synthetic(flat([5.0] * 4)), [(3, HANDOVERS[2] + 2e-9, 1.0 * FC)])
+        waves["iout3"] = low_pass(waves["time"], waves["iout3"], 150e-9)
+        edges, _ = am_measure.rotation(waves, 0.4e-6)
+        _, net = am_measure.handover_charges(waves, edges, TAU_OUT)
+        self.assertAlmostEqual(net[2, 3] / FC, 1.0, delta=0.02)
+        _, short = am_measure.handover_charge(waves["time"], waves["iout3"], HANDOVERS[2], PERIOD, 20e-9)
+        self.assertLess(short / FC, 0.6)
+
+    def test_response_too_long_for_a_state_fails(self):
+        print("handover charge: five output time constants of 200 ns do not fit in a 1 us state and fail")
+        waves = synthetic(flat([5.0] * 4))
+        edges, _ = am_measure.rotation(waves, 0.4e-6)
+        with self.assertRaises(am_measure.MeasureError):
+            am_measure.handover_charges(waves, edges, 0.2e-6)
+        with self.assertRaises(am_measure.MeasureError):
+            am_measure.handover_figures(waves, 0.4e-6, 0.2e-6)
 
     def test_missing_vector_fails(self):
         print("handover charge: a missing output current fails")
@@ -377,14 +453,14 @@ class HandoverCharge(unittest.TestCase):
         edges, _ = am_measure.rotation(waves, 0.4e-6)
         del waves["iout3"]
         with self.assertRaises(am_measure.MeasureError):
-            am_measure.handover_charges(waves, edges)
+            am_measure.handover_charges(waves, edges, TAU_OUT)
 
     def test_flat_clock_fails(self):
         print("handover charge: a clock that does not toggle fails")
         waves = synthetic(flat([5.0] * 4))
         waves["clk"] = np.full_like(waves["time"], 1.2)
         with self.assertRaises(am_measure.MeasureError):
-            am_measure.handover_figures(waves, 0.4e-6)
+            am_measure.handover_figures(waves, 0.4e-6, TAU_OUT)
 
 
 def ramp(time, points):
@@ -484,17 +560,17 @@ class Files(unittest.TestCase):
 
     def test_missing_file_fails(self):
         print("a missing waveform fails")
-        self.assertNotEqual(self.run_script("func", "--after", "0", "--wave", "/nonexistent/wave.txt").returncode, 0)
+        self.assertNotEqual(self.run_script("func", "--after", "0", "--tau-out", "0.18e-6", "--wave", "/nonexistent/wave.txt").returncode, 0)
 
     def test_garbled_file_fails(self):
         print("a garbled waveform fails")
-        result = self.run_script("func", "--after", "0", "--wave", os.path.join(CASES, "garbled_wave.txt"))
+        result = self.run_script("func", "--after", "0", "--tau-out", "0.18e-6", "--wave", os.path.join(CASES, "garbled_wave.txt"))
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("not a number", result.stderr)
 
     def test_missing_vector_fails(self):
         print("a waveform without the output currents fails")
-        result = self.run_script("func", "--after", "0", "--wave", os.path.join(CASES, "clock_only_wave.txt"))
+        result = self.run_script("func", "--after", "0", "--tau-out", "0.18e-6", "--wave", os.path.join(CASES, "clock_only_wave.txt"))
         self.assertNotEqual(result.returncode, 0)
 
     def test_missing_argument_fails(self):
@@ -524,12 +600,12 @@ class Files(unittest.TestCase):
         print("a func waveform that starts inside the first handover's pre window fails")
         waves = synthetic(flat([5.0] * 4))
         names = list(waves)
-        keep = waves["time"] >= 0.3e-6
+        keep = waves["time"] >= 0.45e-6
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "wave.txt")
             np.savetxt(path, np.column_stack([waves[name][keep][::20] for name in names]), header=" ".join(names),
                        comments="")
-            result = self.run_script("func", "--after", "0.4e-6", "--wave", path)
+            result = self.run_script("func", "--after", "0.4e-6", "--tau-out", "0.18e-6", "--wave", path)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("needs the waveform from", result.stderr)
 
@@ -555,9 +631,14 @@ class Files(unittest.TestCase):
             step = 20
             np.savetxt(path, np.column_stack([waves[name][::step] for name in names]), header=" ".join(names),
                        comments="")
-            result = self.run_script("func", "--after", "0.4e-6", "--wave", path)
+            result = self.run_script("func", "--after", "0.4e-6", "--tau-out", "0.18e-6", "--wave", path)
+            without = self.run_script("func", "--after", "0.4e-6", "--wave", path)
+            too_long = self.run_script("func", "--after", "0.4e-6", "--tau-out", "0.2e-6", "--wave", path)
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("iout_max_ua = 5.1", result.stdout)
+        self.assertNotEqual(without.returncode, 0)
+        self.assertNotEqual(too_long.returncode, 0)
+        self.assertIn("do not fit", too_long.stderr)
 
 
 if __name__ == "__main__":

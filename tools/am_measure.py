@@ -16,11 +16,15 @@ STATE_ERROR_PCT = 5.0
 HANDOVER_WINDOW = 100e-9
 # lowest off level of a select line: the select rail sits near 1 V at the slow corner
 SELECT_MIN_HIGH = 0.5
-# handover charge into an output, relative to the clock edge that starts a state: the baseline
-# runs through the means of the pre and post windows, the charge is taken over the span
-CHARGE_PRE = (-300e-9, -20e-9)
-CHARGE_POST = (200e-9, 450e-9)
-CHARGE_SPAN = (-10e-9, 100e-9)
+# handover charge into an output: the span runs from just before the clock edge to five output
+# time constants after it, and the baseline through the state means on either side, each taken
+# from the end of its state after the span of the handover before it
+CHARGE_LEAD = 10e-9
+CHARGE_TAUS = 5
+CHARGE_MIN_WINDOW = 50e-9
+# a woken output's current is read over the stretch that ends this long after its unpark edge
+WAKE_AT = 1e-6
+WAKE_WINDOW = (-100e-9, -10e-9)
 # select-pair timing: edge levels from the settled stretches, a line that moves less never switches
 EDGE_LOW, EDGE_HIGH = 0.2, 0.8
 SETTLED_FRACTION = 0.1
@@ -218,18 +222,33 @@ def ripple_pp_pct(waves, edges):
     return worst
 
 
-def handover_charge(time, current, edge):
+def charge_windows(edge, period, tau_out):
+    """Pre window, span and post window of the handover at a clock edge, each (start, stop) in s.
+
+    The span holds CHARGE_TAUS output time constants after the edge; each window is the end of a
+    state after its handover's span. A span that leaves no room for a window in the state fails.
+    """
+    reach = CHARGE_TAUS * tau_out
+    if reach + CHARGE_LEAD + CHARGE_MIN_WINDOW > period:
+        raise MeasureError(f"{CHARGE_TAUS} output time constants of {tau_out * 1e9:.4g} ns and a "
+                           f"{CHARGE_MIN_WINDOW * 1e9:.0f} ns baseline do not fit in a {period * 1e9:.4g} ns state")
+    pre = (edge - period + reach, edge - CHARGE_LEAD)
+    span = (edge - CHARGE_LEAD, edge + reach)
+    post = (edge + reach, edge + period - CHARGE_LEAD)
+    return pre, span, post
+
+
+def handover_charge(time, current, edge, period, tau_out):
     """Gross and net charge, in C, that the handover at a clock edge moves into one output.
 
     The baseline is the straight line through the pre window's mean at its centre and the post
-    window's mean at its centre (CHARGE_PRE, CHARGE_POST); gross is the integral of the current's
-    distance from it over CHARGE_SPAN, net the signed integral over the same span.
+    window's mean at its centre (charge_windows); gross is the integral of the current's distance
+    from it over the span, net the signed integral over the same span.
     """
-    windows = [(edge + a, edge + b) for a, b in (CHARGE_PRE, CHARGE_POST, CHARGE_SPAN)]
-    if min(w[0] for w in windows) < time[0] or max(w[1] for w in windows) > time[-1]:
-        raise MeasureError(f"the handover at {edge:.4g} s needs the waveform from {windows[0][0]:.4g} "
-                           f"to {windows[1][1]:.4g} s; it holds {time[0]:.4g} to {time[-1]:.4g} s")
-    pre, post, span = windows
+    pre, span, post = charge_windows(edge, period, tau_out)
+    if pre[0] < time[0] or post[1] > time[-1]:
+        raise MeasureError(f"the handover at {edge:.4g} s needs the waveform from {pre[0]:.4g} "
+                           f"to {post[1]:.4g} s; it holds {time[0]:.4g} to {time[-1]:.4g} s")
     t0, t1 = 0.5 * (pre[0] + pre[1]), 0.5 * (post[0] + post[1])
     i0, i1 = window_mean(time, current, *pre), window_mean(time, current, *post)
     t, i = window_points(time, current, *span)
@@ -237,23 +256,25 @@ def handover_charge(time, current, edge):
     return trapezoid(t, np.abs(residual)), trapezoid(t, residual)
 
 
-def handover_charges(waves, edges):
+def handover_charges(waves, edges, tau_out):
     """Gross and net charge of every handover into every output, arrays [handover, output] in C.
 
-    The handovers are those at the edges that start the measured rotation's states.
+    The handovers are those at the edges that start the measured rotation's states; the state
+    length is the clock period over them.
     """
-    if len(edges) < STATES:
-        raise MeasureError(f"{len(edges)} handovers, a rotation has {STATES}")
+    if len(edges) < STATES + 1:
+        raise MeasureError(f"{len(edges) - 1} states, a rotation has {STATES}")
+    period = float(np.median(np.diff(edges)))
     time = wave(waves, "time")
     currents = [wave(waves, f"iout{j}") for j in range(OUTPUTS)]
-    charges = np.array([[handover_charge(time, current, edge) for current in currents]
+    charges = np.array([[handover_charge(time, current, edge, period, tau_out) for current in currents]
                         for edge in edges[:STATES]])
     return charges[:, :, 0], charges[:, :, 1]
 
 
-def charge_figures(waves, edges):
+def charge_figures(waves, edges, tau_out):
     """The largest gross and the largest net (magnitude) handover charge, in fC, and where the gross sits."""
-    gross, net = handover_charges(waves, edges)
+    gross, net = handover_charges(waves, edges, tau_out)
     edge, output = np.unravel_index(np.argmax(gross), gross.shape)
     return {
         "handover_q_fc": float(gross.max() * 1e15),
@@ -293,13 +314,16 @@ def swing_pp_mv(waves, name, edges):
     return float((value[inside].max() - value[inside].min()) * 1e3)
 
 
-def handover_figures(waves, after):
-    """func's figures with the swings of VC and of unit 0's gate, and the handover charge."""
+def handover_figures(waves, after, tau_out):
+    """func's figures with the swings of VC and of unit 0's gate, and the handover charge.
+
+    tau_out is the longest output time constant that the handover charge's span must hold.
+    """
     figures = func_figures(waves, after)
     edges, _ = rotation(waves, after)
     figures["vc_pp_mv"] = swing_pp_mv(waves, "vc", edges)
     figures["vg_pp_mv"] = swing_pp_mv(waves, "vgate0", edges)
-    figures.update(charge_figures(waves, edges))
+    figures.update(charge_figures(waves, edges, tau_out))
     return figures
 
 
@@ -344,9 +368,54 @@ def standby_figures(waves, before, after):
         figures[f"vg_step_{name}_mv"] = step
         figures[f"idisabled_{name}_ua"] = idle
     names = list(STANDBY_PATTERNS)
+    figures.update(wake_figures(waves, after))
     figures["shift_pct"] = max(figures[f"shift_{name}_pct"] for name in names)
     figures["vg_step_mv"] = max(figures[f"vg_step_{name}_mv"] for name in names)
     figures["idisabled_ua"] = max(figures[f"idisabled_{name}_ua"] for name in names)
+    return figures
+
+
+def unpark_edge(waves, output, level, before):
+    """The clock edge at which an output wakes: its current's last rise through `level` before an instant.
+
+    The rise must come within a tenth of WAKE_AT after a clock edge.
+    """
+    time, current = wave(waves, "time"), wave(waves, f"iout{output}")
+    rises = crossings(time, current, level, rising=True)
+    rises = rises[rises < before]
+    if not len(rises):
+        raise MeasureError(f"output {output} does not wake before {before:.4g} s")
+    edges = clock_edges(waves, 0.0)
+    edges = edges[edges <= rises[-1] + 1e-9]
+    if not len(edges) or rises[-1] - edges[-1] > 0.1 * WAKE_AT:
+        raise MeasureError(f"output {output} wakes at {rises[-1]:.4g} s, not at a clock edge")
+    return float(edges[-1])
+
+
+def wake_figures(waves, after):
+    """Each output that wakes between two patterns: its current by WAKE_AT after its unpark edge.
+
+    The figure is the mean over WAKE_WINDOW before that instant against the output's average over
+    the next pattern's rotation, in %; the worst of the woken outputs is wake_pct.
+    """
+    names = list(STANDBY_PATTERNS)
+    figures = {}
+    for previous, name in zip(names, names[1:]):
+        woken = [j for j in STANDBY_PATTERNS[previous] if j not in STANDBY_PATTERNS[name]]
+        if not woken:
+            continue
+        edges, means = rotation(waves, after[name])
+        average = means.mean(axis=0)
+        time = wave(waves, "time")
+        for j in woken:
+            edge = unpark_edge(waves, j, 0.5 * average[j], edges[0] + 0.5 * (edges[1] - edges[0]))
+            at = edge + WAKE_AT
+            level = window_mean(time, wave(waves, f"iout{j}"), at + WAKE_WINDOW[0], at + WAKE_WINDOW[1])
+            figures[f"wake_{name}_out{j}_pct"] = float(abs(level / average[j] - 1) * 100)
+            figures[f"wake_{name}_out{j}_edge_us"] = edge * 1e6
+    if not figures:
+        raise MeasureError("no output wakes between the standby patterns")
+    figures["wake_pct"] = max(value for key, value in figures.items() if key.endswith("_pct"))
     return figures
 
 
@@ -501,6 +570,8 @@ def main(argv=None):
     parser.add_argument("--wave", default=None, help="waveform file (default: $SIGNOFF_DIR/wave.txt)")
     parser.add_argument("--after", nargs="+", help="func: the rotation starts at the first clock edge after this; "
                         "standby: NAME=SECONDS for each pattern (1110, 1100, 1000, 1010)")
+    parser.add_argument("--tau-out", type=float, help="func: the longest output time constant, in s, that the "
+                        "handover charge's span must hold")
     parser.add_argument("--before", type=float, help="standby: all outputs enabled")
     parser.add_argument("--low", type=float, help="line: rotation at 2.4 V")
     parser.add_argument("--high", type=float, help="line: rotation at 3.6 V")
@@ -508,17 +579,17 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, help="pd: window end")
     args = parser.parse_args(argv)
     path = args.wave or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wave.txt")
-    needed = {"func": ["after"], "standby": ["before", "after"], "line": ["low", "high"], "pd": ["start", "stop"],
+    needed = {"func": ["after", "tau_out"], "standby": ["before", "after"], "line": ["low", "high"], "pd": ["start", "stop"],
               "lsel": []}
     missing = [name for name in needed[args.bench] if getattr(args, name) is None]
     if missing:
-        parser.error(f"{args.bench} needs --{' --'.join(missing)}")
+        parser.error(f"{args.bench} needs --{' --'.join(name.replace('_', '-') for name in missing)}")
     try:
         waves = load(path)
         if args.bench == "func":
             if len(args.after) != 1:
                 raise MeasureError("func takes one --after")
-            figures = handover_figures(waves, seconds(args.after[0]))
+            figures = handover_figures(waves, seconds(args.after[0]), args.tau_out)
         elif args.bench == "standby":
             figures = standby_figures(waves, args.before, pattern_times(args.after))
         elif args.bench == "line":
