@@ -22,7 +22,10 @@ XMP1 PG PG VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1
 XMGH GHR PG VDDA VDDA sg13_hv_pmos w=5u l=4u ng=1    ; x25 of XMR's current into the string
 
 * replica string: NMOS and PMOS followers of the buffer, their middle at VR
-XMNR GHR GHR VR VSS sg13_hv_nmos w=10u l=1u ng=1
+* XMNR and XMVN sit in isolated p-wells (nBuLay and an n-well ring on VDDA), each body at its
+* source: on the substrate their threshold rose about 0.45 V with VR (1.02 V at ff, -40 C),
+* GHR came within 61 mV of VDDA at ff, -40 C, 3.3 V and XMGH (V_dsat 0.2 V) left saturation
+XMNR GHR GHR VR VR sg13_hv_nmos w=10u l=1u ng=1
 XMPR GLR GLR VR VR sg13_hv_pmos w=4u l=1u ng=1       ; well at its source, as the buffer's
 XMGL GLR VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1     ; 1.25 uA: the string's current
 * about 7.4 pF each, the loop's dominant pole: 1.9 pF left 39 degrees of phase margin at tt
@@ -31,7 +34,7 @@ XCHR VSS GHR VSS VSS sg13_hv_nmos w=40u l=40u ng=1
 XCLR VDDA GLR VDDA VDDA sg13_hv_pmos w=40u l=40u ng=1
 
 * VSH buffer: four times the string, 5 uA class AB
-XMVN VDDA GHR VSH VSS sg13_hv_nmos w=40u l=1u ng=4    ; four 10u fingers, as drawn
+XMVN VDDA GHR VSH VSH sg13_hv_nmos w=40u l=1u ng=4    ; four 10u fingers, as drawn; body at VSH
 XMVP VSS GLR VSH VSH sg13_hv_pmos w=16u l=1u ng=1
 * about 50 pF: VSH moves 9 to 18 mV peak-to-peak over a rotation (func at the corners)
 XCH VDDA VSH VDDA VDDA sg13_hv_pmos w=104u l=104u ng=1

@@ -262,6 +262,7 @@ class Rows:
         self.drawing = Drawing()
         self.top = self.drawing.layout.create_cell(name)
         self.reached = {"N": {}, "P": {}}    # net -> [x] of every via onto its track
+        self.isolated = set()    # NMOS in a p-well of their own, drawn by the block's script
 
     # ---- placement ----
 
@@ -277,7 +278,7 @@ class Rows:
             for n in names:
                 if n != "|" and self.mos[n].pmos != (row == "P"):
                     raise NetlistError(f"{n}: a {'PMOS' if row == 'N' else 'NMOS'} in the {row} row")
-                if n != "|" and row == "N" and self.mos[n].b != "VSS":
+                if n != "|" and row == "N" and self.mos[n].b != "VSS" and n not in self.isolated:
                     raise NetlistError(f"{n}: an NMOS body on {self.mos[n].b}, the substrate is VSS")
         self.items = {"P": self.plan_row(pmos, "P"), "N": self.plan_row(nmos, "N")}
 
@@ -306,6 +307,7 @@ class Rows:
                 raise NetlistError(f"{[e.name for e in group]}: one n-well holds one body net")
             if previous is not None:
                 x += GROUP_GAP if row == "P" or previous.hv != group[0].hv else DEV_GAP
+                x += self.extra_gap(row, previous, group)
             tie_net = group[0].b
             x = self.tie(items, x, tap_name, tie_net, row, k, group[0].hv)
             last_tap = x
@@ -324,6 +326,10 @@ class Rows:
             x += TAP_GAP - DEV_GAP
             x = self.tie(items, x, tap_name, tie_net, row, k, previous.hv) + DEV_GAP
         return items
+
+    def extra_gap(self, row, previous, group):
+        """Room that a block's script adds between two groups of a row (none here)."""
+        return 0
 
     def tie(self, items, x, tap_name, net, row, group, hv):
         pcell, shape = self.drawing.pcell(tap_name, TAP)

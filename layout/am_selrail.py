@@ -24,7 +24,8 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import am_draw  # noqa: E402
-from am_draw import CONT, M1_PAD, PCELLS, RISER_W, V, WELL, NetlistError, db, rect, square  # noqa: E402
+from am_draw import (BAR_OFF, BAR_W, CONT, M1_PAD, PCELLS, RISER_W, V, WELL, NetlistError, db,  # noqa: E402
+                     rect, square, union)
 
 ROOT = os.path.dirname(HERE)
 SPICE = os.path.join(ROOT, "cells", "am_selrail.spice")
@@ -32,7 +33,12 @@ GDS = os.environ.get("AM_SELRAIL_GDS", os.path.join(ROOT, "build", "gds", "am_se
 
 PMOS = ["XMR", "XRU", "XRS", "XRC", "XMP1", "XMGH", "XPD2", "XSGH", "XPD1", "XPD3", "|", "XMPR",
         "|", "XMVP"]
-NMOS = ["XPD4", "XMN1", "XMN2", "XMNR", "XMVN", "XMGL", "XMGD"]
+NMOS = ["XPD4", "XMN1", "XMN2", "|", "XMNR", "|", "XMVN", "|", "XMGL", "XMGD"]
+# NMOS whose body is their source, each group in a p-well of its own: nBuLay under it and an
+# n-well ring on VDDA around it (the kit's isolbox: ring 1.05 um wide, nBuLay 0.4 um inside the
+# ring's outer edge, the ring's tie 0.57 um wide in the n-well); two such groups side by side
+# share one wall of the ring
+ISOLATED = {"XMNR", "XMVN"}
 # capacitor: (fingers side by side, pieces stacked): 80 x 20 um for the 40 um ones, to lie along
 # a row; XCH 105 x 116 um, about the rows' height
 CAPS = {"XCHR": (2, 1), "XCGH": (2, 1), "XCLR": (2, 1), "XCH": (1, 4)}
@@ -47,6 +53,77 @@ RAIL = (300, 600)    # the gate rail, right of the pieces' active
 STACK_X = -1000      # the stacks' active left of the rows' first tie: room for two risers
 STACK_GAP = 1200     # between the two NMOS stacks
 SIDE_GAP = 3000      # the rows' right end (gate rails) to XCH's active
+ISO_IN = 1300        # an isolated group's active and gate bars to its ring's inner edge (TGO.b)
+ISO_RING = 1050      # the ring's width (n-well)
+ISO_NBL = 650        # nBuLay past the ring's inner edge
+ISO_ACT = (240, 810)  # the ring's active (its tie), from the ring's inner edge
+ISO_OUT = 1500       # the ring's outer edge to any other active
+ROW_GAP = 2800       # two groups' ties apart in the NMOS row as am_draw places them
+NBULAY = (32, 0)
+
+
+class IsolatedRows(am_draw.Rows):
+    """Rows whose NMOS groups named in ISOLATED stand in p-wells of their own."""
+
+    def __init__(self, name, spice):
+        super().__init__(name, spice)
+        self.isolated = set(ISOLATED)
+
+    def extra_gap(self, row, previous, group):
+        """Room for the rings: a shared wall between two isolated groups, the ring and its
+        clearance between an isolated group and a plain one."""
+        a, b = previous.name in ISOLATED, group[0].name in ISOLATED
+        if row != "N" or not (a or b):
+            return 0
+        need = 2 * ISO_IN + ISO_RING if a and b else ISO_IN + ISO_RING + ISO_OUT
+        return max(0, need - ROW_GAP)
+
+    def isolate(self):
+        """nBuLay and the n-well ring around each isolated group, the ring's active along its
+        bottom and its left wall (no row's riser crosses them) with contacts every micron
+        (LU.d), taken to VDDA's track up the left wall; returns the rings' lowest outer edge."""
+        L = self.drawing.layer
+        nbl = self.drawing.layout.layer(*NBULAY)
+        groups = sorted({i.group for i in self.items["N"]
+                         if i.element is not None and i.element.name in ISOLATED})
+        if not groups:
+            return None
+        wells, buried, inners = db.Region(), db.Region(), []
+        for k in groups:
+            members = [i for i in self.items["N"] if i.group == k]
+            bodies = {i.element.b for i in members if i.element is not None}
+            if any(i.element is not None and i.element.name not in ISOLATED for i in members):
+                raise NetlistError(f"group {k}: isolated and plain NMOS in one p-well")
+            if len(bodies) != 1:
+                raise NetlistError(f"group {k}: one isolated p-well holds one body net")
+            box = union(i.activ for i in members)
+            inner = db.Box(box.left, box.bottom, box.right, box.top + BAR_OFF + BAR_W).enlarged(ISO_IN, ISO_IN)
+            wells += db.Region(inner.enlarged(ISO_RING, ISO_RING)) - db.Region(inner)
+            buried += db.Region(inner.enlarged(ISO_NBL, ISO_NBL))
+            inners.append(inner)
+        self.top.shapes(L["NWell"]).insert(wells.merged())
+        self.top.shapes(nbl).insert(buried.merged())
+        # the tie: an L of active along the bottom and the left wall, one Metal1 over it
+        a0, a1 = ISO_ACT
+        mid = (a0 + a1) // 2
+        low = min(i.bottom for i in inners)
+        left = min(i.left for i in inners)
+        right = max(i.right for i in inners)
+        top = max(i.top for i in inners)
+        for box in (db.Box(left - a1, low - a1, right + a1, low - a0),
+                    db.Box(left - a1, low - a1, left - a0, top + a1)):
+            rect(self.top, L["Activ"], box.left, box.bottom, box.right, box.top)
+        x, y = left - mid, low - mid
+        for cx in range(x, right, 1000):
+            square(self.top, L["Cont"], cx, y, CONT)
+        for cy in range(y + 1000, top, 1000):
+            square(self.top, L["Cont"], x, cy, CONT)
+        rect(self.top, L["Metal1"], x - M1_PAD // 2, y - M1_PAD // 2, right, y + M1_PAD // 2)
+        ty = self.reach("VDDA", "N", x)
+        rect(self.top, L["Metal1"], x - M1_PAD // 2, y - M1_PAD // 2, x + M1_PAD // 2, ty)
+        square(self.top, L["Metal1"], x, ty, M1_PAD)
+        square(self.top, L["Via1"], x, ty, V)
+        return low - ISO_RING
 
 
 class Stack:
@@ -124,9 +201,10 @@ def riser(rows, row, net, x, y0, width=RISER_W):
     square(rows.top, L["Via1"], x, ty, V)
 
 
-def place_caps(rows, stacks):
+def place_caps(rows, stacks, ring_low=None):
     """The 40 um capacitors behind the rows, their rails rising past the rows' ends into the
-    channel; XCH right of everything, on VSH's and VDDA's tracks."""
+    channel; XCH right of everything, on VSH's and VDDA's tracks; below the isolation rings'
+    lowest edge (ring_low) by ISO_OUT."""
     L = rows.drawing.layer
     top = rows.top
     for name in ("XCHR", "XCGH", "XCLR"):
@@ -137,6 +215,8 @@ def place_caps(rows, stacks):
     # hang XCHR under the NMOS row, and XCGH under XCHR mirrored, so that its gate rail rises
     # on the left past XCHR; join their ties
     under = min(i.activ.bottom for i in rows.items["N"]) - TIE_GAP
+    if ring_low is not None:
+        under = min(under, ring_low - ISO_OUT)
     a, b = stacks["XCHR"], stacks["XCGH"]
     yb = under - a.height - STACK_GAP
     top.insert(db.CellInstArray(a.cell.cell_index(), db.Trans(x1, under)))
@@ -172,13 +252,14 @@ def place_caps(rows, stacks):
 
 def main():
     try:
-        rows = am_draw.Rows("am_selrail", SPICE)
+        rows = IsolatedRows("am_selrail", SPICE)
         # take the capacitors out of the rows
         caps = {name: rows.mos.pop(name) for name in CAPS}
         rows.place(PMOS, NMOS)
         rows.build()
+        ring_low = rows.isolate()
         stacks = {name: Stack(rows, caps[name], *CAPS[name]) for name in CAPS}
-        place_caps(rows, stacks)
+        place_caps(rows, stacks, ring_low)
         rows.finish()
         w, h = rows.write(GDS)
     except (NetlistError, RuntimeError) as error:
