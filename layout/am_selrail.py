@@ -5,7 +5,8 @@ driven by cells/am_selrail.spice"""
 # own. PMOS row, left to right: XMR, the summing-node replica on RD (XRU, XRS, XRC), the PG
 # mirror (XMP1, XMGH), the power-down pull-ups among the GHR, GH and GLR devices, then XMPR in
 # its VR well and XMVP in its VSH well. NMOS row: XPD4 and the ND mirror (XMN1, XMN2), XMNR and
-# XMVN on GHR, XMGL, XMGD. XMR and the ND mirror open their rows: ND's tracks, which run from the
+# XMVN on GHR, each in an isolated p-well tied to its source (one n-well ring on VDDA round
+# both), XMGL, XMGD. XMR and the ND mirror open their rows: ND's tracks, which run from the
 # strap on the left, are then shortest, and ND's wiring sets the loop's second pole (railloop
 # at tt: 74.9 degrees with ND's devices mid-row, 76.5 with them first).
 # XCHR hangs under the NMOS row and XCGH under it, XCLR stands on the PMOS row, all three

@@ -239,12 +239,14 @@ signoff; each ended in SIGNOFF PASS):
 | am_lsel (signoff/am_lsel.toml) | 20 | 81.8 x 27.1 um | 2,219 um2 | overlap and overlap_max of a select pair (lsel) | 4 to 20 ns | 8.71 / 8.73 | 11.41 / 11.55 | 10.02 / 10.02 |
 | am_lpark (signoff/am_lpark.toml) | 4 | 109.6 x 22.2 um | 2,438 um2 | dead_time, least of four transitions (lpark) | >= 1 ns | 5.02 | 7.58 | 5.41 |
 | am_pdclamp (signoff/am_pdclamp.toml) | 1 | 255.8 x 19.9 um | 5,100 um2 | pd_level_novddl, PDA below VDDA with VDDL missing (pdclamp) | <= 100 mV | 0.37 | 1.56 | 1.81 |
-| am_selrail (signoff/am_selrail.toml) | 1 | 197.1 x 123.9 um | 24,434 um2 | railloop_pm, replica loop phase margin (railloop) | >= 45 deg | 76.5 | 73.9 | 74.1 |
+| am_selrail (signoff/am_selrail.toml) | 1 | 197.1 x 127.0 um | 25,035 um2 | railloop_pm, replica loop phase margin (railloop) | >= 45 deg | 71.9 | 71.5 | 71.7 |
 
 The am_lpark row is from `signoff run signoff/am_lpark.toml` on commit 43561f7 (SIGNOFF PASS),
 whose lpark bench loads the outputs with the array's extracted line wiring (95 to 119 fF) plus
 the top netlist's 5 fF instead of 40 fF; the CI run of 04c638b read 4.63 / 6.98 / 5.00 ns with
-40 fF. Every configuration also holds LU.b and wide-metal spacing at 0 violations. The drawn blocks add
+40 fF. The am_selrail row is from `signoff run signoff/am_selrail.toml` on commit 84c0964
+(SIGNOFF PASS), with XMNR and XMVN in isolated p-wells; the CI run of 04c638b read 24,434 um2 and
+76.5 / 73.9 / 74.1 deg. Every configuration also holds LU.b and wide-metal spacing at 0 violations. The drawn blocks add
 up to about 176,000 um2 with their copies, against the plan's 60,000 um2 for the placed macro
 (doc/review.md, K3).
 
@@ -280,7 +282,9 @@ halved their wiring against a track a net. am_lsel draws the YB and YT drivers a
 about the timing pair, so the two lines of a select pair see alike wiring. am_pdclamp's width is
 its 200 um pull-up; am_selrail's area is its MOS capacitors, the 104 by 104 um VSH decoupling
 in four pieces and the loop's three 40 by 40 um capacitors, each drawn as pieces with a tie
-stripe beside every one (LU.a).
+stripe beside every one (LU.a). Its NMOS followers XMNR and XMVN stand in isolated p-wells, each
+tied to its source, inside one n-well ring on VDDA over nBuLay: on the substrate their body
+effect took XMGH out of saturation at the two cold crossings (doc/failures.md).
 
 ## The model
 

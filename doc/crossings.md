@@ -19,6 +19,39 @@ whole circuit (func) and each block's shortest bench there:
 The fifth crossing, x_ss_hot_lv, holds the longest overlap of the drain switches (slow devices
 and capacitors, hot, low supply).
 
+## The select rail with isolated followers (railloop at five crossings, func at the cold two)
+
+railloop from `python3 tools/crossings.py railloop -j 2` on commit 3aa07cb (before) and 84c0964
+(XMNR and XMVN in isolated p-wells, each body at its source; doc/failures.md, "Select rail: the
+replica loop at the cold crossings"); func from `signoff sim build/crossings/crossings.toml func
+--corner x_ss_cold_hv,x_ff_cold_wcs -j 2` on the same two commits. Every drawn block extracted
+(capacitance only), am_ref, am_master, am_filtcas and am_dumphold schematic.
+
+| figure | x_ss_cold_hv | x_ff_hot_lv | x_ff_cold_wcs | x_ss_hot_bcs | x_ss_hot_lv |
+|---|---|---|---|---|---|
+| railloop before: loop gain at 1 Hz (dB) / phase margin (deg) | 2.2 / 140 | 48.4 / 74.4 | 0.4 / 164 | 54.6 / 72.7 | 44.2 / 74.8 |
+| railloop after | 59.5 / 70.8 | 49.9 / 71.9 | 59.0 / 72.0 | 56.8 / 70.1 | 45.4 / 72.3 |
+| railloop after: unity-gain frequency (kHz) | 334 | 351 | 310 | 386 | 283 |
+| VSH before / after (V) | 2.3455 / 2.3687 | 1.1555 / 1.1582 | 2.2014 / 2.2282 | 1.7340 / 1.7369 | 1.1200 / 1.1229 |
+| VR before / after (V) | 2.3411 / 2.3617 | 1.1454 / 1.1454 | 2.1969 / 2.2213 | 1.7233 / 1.7234 | 1.1109 / 1.1111 |
+| func before: wrong states / output, lowest to highest (uA) | 0 / 3.8077 to 3.8081 | | 0 / 3.6439 to 3.6443 | | |
+| func after | 0 / 3.8079 to 3.8084 | | 0 / 3.6444 to 3.6448 | | |
+| func before / after: overlap, smallest to largest (ns) | 6.56 to 6.63 / 6.55 to 6.63 | | 6.64 to 6.71 / 6.64 to 6.71 | | |
+| func before / after: VDDA current (uA) | 56.26 / 56.31 | | 53.57 / 53.59 | | |
+| func before / after: VC peak-to-peak (mV) | 0.93 / 1.21 | | 0.90 / 1.23 | | |
+| func before / after: unit gate peak-to-peak (mV) | 0.65 / 0.65 | | 0.58 / 0.59 | | |
+| func before / after: ripple peak-to-peak (%) | 0.288 / 0.290 | | 0.303 / 0.307 | | |
+| func before / after: gross / net handover charge (fC) | 0.256 / 0.215, 0.261 / 0.220 | | 0.249 / 0.222, 0.256 / 0.230 | | |
+
+The loop now regulates at every crossing, with 45 to 60 dB and 70 to 72 degrees. At the hot
+crossings nothing moved but VSH's 3 mV against VR. At the two cold ones VR rose 21 and 24 mV to
+where XMR carries its 0.16 nA per square (before, XMR carried about 68 nA instead of 38 at ff,
+-40 C, and VR sat low), and VSH with it. func there keeps its states, outputs and overlaps; VC's
+peak-to-peak rose from 0.93 and 0.90 mV to 1.21 and 1.23 mV, past the 1 mV of vc_swing (a row of
+the lock's corners, not of the crossings): VC's dip after each clock edge is deeper (-0.57
+against -0.38 mV at x_ff_cold_wcs, 4.6 us) and recovers over about 0.4 us as before. Which part of
+the higher select level or of the live loop sets it was not separated by a run.
+
 ## The drawn drivers, clamps and rail (func, lsel, lpark, railloop, pdclamp at five crossings)
 
 From `python3 tools/crossings.py func lsel lpark railloop pdclamp -j 2` on commit 0ea06e7: the

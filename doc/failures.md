@@ -614,3 +614,58 @@ scratch runs with the drivers drawn gave 0.171 / 0.178 /
 0.140% (tt / slow / fast, worst class 1010) against 0.262 / 0.406 / 0.169%, the rest of the state
 -3 fC instead of -7; start at slow unchanged (3.796 uA, settled in 4.23 us). The first part, the
 park's place against the drain handover, stays.
+
+## Select rail: the replica loop at the cold crossings
+railloop at the five crossings (`python3 tools/crossings.py railloop -j 2`, commit 3aa07cb, the
+block extracted): 2.2 dB of loop gain at 1 Hz at ss, -40 C, 3.6 V and 0.4 dB at ff, -40 C, 3.3 V,
+against 44 to 55 dB at the other three; VR and with it VSH were not regulated there. Cause, from
+a scratch copy of the railloop deck with am_selrail as schematic (operating point, commit
+3aa07cb): XMNR's source sits at VR (2.2 to 2.4 V there) and its body on the substrate, and the
+body effect raised its threshold from about 0.57 V to 1.02 V (ff, -40 C) and 1.17 V (ss, -40 C,
+3.6 V). GHR = VR + V_GS(XMNR) then came within 61 mV (ff) and 71 mV (ss) of VDDA, where XMGH
+needs 0.20 V of V_DS (its V_dsat): XMGH was in triode, carried the string's current with its gate
+wide open, and the loop had no gain. The margin was small everywhere: 215 mV against a V_dsat of
+212 mV at tt, 237 against 164 mV at slow.
+
+Attempts, the same scratch deck at ff, -40 C, 3.3 V / ss, -40 C, 3.6 V (VDDA - GHR against
+XMGH's V_dsat):
+
+| attempt | VDDA - GHR (mV) | XMGH V_dsat (mV) |
+|---|---|---|
+| the design (XMNR 10u/1u, XMVN 40u/1u, XMGH 5u/4u) | 61 / 71 | 203 / 202 |
+| XMNR and XMVN 4 times wider, XMGH and XMP1 4 times wider | 73 / 86 | 112 / 114 |
+| 10 times wider, XMGH 16 times (ss, -40 C, 3.6 V found an operating point with XMGH fully on) | 91 / 4 | 89 / 198 |
+| 20 times wider, XMGH 16 times | 107 / 123 | 89 / 90 |
+| XMNR and XMVN at l = 0.6u, XMGH 4 times | 94 / 104 | 111 / 113 |
+| XMNR and XMVN at l = 0.6u and twice as wide, XMGH 4 times | 112 / 122 | 110 / 113 |
+| XMNR and XMVN with each body at its source | 469 / 534 | 160 / 166 |
+
+Width buys about 16 mV for each doubling at -40 C and a shorter gate about 30 mV: the 0.45 V of
+body effect cannot be bought back that way at any sensible size. Fix: XMNR and XMVN in isolated
+p-wells (nBuLay under each, one n-well ring on VDDA round both), each body tied to its source
+(XMNR's to VR, XMVN's to VSH), so that an NMOS follower's V_GS no longer grows with its level;
+nothing else changed. railloop at the crossings (commit 84c0964, extracted): 59.5, 49.9, 59.0,
+56.8 and 45.4 dB at 1 Hz with 70.1 to 72.3 degrees (doc/crossings.md); railloop_pm in
+`signoff run signoff/am_selrail.toml` on commit 84c0964: 71.9, 71.5 and 71.7 degrees at tt,
+slow and fast (58.3, 49.0 and 59.2 dB), against 76.5, 73.9 and 74.1 before, since the loop now
+has its full gain at tt as well and crosses unity at 0.32 to 0.35 MHz. VR moved by under 1 mV
+at the lock's corners and VSH by 2 to 3 mV (schematic deck: 2.0401 to 2.0434 V at tt, 1.1891 to
+1.1911 V at slow, 2.2098 to 2.2130 V at fast), since XMVN's threshold now follows its own V_DS
+and not XMNR's; at the two cold crossings VR rose 24 mV (ff) and 21 mV (ss) to where XMR
+carries its 0.16 nA per square. The supply current rose 0.16 uA in the railloop circuit at tt (32.66 to 32.81 uA, the buffer's
+quiescent current with VSH 3 mV higher); func at the cold crossings drew 56.31 and 53.59 uA against 56.26 and 53.57
+on 3aa07cb (doc/crossings.md). There func keeps no wrong state, its outputs (3.8079 to 3.8084
+and 3.6444 to 3.6448 uA) and its overlaps (6.55 to 6.63 and 6.64 to 6.71 ns), but VC's
+peak-to-peak rose from 0.93 and 0.90 mV to 1.21 and 1.23 mV, past vc_swing's 1 mV (a row of the
+lock's corners): with the loop alive the select level is 22 to 27 mV higher there, where it was
+meant to be, and VC dips deeper after each clock edge. Not separated by a run, and not fixed. pd at fast:
+63.99 nA (`signoff sim signoff/ankle_mirror.toml pd --corner fast`, commit 84c0964; 63.3 nA in
+the last record).
+
+The isolation's junctions are not in the extracted netlist (Magic extracts the devices, not the
+isolbox diodes). The kit's isolbox model over the whole nBuLay (23 by 15 um, more than the two
+pockets) gives at most 0.52 nA from VDDA at 125 C and 3.6 V and about 0.21 pF from the pockets
+to VDDA, of which VR sees the smaller share: 0.3 pF on VR moved pm_deg by 0.26 degrees (railloop
+deck note), so neither counts (scratch deck of the isolbox alone). The block grew from 197.1 x
+123.9 um (24,434 um2) to 197.1 x 127.0 um (25,035 um2): the rings push the capacitors under the
+NMOS row down by 3.1 um.
