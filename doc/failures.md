@@ -658,7 +658,13 @@ on 3aa07cb (doc/crossings.md). There func keeps no wrong state, its outputs (3.8
 and 3.6444 to 3.6448 uA) and its overlaps (6.55 to 6.63 and 6.64 to 6.71 ns), but VC's
 peak-to-peak rose from 0.93 and 0.90 mV to 1.21 and 1.23 mV, past vc_swing's 1 mV (a row of the
 lock's corners): with the loop alive the select level is 22 to 27 mV higher there, where it was
-meant to be, and VC dips deeper after each clock edge. Not separated by a run, and not fixed. pd at fast:
+meant to be, and VC dips deeper after each clock edge. Not separated by a run, and not fixed.
+At the lock's corners (`signoff sim signoff/ankle_mirror.toml func`, tt on 3aa07cb against tt
+and slow on 84c0964; slow was not run before): VDDA current 67.82 to 68.05 uA at tt (48.57 at
+slow), gross handover charge 0.289 to 0.294 fC against 0.3 (0.193 at slow), net 0.253 to 0.250
+fC, VC 0.627 to 0.623 mV (0.263 at slow), unit gate 0.547 to 0.548 mV, ripple 0.213 to 0.214%
+(0.313% at slow), outputs 5.0234 to 5.0238 uA both times, overlap 8.71 to 8.79 ns both times. Fast
+was not run with func. pd at fast:
 63.99 nA (`signoff sim signoff/ankle_mirror.toml pd --corner fast`, commit 84c0964; 63.3 nA in
 the last record).
 
