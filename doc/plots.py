@@ -28,8 +28,9 @@ ROTATION_MATCH_PCT = 0.2
 AGING_DRIFT_PCT = 0.3
 OUT_MIN_UA, OUT_MAX_UA = 2.0, 12.0
 
-# handover window around a clock edge
+# handover window around a clock edge, and the longer one that shows the output filter's response
 BEFORE_EDGE, AFTER_EDGE = 10e-9, 40e-9
+LONG_BEFORE, LONG_AFTER = 100e-9, 950e-9
 # start case pd_release as the start bench runs it
 PD_RELEASE = am_cases.START_CASES["pd_release"][3]
 PD_ENTRY = am_cases.microns(am_cases.START_CASES["pd_release"][1]["t_pd"]) * 1e-6
@@ -151,10 +152,14 @@ def handover(run):
         complement = "selt" + name[4:]
         return name, am_measure.wave(waves, name)[inside], am_measure.wave(waves, complement)[inside]
 
+    # as much of the state after the edge as the waveform holds
+    longer = (time >= edge - LONG_BEFORE) & (time <= edge + LONG_AFTER)
     return {
         "edge": edge,
         "time": time[inside] - edge,
         "iout0": am_measure.wave(waves, "iout0")[inside],
+        "long_time": time[longer] - edge,
+        "long_iout0": am_measure.wave(waves, "iout0")[longer],
         "joining": pair(joining[0]),
         "leaving": pair(leaving[0]),
     }
@@ -254,17 +259,32 @@ def plot_mc(state, rotation, source, out):
     save(fig, out, "am_mc.png")
 
 
-def plot_handover(found, source, out):
-    fig, (top, middle, bottom) = figure(3, 1, sharex=True, gridspec_kw={"height_ratios": [2, 1, 1]})
+def plot_handover(found, source, out, reference=None, reference_source=None):
+    """OUT0 and the select pairs around one edge; reference is the same handover without the output filter."""
+    fig, (top, long, middle, bottom) = figure(4, 1, gridspec_kw={"height_ratios": [2, 2, 1, 1]})
+    fig.set_size_inches(WIDTH, HEIGHT * 1.5)
     time_ns = found["time"] * 1e9
-    top.plot(time_ns, found["iout0"] * 1e6, color="tab:blue", linewidth=0.9)
-    top.set_ylabel("OUT0 current (uA)")
+    if reference is not None:
+        for axis, key, times in ((top, "iout0", "time"), (long, "long_iout0", "long_time")):
+            axis.plot(reference[times] * (1e9 if axis is top else 1e6), reference[key] * 1e6, color="tab:grey",
+                      linewidth=0.8, label=f"without C_O ({reference_source})")
+    top.plot(time_ns, found["iout0"] * 1e6, color="tab:blue", linewidth=0.9, label="with C_O")
+    long.plot(found["long_time"] * 1e6, found["long_iout0"] * 1e6, color="tab:blue", linewidth=0.9, label="with C_O")
+    centre = float(np.median(found["long_iout0"])) * 1e6
+    long.set_ylim(centre - 0.02, centre + 0.02)
+    top.set_ylabel("OUT0 (uA)")
+    long.set_ylabel("OUT0 (uA)")
+    long.set_xlabel("time from the clock edge (us)")
+    top.legend(loc="upper right", fontsize=7)
+    long.legend(loc="upper right", fontsize=7)
+    top.sharex(middle)
+    middle.sharex(bottom)
     for axis, (name, selb, selt), what in ((middle, found["joining"], "joins"), (bottom, found["leaving"], "leaves")):
         group = int(name[4:]) // 4
         axis.plot(time_ns, selb, color="tab:green", label=f"{name.upper()} (group {group} {what})")
         axis.plot(time_ns, selt, color="tab:red", label=f"SELT{name[4:]}")
         axis.set_ylabel("V")
-        axis.legend(loc="center right")
+        axis.legend(loc="center right", fontsize=7)
     bottom.set_xlabel(f"time from the clock edge at {found['edge'] * 1e6:.3f} us (ns)")
     fig.suptitle(f"A handover into the diode load at tt (a drain switch is on while its SELB is low)\n"
                  f"func bench, {VIEW}; {source}")
@@ -327,6 +347,8 @@ def main(argv=None):
     parser.add_argument("--sweep", help="run folder of the sweep bench (default: run)")
     parser.add_argument("--mc", help="run folder of the mismatch run (default: run)")
     parser.add_argument("--func", help="run folder of func at tt (default: run)")
+    parser.add_argument("--func-unfiltered", help="run folder of func at tt on a copy without C_O, drawn beside the "
+                        "handover (optional)")
     parser.add_argument("--start", help="run folder of start at tt (default: run)")
     parser.add_argument("--aging", help="run folder of aging at the three corners (default: run)")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"), help="folder for the PNGs")
@@ -337,7 +359,7 @@ def main(argv=None):
     labels = {}
     for item in args.label:
         name, _, text = item.partition("=")
-        if name not in PLOTS or not text:
+        if name not in PLOTS + ("unfiltered",) or not text:
             parser.error(f"--label needs PLOT=TEXT with PLOT one of {', '.join(PLOTS)}: {item!r}")
         labels[name] = text
     runs = {name: getattr(args, "func" if name == "handover" else name) or args.run for name in PLOTS}
@@ -345,6 +367,10 @@ def main(argv=None):
         # read every input before drawing, so a bad one leaves no picture behind
         read = {"sweep": sweep_data, "mc": mc_samples, "handover": handover, "start": start_up, "aging": aging_figures}
         inputs = {}
+        reference = None
+        if "handover" in args.only and args.func_unfiltered:
+            print(f"plots: reading the handover without C_O from {args.func_unfiltered}", flush=True)
+            reference = handover(args.func_unfiltered)
         for name in args.only:
             print(f"plots: reading {name} from {runs[name]}", flush=True)
             inputs[name] = read[name](runs[name])
@@ -355,7 +381,8 @@ def main(argv=None):
             elif name == "mc":
                 plot_mc(*inputs[name], source, args.out)
             elif name == "handover":
-                plot_handover(inputs[name], source, args.out)
+                plot_handover(inputs[name], source, args.out, reference,
+                              labels.get("unfiltered") or (describe(args.func_unfiltered) if reference else None))
             elif name == "start":
                 plot_start(inputs[name], source, args.out)
             else:

@@ -242,7 +242,7 @@ class Standby(unittest.TestCase):
     def test_wake_not_at_an_edge_fails(self):
         print("standby: an output that wakes between clock edges, or never, fails")
         with self.assertRaises(am_measure.MeasureError):
-            am_measure.standby_figures(self.woken(0.3e-6, wake_at=16.9e-6), 0.4e-6, self.AFTER)
+            am_measure.standby_figures(self.woken(0.3e-6, wake_at=17.1e-6), 0.4e-6, self.AFTER)
         asleep = self.waves([0.0, 5.0, 5.0, 5.0], [0.0, 0.0, 5.0, 5.0], [0.0, 0.0, 0.0, 5.0], [0.0, 5.0, 0.0, 5.0])
         asleep["iout1"] = np.where(asleep["time"] >= 8.5e-6, 0.0, asleep["iout1"])
         with self.assertRaises(am_measure.MeasureError):

@@ -378,7 +378,8 @@ def standby_figures(waves, before, after):
 def unpark_edge(waves, output, level, before):
     """The clock edge at which an output wakes: its current's last rise through `level` before an instant.
 
-    The rise must come within a tenth of WAKE_AT after a clock edge.
+    The rise must come within half of WAKE_AT after a clock edge: the output's filter and the
+    diode load take a few hundred nanoseconds to come up from the asleep level.
     """
     time, current = wave(waves, "time"), wave(waves, f"iout{output}")
     rises = crossings(time, current, level, rising=True)
@@ -387,7 +388,7 @@ def unpark_edge(waves, output, level, before):
         raise MeasureError(f"output {output} does not wake before {before:.4g} s")
     edges = clock_edges(waves, 0.0)
     edges = edges[edges <= rises[-1] + 1e-9]
-    if not len(edges) or rises[-1] - edges[-1] > 0.1 * WAKE_AT:
+    if not len(edges) or rises[-1] - edges[-1] > 0.5 * WAKE_AT:
         raise MeasureError(f"output {output} wakes at {rises[-1]:.4g} s, not at a clock edge")
     return float(edges[-1])
 

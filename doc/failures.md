@@ -675,3 +675,50 @@ to VDDA, of which VR sees the smaller share: 0.3 pF on VR moved pm_deg by 0.26 d
 deck note), so neither counts (scratch deck of the isolbox alone). The block grew from 197.1 x
 123.9 um (24,434 um2) to 197.1 x 127.0 um (25,035 um2): the rings push the capacitors under the
 NMOS row down by 3.1 um.
+
+## Handover charge: the overlap step is the unit drains' charge
+With C_O on the outputs (3 pF each) the ripple at tt fell to 0.213%, and the handover charge,
+now taken over five output time constants (0.9 us), read 0.550 / 0.503 / 0.765 fC at tt / slow /
+fast (`signoff sim ... func` on commit 083c213). The review read the step for the overlap (the
+four outputs' total up about 167 nA for 9 ns) as a current: two switches sharing a unit's
+current, its drain nearer the summing node. Scratch runs of func at tt on commit 68a052c with
+C_O, the extracted array as a netlist with an ammeter in the sources of the sixteen units and one
+in each output cascode's drain, show otherwise. The units' current does not move with the
+overlap (15 units 18.839 uA before, during and after it). At the switch-on edge every summing
+node steps up 1.26 mV, and its cascode carries about 50 nA more while the node discharges with
+about 16 ns (C_S and the bus's 0.35 pF against the cascode's gm), which is the step. Its charge,
+0.29 fC per output, is the unit drains': when the second switch closes each drain moves about
+3.5 mV toward its summing node and gives up that much of its 20 fF (extracted), about 1.1 fC in
+all for sixteen units. The schematic array, whose drains carry a few fF, gives 0.23 fC in all.
+A deck with one switch and its two compensating devices (0.48u), driven by the SELB and SELT
+edges saved from the run, balances to -0.02 fC, so the pair itself is not the source.
+
+| run (func at tt, extracted array but where named) | summing node 5 ns after the edge | step times overlap, per output | handover charge |
+|---|---|---|---|
+| as drawn, compensating devices 0.48u | +1.26 mV | 0.29 fC | 0.550 fC |
+| the array's schematic (line loads of the top netlist only) | +0.34 mV | 0.06 fC | 0.089 fC |
+| extracted, every coupling from a control line into S0 to S3, SD or a unit drain moved to ground | +0.95 mV | 0.22 fC | 0.377 fC |
+| extracted, pre_layout=1 on every device | +1.29 mV | 0.29 fC | 0.678 fC |
+| 1: compensating devices 0.44u | +0.33 mV | 0.06 fC | 0.475 fC |
+| 2: switches 2u, compensating devices 0.96u (half the drain's step, twice the channel charge) | +0.30 mV | 0.08 fC | 0.736 fC |
+
+Attempt 1 is taken: narrower compensating devices return a little more than the switch's own
+channel charge at each edge (-0.25 fC in the device deck at 0.44u), which the drain's step
+supplies. On the design (commit 32e7e80, both lines of the change and nothing else) step times
+overlap reads 0.06 / 0.19 / 0.22 fC per output at tt / slow / fast, the ripple 0.139 / 0.261 /
+0.134%, and the handover charge 0.472 / 0.507 / 0.630 fC; array_match 0.64% in
+`signoff run signoff/am_array.toml` (PASS).
+
+What is left of the handover charge is not the step. Per output and handover, the charge up to
+the switch-off edge is alike (0.28 to 0.32 fC as drawn), while the charge after it ranges from
+-0.66 to +0.03 fC and sums over the four outputs to about -0.9 fC every time: the switch-off
+edge shares its charge unevenly between neighbouring outputs, always positive on OUT3, with the
+four groups' lines crossing within 60 ps of each other. The schematic array shares it evenly
+(each output -0.06 to +0.03 fC). A switch's channel charge need not split evenly between its
+summing node and its drain, which hangs on the next output through the incoming switch, while
+the compensating devices return exactly half to each side; the split follows each line's edge,
+and the drawn lines differ in load (SELB 119 to 128 fF, SELT 125 to 150 fF) and in the
+neighbours they couple to. Removing the lines' coupling into the analog nets took 0.550 to 0.377
+fC. The row stays unmet after these three attempts on the step; the floor plan's redrawn array,
+with lines under 200 um, sets the lines' loads anew, and the split is read again there.
+
