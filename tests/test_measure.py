@@ -18,6 +18,9 @@ PERIOD = 1e-6
 VDDA = 3.3
 # the output filter's longest time constant, as the func bench gives it
 TAU_OUT = 0.18e-6
+# the handover charge's baseline reaches two states back: rotations with a charge start here
+CHARGE_START = 2.5e-6
+CHARGE_AFTER = 2.4e-6
 
 
 def synthetic(state_currents, overlap_ns=None, first_state=0, step=1, crossed_group=None, start=0.5e-6,
@@ -282,36 +285,36 @@ class Swings(unittest.TestCase):
         print("VC and unit-gate swings of known peak-to-peak, each the larger once (a factor of 2 or a swap)")
         for vc_pp, vgate_pp in ((2e-3, 0.1e-3), (1e-3, 4e-3)):
             with self.subTest(vc_pp=vc_pp, vgate_pp=vgate_pp):
-                waves = with_swings(synthetic(flat([5, 5, 5, 5])), vc_pp, vgate_pp)
-                figures = am_measure.handover_figures(waves, 0.4e-6, TAU_OUT)
+                waves = with_swings(synthetic(flat([5, 5, 5, 5]), start=CHARGE_START), vc_pp, vgate_pp)
+                figures = am_measure.handover_figures(waves, CHARGE_AFTER, TAU_OUT)
                 self.assertAlmostEqual(figures["vc_pp_mv"], vc_pp * 1e3, delta=0.0025 * vc_pp * 1e3)
                 self.assertAlmostEqual(figures["vg_pp_mv"], vgate_pp * 1e3, delta=0.0025 * vgate_pp * 1e3)
 
     def test_glitch_inside_and_outside(self):
         print("a 50 mV glitch counts inside the rotation, not before it")
-        inside = with_swings(synthetic(flat([5, 5, 5, 5])), 1e-3, 0.1e-3, glitch_at=1.7e-6)
-        outside = with_swings(synthetic(flat([5, 5, 5, 5])), 1e-3, 0.1e-3, glitch_at=0.2e-6)
-        self.assertGreater(am_measure.handover_figures(inside, 0.4e-6, TAU_OUT)["vc_pp_mv"], 45)
-        self.assertAlmostEqual(am_measure.handover_figures(outside, 0.4e-6, TAU_OUT)["vc_pp_mv"], 1.0, delta=0.01)
+        inside = with_swings(synthetic(flat([5, 5, 5, 5]), start=CHARGE_START), 1e-3, 0.1e-3, glitch_at=3.7e-6)
+        outside = with_swings(synthetic(flat([5, 5, 5, 5]), start=CHARGE_START), 1e-3, 0.1e-3, glitch_at=2.2e-6)
+        self.assertGreater(am_measure.handover_figures(inside, CHARGE_AFTER, TAU_OUT)["vc_pp_mv"], 45)
+        self.assertAlmostEqual(am_measure.handover_figures(outside, CHARGE_AFTER, TAU_OUT)["vc_pp_mv"], 1.0, delta=0.01)
 
     def test_both_orders(self):
         print("a rise then a fall and a fall then a rise read the same")
-        up = with_swings(synthetic(flat([5, 5, 5, 5])), 1e-3, 0.1e-3)
-        down = with_swings(synthetic(flat([5, 5, 5, 5])), 1e-3, 0.1e-3)
+        up = with_swings(synthetic(flat([5, 5, 5, 5]), start=CHARGE_START), 1e-3, 0.1e-3)
+        down = with_swings(synthetic(flat([5, 5, 5, 5]), start=CHARGE_START), 1e-3, 0.1e-3)
         down["vc"] = 2.6 - down["vc"]
-        self.assertAlmostEqual(am_measure.handover_figures(up, 0.4e-6, TAU_OUT)["vc_pp_mv"],
-                               am_measure.handover_figures(down, 0.4e-6, TAU_OUT)["vc_pp_mv"], places=6)
+        self.assertAlmostEqual(am_measure.handover_figures(up, CHARGE_AFTER, TAU_OUT)["vc_pp_mv"],
+                               am_measure.handover_figures(down, CHARGE_AFTER, TAU_OUT)["vc_pp_mv"], places=6)
 
     def test_missing_vector_fails(self):
         print("no VC or no unit-gate vector fails")
         for name in ("vc", "vgate0"):
-            waves = with_swings(synthetic(flat([5, 5, 5, 5])), 1e-3, 0.1e-3)
+            waves = with_swings(synthetic(flat([5, 5, 5, 5]), start=CHARGE_START), 1e-3, 0.1e-3)
             del waves[name]
             with self.assertRaises(am_measure.MeasureError):
-                am_measure.handover_figures(waves, 0.4e-6, TAU_OUT)
+                am_measure.handover_figures(waves, CHARGE_AFTER, TAU_OUT)
 
     def test_empty_window_fails(self):
-        waves = with_swings(synthetic(flat([5, 5, 5, 5])), 1e-3, 0.1e-3)
+        waves = with_swings(synthetic(flat([5, 5, 5, 5]), start=CHARGE_START), 1e-3, 0.1e-3)
         with self.assertRaises(am_measure.MeasureError):
             am_measure.swing_pp_mv(waves, "vc", [1e-6, 1e-6 + 1e-12])
 
@@ -335,19 +338,19 @@ def low_pass(time, value, tau):
     return out
 
 
-HANDOVERS = [0.5e-6 + h * PERIOD for h in range(4)]
+HANDOVERS = [CHARGE_START + h * PERIOD for h in range(4)]
 FC = 1e-15
 
 
 class HandoverCharge(unittest.TestCase):
     def charges(self, pulses, **kwargs):
-        waves = with_pulses(synthetic(flat([5.0] * 4), **kwargs), pulses)
-        edges, _ = am_measure.rotation(waves, 0.4e-6)
+        waves = with_pulses(synthetic(flat([5.0] * 4), start=CHARGE_START, **kwargs), pulses)
+        edges, _ = am_measure.rotation(waves, CHARGE_AFTER)
         return am_measure.handover_charges(waves, edges, TAU_OUT)
 
     def figures(self, pulses):
-        waves = with_pulses(synthetic(flat([5.0] * 4)), pulses)
-        return am_measure.handover_figures(waves, 0.4e-6, TAU_OUT)
+        waves = with_pulses(synthetic(flat([5.0] * 4), start=CHARGE_START), pulses)
+        return am_measure.handover_figures(waves, CHARGE_AFTER, TAU_OUT)
 
     def test_pulse_pair(self):
         print("handover charge: +2.0 fC then -1.2 fC 6 ns later, gross 3.2 fC, net 0.8 fC")
@@ -395,23 +398,48 @@ class HandoverCharge(unittest.TestCase):
 
     def test_ramping_baseline(self):
         print("handover charge: an output current ramping 5 nA per us, no pulse, under 0.01 fC")
-        waves = synthetic(flat([5.0] * 4))
+        waves = synthetic(flat([5.0] * 4), start=CHARGE_START)
         for j in range(4):
             waves[f"iout{j}"] = waves[f"iout{j}"] + (-1) ** j * 5e-9 * waves["time"] / 1e-6
-        edges, _ = am_measure.rotation(waves, 0.4e-6)
+        edges, _ = am_measure.rotation(waves, CHARGE_AFTER)
         gross, net = am_measure.handover_charges(waves, edges, TAU_OUT)
         self.assertLess(gross.max() / FC, 0.01)
         self.assertLess(np.abs(net).max() / FC, 0.01)
 
+    def test_settling_outputs(self):
+        print("handover charge: outputs settling by 5 nA with 0.5 and 0.75 us, no pulse, under 0.02 fC; a pulse on top read")
+        for tau in (0.5e-6, 0.75e-6):
+            with self.subTest(tau=tau):
+                waves = synthetic(flat([5.0] * 4), start=CHARGE_START)
+                for j in range(4):
+                    waves[f"iout{j}"] = waves[f"iout{j}"] - 5e-9 * np.exp(-(waves["time"] - CHARGE_START) / tau)
+                edges, _ = am_measure.rotation(waves, CHARGE_AFTER)
+                gross, net = am_measure.handover_charges(waves, edges, TAU_OUT)
+                self.assertLess(gross.max() / FC, 0.02)
+                pulsed = with_pulses(waves, [(2, HANDOVERS[0] + 2e-9, 0.4 * FC)])
+                gross, net = am_measure.handover_charges(pulsed, edges, TAU_OUT)
+                self.assertAlmostEqual(net[0, 2] / FC, 0.4, delta=0.02)
+
+    def test_straight_line_where_not_settling(self):
+        print("handover charge: state means that do not settle one way take the straight baseline")
+        centres = (-1e-6, 0.0, 1e-6)
+        t = np.array([0.25e-6, 0.5e-6])
+        for means in ((1.0, 2.0, 4.0), (3.0, 2.0, 4.0), (2.0, 2.0, 3.0)):
+            with self.subTest(means=means):
+                line = am_measure.settling_baseline(centres, means, t)
+                self.assertTrue(np.allclose(line, means[1] + (means[2] - means[1]) * t / 1e-6))
+        curve = am_measure.settling_baseline(centres, (0.0, 0.5, 0.75), np.array([0.0, 1e-6]))
+        self.assertTrue(np.allclose(curve, [0.5, 0.75]))
+
     def test_too_short_fails(self):
-        print("handover charge: a waveform that starts in the first pre window or ends in the last post window fails")
-        waves = synthetic(flat([5.0] * 4))
-        edges, _ = am_measure.rotation(waves, 0.4e-6)
-        # the first handover is at 0.5 us; its pre window runs from 0.4 to 0.49 us
-        late = {name: value[waves["time"] >= 0.45e-6] for name, value in waves.items()}
+        print("handover charge: a waveform that starts in the first baseline window or ends in the last fails")
+        waves = synthetic(flat([5.0] * 4), start=CHARGE_START)
+        edges, _ = am_measure.rotation(waves, CHARGE_AFTER)
+        # the first handover is at 2.5 us; its first baseline window runs from 1.4 to 1.49 us
+        late = {name: value[waves["time"] >= 1.45e-6] for name, value in waves.items()}
         with self.assertRaises(am_measure.MeasureError):
-            am_measure.handover_figures(late, 0.4e-6, TAU_OUT)
-        early = {name: value[waves["time"] <= 3.9e-6] for name, value in waves.items()}
+            am_measure.handover_figures(late, CHARGE_AFTER, TAU_OUT)
+        early = {name: value[waves["time"] <= 5.9e-6] for name, value in waves.items()}
         with self.assertRaises(am_measure.MeasureError):
             am_measure.handover_charges(early, edges, TAU_OUT)
 
@@ -419,10 +447,10 @@ class HandoverCharge(unittest.TestCase):
         print("handover charge: +2.0 fC then -1.2 fC 6 ns apart through a 150 ns output filter, net and gross 0.8 fC")
         for output in (0, 2):
             with self.subTest(output=output):
-                waves = with_pulses(synthetic(flat([5.0] * 4)),
+                waves = with_pulses(synthetic(flat([5.0] * 4), start=CHARGE_START),
                                     [(output, HANDOVERS[1] + 2e-9, 2.0 * FC), (output, HANDOVERS[1] + 8e-9, -1.2 * FC)])
                 waves[f"iout{output}"] = low_pass(waves["time"], waves[f"iout{output}"], 150e-9)
-                edges, _ = am_measure.rotation(waves, 0.4e-6)
+                edges, _ = am_measure.rotation(waves, CHARGE_AFTER)
                 gross, net = am_measure.handover_charges(waves, edges, TAU_OUT)
                 self.assertAlmostEqual(net[1, output] / FC, 0.8, delta=0.02 * 0.8)
                 self.assertAlmostEqual(gross[1, output] / FC, 0.8, delta=0.02 * 0.8)
@@ -430,9 +458,9 @@ class HandoverCharge(unittest.TestCase):
 
     def test_filtered_response_in_the_old_window(self):
         print("handover charge: a 100 ns span (the old measure) holds about 49% of a 150 ns response; 5 tau all of it")
-        waves = with_pulses(synthetic(flat([5.0] * 4)), [(3, HANDOVERS[2] + 2e-9, 1.0 * FC)])
+        waves = with_pulses(synthetic(flat([5.0] * 4), start=CHARGE_START), [(3, HANDOVERS[2] + 2e-9, 1.0 * FC)])
         waves["iout3"] = low_pass(waves["time"], waves["iout3"], 150e-9)
-        edges, _ = am_measure.rotation(waves, 0.4e-6)
+        edges, _ = am_measure.rotation(waves, CHARGE_AFTER)
         _, net = am_measure.handover_charges(waves, edges, TAU_OUT)
         self.assertAlmostEqual(net[2, 3] / FC, 1.0, delta=0.02)
         _, short = am_measure.handover_charge(waves["time"], waves["iout3"], HANDOVERS[2], PERIOD, 20e-9)
@@ -440,8 +468,8 @@ class HandoverCharge(unittest.TestCase):
 
     def test_response_too_long_for_a_state_fails(self):
         print("handover charge: five output time constants of 200 ns do not fit in a 1 us state and fail")
-        waves = synthetic(flat([5.0] * 4))
-        edges, _ = am_measure.rotation(waves, 0.4e-6)
+        waves = synthetic(flat([5.0] * 4), start=CHARGE_START)
+        edges, _ = am_measure.rotation(waves, CHARGE_AFTER)
         with self.assertRaises(am_measure.MeasureError):
             am_measure.handover_charges(waves, edges, 0.2e-6)
         with self.assertRaises(am_measure.MeasureError):
@@ -449,18 +477,18 @@ class HandoverCharge(unittest.TestCase):
 
     def test_missing_vector_fails(self):
         print("handover charge: a missing output current fails")
-        waves = synthetic(flat([5.0] * 4))
-        edges, _ = am_measure.rotation(waves, 0.4e-6)
+        waves = synthetic(flat([5.0] * 4), start=CHARGE_START)
+        edges, _ = am_measure.rotation(waves, CHARGE_AFTER)
         del waves["iout3"]
         with self.assertRaises(am_measure.MeasureError):
             am_measure.handover_charges(waves, edges, TAU_OUT)
 
     def test_flat_clock_fails(self):
         print("handover charge: a clock that does not toggle fails")
-        waves = synthetic(flat([5.0] * 4))
+        waves = synthetic(flat([5.0] * 4), start=CHARGE_START)
         waves["clk"] = np.full_like(waves["time"], 1.2)
         with self.assertRaises(am_measure.MeasureError):
-            am_measure.handover_figures(waves, 0.4e-6, TAU_OUT)
+            am_measure.handover_figures(waves, CHARGE_AFTER, TAU_OUT)
 
 
 def ramp(time, points):
@@ -597,15 +625,15 @@ class Files(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
 
     def test_short_for_handover_fails(self):
-        print("a func waveform that starts inside the first handover's pre window fails")
-        waves = synthetic(flat([5.0] * 4))
+        print("a func waveform that starts inside the first handover's first baseline window fails")
+        waves = synthetic(flat([5.0] * 4), start=CHARGE_START)
         names = list(waves)
-        keep = waves["time"] >= 0.45e-6
+        keep = waves["time"] >= 1.45e-6
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "wave.txt")
             np.savetxt(path, np.column_stack([waves[name][keep][::20] for name in names]), header=" ".join(names),
                        comments="")
-            result = self.run_script("func", "--after", "0.4e-6", "--tau-out", "0.18e-6", "--wave", path)
+            result = self.run_script("func", "--after", "2.4e-6", "--tau-out", "0.18e-6", "--wave", path)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("needs the waveform from", result.stderr)
 
@@ -624,16 +652,16 @@ class Files(unittest.TestCase):
 
     def test_round_trip(self):
         print("a written waveform reads back to the same figures")
-        waves = synthetic(flat([5.0, 5.1, 4.9, 5.0]))
+        waves = synthetic(flat([5.0, 5.1, 4.9, 5.0]), start=CHARGE_START)
         names = list(waves)
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "wave.txt")
             step = 20
             np.savetxt(path, np.column_stack([waves[name][::step] for name in names]), header=" ".join(names),
                        comments="")
-            result = self.run_script("func", "--after", "0.4e-6", "--tau-out", "0.18e-6", "--wave", path)
-            without = self.run_script("func", "--after", "0.4e-6", "--wave", path)
-            too_long = self.run_script("func", "--after", "0.4e-6", "--tau-out", "0.2e-6", "--wave", path)
+            result = self.run_script("func", "--after", "2.4e-6", "--tau-out", "0.18e-6", "--wave", path)
+            without = self.run_script("func", "--after", "2.4e-6", "--wave", path)
+            too_long = self.run_script("func", "--after", "2.4e-6", "--tau-out", "0.2e-6", "--wave", path)
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("iout_max_ua = 5.1", result.stdout)
         self.assertNotEqual(without.returncode, 0)

@@ -17,8 +17,8 @@ HANDOVER_WINDOW = 100e-9
 # lowest off level of a select line: the select rail sits near 1 V at the slow corner
 SELECT_MIN_HIGH = 0.5
 # handover charge into an output: the span runs from just before the clock edge to five output
-# time constants after it, and the baseline through the state means on either side, each taken
-# from the end of its state after the span of the handover before it
+# time constants after it, and the baseline through the state means of the two states before it
+# and of its own, each taken from the end of its state after the span of the handover before it
 CHARGE_LEAD = 10e-9
 CHARGE_TAUS = 5
 CHARGE_MIN_WINDOW = 50e-9
@@ -223,36 +223,56 @@ def ripple_pp_pct(waves, edges):
 
 
 def charge_windows(edge, period, tau_out):
-    """Pre window, span and post window of the handover at a clock edge, each (start, stop) in s.
+    """The span of the handover at a clock edge and the three baseline windows, each (start, stop) in s.
 
-    The span holds CHARGE_TAUS output time constants after the edge; each window is the end of a
-    state after its handover's span. A span that leaves no room for a window in the state fails.
+    The span holds CHARGE_TAUS output time constants after the edge. The windows are the ends of
+    the two states before the edge and of the state after it, each after its handover's span. A
+    span that leaves no room for a window in the state fails.
     """
     reach = CHARGE_TAUS * tau_out
     if reach + CHARGE_LEAD + CHARGE_MIN_WINDOW > period:
         raise MeasureError(f"{CHARGE_TAUS} output time constants of {tau_out * 1e9:.4g} ns and a "
                            f"{CHARGE_MIN_WINDOW * 1e9:.0f} ns baseline do not fit in a {period * 1e9:.4g} ns state")
-    pre = (edge - period + reach, edge - CHARGE_LEAD)
+    windows = [(edge + n * period + reach, edge + (n + 1) * period - CHARGE_LEAD) for n in (-2, -1, 0)]
     span = (edge - CHARGE_LEAD, edge + reach)
-    post = (edge + reach, edge + period - CHARGE_LEAD)
-    return pre, span, post
+    return span, windows
+
+
+def settling_baseline(centres, means, t):
+    """The baseline at instants t through three window means a state apart.
+
+    The whole circuit is still settling when the rotation is measured (the state means move by a
+    few nA at slow, each move about a quarter of the one before), and a straight line through the
+    two nearest means reads the curvature as charge. An exponential through the three means
+    follows it; where the means do not settle one way (their ratio of moves outside 0 to 1) the
+    baseline is the straight line through the last two.
+    """
+    (t0, t1, t2), (m0, m1, m2) = centres, means
+    first, second = m1 - m0, m2 - m1
+    ratio = second / first if first != 0 else 0.0
+    if 0 < ratio < 1:
+        rate = -math.log(ratio) / (t2 - t1)
+        amplitude = second / (math.exp(-rate * (t2 - t1)) - 1)
+        return m1 + amplitude * (np.exp(-rate * (t - t1)) - 1)
+    return m1 + second * (t - t1) / (t2 - t1)
 
 
 def handover_charge(time, current, edge, period, tau_out):
     """Gross and net charge, in C, that the handover at a clock edge moves into one output.
 
-    The baseline is the straight line through the pre window's mean at its centre and the post
-    window's mean at its centre (charge_windows); gross is the integral of the current's distance
-    from it over the span, net the signed integral over the same span.
+    The baseline runs through the means of the three windows of charge_windows (settling_baseline);
+    gross is the integral of the current's distance from it over the span, net the signed
+    integral over the same span. A state-to-state step of the mean (mismatch) is not told apart
+    from charge, so the figure is for nominal devices.
     """
-    pre, span, post = charge_windows(edge, period, tau_out)
-    if pre[0] < time[0] or post[1] > time[-1]:
-        raise MeasureError(f"the handover at {edge:.4g} s needs the waveform from {pre[0]:.4g} "
-                           f"to {post[1]:.4g} s; it holds {time[0]:.4g} to {time[-1]:.4g} s")
-    t0, t1 = 0.5 * (pre[0] + pre[1]), 0.5 * (post[0] + post[1])
-    i0, i1 = window_mean(time, current, *pre), window_mean(time, current, *post)
+    span, windows = charge_windows(edge, period, tau_out)
+    if windows[0][0] < time[0] or windows[-1][1] > time[-1]:
+        raise MeasureError(f"the handover at {edge:.4g} s needs the waveform from {windows[0][0]:.4g} "
+                           f"to {windows[-1][1]:.4g} s; it holds {time[0]:.4g} to {time[-1]:.4g} s")
+    centres = [0.5 * (start + stop) for start, stop in windows]
+    means = [window_mean(time, current, *window) for window in windows]
     t, i = window_points(time, current, *span)
-    residual = i - (i0 + (i1 - i0) * (t - t0) / (t1 - t0))
+    residual = i - settling_baseline(centres, means, t)
     return trapezoid(t, np.abs(residual)), trapezoid(t, residual)
 
 
