@@ -40,15 +40,24 @@ XMVP VSS GLR VSH VSH sg13_hv_pmos w=16u l=1u ng=1
 XCH VDDA VSH VDDA VDDA sg13_hv_pmos w=104u l=104u ng=1
 
 * GH: a follower's V_GS above VSH at 50 nA per square
-XSGH GH VBP VDDA VDDA sg13_hv_pmos w=4.8u l=4u ng=1  ; 1 uA from am_ref's PMOS bias
+* XSGH's gate is a bias of its own, copied from VBP at a sixth of the core current: on VBP its
+* gate-drain capacitance carried GH's 70 mV dip at each handover into am_ref, and VC, made from
+* the same reference, dipped 0.57 mV (func at ff, -40 C, 3.3 V). W/L 20 at 1 uA: V_dsat about
+* 88 mV against the 130 mV that VDDA leaves above GH at ff, -40 C, 3.3 V (149 mV on VBP)
+XSGP NG VBP VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1    ; a sixth of XPR in am_ref: 0.23 uA
+XSGM NG NG VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XSGN PGH NG VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XSGB PGH PGH VDDA VDDA sg13_hv_pmos w=4.6u l=1u ng=1 ; XSGH's current density
+XSGH GH PGH VDDA VDDA sg13_hv_pmos w=20u l=1u ng=1   ; 4.3 times XSGB: 1 uA
 XMGD GH GH VSH VSS sg13_hv_nmos w=40u l=0.6u ng=4    ; a held-high line's follower carries 0.25 uA; four fingers, as drawn
 XCGH VSS GH VSS VSS sg13_hv_nmos w=40u l=40u ng=1    ; about 7.4 pF for the followers' gate charge
 
 * power-down: GH onto VSH (the followers and XMGD off; GH at VDDA drew 22 nA through XMGD at
-* fast), the buffer gates to VDDA, and ND to VSS (XMR's drain leaks about 3 nA at 125 C, which
-* XMN2 and XMP1 would mirror five times)
+* fast), the buffer gates to VDDA, and ND and NG (XSGH's bias) to VSS (XMR's drain leaks about
+* 3 nA at 125 C, which XMN2 and XMP1 would mirror five times)
 XPD1 GH PDAB VSH VDDA sg13_hv_pmos w=1u l=1u ng=1
 XPD4 ND PDA VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 XPD2 GHR PDAB VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1
 XPD3 GLR PDAB VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1
+XPD5 NG PDA VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 .ends am_selrail

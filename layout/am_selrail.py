@@ -3,14 +3,16 @@ driven by cells/am_selrail.spice"""
 
 # Two rows (layout/am_draw.py, Rows) for the transistors, the MOS capacitors as stacks of their
 # own. PMOS row, left to right: XMR, the summing-node replica on RD (XRU, XRS, XRC), the PG
-# mirror (XMP1, XMGH), the power-down pull-ups among the GHR, GH and GLR devices, then XMPR in
-# its VR well and XMVP in its VSH well. NMOS row: XPD4 and the ND mirror (XMN1, XMN2), XMNR and
-# XMVN on GHR, each in an isolated p-well tied to its source (one n-well ring on VDDA round
-# both), XMGL, XMGD. XMR and the ND mirror open their rows: ND's tracks, which run from the
-# strap on the left, are then shortest, and ND's wiring sets the loop's second pole (railloop
-# at tt: 74.9 degrees with ND's devices mid-row, 76.5 with them first).
+# mirror (XMP1, XMGH), XSGH's bias (XSGP, XSGB) and the power-down pull-ups among the GHR, GH and
+# GLR devices, then XMPR in its VR well and XMVP in its VSH well. NMOS row: XPD4 and the ND
+# mirror (XMN1, XMN2), XMNR and XMVN on GHR, each in an isolated p-well tied to its source (one
+# n-well ring on VDDA round both), XMGL, XSGH's bias mirror (XPD5, XSGM, XSGN), XMGD. XMR and
+# the ND mirror open their rows: ND's tracks, which run from the strap on the left, are then
+# shortest, and ND's wiring sets the loop's second pole (railloop at tt: 74.9 degrees with ND's
+# devices mid-row, 76.5 with them first).
 # XCHR hangs under the NMOS row and XCGH under it, XCLR stands on the PMOS row, all three
-# rising to the channel past the rows' ends; XCH stands right of everything over the whole
+# rising to the channel past the rows' ends (the PMOS row, 84 um since XSGH's bias, reaches past
+# XCLR's gate rail, which jogs across on Metal2); XCH stands right of everything over the whole
 # height, on VDDA's and VSH's tracks.
 #
 # A capacitor of 40 or 104 um in one finger holds diffusion more than 20 um from any tie
@@ -32,9 +34,9 @@ ROOT = os.path.dirname(HERE)
 SPICE = os.path.join(ROOT, "cells", "am_selrail.spice")
 GDS = os.environ.get("AM_SELRAIL_GDS", os.path.join(ROOT, "build", "gds", "am_selrail.gds"))
 
-PMOS = ["XMR", "XRU", "XRS", "XRC", "XMP1", "XMGH", "XPD2", "XSGH", "XPD1", "XPD3", "|", "XMPR",
-        "|", "XMVP"]
-NMOS = ["XPD4", "XMN1", "XMN2", "|", "XMNR", "|", "XMVN", "|", "XMGL", "XMGD"]
+PMOS = ["XMR", "XRU", "XRS", "XRC", "XMP1", "XMGH", "XPD2", "XSGP", "XSGB", "XSGH", "XPD1", "XPD3",
+        "|", "XMPR", "|", "XMVP"]
+NMOS = ["XPD4", "XMN1", "XMN2", "|", "XMNR", "|", "XMVN", "|", "XMGL", "XPD5", "XSGM", "XSGN", "XMGD"]
 # NMOS whose body is their source, each group in a p-well of its own: nBuLay under it and an
 # n-well ring on VDDA around it (the kit's isolbox: ring 1.05 um wide, nBuLay 0.4 um inside the
 # ring's outer edge, the ring's tie 0.57 um wide in the n-well); two such groups side by side
@@ -54,6 +56,9 @@ RAIL = (300, 600)    # the gate rail, right of the pieces' active
 STACK_X = -1000      # the stacks' active left of the rows' first tie: room for two risers
 STACK_GAP = 1200     # between the two NMOS stacks
 SIDE_GAP = 3000      # the rows' right end (gate rails) to XCH's active
+ROW_END = 1000       # the PMOS row's last active (a well tie) to XCLR's gate riser, when the row
+                     # reaches past XCLR's rail
+JOG_Y = 500          # that riser's jog above XCLR's lower edge, within its gate rail
 ISO_IN = 1300        # an isolated group's active and gate bars to its ring's inner edge (TGO.b)
 ISO_RING = 1050      # the ring's width (n-well)
 ISO_NBL = 650        # nBuLay past the ring's inner edge
@@ -202,6 +207,16 @@ def riser(rows, row, net, x, y0, width=RISER_W):
     square(rows.top, L["Via1"], x, ty, V)
 
 
+def jog(rows, x0, x1, y):
+    """A Metal2 jog at height y from a Metal1 rail at x0 to x1, a Via1 at each end."""
+    L = rows.drawing.layer
+    for x in (x0, x1):
+        square(rows.top, L["Metal1"], x, y, M1_PAD)
+        square(rows.top, L["Via1"], x, y, V)
+        square(rows.top, L["Metal2"], x, y, M1_PAD)
+    rect(rows.top, L["Metal2"], x0, y - RISER_W // 2, x1, y + RISER_W // 2)
+
+
 def place_caps(rows, stacks, ring_low=None):
     """The 40 um capacitors behind the rows, their rails rising past the rows' ends into the
     channel; XCH right of everything, on VSH's and VDDA's tracks; below the isolation rings'
@@ -232,12 +247,22 @@ def place_caps(rows, stacks, ring_low=None):
     over = max(i.activ.top for i in rows.items["P"]) + TIE_GAP
     top.insert(db.CellInstArray(c.cell.cell_index(), db.Trans(db.Trans.M0, x1, over)))
     riser(rows, "P", c.net, x1 + c.net_x, over + TIE_H // 2)
-    riser(rows, "P", c.gate, x1 + c.rail_x, over, rail_w)
-    # centre XCH on the rows' height; take VDDA by Metal1 onto its left rail, VSH over it to
-    # its gate rail
+    # its gate rail comes down past the PMOS row's end; where the row reaches past the rail, by
+    # a Metal2 jog across the stack's bottom tie
+    xr = x1 + c.rail_x
+    p_end = max(i.activ.right for i in rows.items["P"]) + ROW_END + rail_w // 2
+    if p_end > xr - rail_w:
+        yj = over + JOG_Y
+        jog(rows, xr, p_end, yj)
+        xr, y0 = p_end, yj
+    else:
+        y0 = over
+    riser(rows, "P", c.gate, xr, y0, rail_w)
+    # centre XCH on the rows' height, right of the capacitors' rails; take VDDA by Metal1 onto
+    # its left rail, VSH over it to its gate rail
     stack = stacks["XCH"]
     low, high = yb - b.height, over + c.height
-    x = x1 + width + RAIL[1] + SIDE_GAP
+    x = max(x1 + width + RAIL[1], xr + rail_w // 2) + SIDE_GAP
     y = (low + high + stack.height) // 2
     top.insert(db.CellInstArray(stack.cell.cell_index(), db.Trans(x, y)))
     xv = x - WELL - M1_PAD
