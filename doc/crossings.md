@@ -19,6 +19,45 @@ whole circuit (func) and each block's shortest bench there:
 The fifth crossing, x_ss_hot_lv, holds the longest overlap of the drain switches (slow devices
 and capacitors, hot, low supply).
 
+## GH's source on a bias of its own (railloop at five crossings, func at the cold two)
+
+railloop from `python3 tools/crossings.py railloop -j 2` on commit 97531b6 (XSGH on its own gate
+PGH, copied from VBP; doc/failures.md, "Select rail: GH's source out of saturation, and VC's dip
+at the cold crossings"); func from `signoff sim build/crossings/crossings.toml func --corner
+x_ss_cold_hv,x_ff_cold_wcs -j 2` on 97531b6, and on bf2ec0d (before) at x_ss_cold_hv; before at
+x_ff_cold_wcs is a copy of the func deck on bf2ec0d with 0 V sources on the select rail's pins,
+which changes no figure of func (its VC, outputs and overlaps agree with the func run of
+84c0964 above). XSGH's margin is from a scratch copy of the railloop deck with the loop closed,
+am_selrail as schematic. Every drawn block extracted (capacitance only), am_ref, am_master,
+am_filtcas and am_dumphold schematic.
+
+| figure | x_ss_cold_hv | x_ff_hot_lv | x_ff_cold_wcs | x_ss_hot_bcs | x_ss_hot_lv |
+|---|---|---|---|---|---|
+| XSGH: VDDA - GH against V_dsat, before (mV) | 142 / 154 | 568 / 268 | 132 / 149 | 667 / 277 | 506 / 250 |
+| XSGH after | 139 / 88 | 570 / 148 | 130 / 87 | 668 / 149 | 507 / 146 |
+| railloop: loop gain at 1 Hz (dB) / phase margin (deg) | 59.7 / 70.8 | 49.9 / 72.2 | 59.0 / 72.7 | 56.8 / 70.5 | 45.4 / 72.5 |
+| railloop: unity-gain frequency (kHz) | 348 | 352 | 310 | 388 | 284 |
+| railloop: VSH (V) | 2.3683 | 1.1580 | 2.2287 | 1.7368 | 1.1226 |
+| func before / after: VC peak-to-peak (mV) | 1.21 / 0.64 | | 1.23 / 0.73 | | |
+| func before / after: wrong states | 0 / 0 | | 0 / 0 | | |
+| func before / after: output, lowest to highest (uA) | 3.8079 to 3.8084 / 3.8078 to 3.8083 | | 3.6444 to 3.6448 / 3.6442 to 3.6446 | | |
+| func before / after: overlap, smallest to largest (ns) | 6.55 to 6.63 / 6.55 to 6.62 | | 6.64 to 6.71 / 6.64 to 6.71 | | |
+| func before / after: VDDA current (uA) | 56.31 / 56.78 | | 53.59 / 54.04 | | |
+| func before / after: unit gate peak-to-peak (mV) | 0.65 / 0.67 | | 0.59 / 0.61 | | |
+| func before / after: ripple peak-to-peak (%) | 0.290 / 0.302 | | 0.308 / 0.320 | | |
+| func before / after: gross / net handover charge (fC) | 0.700 / 0.665, 0.631 / 0.588 | | 0.678 / 0.646, 0.584 / 0.554 | | |
+
+VC is back within the 1 mV of vc_swing at both cold crossings, with more margin than before the
+isolated followers (0.91 and 0.87 mV on commit 0ea06e7): its slow dip after each handover, which
+came from GH's dip through XSGH's gate into am_ref, is gone (-0.006 mV 150 ns after the edge at
+x_ff_cold_wcs, against -0.618 mV), and what is left is the edges' own spikes. XSGH keeps 43 and
+52 mV over its V_dsat at the cold crossings, where it was 12 and 17 mV into triode. The loop's
+gain and margin, and VSH, moved by under 1 dB, 1 degree and 0.5 mV. The handover charge figures
+are of the measure of commit 083c213 (five output time constants), not comparable with those of
+the sections below; the net charge fell at both cold crossings and rose at tt (doc/failures.md).
+The supply rises 0.45 to 0.47 uA with XSGH's bias branches. The three hot crossings ran railloop
+only.
+
 ## The select rail with isolated followers (railloop at five crossings, func at the cold two)
 
 railloop from `python3 tools/crossings.py railloop -j 2` on commit 3aa07cb (before) and 84c0964

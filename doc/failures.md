@@ -675,3 +675,80 @@ to VDDA, of which VR sees the smaller share: 0.3 pF on VR moved pm_deg by 0.26 d
 deck note), so neither counts (scratch deck of the isolbox alone). The block grew from 197.1 x
 123.9 um (24,434 um2) to 197.1 x 127.0 um (25,035 um2): the rings push the capacitors under the
 NMOS row down by 3.1 um.
+
+## Select rail: GH's source out of saturation, and VC's dip at the cold crossings
+After the isolated followers (commit 84c0964) XSGH, GH's 1 uA source (4.8u/4u on am_ref's VBP),
+was out of saturation at the two cold crossings, and vc_swing read 1.21 and 1.23 mV there.
+Operating point of a scratch copy of the railloop deck with the loop closed, am_selrail as
+schematic (commit bf2ec0d), VDDA - GH against XSGH's V_dsat (PSP vdss): 142 against 154 mV at
+ss, -40 C, 3.6 V and 132 against 149 mV at ff, -40 C, 3.3 V; 117 to 390 mV over it at tt, slow,
+fast and the three hot crossings. GH = VSH + V_GS(XMGD), whose body is on VSS, so it takes the
+followers' body effect (0.94 to 1.09 V at the cold crossings) and leaves XSGH 130 to 140 mV;
+XSGH's V_dsat on VBP is set by am_ref's overdrive, whatever its size.
+
+VC's dip: a scratch copy of the func deck at ff, -40 C, 3.3 V (am_selrail extracted, commit
+bf2ec0d) with 0 V sources on each block's VC pin and on am_selrail's VSH, GH, VBP and VBN, and
+VR, GHR, GLR, RD, RS, ND, the summing nodes, SD, VGM, VBN and VBP saved. GH falls 70 mV at each
+handover (the followers' gate drivers draw on it) and climbs back at XSGH's 1 uA over the
+state; VBP fell 0.33 mV at 10 ns, VBN rose 0.145 mV at 80 ns and VC fell 0.62 mV at 150 ns,
+back over 0.4 us (at tt 0.16, 0.06 and 0.28 mV). The blocks on VC take no net charge over the
+0.5 us after the edge (under 0.01 fC each); am_selrail gives VBP 0.11 fC through XSGH's
+gate-drain capacitance. So GH's dip reached am_ref's core through XSGH's gate, and am_master
+made VC from the disturbed VBN. Two runs of the same deck confirm it: am_selrail's VBP fed from
+an ideal copy of VBP (a unity voltage source), VC 0.726 mV against 1.235 mV; VBP and VBN both
+so fed, 0.725 mV (VBN's share is nil). The path is there at every corner (at tt, VBP so fed,
+VC 0.433 mV against 0.623); at the cold crossings the higher select level left XSGH in triode,
+where its gate-drain capacitance takes part of the channel's, which most likely deepened the dip
+from the 0.38 mV of commit 3aa07cb (not separated by a run).
+
+Fix: XSGH gets a gate of its own, PGH, made from VBP at a sixth of the core current (XSGP
+1u/4u into the NMOS diode XSGM, mirrored by XSGN into the PMOS diode XSGB), at W/L 20 and a
+sixteenth of the old current density, so that its V_dsat falls to 87 to 88 mV at the cold
+crossings; XPD5 holds NG at VSS in power-down. VBP now sees only XSGP's gate, whose drain is a
+quiet diode. Attempts (the scratch railloop copy, schematic), worst margin at ff, -40 C, 3.3 V
+and XSGH's current at tt:
+
+| attempt | VDDA - GH - V_dsat (mV) | XSGH at tt (uA) |
+|---|---|---|
+| the design, XSGH 4.8u/4u on VBP | -17 | 1.008 |
+| XSGP 1.2u/8u, XSGB 2.5u/2u, XSGH 20u/2u in two fingers, a power-down pull-up on PGH | 35 | 1.07 |
+| XSGB 2.8u/1u, XSGH 20u/1u in two fingers | 47 | 0.95 |
+| XSGP 0.5u/2u, XSGB 4.4u/1u, XSGH 20u/1u in one finger, XPD5 on NG | 31 | 1.28 |
+| the same, XSGB 5.4u/1u | 38 | 1.05 |
+| XSGP 1u/4u (a sixth of am_ref's XPR, whose L it shares), XSGB 4.2u/1u | 40 | 1.12 |
+| XSGB 4.6u/1u (the design) | 43 | 1.03 |
+
+Drawn, the third failed: the PMOS row reached past the capacitors' rails and XCH lay over its
+end (DRC, and VDDA shorted to VSS and VSH through the substrate); the fourth left one Metal1
+space of 0.18 um between the row's last tie and XCH's VDDA pad. The short XSGP carried 0.27 uA
+at tt against the 0.23 uA of a 1u/4u one of the same W/L, and its copy at the cold crossings
+was 21% above what XSGH had carried there in triode; at 1u/4u XSGP falls with the core current
+as the old XSGH did (0.78 and 0.76 of its tt current at slow). XSGH's
+current is kept at the old 1 uA at tt, so XMGD's V_GS and with it VSH stay where they were (1.28
+uA had moved VSH 1.7 mV at tt). With the design, XSGH sits 43 mV over V_dsat at ff, -40 C,
+3.3 V (130 against 87 mV), 52 mV at ss, -40 C, 3.6 V, and 201 to 519 mV at the rest; VSH moved
+by 0.4 mV at most at any corner or crossing (2.0435 V at tt against 2.0434).
+
+Layout: the PMOS row grew 7 um (XSGP 1u/4u and XSGB beside it, XSGH in one 20u finger in place
+of 4.8u/4u) and now reaches past XCLR's gate rail; with XCH moved right of the row, that rail
+came down through the row's last well (LVS: GLR on VSH). It now jogs on Metal2 across XCLR's bottom tie to a riser past the
+row's end, and XCH stands right of that riser. The block grew from 197.1 x 127.0 um to 202.9 x
+129.4 um (25,035 to 26,248 um2).
+
+Runs on commit 97531b6 (doc/crossings.md for the crossings): `signoff run
+signoff/am_selrail.toml` SIGNOFF PASS, railloop_pm 72.3, 71.8 and 72.0 degrees at tt, slow and
+fast (58.3, 49.0 and 59.2 dB; 71.9, 71.5 and 71.7 before); railloop at the five crossings 45.4
+to 59.7 dB and 70.5 to 72.7 degrees. func at ss, -40 C, 3.6 V and ff, -40 C, 3.3 V: VC 0.64 and
+0.73 mV (1.21 and 1.23 before), no wrong state, outputs and overlaps as before. func (`signoff sim
+signoff/ankle_mirror.toml func --corner tt`, extracted blocks) at tt: VC 0.435 mV (0.623 on
+bf2ec0d), VDDA 68.56 uA (68.05; XSGP's and XSGN's branches), outputs 5.0234 to 5.0238 uA and
+overlaps 8.71 to 8.79 ns as before, no wrong state, unit gate 0.546 mV (0.547), ripple 0.217%
+(0.215%). The gross handover charge rose from 0.556 to 0.631 fC and the net from 0.435 to 0.537
+fC (worst output and handover, the measure of commit 083c213): VC's dip had carried charge
+against the handover's. The run of bf2ec0d with VBP fed from an ideal copy at tt gives the same,
+0.648 and 0.555 fC with VC at 0.433 mV, so it is the dip's removal, not the new bias. The
+handover row stays unmet (0.3 fC). In the probe copy at ff, -40 C, 3.3 V (commit 97531b6) VBP
+moves 0.055 mV peak-to-peak (0.565 mV before), VC 0.006 mV 150 ns after the edge (-0.618 mV
+before), and what is left of VC's swing is the edges' own 0.3 to 0.4 mV spikes. pd at fast
+64.28 nA (`signoff sim signoff/ankle_mirror.toml pd --corner fast`; 63.99 on 84c0964). func at
+slow and fast was not run.
