@@ -51,6 +51,10 @@ STRAP_GAP = 3000     # row edge to the first strap
 TAP = {"w": "1u", "l": "1u"}  # 1 um ties (NBL.a)
 TAP_EVERY = 16000    # n-well tie spacing along line 1
 GROUP_GAP = 1600     # between a switch and its compensators and the next switch
+# lower control channel: a VDDA shield track between each park line and the select line above
+# it, joined to the n-well ties; a 2 V select edge beside PRKB kicked it 0.3 to 0.5 V, which the
+# park switch's gate carried into the unit gate (vg_swing)
+SHIELDED = "PRKB"
 
 
 class Placed:
@@ -279,8 +283,15 @@ class Array:
         h2 = max(h2s) if h2s else 0
         # y levels in a row
         y = TRACK_P // 2
-        self.lo_y = [y + k * CTL_P for k in range(len(self.lo_ctl))]
-        lo_top = self.lo_y[-1] if self.lo_y else 0
+        self.lo_y, self.shield_y, self.shield_of = [], [], {}
+        for net in self.lo_ctl:
+            self.lo_y.append(y)
+            y += CTL_P
+            if natural(net)[0] == SHIELDED:
+                self.shield_of[net] = y
+                self.shield_y.append(y)
+                y += CTL_P
+        lo_top = max(self.lo_y + self.shield_y) if self.lo_y else 0
         self.l1_top = lo_top + CTL_MARGIN + h1
         first = self.l1_top + CH_MARGIN
         self.ch_y = [first + k * TRACK_P for k in range(len(self.tracks))]
@@ -295,6 +306,7 @@ class Array:
         self.row_span = {}
         self.global_pads = []   # (row y, net, x) of every via onto a global track
         self.ctl_start = {}     # (row y, track y) -> leftmost via onto that control track
+        self.shield_start = {}  # (row y, shield y) -> leftmost tie via onto that shield
         self.net_labels = []    # (name, x, y) of the units' internal nets
         x_end = 0
         for r, row in enumerate(("A", "B")):
@@ -367,6 +379,12 @@ class Array:
                     cx = where
                     x0, x1 = cx - RISER_W // 2, cx + RISER_W // 2
                     start = (a.top + a.bottom) // 2
+                    if p.line == 1 and net == "VDDA" and self.shield_y:
+                        # down to the park lines' shields
+                        rect(cell, L["Metal1"], x0, min(self.shield_y), x1, start)
+                        for sy in self.shield_y:
+                            stack(self.drawing, cell, cx, sy, ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3"])
+                            self.shield_start[(y0, sy)] = min(self.shield_start.get((y0, sy), tx + cx), tx + cx)
                 k = self.track_of(p.key(net), p.line)
                 ty = self.ch_y[k]
                 rect(cell, L["Metal1"], x0, start, x1, ty)
@@ -480,6 +498,11 @@ class Array:
                     start = self.ctl_start[(y0, y)] - 400
                     end = self.right_x[self.ctl_nets.index(net)] + 400
                     rect(top, L["Metal4"], start, y0 + y - TRACK_W // 2, end, y0 + y + TRACK_W // 2)
+            # park-line shields, from the first tie to the park line's strap
+            for net, sy in self.shield_of.items():
+                start = self.shield_start[(y0, sy)] - 400
+                end = self.right_x[self.ctl_nets.index(net)] + 400
+                rect(top, L["Metal4"], start, y0 + sy - TRACK_W // 2, end, y0 + sy + TRACK_W // 2)
 
     def draw_straps(self):
         L = self.drawing.layer
