@@ -458,7 +458,11 @@ class Array:
         if self.strap_nets[-1] != "VDDA":
             self.strap_nets.append("VDDA")
         self.left_x = [-STRAP_GAP - k * TRACK_P for k in range(len(self.strap_nets))]
-        self.ctl_nets = sorted(set(self.lo_ctl) | set(self.hi_ctl), key=natural)
+        # the gate-side lines' straps nearest the rows, each strap only as tall as its own
+        # tracks: row A's select tracks then pass under none of them (every crossing put about
+        # 0.04 fF from each select line on RUN and RUNB, whose common kick reached the unit gate
+        # through the VG switch's channel: vg_swing)
+        self.ctl_nets = sorted(self.hi_ctl, key=natural) + sorted(self.lo_ctl, key=natural)
         self.right_x = [self.x_end + STRAP_GAP + k * CTL_P for k in range(len(self.ctl_nets))]
         left_end = min(self.left_x) - 400
         right_end = max(self.right_x) + 400 if self.right_x else self.x_end
@@ -521,15 +525,15 @@ class Array:
             if net not in labelled:
                 label(self.drawing, top, "Metal3", net, x, (lo + hi) // 2, TRACK_W)
                 labelled.add(net)
-        lo = ya + (self.lo_y[0] if self.lo_y else self.hi_y[0]) - 400
-        hi = yb + (self.hi_y[-1] if self.hi_y else self.lo_y[-1]) + 400
         for net, x in zip(self.ctl_nets, self.right_x):
+            if net in self.lo_ctl:
+                y = self.lo_y[self.lo_ctl.index(net)]
+            else:
+                y = self.hi_y[self.hi_ctl.index(net)]
+            lo, hi = ya + y - 400, yb + y + 400
             rect(top, L["Metal5"], x - TRACK_W // 2, lo, x + TRACK_W // 2, hi)
             for y0 in (ya, yb):
-                for lines, ys in ((self.lo_ctl, self.lo_y), (self.hi_ctl, self.hi_y)):
-                    for n, y in zip(lines, ys):
-                        if n == net:
-                            square(top, L["Via4"], x, y0 + y, V)
+                square(top, L["Via4"], x, y0 + y, V)
             label(self.drawing, top, "Metal5", net, x, (lo + hi) // 2, TRACK_W)
         missing = [p for p in self.ports if p not in labelled and p not in self.ctl_nets]
         if missing:
