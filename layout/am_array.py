@@ -51,9 +51,11 @@ STRAP_GAP = 3000     # row edge to the first strap
 TAP = {"w": "1u", "l": "1u"}  # 1 um ties (NBL.a)
 TAP_EVERY = 16000    # n-well tie spacing along line 1
 GROUP_GAP = 1600     # between a switch and its compensators and the next switch
+DUMP = "DMPB"        # the dump switch's line
 # lower control channel: a VDDA shield track between each park line and the select line above
-# it, joined to the n-well ties; a 2 V select edge beside PRKB kicked it 0.3 to 0.5 V, which the
-# park switch's gate carried into the unit gate (vg_swing)
+# it, and one between the channel and line 1, joined to the n-well ties; a 2 V select edge
+# beside PRKB kicked it 0.3 to 0.5 V, which the park switch's gate carried into the unit gate,
+# and the top select tracks put 1.2 to 1.5 aF on the unit gates above them (vg_swing)
 SHIELDED = "PRKB"
 
 
@@ -149,8 +151,13 @@ class Array:
             groups = self.switch_groups(line1)
             starts = {group[0].name for group in groups}
             line1 = [dev for group in groups for dev in group]
-            # drain side first: groups on the unit's drain, then the rest
-            line1.sort(key=lambda dev: 0 if self.on_drain(dev, main, line1) else 1)
+            # drain side first: groups on the unit's drain, then the rest; on the drain side
+            # the dump switch beside the unit, since its lines stay still while the unit runs
+            # (a select line's gate riser 0.7 um from the unit's gate put 3.5 aF on it: vg_swing)
+            still = {dev.name for group in groups for dev in group
+                     if any(natural(g.g)[0] == DUMP for g in group if g.d != g.s)}
+            line1.sort(key=lambda dev: (0 if self.on_drain(dev, main, line1) else 1,
+                                        0 if dev.name in still else 1))
             line1.insert(0, main)
         placed = []
         x = 0
@@ -291,6 +298,10 @@ class Array:
                 self.shield_of[net] = y
                 self.shield_y.append(y)
                 y += CTL_P
+        if self.lo_ctl:
+            # and one between the channel and line 1, under the units' gates
+            self.shield_of[None] = y
+            self.shield_y.append(y)
         lo_top = max(self.lo_y + self.shield_y) if self.lo_y else 0
         self.l1_top = lo_top + CTL_MARGIN + h1
         first = self.l1_top + CH_MARGIN
@@ -505,7 +516,7 @@ class Array:
             # park-line shields, from the first tie to the park line's strap
             for net, sy in self.shield_of.items():
                 start = self.shield_start[(y0, sy)] - 400
-                end = self.right_x[self.ctl_nets.index(net)] + 400
+                end = self.right_x[self.ctl_nets.index(net)] + 400 if net else x1
                 rect(top, L["Metal4"], start, y0 + sy - TRACK_W // 2, end, y0 + sy + TRACK_W // 2)
 
     def draw_straps(self):
