@@ -20,7 +20,7 @@ import klayout.db as db
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import am_units  # noqa: E402
-from am_draw import (M1_PAD, RISER_W, TEXT, V, Drawing, label, params, rect,  # noqa: E402
+from am_draw import (M1_PAD, MX_PAD, RISER_W, TEXT, V, Drawing, label, params, rect,  # noqa: E402
                      square, stack)
 
 ROOT = os.path.dirname(HERE)
@@ -52,6 +52,9 @@ TAP = {"w": "1u", "l": "1u"}  # 1 um ties (NBL.a)
 TAP_EVERY = 16000    # n-well tie spacing along line 1
 GROUP_GAP = 1600     # between a switch and its compensators and the next switch
 DUMP = "DMPB"        # the dump switch's line
+DIVE = 2000          # gate-side straps to the dived tracks' vias
+STRAP_SPLIT = 2 * DIVE  # gate-side straps to the other control straps
+WIDE_SPACE = 600     # a wide Metal3 plate to other Metal3
 # lower control channel: a VDDA shield track between each park line and the select line above
 # it, and one between the channel and line 1, joined to the n-well ties; a 2 V select edge
 # beside PRKB kicked it 0.3 to 0.5 V, which the park switch's gate carried into the unit gate,
@@ -474,7 +477,8 @@ class Array:
         # 0.04 fF from each select line on RUN and RUNB, whose common kick reached the unit gate
         # through the VG switch's channel: vg_swing)
         self.ctl_nets = sorted(self.hi_ctl, key=natural) + sorted(self.lo_ctl, key=natural)
-        self.right_x = [self.x_end + STRAP_GAP + k * CTL_P for k in range(len(self.ctl_nets))]
+        self.right_x = [self.x_end + STRAP_GAP + k * CTL_P + (STRAP_SPLIT if k >= len(self.hi_ctl) else 0)
+                        for k in range(len(self.ctl_nets))]
         left_end = min(self.left_x) - 400
         right_end = max(self.right_x) + 400 if self.right_x else self.x_end
         for row, (x0, x1, y0, xs) in self.row_span.items():
@@ -508,16 +512,58 @@ class Array:
                     box += b
                 rect(top, L["ThickGateOx"], box.left - WELL, box.bottom - 800, box.right + WELL, box.top + 800)
             # control tracks, from their first via to the straps
+            dive = self.dive_span(y0)
             for lines, ys in ((self.lo_ctl, self.lo_y), (self.hi_ctl, self.hi_y)):
                 for net, y in zip(lines, ys):
                     start = self.ctl_start[(y0, y)] - 400
                     end = self.right_x[self.ctl_nets.index(net)] + 400
+                    if dive and lines is self.lo_ctl:
+                        self.draw_dive(y0 + y, start, end, dive)
+                        continue
                     rect(top, L["Metal4"], start, y0 + y - TRACK_W // 2, end, y0 + y + TRACK_W // 2)
+            if dive:
+                self.draw_dive_plate(y0, dive)
             # park-line shields, from the first tie to the park line's strap
             for net, sy in self.shield_of.items():
                 start = self.shield_start[(y0, sy)] - 400
                 end = self.right_x[self.ctl_nets.index(net)] + 400 if net else x1
                 rect(top, L["Metal4"], start, y0 + sy - TRACK_W // 2, end, y0 + sy + TRACK_W // 2)
+
+    def dive_span(self, y0):
+        """x span over the gate-side straps where this row's lower control tracks run on Metal2
+        under a VDDA Metal3 plate, or None: a row whose lower channel lies within those straps'
+        height would otherwise cross each of them (about 0.04 fF from every select line onto
+        RUN and RUNB, whose common kick reaches the unit gate through the VG switch: vg_swing)."""
+        hx = [x for net, x in zip(self.ctl_nets, self.right_x) if net in self.hi_ctl]
+        if not hx or not self.lo_y or not self.hi_y:
+            return None
+        ya = self.row_span["A"][2]
+        if y0 + min(self.lo_y) < ya + min(self.hi_y):
+            return None
+        return (min(hx) - DIVE, max(hx) + DIVE)
+
+    def draw_dive(self, y, start, end, dive):
+        L = self.drawing.layer
+        top = self.top
+        xa, xb = dive
+        rect(top, L["Metal4"], start, y - TRACK_W // 2, xa, y + TRACK_W // 2)
+        rect(top, L["Metal2"], xa, y - TRACK_W // 2, xb, y + TRACK_W // 2)
+        rect(top, L["Metal4"], xb, y - TRACK_W // 2, end, y + TRACK_W // 2)
+        for x in (xa, xb):
+            stack(self.drawing, top, x, y, ["Metal2", "Via2", "Metal3", "Via3", "Metal4"])
+
+    def draw_dive_plate(self, y0, dive):
+        """The VDDA Metal3 plate over the dived tracks, tied to the park-line shields."""
+        L = self.drawing.layer
+        top = self.top
+        xa, xb = dive
+        x0, x1 = xa + MX_PAD // 2 + WIDE_SPACE, xb - MX_PAD // 2 - WIDE_SPACE
+        rect(top, L["Metal3"], x0, y0 + min(self.lo_y) - CTL_P // 2, x1, y0 + max(self.lo_y) + CTL_P // 2)
+        for net, sy in self.shield_of.items():
+            if net is None:
+                continue
+            for vx in range(x0 + 600, x1 - 300, 3000):
+                square(top, L["Via3"], vx, y0 + sy, V)
 
     def draw_straps(self):
         L = self.drawing.layer
