@@ -1,13 +1,16 @@
 """am_array: the unit array drawn from the kit's PCells (klayout -zz -r layout/am_array.py)"""
 
 # Fixed track scheme for this array, driven by the schematic cells/am_array.spice:
-#   row (bottom to top): lower control channel (Metal4), line 1 (the shared VDDA n-well:
-#   unit, drain-side PMOS, n-well ties), bus channel (Metal2 tracks, each analog net
+#   row (bottom to top): lower control channel (Metal4; VDDA shields beside each park line
+#   and toward line 1), line 1 (the shared VDDA n-well: unit, drain-side PMOS with the dump
+#   switch next to the unit, n-well ties), bus channel (Metal2 tracks, each analog net
 #   between VDDA shields), line 2 (gate-side PMOS in n-wells at their body net, NMOS,
 #   substrate ties), upper control channel (Metal4).
 #   Metal3: a VDDA plate over line 1, the bus channel and line 2.
 #   Left of the rows: Metal3 straps join the rows' bus tracks; right: Metal5 straps join
-#   the rows' control tracks. Ports are labelled on the straps.
+#   the rows' control tracks, the gate-side lines' first, each strap as tall as its tracks;
+#   row B's lower tracks pass those on Metal2 under a VDDA Metal3 plate. Ports are labelled
+#   on the straps.
 #   Every switch (all but the units and the dummies) is a copy of the kit's PCell with one
 #   contact per terminal at the end facing the bus channel; the gate-side switches' contacts
 #   also stand 0.41 um from the gate (H3: coupling of switching gates into VG and S0..S3).
