@@ -614,3 +614,70 @@ scratch runs with the drivers drawn gave 0.171 / 0.178 /
 0.140% (tt / slow / fast, worst class 1010) against 0.262 / 0.406 / 0.169%, the rest of the state
 -3 fC instead of -7; start at slow unchanged (3.796 uA, settled in 4.23 us). The first part, the
 park's place against the drain handover, stays.
+
+## vg_swing: the path separated
+Separating runs: func at tt on scratch clones of commit 3aa07cb, with am_array's extracted
+netlist (`signoff extract`) standing for its schematic and its [[cell]] entry removed (the
+netlist simulated checked identical to the one `signoff sim` uses; the other blocks as in CI).
+Each coupling taken out was moved to ground (one capacitor of the same value from each of its
+two nets to VSS), so every net keeps its load and only the coupling goes.
+
+| scratch run (tt, array extracted) | vg_pp_mv | gate minus VG, p-p |
+|---|---|---|
+| the extraction as it is (same as CI) | 0.547 | 0.573 mV |
+| every control line to g0..g15 to VSS (130 capacitors, 5.9 fF; 0.366 fF on g0) | 0.523 | 0.538 |
+| unit 0's C_gd cut: its drain terminal on a 1 us low-pass copy of d0, its current copied into d0; d0 to g0 (0.22 fF) to VSS | 0.485 | 0.506 |
+| PRKB0..3 to the select and dump lines to VSS (160, 279 fF) | 0.349 | 0.292 |
+| the three together | 0.254 | 0.168 |
+| and the select and dump lines to RUN, RUNB, PCH, PCHB (640, 74 fF) | 0.108 | 0.012 |
+
+Extracted capacitance on g0, largest first (fF): VDDA 20.19, VSS 3.84, VGP 0.560, VG 0.428, d0
+0.221, PCHB0 0.171, RUNB0 0.159, SD 0.115, S0 0.057, S1 0.055, S2 0.054, S3 0.054, g1 0.039, RUN0
+0.015, PRKB0 0.010, PCH0 0.008, SELT0 0.004. Of these only SELT0 switches in a rotation. The path
+is through the lines that should stay still: PRKB_n lay between DMPT_n and SELB_n at 1.2 um
+(33.6 fF to SELB_n of 120 fF, held high by a 1.5u/0.6u PMOS), so SELB0's edges pulled PRKB0 to
+2.99 V and lifted it to 3.51 V, and the park switch's gate-to-drain capacitance (0.17 fF, from an
+.ac at the operating point) put that on g0; every select track crossed the RUN, RUNB, PCH and
+PCHB straps (0.08 fF from each select line), and the PRKB3 strap lay beside RUN0's, so RUN0 and
+RUNB0 moved together by up to 24 mV, which the VG switch's channel (1.2 and 1.3 fF to the gate
+side) carried. The unit's C_gd (0.57 fF, and 0.22 fF of wiring) carries the drain's 19 mV p-p
+step at each handover. VG itself moves 0.10 to 0.13 mV in the window: VGM and VG are still
+settling from the units' join at 2.5 us (0.08 mV above their final level at 4.5 us; the design
+of attempt 3 run to 12.6 us reads VG 0.024 mV and the gate 0.210 mV p-p over 8.5 to 12.5 us,
+against 0.100 and 0.270 in the measured rotation).
+
+Design attempts (func at tt, `signoff sim`, array extracted; `signoff run signoff/am_array.toml`
+SIGNOFF PASS for each; ripple 0.20 to 0.22%, overlaps 8.71 to 8.80 ns, vc_pp 0.62 to 0.63 mV,
+outputs 5.0234 to 5.0237 uA in every run):
+
+| attempt | commit | vg_pp_mv | handover_q_fc | array um2, array_match, coupling_vg / summing |
+|---|---|---|---|---|
+| none | 3aa07cb | 0.547 | 0.289 | 92,499, 0.640%, 0.2248 / 0.5945 fF |
+| 1: channel order DMPB, PRKB, DMPT, SELB, SELT (the park line between its own group's dump lines) | not kept | 0.333 | 0.309, over the 0.3 row | 92,499, 0.640%, 0.2248 / 0.5945 |
+| 2: a VDDA shield track between PRKB_n and SELB_n, tied to the n-well ties | d70c528 | 0.362 | 0.288 | 97,271, 0.613%, 0.2248 / 0.5945 |
+| 3: the gate-side lines' straps nearest the rows, each only as tall as its tracks (half the crossings) | c86f97a | 0.270 | 0.269 | 97,271, 0.613%, 0.2251 / 0.5936 |
+| 4: the dump switch next to the unit (the first select group's riser put 3.5 aF from SELT_4g on each gate), a VDDA shield between the lower channel and line 1 | c30f532 | 0.272 (gate minus VG 0.189 from 0.204) | 0.192 | 98,464, 0.566%, 0.2251 / 0.5862 |
+| 5: row B's lower tracks on Metal2 under a VDDA Metal3 plate where they pass the gate-side straps | e70e8a8 | 0.182 | 0.191 | 99,256, 0.566%, 0.2251 / 0.5862 |
+| 6: as 5, a second shield on the dump side of each park line, park straps first | not kept | 0.180 | 0.190 | 9.6 um taller for 0.002 mV |
+
+array_match at 3aa07cb itself reads 0.640% (the README's 0.58% is from an older extraction);
+its changes follow the extraction's device order, which reorders the mismatch draws. Attempt 1
+put DMPT_n beside SELB_n, and the handover charge grew.
+
+The other corners and standby, 3aa07cb against e70e8a8 (`signoff sim`, array extracted):
+vg_pp_mv 0.442 against 0.277 mV at slow and 0.571 against 0.136 at fast; handover_q_fc 0.190
+against 0.131 (slow) and 0.425 against 0.285 fC (fast); standby_shift at tt 0.170 against
+0.163%. At e70e8a8 every func row of those corners but vg_swing is met; at 3aa07cb
+handover_charge missed at fast.
+
+What is left at e70e8a8 (scratch runs on its extraction, tt): with unit 0's C_gd cut 0.114 mV,
+so the drain step is 0.068 mV of the 0.182; VG alone moves 0.097 mV in the window, and the gate
+against VG 0.029 mV after that. From 5.5 us, when VG has settled to 0.04 mV, the gate reads
+0.123 mV, and 0.051 with C_gd cut. At slow and fast VG moves 0.236 and 0.067 mV in the window
+(from 5.5 us the gate reads 0.114 and 0.104 mV). The drain path does not close in the array:
+d0 steps 19 mV p-p at each handover (the drain side of the switch charge), about 15 aC on a
+95 fF gate behind a VG switch of about 14 kohm. Halving it needs twice the gate capacitance,
+which the pre-charge cannot supply (a scratch run with 100 fF from each gate to VDDA read
+3.88 mV, ripple 1.92%, as in "vg_swing: capacitance on each unit gate"), a switch of half the
+resistance (twice its contacts on VG: coupling_vg about 0.45 fF against 0.3, as in "am_array
+layout"), or a smaller drain step, which is the handover charge itself. The row stays unmet.
