@@ -12,13 +12,13 @@ rpr PRS PRE 2k
 x1 VDDA VDDL 0 PARK PRE RUN RUNB PCH PCHB PRKB am_lpark
 * four switch gates and wire on each control
 * the drawn array's lines: group 0's wiring from its extraction (signoff extract
-* signoff/am_array.toml am_array, capacitors summed per net, commit 04c638b) plus the top
+* signoff/am_array.toml am_array, capacitors summed per net, commit e70e8a8) plus the top
 * netlist's 5 fF between blocks; the switches' gates are not in it
-c1 RUN 0 117f
-c2 RUNB 0 117f
-c3 PCH 0 101f
-c4 PCHB 0 115f
-c5 PRKB 0 124f
+c1 RUN 0 100f
+c2 RUNB 0 101f
+c3 PCH 0 83f
+c4 PCHB 0 100f
+c5 PRKB 0 118f
 .control
 set num_threads=1
 save v(RUN) v(RUNB) v(PCH) v(PCHB) v(PRKB) v(VDDA) i(vdda) i(vddl)

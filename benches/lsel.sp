@@ -33,15 +33,15 @@ ra2 AS2 A2 2k
 x1 VDDA1 VDDL 0 VSH GH PDB A1 YB1 YT1 am_lsel
 x2 VDDA2 VDDL 0 VSH GH PDB A2 YB2 YT2 am_lsel
 
-* line loads of the drawn array: SELB0 128.3 fF and SELT0 149.7 fF in all, 42.7 fF of it between
-* the two (signoff extract signoff/am_array.toml am_array, commit 9a86cc8); the rest to ground
+* line loads of the drawn array: SELB0 119.8 fF and SELT0 141.5 fF in all, 38.6 fF of it between
+* the two (signoff extract signoff/am_array.toml am_array, commit e70e8a8); the rest to ground
 * here, as the lines beside them sit still
-cb1 YB1 0 85.6f
-ct1 YT1 0 107f
-cp1 YB1 YT1 42.7f
-cb2 YB2 0 85.6f
-ct2 YT2 0 107f
-cp2 YB2 YT2 42.7f
+cb1 YB1 0 81.2f
+ct1 YT1 0 102.9f
+cp1 YB1 YT1 38.6f
+cb2 YB2 0 81.2f
+ct2 YT2 0 102.9f
+cp2 YB2 YT2 38.6f
 * the devices on each pair: four drain switches on YB, eight half-width compensating devices on
 * YT, their channels on a copy of the rail's summing-node replica
 esn SN 0 xrail.RD 0 1
