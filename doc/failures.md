@@ -656,7 +656,7 @@ outputs 5.0234 to 5.0237 uA in every run):
 | 1: channel order DMPB, PRKB, DMPT, SELB, SELT (the park line between its own group's dump lines) | not kept | 0.333 | 0.309, over the 0.3 row | 92,499, 0.640%, 0.2248 / 0.5945 |
 | 2: a VDDA shield track between PRKB_n and SELB_n, tied to the n-well ties | d70c528 | 0.362 | 0.288 | 97,271, 0.613%, 0.2248 / 0.5945 |
 | 3: the gate-side lines' straps nearest the rows, each only as tall as its tracks (half the crossings) | c86f97a | 0.270 | 0.269 | 97,271, 0.613%, 0.2251 / 0.5936 |
-| 4: the dump switch next to the unit (the first select group's riser put 3.5 aF from SELT_4g on each gate), a VDDA shield between the lower channel and line 1 | c30f532 | 0.272 (gate minus VG 0.189 from 0.204) | 0.192 | 98,464, 0.566%, 0.2251 / 0.5862 |
+| 4: the dump switch next to the unit (the select group next to it put 3.5 aF from SELT_4g on each gate), a VDDA shield between the lower channel and line 1 | c30f532 | 0.272 (gate minus VG 0.189 from 0.204) | 0.192 | 98,464, 0.566%, 0.2251 / 0.5862 |
 | 5: row B's lower tracks on Metal2 under a VDDA Metal3 plate where they pass the gate-side straps | e70e8a8 | 0.182 | 0.191 | 99,256, 0.566%, 0.2251 / 0.5862 |
 | 6: as 5, a second shield on the dump side of each park line, park straps first | not kept | 0.180 | 0.190 | 9.6 um taller for 0.002 mV |
 
@@ -667,7 +667,7 @@ put DMPT_n beside SELB_n, and the handover charge grew.
 The other corners and standby, 3aa07cb against e70e8a8 (`signoff sim`, array extracted):
 vg_pp_mv 0.442 against 0.277 mV at slow and 0.571 against 0.136 at fast; handover_q_fc 0.190
 against 0.131 (slow) and 0.425 against 0.285 fC (fast); standby_shift at tt 0.170 against
-0.163%. At e70e8a8 every func row of those corners but vg_swing is met; at 3aa07cb
+0.163%. At e70e8a8 every func row judged at slow and fast but vg_swing is met; at 3aa07cb
 handover_charge missed at fast.
 
 What is left at e70e8a8 (scratch runs on its extraction, tt): with unit 0's C_gd cut 0.114 mV,
@@ -676,8 +676,8 @@ against VG 0.029 mV after that. From 5.5 us, when VG has settled to 0.04 mV, the
 0.123 mV, and 0.051 with C_gd cut. At slow and fast VG moves 0.236 and 0.067 mV in the window
 (from 5.5 us the gate reads 0.114 and 0.104 mV). The drain path does not close in the array:
 d0 steps 19 mV p-p at each handover (the drain side of the switch charge), about 15 aC on a
-95 fF gate behind a VG switch of about 14 kohm. Halving it needs twice the gate capacitance,
-which the pre-charge cannot supply (a scratch run with 100 fF from each gate to VDDA read
+95 fF gate behind a VG switch of about 14 kohm (hand estimate). Halving it needs twice the gate capacitance,
+which the pre-charge cannot supply (a scratch run with an ideal 100 fF from each gate to VDDA read
 3.88 mV, ripple 1.92%, as in "vg_swing: capacitance on each unit gate"), a switch of half the
 resistance (twice its contacts on VG: coupling_vg about 0.45 fF against 0.3, as in "am_array
 layout"), or a smaller drain step, which is the handover charge itself. The row stays unmet.
