@@ -674,10 +674,11 @@ What is left at e70e8a8 (scratch runs on its extraction, tt): with unit 0's C_gd
 so the drain step is 0.068 mV of the 0.182; VG alone moves 0.097 mV in the window, and the gate
 against VG 0.029 mV after that. From 5.5 us, when VG has settled to 0.04 mV, the gate reads
 0.123 mV, and 0.051 with C_gd cut. At slow and fast VG moves 0.236 and 0.067 mV in the window
-(from 5.5 us the gate reads 0.114 and 0.104 mV). The drain path does not close in the array:
-d0 steps 19 mV p-p at each handover (the drain side of the switch charge), about 15 aC on a
-95 fF gate behind a VG switch of about 14 kohm (hand estimate). Halving it needs twice the gate capacitance,
-which the pre-charge cannot supply (a scratch run with an ideal 100 fF from each gate to VDDA read
-3.88 mV, ripple 1.92%, as in "vg_swing: capacitance on each unit gate"), a switch of half the
-resistance (twice its contacts on VG: coupling_vg about 0.45 fF against 0.3, as in "am_array
-layout"), or a smaller drain step, which is the handover charge itself. The row stays unmet.
+(from 5.5 us the gate reads 0.114 and 0.104 mV). The drain path does not close in the array: d0
+steps 19 mV p-p at each handover (the drain side of the switch charge), about 15 aC on a 95 fF
+gate behind a VG switch of about 14 kohm (hand estimate). Halving it needs twice the gate
+capacitance, which the pre-charge cannot supply (a scratch run with an ideal 100 fF from each
+gate to VDDA read 3.88 mV, ripple 1.92%, as in "vg_swing: capacitance on each unit gate"), a
+switch of half the resistance (twice its contacts on VG: coupling_vg about 0.45 fF against 0.3,
+as in "am_array layout"), or a smaller drain step, which is the handover charge itself. The row
+stays unmet.
