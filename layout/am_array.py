@@ -1,13 +1,16 @@
 """am_array: the unit array drawn from the kit's PCells (klayout -zz -r layout/am_array.py)"""
 
 # Fixed track scheme for this array, driven by the schematic cells/am_array.spice:
-#   row (bottom to top): lower control channel (Metal4), line 1 (the shared VDDA n-well:
-#   unit, drain-side PMOS, n-well ties), bus channel (Metal2 tracks, each analog net
+#   row (bottom to top): lower control channel (Metal4; VDDA shields beside each park line
+#   and toward line 1), line 1 (the shared VDDA n-well: unit, drain-side PMOS with the dump
+#   switch next to the unit, n-well ties), bus channel (Metal2 tracks, each analog net
 #   between VDDA shields), line 2 (gate-side PMOS in n-wells at their body net, NMOS,
 #   substrate ties), upper control channel (Metal4).
 #   Metal3: a VDDA plate over line 1, the bus channel and line 2.
 #   Left of the rows: Metal3 straps join the rows' bus tracks; right: Metal5 straps join
-#   the rows' control tracks. Ports are labelled on the straps.
+#   the rows' control tracks, the gate-side lines' first, each strap as tall as its tracks;
+#   row B's lower tracks pass those on Metal2 under a VDDA Metal3 plate. Ports are labelled
+#   on the straps.
 #   Every switch (all but the units and the dummies) is a copy of the kit's PCell with one
 #   contact per terminal at the end facing the bus channel; the gate-side switches' contacts
 #   also stand 0.41 um from the gate (H3: coupling of switching gates into VG and S0..S3).
@@ -20,7 +23,7 @@ import klayout.db as db
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import am_units  # noqa: E402
-from am_draw import (M1_PAD, RISER_W, TEXT, V, Drawing, label, params, rect,  # noqa: E402
+from am_draw import (M1_PAD, MX_PAD, RISER_W, TEXT, V, Drawing, label, params, rect,  # noqa: E402
                      square, stack)
 
 ROOT = os.path.dirname(HERE)
@@ -51,6 +54,15 @@ STRAP_GAP = 3000     # row edge to the first strap
 TAP = {"w": "1u", "l": "1u"}  # 1 um ties (NBL.a)
 TAP_EVERY = 16000    # n-well tie spacing along line 1
 GROUP_GAP = 1600     # between a switch and its compensators and the next switch
+DUMP = "DMPB"        # the dump switch's line
+DIVE = 2000          # gate-side straps to the dived tracks' vias
+STRAP_SPLIT = 2 * DIVE  # gate-side straps to the other control straps
+WIDE_SPACE = 600     # a wide Metal3 plate to other Metal3
+# lower control channel: a VDDA shield track between each park line and the select line above
+# it, and one between the channel and line 1, joined to the n-well ties; a 2 V select edge
+# beside PRKB kicked it 0.3 to 0.5 V, which the park switch's gate carried into the unit gate,
+# and the top select tracks put 1.2 to 1.5 aF on the unit gates above them (vg_swing)
+SHIELDED = "PRKB"
 
 
 class Placed:
@@ -145,8 +157,13 @@ class Array:
             groups = self.switch_groups(line1)
             starts = {group[0].name for group in groups}
             line1 = [dev for group in groups for dev in group]
-            # drain side first: groups on the unit's drain, then the rest
-            line1.sort(key=lambda dev: 0 if self.on_drain(dev, main, line1) else 1)
+            # drain side first: groups on the unit's drain, then the rest; on the drain side
+            # the dump switch beside the unit, since its lines stay still while the unit runs
+            # (a select line's gate riser 0.7 um from the unit's gate put 3.5 aF on it: vg_swing)
+            still = {dev.name for group in groups for dev in group
+                     if any(natural(g.g)[0] == DUMP for g in group if g.d != g.s)}
+            line1.sort(key=lambda dev: (0 if self.on_drain(dev, main, line1) else 1,
+                                        0 if dev.name in still else 1))
             line1.insert(0, main)
         placed = []
         x = 0
@@ -279,8 +296,19 @@ class Array:
         h2 = max(h2s) if h2s else 0
         # y levels in a row
         y = TRACK_P // 2
-        self.lo_y = [y + k * CTL_P for k in range(len(self.lo_ctl))]
-        lo_top = self.lo_y[-1] if self.lo_y else 0
+        self.lo_y, self.shield_y, self.shield_of = [], [], {}
+        for net in self.lo_ctl:
+            self.lo_y.append(y)
+            y += CTL_P
+            if natural(net)[0] == SHIELDED:
+                self.shield_of[net] = y
+                self.shield_y.append(y)
+                y += CTL_P
+        if self.lo_ctl:
+            # and one between the channel and line 1, under the units' gates
+            self.shield_of[None] = y
+            self.shield_y.append(y)
+        lo_top = max(self.lo_y + self.shield_y) if self.lo_y else 0
         self.l1_top = lo_top + CTL_MARGIN + h1
         first = self.l1_top + CH_MARGIN
         self.ch_y = [first + k * TRACK_P for k in range(len(self.tracks))]
@@ -295,6 +323,7 @@ class Array:
         self.row_span = {}
         self.global_pads = []   # (row y, net, x) of every via onto a global track
         self.ctl_start = {}     # (row y, track y) -> leftmost via onto that control track
+        self.shield_start = {}  # (row y, shield y) -> leftmost tie via onto that shield
         self.net_labels = []    # (name, x, y) of the units' internal nets
         x_end = 0
         for r, row in enumerate(("A", "B")):
@@ -367,6 +396,12 @@ class Array:
                     cx = where
                     x0, x1 = cx - RISER_W // 2, cx + RISER_W // 2
                     start = (a.top + a.bottom) // 2
+                    if p.line == 1 and net == "VDDA" and self.shield_y:
+                        # down to the park lines' shields
+                        rect(cell, L["Metal1"], x0, min(self.shield_y), x1, start)
+                        for sy in self.shield_y:
+                            stack(self.drawing, cell, cx, sy, ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3"])
+                            self.shield_start[(y0, sy)] = min(self.shield_start.get((y0, sy), tx + cx), tx + cx)
                 k = self.track_of(p.key(net), p.line)
                 ty = self.ch_y[k]
                 rect(cell, L["Metal1"], x0, start, x1, ty)
@@ -440,8 +475,13 @@ class Array:
         if self.strap_nets[-1] != "VDDA":
             self.strap_nets.append("VDDA")
         self.left_x = [-STRAP_GAP - k * TRACK_P for k in range(len(self.strap_nets))]
-        self.ctl_nets = sorted(set(self.lo_ctl) | set(self.hi_ctl), key=natural)
-        self.right_x = [self.x_end + STRAP_GAP + k * CTL_P for k in range(len(self.ctl_nets))]
+        # the gate-side lines' straps nearest the rows, each strap only as tall as its own
+        # tracks: row A's select tracks then pass under none of them (every crossing put about
+        # 0.04 fF from each select line on RUN and RUNB, whose common kick reached the unit gate
+        # through the VG switch's channel: vg_swing)
+        self.ctl_nets = sorted(self.hi_ctl, key=natural) + sorted(self.lo_ctl, key=natural)
+        self.right_x = [self.x_end + STRAP_GAP + k * CTL_P + (STRAP_SPLIT if k >= len(self.hi_ctl) else 0)
+                        for k in range(len(self.ctl_nets))]
         left_end = min(self.left_x) - 400
         right_end = max(self.right_x) + 400 if self.right_x else self.x_end
         for row, (x0, x1, y0, xs) in self.row_span.items():
@@ -475,11 +515,58 @@ class Array:
                     box += b
                 rect(top, L["ThickGateOx"], box.left - WELL, box.bottom - 800, box.right + WELL, box.top + 800)
             # control tracks, from their first via to the straps
+            dive = self.dive_span(y0)
             for lines, ys in ((self.lo_ctl, self.lo_y), (self.hi_ctl, self.hi_y)):
                 for net, y in zip(lines, ys):
                     start = self.ctl_start[(y0, y)] - 400
                     end = self.right_x[self.ctl_nets.index(net)] + 400
+                    if dive and lines is self.lo_ctl:
+                        self.draw_dive(y0 + y, start, end, dive)
+                        continue
                     rect(top, L["Metal4"], start, y0 + y - TRACK_W // 2, end, y0 + y + TRACK_W // 2)
+            if dive:
+                self.draw_dive_plate(y0, dive)
+            # park-line shields, from the first tie to the park line's strap
+            for net, sy in self.shield_of.items():
+                start = self.shield_start[(y0, sy)] - 400
+                end = self.right_x[self.ctl_nets.index(net)] + 400 if net else x1
+                rect(top, L["Metal4"], start, y0 + sy - TRACK_W // 2, end, y0 + sy + TRACK_W // 2)
+
+    def dive_span(self, y0):
+        """x span over the gate-side straps where this row's lower control tracks run on Metal2
+        under a VDDA Metal3 plate, or None: a row whose lower channel lies within those straps'
+        height would otherwise cross each of them (about 0.04 fF from every select line onto
+        RUN and RUNB, whose common kick reaches the unit gate through the VG switch: vg_swing)."""
+        hx = [x for net, x in zip(self.ctl_nets, self.right_x) if net in self.hi_ctl]
+        if not hx or not self.lo_y or not self.hi_y:
+            return None
+        ya = self.row_span["A"][2]
+        if y0 + min(self.lo_y) < ya + min(self.hi_y):
+            return None
+        return (min(hx) - DIVE, max(hx) + DIVE)
+
+    def draw_dive(self, y, start, end, dive):
+        L = self.drawing.layer
+        top = self.top
+        xa, xb = dive
+        rect(top, L["Metal4"], start, y - TRACK_W // 2, xa, y + TRACK_W // 2)
+        rect(top, L["Metal2"], xa, y - TRACK_W // 2, xb, y + TRACK_W // 2)
+        rect(top, L["Metal4"], xb, y - TRACK_W // 2, end, y + TRACK_W // 2)
+        for x in (xa, xb):
+            stack(self.drawing, top, x, y, ["Metal2", "Via2", "Metal3", "Via3", "Metal4"])
+
+    def draw_dive_plate(self, y0, dive):
+        """The VDDA Metal3 plate over the dived tracks, tied to the park-line shields."""
+        L = self.drawing.layer
+        top = self.top
+        xa, xb = dive
+        x0, x1 = xa + MX_PAD // 2 + WIDE_SPACE, xb - MX_PAD // 2 - WIDE_SPACE
+        rect(top, L["Metal3"], x0, y0 + min(self.lo_y) - CTL_P // 2, x1, y0 + max(self.lo_y) + CTL_P // 2)
+        for net, sy in self.shield_of.items():
+            if net is None:
+                continue
+            for vx in range(x0 + 600, x1 - 300, 3000):
+                square(top, L["Via3"], vx, y0 + sy, V)
 
     def draw_straps(self):
         L = self.drawing.layer
@@ -498,15 +585,15 @@ class Array:
             if net not in labelled:
                 label(self.drawing, top, "Metal3", net, x, (lo + hi) // 2, TRACK_W)
                 labelled.add(net)
-        lo = ya + (self.lo_y[0] if self.lo_y else self.hi_y[0]) - 400
-        hi = yb + (self.hi_y[-1] if self.hi_y else self.lo_y[-1]) + 400
         for net, x in zip(self.ctl_nets, self.right_x):
+            if net in self.lo_ctl:
+                y = self.lo_y[self.lo_ctl.index(net)]
+            else:
+                y = self.hi_y[self.hi_ctl.index(net)]
+            lo, hi = ya + y - 400, yb + y + 400
             rect(top, L["Metal5"], x - TRACK_W // 2, lo, x + TRACK_W // 2, hi)
             for y0 in (ya, yb):
-                for lines, ys in ((self.lo_ctl, self.lo_y), (self.hi_ctl, self.hi_y)):
-                    for n, y in zip(lines, ys):
-                        if n == net:
-                            square(top, L["Via4"], x, y0 + y, V)
+                square(top, L["Via4"], x, y0 + y, V)
             label(self.drawing, top, "Metal5", net, x, (lo + hi) // 2, TRACK_W)
         missing = [p for p in self.ports if p not in labelled and p not in self.ctl_nets]
         if missing:
