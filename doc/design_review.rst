@@ -238,3 +238,86 @@ specification (L1 is the one of that reading that bears on the select drive).
        charge follow the same part of both edges. A scratch run with equal full-swing edges
        crossing within 30 ps still gave 2.35 fC.
      - row handover_charge
+
+After the drawn drivers
+-----------------------
+
+The design with the array, the shifters, the gate-side drivers, the clamps and the select rail
+drawn and extracted was run at cases its benches did not cover: func at tt with the current at
+the load saved, and func with a capacitor from each output to VSS added in the bench (1, 3 and
+5 pF). The new sections of the plan (output filter, programmable output range with the filter
+in mind, floor plan) were then read against the specification and the netlists. M5 and M7 belong
+to the programmable output range and M8 to the floor plan, later steps of the plan's order of
+work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The ripple was the handover's charge reaching the load unfiltered: two sub-nanosecond
+       spikes and a step for the overlap, 31.8% peak-to-peak at tt. C_S is held at 0.23 pF by
+       the aging row, because at each overlap it trades the aged cascodes' offset between two
+       outputs.
+     - high
+     - C_O, about 3 pF of cap_cmim from each output to VSS in am_filtcas, where no switch ties
+       two outputs; the compensating devices at 0.44u take back the unit drains' charge that
+       made the step.
+     - ripple row at tt (met with over 2x margin), printed at slow and fast
+   * - M2
+     - The unit gate's swing (0.55 mV against the project's 0.1 mV) had no traced path: the
+       unit drain's step through C_gd, or the drawn control lines' coupling into the gate nodes
+       behind their switches.
+     - medium
+     - A scratch run with that coupling removed from the extracted array separates the two
+       (doc/failures.md); the array's layout shields the gate nodes from the lines it showed.
+     - row vg_swing
+   * - M3
+     - The select rail's replica loop had 2.3 and 0.4 dB of gain at ss, -40 C, 3.6 V and ff,
+       -40 C, 3.3 V: the follower XMNR's body effect left GHR 61 to 71 mV under VDDA and XMGH in
+       triode; GH's source XSGH, biased from VBP, was out of saturation there too and carried
+       GH's dips into the reference and VC (1.21 and 1.23 mV).
+     - high
+     - XMNR and XMVN in isolated p-wells, each body at its source; XSGH on a bias chain of its
+       own.
+     - railloop and func at the five crossings (doc/crossings.md); row rail_stability
+   * - M4
+     - A capacitor to VSS keeps a handover's net charge, and the measure's 100 ns window held
+       part of a filtered response: the 0.3 fC row could read met while the net stayed.
+     - high
+     - The measure integrates over five output time constants (0.9 us) with its baseline
+       through the state means outside that span, and fails where that does not fit in a state;
+       the step for the overlap, traced to the unit drains' charge, is cut at the source
+       (step times overlap 0.06 / 0.19 / 0.22 fC per output at tt / slow / fast).
+     - row handover_charge at tt, slow and fast, with handover_net_fc beside it
+   * - M5
+     - am_dumphold's replica bias XIB stays at the 5 uA setting when the output range changes:
+       SD 0.06 to 0.15 V off the summing nodes at 2.5 and 10 uA.
+     - medium
+     - XIB from switched sink units on the range's translators.
+     - the programmable output range (later step): standby at RANGE 0 and 3, EN = 0001
+   * - M6
+     - A waking output still owed C_O its charge when the standby bench measured it: about
+       0.58% of its rotation at slow with 5 pF.
+     - medium
+     - tau_O, C_O over the diode load's gm, held under 0.18 us at every corner (62 to 80 ns
+       with 3 pF); a waking output within 1% of its rotation average 1 us after its unpark edge.
+     - row wake (standby bench) at tt, slow and fast; row standby_shift with the woken output
+   * - M7
+     - The output range's CI budget did not close: about 230 CPU-minutes.
+     - medium
+     - CI cut first to 150 CPU-minutes; one 5 to 10 uA change in CI, the longer sequence on the
+       model.
+     - CPU time of .ci/run on a clean clone (README); the range's runs in a later step
+   * - M8
+     - The MIM plates and the area budget could not be drawn as written: cap_cmim's Metal5
+       plate faces the Metal4 control lines.
+     - medium
+     - C_O written OUT first and VSS second (the Metal5 plate on VSS), C_F and C_P with VDDA
+       second; the macro's budget block by block.
+     - the schematics now; the drawn filter and the floor plan (later steps)
