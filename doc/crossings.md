@@ -19,6 +19,28 @@ whole circuit (func) and each block's shortest bench there:
 The fifth crossing, x_ss_hot_lv, holds the longest overlap of the drain switches (slow devices
 and capacitors, hot, low supply).
 
+## The output filter and the array's shields (func at five crossings)
+
+From `python3 tools/crossings.py func -j 3` on commit 6647582: C_O (3 pF from each output to VSS),
+the compensating devices at 0.44u, the array's shields around the gate-side lines, XSGH on its
+own bias. Every drawn block extracted (capacitance only), am_ref, am_master, am_filtcas and
+am_dumphold schematic. The handover charge is the measure over five output time constants.
+
+| figure | x_ss_cold_hv | x_ff_hot_lv | x_ff_cold_wcs | x_ss_hot_bcs | x_ss_hot_lv |
+|---|---|---|---|---|---|
+| wrong states | 0 | 0 | 0 | 0 | 0 |
+| outputs, rotation average (uA) | 3.8079 to 3.8081 | 7.2681 to 7.2683 | 3.6442 to 3.6445 | 7.6117 to 7.6120 | 5.5755 to 5.5757 |
+| overlap (ns) | 6.55 to 6.63 | 16.13 to 16.21 | 6.64 to 6.71 | 12.33 to 12.42 | 18.45 to 18.56 |
+| VDDA current (uA) | 56.6 | 88.7 | 53.9 | 96.9 | 68.9 |
+| ripple into the diode load (%) | 0.244 | 0.357 | 0.284 | 0.231 | 0.407 |
+| VC peak-to-peak (mV) | 0.67 | 0.40 | 0.76 | 0.34 | 0.32 |
+| unit gate peak-to-peak (mV) | 0.274 | 0.172 | 0.240 | 0.154 | 0.454 |
+| handover charge, gross / net (fC) | 0.320 / 0.318 | 0.952 / 0.248 | 0.342 / 0.340 | 0.638 / 0.272 | 0.807 / 0.206 |
+
+The whole circuit works at every crossing, VC stays within its 1 mV row and the ripple within
+the 0.5% that the specification states at tt. The handover charge is largest where the overlap
+is longest (the hot crossings).
+
 ## GH's source on a bias of its own (railloop at five crossings, func at the cold two)
 
 railloop from `python3 tools/crossings.py railloop -j 2` on commit 97531b6 (XSGH on its own gate
