@@ -31,6 +31,12 @@ CARRYING = (r"\.xmaster\.x(mm|mp)\d+$", r"\.xmaster\.x(cm|cp|b\d)$",
             r"\.xfiltcas\.xc[0-3]$", r"\.xref\.x(p|m|s|n)\w*$")
 ARRAY = ".xarray."
 
+# The sequencer's XSPICE bridges make ngspice lower trtol from 7 to 1 for the whole circuit; the
+# aging figures are ratios of rotation means, which xtrtol's default 7 moves by about 1% of their
+# value for a quarter less CPU. The start cases keep trtol 1: at 7, pd_release and ramp_1us stopped
+# at tt ('timestep too small' on PD; doc/failures.md, "CI time: cut to 150 CPU-minutes")
+XTRTOL = "set xtrtol=7"
+
 AGING_MV = 30.0
 # mean window of the frozen runs: the outputs still rise 0.1% a microsecond in common mode
 # after the units join at 2.5 us, but their ratios to the four-output mean hold within 1e-5
@@ -351,6 +357,7 @@ def aging_run(folder, name, values, stop, saves=(), alter_lines="", start=None):
     vectors = ["clk", "vdda", "iout0", "iout1", "iout2", "iout3", *saves]
     control = "\n".join([
         alter_lines,
+        XTRTOL,
         f"tran 20n {stop:.6g}" + (f" {start:.6g}" if start else ""),
         lets,
         "set wr_singlescale",
