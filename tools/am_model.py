@@ -368,7 +368,9 @@ def model_run(folder, params, vdda, temp):
 # ---- the transistors: func's deck ------------------------------------------------------
 
 FUNC_CONTROL = "\n".join([
-    "* units join at 2.5 us; the rotation measured starts at 4.5 us, as func",
+    "* units join at 2.5 us; the rotation measured starts at 4.5 us, as func; the rotation",
+    "* averages at ngspice's own truncation tolerance, as am_cases.XTRTOL",
+    am_cases.XTRTOL,
     f"tran 20n {STOP:.6g} {AFTER:.6g}",
     *[f"let iout{j} = vout{j}#branch" for j in range(OUTPUTS)],
     "set wr_singlescale",
