@@ -73,7 +73,10 @@ xc27 SN YT2 SN VDDA2 sg13_hv_pmos w=0.48u l=0.5u ng=1
 .ic v(x1.X)={vdd} v(x1.Y)=0 v(x2.X)=0 v(x2.Y)={vdd}
 .control
 save v(A1) v(A2) v(YB1) v(YT1) v(YB2) v(YT2) v(VSH) v(GH) v(VDDA1) v(VDDL) i(vdda1) i(vdda2) i(vddl)
-tran 10p 11.5u 0 0.5n
+* largest step 5 ns: the edges are resolved by the truncation-error control (no XSPICE here, trtol
+* 7); against 0.5 ns the overlaps moved under 0.003 ns and the leakage 0.6% at slow, for a fifth
+* of the CPU (doc/failures.md, "CI time: cut to 150 CPU-minutes")
+tran 10p 11.5u 0 5n
 * the lines' midpoint: half the select rail at the start
 let vh = v(VSH)[0]/2
 let vlh = v(VDDL)[0]/2
