@@ -26,6 +26,10 @@ vddl VDDL 0 {vddl}
 * a 20 ns print step lets quiet stretches take long steps; the edges are resolved by the truncation-error control
 * rotations measured from 4.5 us (all enabled, settled as in func), 9.5 us (1110),
 * 14.5 us (1100), 19.5 us (1000) and 24.5 us (1010)
+* xtrtol: ngspice's default trtol 7, which the sequencer's XSPICE bridges otherwise lower to 1; it
+* raised the shift by 0.0008 points at tt and 0.0042 at slow, under the 0.007 that 3e-4 leaves
+* against 1e-4, for about a third less CPU (doc/failures.md, "CI time: cut to 150 CPU-minutes")
+set xtrtol=7
 tran 20n 28.6u 4.4u
 .include $ROOT/benches/wave.inc
 .endc
