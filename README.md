@@ -344,35 +344,39 @@ sources with 0.2 ns edges, and drives the shifters through DAC bridges with 0.1 
 (W/L = 2/1). tools/am_measure.py reads the waveforms that the decks write and prints the
 figures; it has its own tests in tests/. The solver runs gear integration with KLU at reltol
 1e-3 (standby 3e-4, path 1e-4 and the start cases vddl_late and ramp_100us 1e-4, each said in
-its deck or case).
+its deck or case). The sequencer's XSPICE bridges make ngspice lower trtol from 7 to 1 for the
+whole circuit; mc, standby, line, aging and model's transistor run set `xtrtol=7`, ngspice's
+default, while func, start and pd keep 1 (doc/failures.md, "CI time: cut to 150 CPU-minutes").
 
 | bench | what it runs | simulated per run | CPU at tt, one run | runs in CI |
 |---|---|---|---|---|
-| func | whole circuit, settle, one rotation | 8.6 us | 100 s | 3 corners, 3 more for the crossed-select fault, 1 for the master fault |
-| mc | func with mismatch | 8.6 us | (77 s) | 30 samples at tt |
-| standby | one rotation all enabled, then one each with EN = 1110, 1100, 1000 and 1010 (one pattern of each class) | 28.6 us | (435 s) | 3 |
-| line | one rotation at 2.4 V, one at 3.6 V | 14.6 us | (124 s) | 3 |
-| pd | run, power-down, currents 30 to 35 us | 35 us | (98 s) | 3 |
-| start | PD release, 1 us and 100 us VDDA ramps, VDDL late, a brown-out to 0.5 V and a forced collapse of the reference, rotation held | 463 us in six runs | (about 560 s) | 3 |
-| aging | stress rotating and frozen with EN0 low, references, four aged runs | 50.8 us in eight runs | (570 s) | 3 |
-| model | block runs, the model in Icarus, func's transient | 8.6 us and operating points | (103 s) | 3 |
+| func | whole circuit, settle, one rotation | 8.6 us | 117 s | 3 corners, 3 more for the crossed-select fault, 1 for the master fault |
+| mc | func's deck with mismatch, at xtrtol 7 (benches/mc.sp) | 8.6 us | 76 s | 30 samples at tt |
+| standby | one rotation all enabled, then one each with EN = 1110, 1100, 1000 and 1010 (one pattern of each class) | 28.6 us | 384 s | 3 |
+| line | one rotation at 2.4 V, one at 3.6 V | 14.6 us | 106 s | 3 |
+| pd | run, power-down, currents 30 to 35 us | 35 us | 116 s | 3 |
+| start | PD release, 1 us and 100 us VDDA ramps, VDDL late, a brown-out to 0.5 V and a forced collapse of the reference, rotation held | 463 us in six runs | 544 s | 3 |
+| aging | stress rotating and frozen with EN0 low, references, four aged runs | 50.8 us in eight runs | 512 s | 3 |
+| model | block runs, the model in Icarus, func's transient | 8.6 us and operating points | 102 s | 3 |
 | refloop | am_ref_core, loop broken at the mirror gate, .ac | | under 2 s | 3 |
 | railloop | am_selrail with am_ref and am_master, loop broken at the replica switch's gate (VRX), .ac | | a few s | 3, 3 more in signoff/am_selrail.toml |
 | gradient | the extracted array alone in its four static states, threshold gradient over the drawn positions | operating points | a few s | 3, 3 more for the layout fault |
 | seq, seq_reset | the sequencer's bench and reset test in Icarus | 20 ms, 14.5 us | 3 s, 1 s | once, once more for the logic fault |
 | flow | am_seq through OpenROAD-flow-scripts, slow and fast | | 88 s | once |
-| array (signoff/am_array.toml) | the extracted array alone in its four static states with the master and cascodes | operating points | | 30 samples at tt |
+| array (signoff/am_array.toml) | the extracted array alone in its four static states with the master and cascodes | operating points | 159 s the whole configuration | 30 samples at tt |
 | kit_rules, coupling (signoff/am_array.toml) | the project's measure of LU.b and wide-metal spacing on the GDS; extracted coupling into VG and the summing nodes | | | once |
-| lsel (signoff/am_lsel.toml) | two extracted shifters on the select rail, with the array's line loads: overlap, pair timing, power-down, leakage | 11.5 us | | 3 in each configuration |
+| lsel (signoff/am_lsel.toml) | two extracted shifters on the select rail, with the array's line loads: overlap, pair timing, power-down, leakage | 11.5 us | 8 s (the configuration took 223 s before, DRC about 160 s of it; about 98 s estimated now) | 3 in each configuration |
 | lpark (signoff/am_lpark.toml) | the extracted gate-side driver through park, pre-charge and run, its outputs loaded as the drawn array's lines: dead times, conflicts, leakage | 3.6 us | | 3 in each configuration |
 | pdclamp (signoff/am_pdclamp.toml) | the extracted clamps alone: run, power-down, VDDL missing; each clamp's leakage from an ammeter on its node | 120 us | | 3 in each configuration |
 | kit_rules (each block's configuration) | LU.b and wide-metal spacing on the block's GDS | | | once a block |
 
-The CPU column is from single runs at tt with one ngspice thread. func's is of this design at
-reltol 1e-3 with the five blocks extracted, timed alone; the figures in parentheses are of the full-swing select
-drivers at reltol 5e-4 (standby's of the four pattern classes, timed beside other runs; start
-and pd at an earlier 20 ns print step) and were not timed again: func at tt took 83 s with those
-drivers and 117 s with the select rail at 5e-4, side by side (doc/failures.md). ref, pdclamp, lsel, lpark, dumphold, path and sweep are benches that
+The CPU column is from single runs at tt with one ngspice thread (user and system time of
+`signoff sim`, the extraction included) of the benches as they stand at ac9c536, each run once (the
+decks of standby and lsel rerun by hand with the new setting) on a machine shared with
+other runs (load 3 to 13 of 8 cores; a run reads up to 1.3 times its quiet figure there): the
+sum over CI's runs is about 149 CPU-minutes, against 196 before the cuts of doc/failures.md,
+"CI time: cut to 150 CPU-minutes", whose CI run took 180. lsel's is the deck alone; the
+configurations of am_lpark, am_pdclamp and am_selrail took 31, 18 and 24 s whole. ref, pdclamp, lsel, lpark, dumphold, path and sweep are benches that
 no row of signoff/ankle_mirror.toml uses (pdclamp, lsel and lpark hold their blocks' own rows in
 their configurations), for work on one block: `signoff sim
 signoff/ankle_mirror.toml lsel --corner slow` runs one of them.

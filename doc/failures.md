@@ -301,6 +301,72 @@ thread on a quiet machine. standby and line at reltol 1e-4, before it was relaxe
 and 196 s; start and pd were timed at a 20 ns print step and now run at 100 ns, not timed alone
 since; the start case vddl_late runs at reltol 1e-4.
 
+## CI time: cut to 150 CPU-minutes
+With the output filter the CI run must stay within 150 CPU-minutes (180 in the run of 39193b9).
+Single runs of each bench at tt, one ngspice thread, on this machine beside other runs (load 3 to
+13 of 8 cores; the same bench moves by up to 1.3 times with the load), summed over CI's runs:
+
+| bench | runs in CI | CPU a run, before | total before | after | total after |
+|---|---|---|---|---|---|
+| func | 3 corners, 3 crossed-select fault, 1 master fault | 117 s | 819 s | 117 s | 819 s |
+| mc | 30 samples | 113 s | 3390 s | 76 s | 2280 s |
+| standby | 3 | 681 s | 2043 s | 384 s | 1152 s |
+| start | 3 | 544 s | 1632 s | 544 s | 1632 s |
+| aging | 3 | 665 s | 1995 s | 512 s | 1536 s |
+| line | 3 | 165 s | 495 s | 106 s | 318 s |
+| pd | 3 | 116 s | 348 s | 116 s | 348 s |
+| model | 3 | 129 s | 387 s | 102 s | 306 s |
+| signoff/am_array.toml | whole run | 159 s | 159 s | 159 s | 159 s |
+| signoff/am_lsel.toml | whole run (DRC about 160 s of it) | 223 s | 223 s | about 98 s | 98 s |
+| am_lpark, am_pdclamp, am_selrail configurations | whole runs | 31, 18, 24 s | 73 s | the same | 73 s |
+| make test, layout, flow, seq, gradient, loops, layout fault | | | about 190 s | | about 190 s |
+| sum | | | 196 CPU-minutes | | 149 CPU-minutes |
+
+The same sum before the cuts is 196 CPU-minutes against the 180 of the CI run, so these single
+runs read about 1.09 times CI's own; the cuts project CI at about 137 CPU-minutes (149 / 1.09).
+
+The cut: the sequencer's XSPICE bridges make ngspice lower trtol from 7 to 1 for the whole
+circuit ("Reducing trtol to 1 for xspice 'A' devices" in every whole-circuit log), so the
+transistors' time steps are set by a truncation error seven times tighter than ngspice's default.
+The control variable xtrtol gives the default back (`set xtrtol=7` before the tran). func at tt:
+9,463 -> 6,107 iterations, 117 -> 79 CPU-s side by side; the rest of a run is the operating
+point (1,114 iterations, about 10 s, dynamic gmin stepping) and the netlist (about 4 s).
+
+| bench | what moved, tt | what moved, other corner | CPU a run |
+|---|---|---|---|
+| mc (benches/mc.sp, func's deck with xtrtol 7) | two samples: state_dev 0.1175 / 0.2002 -> 0.1177 / 0.2008%, rot_dev 0.00468 / 0.02694 -> 0.00493 / 0.02744%, overlap_min 8.685 -> 8.658 ns | runs at tt only | -33% |
+| aging | drift 0.07002 -> 0.07094%, drift_analog 0.14425 -> 0.14565% | slow: 0.10623 -> 0.10615%, 0.17018 -> 0.17004%; fast ran (0.0640, 0.1157%) | -23% (tt), -34% (slow) |
+| line | dline 0.6053 -> 0.6058% | slow: 0.8888 -> 0.8894%; fast ran (0.3637%) | -25% (slow, the same load) |
+| model (the transistors' rotation) | err 0.008545 -> 0.008620% | slow: 0.02851 -> 0.02826%; fast ran (0.0085%) | -25% (slow, the same load) |
+| standby | shift 0.16977 -> 0.17055% | slow: 0.17365 -> 0.17788%; fast ran (0.14277%) | -44% (slow) |
+| lsel (largest step 5 ns instead of 0.5 ns; no XSPICE there) | overlap 8.7125 -> 8.7126 ns, overlap_max 8.7314 -> 8.7293 ns | slow: 11.408 -> 11.405 ns, 11.550 -> 11.547 ns, leakage 7.379 -> 7.421 nA (no row) | 45 -> 8 s (tt), 66 -> 17 s (slow) |
+
+standby's shift moves most: +0.0042 points at slow, up, and under the 0.007 points that reltol
+3e-4 leaves against 1e-4 at tt. xtrtol 3 moved it +0.0002 (tt) and +0.0016 points (slow) for
+about half the saving (52,679 iterations at tt against 41,499 at 7); with it the projection is
+about 145 CPU-minutes.
+
+Not taken, with the reason:
+- func keeps trtol 1: xtrtol 7 moved vg_pp by -7%, the ripple by -3%, the handover charge by +1%
+  and the overlaps by -0.04 ns at tt. Its seven runs (3 corners, the crossed-select fault's 3,
+  the master fault's 1) stay at 117 s.
+- start and pd keep trtol 1: with xtrtol 7 the start cases pd_release and ramp_1us (tt) and the
+  pd bench (tt) stopped with 'timestep too small', trouble with node pd, at 5.60, 1.11 and
+  5.81 us.
+- trtol as a .option does nothing here (XSPICE resets it; the same 9,463 iterations).
+- The operating point (about 10 s of each whole-circuit run, 82 of them in CI): direct Newton
+  fails and dynamic gmin stepping takes about 1,000 iterations. itl1 400, gminfactor 3 or 100 and
+  itl2 200 took more iterations; gminsteps 0, 5 and 10 (source stepping, spice3 gmin stepping)
+  failed; noopiter saved 100 of 1,114 iterations, not taken for about 1% of a run.
+- The crossed-select fault: a fault reruns its row at every corner of the row, and the slip (two
+  select lines crossed at their shifters in the top netlist) shows only in func's drain-switch
+  codes and state means. The rows of tt alone on func (func_typical, supply_current) read
+  rotation averages, which a crossing within a group leaves as they are; ripple is a stretch row,
+  which a fault does not run; no shorter bench simulates the top netlist's select lines.
+- Spans: start's 50 us after each event and pd's window are what their rows name or need (a
+  shorter pd window was undone before); standby, line and func measure whole rotations from
+  4.5 us, which an earlier attempt showed still settling at 3.5 us.
+
 ## vg_swing: capacitance on each unit gate (scratch runs)
 The unit gate moves 0.86 mV peak-to-peak at tt (func, extracted array) against 0.1 mV: at each
 edge the unit drain steps through the 100 to 200 ps skew of a select pair and reaches the gate
