@@ -277,7 +277,7 @@ the path bench's transient operating point at the two cold crossings; that bench
 
 ## CI time: the clean-clone runs
 Wall and CPU time (user and system time of `.ci/run`) of the CI runs on a clean clone, and what
-moved them; the allowance is 200 CPU-minutes.
+moved them; the allowance was 200 CPU-minutes, and is 150 since the output filter.
 
 | run of commit | wall time | CPU-minutes | what moved it |
 |---|---|---|---|
@@ -293,6 +293,7 @@ moved them; the allowance is 200 CPU-minutes.
 | 0ea06e7 | 34.0 minutes, the crossings beside it for ten minutes | 181 | am_lsel, am_lpark, am_pdclamp and am_selrail drawn: their four configurations, and every whole-circuit bench with them extracted (func at tt 100 s against 85) |
 | 04c638b | 34.2 minutes | 190 | C_P 0.5 pF (the standby runs take longer); the README's results come from this run |
 | 39193b9 | 33.2 minutes | 180 | the layout helpers merged (the same GDS), the lpark bench's line loads; the same whole-circuit figures |
+| b493c3b | 26.3 minutes, nothing beside it | 145 | C_O, the array's shields, the select rail's isolated followers and GH's bias; xtrtol 7 for mc, standby, line, aging and the model's transistor run, lsel at a 5 ns largest step (below); func records from 3.3 us |
 
 Runs side by side on all eight cores each take about 1.3 to 1.4 times the CPU time of a run
 alone, which the sum of the single-run figures of the README's bench table (about 140
@@ -323,7 +324,9 @@ Single runs of each bench at tt, one ngspice thread, on this machine beside othe
 | sum | | | 196 CPU-minutes | | 149 CPU-minutes |
 
 The same sum before the cuts is 196 CPU-minutes against the 180 of the CI run, so these single
-runs read about 1.09 times CI's own; the cuts project CI at about 137 CPU-minutes (149 / 1.09).
+runs read about 1.09 times CI's own; the cuts project CI at about 137 CPU-minutes (149 / 1.09). The
+clean-clone CI run of commit b493c3b, with these cuts and the output filter, the array's shields
+and the select rail's changes, took 145 CPU-minutes and 26.3 minutes on 8 cores.
 
 The cut: the sequencer's XSPICE bridges make ngspice lower trtol from 7 to 1 for the whole
 circuit ("Reducing trtol to 1 for xspice 'A' devices" in every whole-circuit log), so the

@@ -116,7 +116,7 @@ with 10u x 10u before.
 |---|---|---|---|
 | K1 | the lines of a select pair crossed about 1 ns apart | row handover_charge (func.handover_q_fc); lsel bench (pair skew and 20 to 80% edge times with the drawn lines' loads); rows vg_swing and ripple | drive changed: the select rail and the mirrored drivers take the gross handover charge from 2.64 / 2.25 / 2.53 fC to 1.32 / 1.03 / 1.74 fC (tt / slow / fast, `signoff sim ... func`, extracted array); the pair crosses within 8 ps (switch-on) and 20 ps (switch-off) at tt in the lsel bench, 0.08 and 0.17 ns at slow; the 0.3 fC row is unmet after three recorded attempts, with ideal drivers giving 1.04 fC at tt (signoff/pending, doc/failures.md) |
 | K2 | the standby row held for three named patterns, not for the four classes | row standby_shift over 1110, 1100, 1000 and 1010; dumphold bench | met: am_dumphold holds SD at the summing nodes' level; standby_shift 0.094 / 0.134 / 0.098% (tt / slow / fast, worst of the four classes, CI run of commit 9dfe977), against 0.28 to 0.65% by class before; with am_lpark drawn 0.262 / 0.406 / 0.169% (CI run of 0ea06e7), and with C_P at 0.5 pF, so the pre-charge line recovers within the half clock, 0.171 / 0.178 / 0.140% (CI run of 04c638b); the part that depends on the park's place against the drain handover stays (doc/failures.md, "Standby: the drawn gate-side driver parks later") |
-| K3 | the array's area and line length set the select lines' load | the macro's configuration, when it exists | open: the drivers are drawn (am_lsel 2,219 um2 with YB and YT carrying 3.3 and 2.3 fF of their own wiring, am_lpark 2,438, am_pdclamp 5,100, am_selrail 24,434 um2), about 83,700 um2 for 20 shifters, 4 gate-side drivers, the clamps and the rail before the array's 92,500 against a 60,000 um2 macro; the array's control lines are still about 400 um, and the runs from each driver to the array are wire loads of the top netlist until the macro is placed |
+| K3 | the array's area and line length set the select lines' load | the macro's configuration, when it exists | open: the array 99,256 um2 with its shields (501 x 198 um), 20 shifters 44,380, 4 gate-side drivers 9,751, the clamps 5,100 and the select rail 26,248 um2: about 185,000 um2 against the macro's 140,000 um2 budget (M8), before am_ref, am_master, am_filtcas and am_dumphold are drawn; the array's control lines are still about 400 um, and the runs from each driver to the array are wire loads of the top netlist until the macro is placed (CI run of commit b493c3b) |
 | L1 | matched mid-rail crossings of full-swing lines leave the channel charge uncancelled | row handover_charge | taken into the design: the swing ends at VSH, just above the channel; a full-swing scratch run with crossings within 30 ps gave 2.35 fC at tt |
 
 | block | change | reason |
@@ -125,3 +125,20 @@ with 10u x 10u before.
 | am_lsel | ports VDDA VDDL VSS VSH GH PDB A YB YT | both lines of a pair swing to VSH, with a follower from VDDA and a keeper to VSH each |
 | am_dumphold | new: ports VDDA VSS VBN VGP VC SD | SD held at the summing nodes' level whatever its current (K2) |
 | am_filtcas | SD, the dummy cascode and its load removed | am_dumphold carries SD |
+
+## After the drawn drivers
+
+Figures from the CI run of commit b493c3b (tt / slow / fast, every drawn block extracted)
+unless another run is named.
+
+| id | finding | shown by | state |
+|---|---|---|---|
+| M1 | the ripple is the handover's charge reaching the load unfiltered | ripple row at tt, printed at slow and fast | met: C_O, 3 pF from each output to VSS in am_filtcas, and the compensating devices at 0.44u: 0.135% at tt (0.257 / 0.122% at slow / fast) against 31.8% in the CI run of 04c638b |
+| M2 | the unit gate's swing has no traced path | the separating scratch runs and attempts in doc/failures.md, "vg_swing: the path separated"; row vg_swing | traced and cut from 0.547 to 0.189 mV at tt (0.282 / 0.143 mV at slow / fast) by shields in the array's layout: the select edges kicked the still park and gate-side lines; the rest (the unit's C_gd from the drain's step, VG still settling in the window) is recorded as out of reach after three attempts (doc/attempts) and stays pending |
+| M3 | the select rail does not regulate at two cold crossings | railloop and func at the five crossings (doc/crossings.md); row rail_stability | met: XMNR and XMVN in isolated p-wells and XSGH on a bias of its own; 45 to 60 dB of loop gain and 70 to 73 deg at the crossings, rail_stability 72.3 / 71.7 / 72.0 deg; VC 0.32 to 0.76 mV at the crossings (func on commit 6647582) |
+| M4 | the filter cannot meet the handover charge row | row handover_charge over five output time constants, handover_net_fc beside it; scratch runs with ammeters in the cascodes (doc/failures.md, "Handover charge: the overlap step is the unit drains' charge") | open: the step for the overlap is the unit drains' charge, cut at the source by the compensating devices (step times overlap 0.06 / 0.19 / 0.22 fC per output, scratch runs); the row reads 0.341 / 0.221 / 0.431 fC (net 0.332 / 0.153 / 0.369 fC) after three attempts, the rest being the switch-off edge's charge shared unevenly between neighbouring outputs in the drawn array; its fault is not planted |
+| M5 | am_dumphold stays at the 5 uA setting when the range changes | standby at RANGE 0 and 3, EN = 0001 | open: belongs to the programmable output range, not built yet |
+| M6 | a wake budget of 2 us does not protect the standby row | row wake; row standby_shift with the woken output in the 1010 rotation | met: tau_O 70 / 80 / 62 ns (an .ac of the load with C_O, scratch deck); wake 0.37 / 0.42 / 0.25%, standby_shift 0.165 / 0.177 / 0.113% |
+| M7 | the range's CI budget did not close | CPU time of `.ci/run` on a clean clone | CI first cut: 145 CPU-minutes and 26.3 minutes on 8 cores (xtrtol 7 where the figures allow it, doc/failures.md); the range's own runs come with it |
+| M8 | the MIM plates and the area budget could not be drawn as written | the schematics; the macro's extraction and area when drawn | in the schematics: C_O written OUT first and VSS second, C_F and C_P with VDDA second; the drawing and the 140,000 um2 budget are open (K3) |
+
