@@ -53,7 +53,7 @@ unless a CI run is named.
 | P2 | after PD release each output first carries the charge its summing node gathered in PD (up to 2.4 uA for about 0.4 us, 0.9 pC at tt, CI run of commit 6388d04; 5.6 uA and 1.3 pC with C_S at 0.47 pF) | start bench, case pd_release (doc/datasheet.md, Figure 2) | explained and stated in the datasheet; no row covers it |
 | P3 | refloop could pass on a false operating point (transient fallback with the mirror gate at 0 V) | refloop bench | mended: Newton starts in the running state and no figure is written from a rail state |
 | P4 | the re-arm pull-up of am_ref is one 0.3u/1200u device | am_ref schematic | simulated only: drawn, it is a long serpentine; am_ref is not drawn yet |
-| P5 | CI's CPU time | .ci/run's user and system time | met: 180 CPU-minutes and 33.2 minutes on 8 cores in the clean-clone CI run of commit 39193b9 with the drivers, clamps and rail drawn (190 for 04c638b, 181 for 0ea06e7, 177 for bb9db5f, 171 for 9dfe977, 190 for 5f4d6c7, 166 for 6388d04; the runs are in doc/failures.md), under the 200 allowed |
+| P5 | CI's CPU time | .ci/run's user and system time | met: 145 CPU-minutes and 26.3 minutes on 8 cores in the clean-clone CI run of commit b493c3b, under the 150 allowed since the output filter (180 for 39193b9, 190 for 04c638b, 181 for 0ea06e7, 177 for bb9db5f, 171 for 9dfe977, 190 for 5f4d6c7, 166 for 6388d04 under the 200 allowed then; the runs are in doc/failures.md) |
 
 The repeats that `duplicates` found in the review after the drawn array (GDS loading in
 tools/am_gradient.py, SPICE line joining in layout/am_units.py, two Swings tests) are merged:
@@ -115,7 +115,7 @@ with 10u x 10u before.
 | id | finding | shown by | state |
 |---|---|---|---|
 | K1 | the lines of a select pair crossed about 1 ns apart | row handover_charge (func.handover_q_fc); lsel bench (pair skew and 20 to 80% edge times with the drawn lines' loads); rows vg_swing and ripple | drive changed: the select rail and the mirrored drivers take the gross handover charge from 2.64 / 2.25 / 2.53 fC to 1.32 / 1.03 / 1.74 fC (tt / slow / fast, `signoff sim ... func`, extracted array); the pair crosses within 8 ps (switch-on) and 20 ps (switch-off) at tt in the lsel bench, 0.08 and 0.17 ns at slow; the 0.3 fC row is unmet after three recorded attempts, with ideal drivers giving 1.04 fC at tt (signoff/pending, doc/failures.md) |
-| K2 | the standby row held for three named patterns, not for the four classes | row standby_shift over 1110, 1100, 1000 and 1010; dumphold bench | met: am_dumphold holds SD at the summing nodes' level; standby_shift 0.094 / 0.134 / 0.098% (tt / slow / fast, worst of the four classes, CI run of commit 9dfe977), against 0.28 to 0.65% by class before; with am_lpark drawn 0.262 / 0.406 / 0.169% (CI run of 0ea06e7), and with C_P at 0.5 pF, so the pre-charge line recovers within the half clock, 0.171 / 0.178 / 0.140% (CI run of 04c638b); the part that depends on the park's place against the drain handover stays (doc/failures.md, "Standby: the drawn gate-side driver parks later") |
+| K2 | the standby row held for three named patterns, not for the four classes | row standby_shift over 1110, 1100, 1000 and 1010; dumphold bench | met: am_dumphold holds SD at the summing nodes' level; standby_shift 0.094 / 0.134 / 0.098% (tt / slow / fast, worst of the four classes, CI run of commit 9dfe977), against 0.28 to 0.65% by class before; with am_lpark drawn 0.262 / 0.406 / 0.169% (CI run of 0ea06e7), and with C_P at 0.5 pF, so the pre-charge line recovers within the half clock, 0.171 / 0.178 / 0.140% (CI run of 04c638b), and 0.165 / 0.177 / 0.113% with C_O and the array's shields (CI run of b493c3b); the part that depends on the park's place against the drain handover stays (doc/failures.md, "Standby: the drawn gate-side driver parks later") |
 | K3 | the array's area and line length set the select lines' load | the macro's configuration, when it exists | open: the array 99,256 um2 with its shields (501 x 198 um), 20 shifters 44,380, 4 gate-side drivers 9,751, the clamps 5,100 and the select rail 26,248 um2: about 185,000 um2 against the macro's 140,000 um2 budget (M8), before am_ref, am_master, am_filtcas and am_dumphold are drawn; the array's control lines are still about 400 um, and the runs from each driver to the array are wire loads of the top netlist until the macro is placed (CI run of commit b493c3b) |
 | L1 | matched mid-rail crossings of full-swing lines leave the channel charge uncancelled | row handover_charge | taken into the design: the swing ends at VSH, just above the channel; a full-swing scratch run with crossings within 30 ps gave 2.35 fC at tt |
 
