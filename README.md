@@ -205,7 +205,7 @@ average over the rotation, and ten times the density (1.6 nA per square) had rai
 rotation_match to 0.13% and aging_drift_analog at slow to 0.25%. The rail's followers XMNR and
 XMVN stand in isolated p-wells, each body at its source, and GH's source has a bias of its own,
 so the loop regulates at every crossing (doc/crossings.md). The select rail and its drivers add
-about 12 uA to the supply at tt and am_dumphold 2.5 uA.
+about 13 uA to the supply at tt and am_dumphold 2.5 uA.
 
 For the overlap every unit's drain moves about 3.5 mV toward its summing node, because two
 switches share its current, and gives up that much of its 20 fF of extracted capacitance: the
