@@ -114,8 +114,9 @@ CI runs `.ci/run`, which installs what is missing, builds everything from source
 `make check`, prints the pending list and its own wall time. Its last run, on a clean clone of
 commit b493c3b with an empty HOME, took 26.3 minutes on 8 cores and 145 CPU-minutes (user and
 system time of `.ci/run`), within the 150 CPU-minutes that keep a two-core machine inside its
-120 minutes; it gives the results below. The earlier runs and the cuts that moved their time are
-in doc/failures.md (CI time).
+120 minutes; it gives the results below. The run of bbf3ce7, which changes only documents,
+pending reasons and a row's description, took 23.7 minutes and 133 CPU-minutes with the same
+figures. The earlier runs and the cuts that moved their time are in doc/failures.md (CI time).
 
 ## Results
 
