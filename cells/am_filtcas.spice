@@ -22,8 +22,9 @@ XCS2 VSS S2 VSS VSS sg13_hv_nmos w=7u l=7u ng=1
 XCS3 VSS S3 VSS VSS sg13_hv_nmos w=7u l=7u ng=1
 
 * C_O: about 3 pF on each output to VSS, where nothing ties two outputs. With the 2/1 diode load
-* it holds tau_O = C_O / gm under 0.18 us at every corner, so five tau_O and a baseline fit in a
-* state. OUT first: the Metal5 plate, which faces the control lines, is the VSS side
+* tau_O = C_O / gm is 119 to 138 ns at 2 uA (outfilter bench), under the 0.18 us that lets five
+* tau_O and a baseline fit in a state. OUT first: the Metal5 plate, which faces the control
+* lines, is the VSS side
 XCO0 OUT0 VSS cap_cmim w=45u l=45u
 XCO1 OUT1 VSS cap_cmim w=45u l=45u
 XCO2 OUT2 VSS cap_cmim w=45u l=45u

@@ -306,8 +306,10 @@ work.
        0.58% of its rotation at slow with 5 pF.
      - medium
      - tau_O, C_O over the diode load's gm, held under 0.18 us at every corner (62 to 80 ns
-       with 3 pF); a waking output within 1% of its rotation average 1 us after its unpark edge.
-     - row wake (standby bench) at tt, slow and fast; row standby_shift with the woken output
+       with 3 pF at the outputs' currents, at most 138 ns at 2 uA); a waking output within 1% of its
+       rotation average 1 us after its unpark edge.
+     - rows out_tau (outfilter bench) and wake (standby bench) at tt, slow and fast; row
+       standby_shift with the woken output
    * - M7
      - The output range's CI budget did not close: about 230 CPU-minutes.
      - medium

@@ -155,6 +155,7 @@ every row with its view.
 | aging_drift_analog: 30 mV on the most stressed current-carrying device | aging | <= 0.3% | 0.144 | 0.168 | 0.114 |
 | standby_shift: worst of EN = 1110, 1100, 1000, 1010 (one pattern of each class) | standby | <= 0.5% | 0.165 | 0.177 | 0.113 |
 | wake: a woken output 1 us after its unpark edge, against its rotation average | standby | <= 1% | 0.37 | 0.42 | 0.25 |
+| out_tau: an output's time constant at 2 uA (`signoff sim` of the outfilter bench, added after that CI run) | outfilter | <= 180 ns | 124 | 119 | 138 |
 | gradient_match: threshold gradient over the drawn positions | gradient | <= 0.05% | 0.0026 | 0.0033 | 0.0021 |
 | model_agreement: model against transistors, rotation average | model | <= 3% | 0.009 | 0.027 | 0.007 |
 | seq_bench: sequencer mismatches against its reference | seq | 0 | 0 | | |
@@ -186,7 +187,8 @@ to 114 nA (fast), reported only.
 
 The outputs are filtered inside the block: C_O, a 3 pF cap_cmim from each output to VSS in
 am_filtcas, where no switch ties two outputs. With the 2/1 diode load its time constant is 70,
-80 and 62 ns at tt, slow and fast, so a handover's charge reaches the load spread over a state
+80 and 62 ns at tt, slow and fast at the outputs' own currents, and at most 138 ns at 2 uA (row
+out_tau, outfilter bench), so a handover's charge reaches the load spread over a state
 instead of as two spikes at the switch edges: the ripple at tt fell from 31.8% to 0.21%, and
 to 0.135% once the compensating devices took back the unit drains' charge (below). A woken
 output recharges C_O within its first state (row wake). The handover charge is taken over five
@@ -215,9 +217,10 @@ The compensating devices, at 0.44u against the switch's 1u, take that charge bac
 times the overlap is now 0.06 / 0.19 / 0.22 fC per output at tt / slow / fast (scratch runs with
 an ammeter in each cascode). The 0.3 fC row is still not met at tt and fast: the switch-off edge
 shares its charge unevenly between neighbouring outputs in the drawn array, while the schematic
-array shares it evenly (0.09 fC at tt), and the worst handover is the first one measured, while
-the outputs still settle (doc/failures.md, "Handover charge: the overlap step is the unit
-drains' charge"). The unit gate's swing fell from 0.55 to 0.19 mV at tt with the array's
+array shares it evenly (0.09 fC at tt). A scratch run with an ammeter in each cascode shows it on
+the design as it stands: up to the switch-off edge every output carries the same 0.03 to 0.06 fC
+at tt (0.18 to 0.21 fC at fast), and after it from -0.27 to +0.14 fC (-0.43 to +0.03 fC at fast)
+(doc/failures.md, "Handover charge: the overlap step is the unit drains' charge"). The unit gate's swing fell from 0.55 to 0.19 mV at tt with the array's
 shields: the select lines had kicked the still park and gate-side lines, which reached the gate
 through the park and VG switches. What is left, the unit's C_gd from the drain's step and VG
 still settling in the window, is recorded as out of reach (doc/attempts, doc/failures.md,

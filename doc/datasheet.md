@@ -172,6 +172,7 @@ Rows marked unmet are listed with their reasons in signoff/pending.
 | ripple (stretch): peak-to-peak into a diode load (%) | func | <= 0.5 | extracted | 0.135 | (0.257) | (0.122) |
 | standby_shift: worst of EN = 1110, 1100, 1000, 1010 (%) | standby | <= 0.5 | extracted | 0.165 | 0.177 | 0.113 |
 | wake: a woken output 1 us after its unpark edge, against its rotation average (%) | standby | <= 1 | extracted | 0.37 | 0.42 | 0.25 |
+| out_tau: an output's time constant at 2 uA (ns), `signoff sim` on commit 4f0a8e1, not in that CI run | outfilter | <= 180 | schematic | 124 | 119 | 138 |
 | aging_drift_analog: 30 mV on the most stressed current-carrying device (%) | aging | <= 0.3 | extracted | 0.144 | 0.168 | 0.114 |
 | overlap_min: smallest make-before-break overlap (ns) | func | >= 4 | extracted | 8.71 | 11.24 | 9.99 |
 | overlap_max: largest overlap (ns) | func | <= 20 | extracted | 8.80 | 11.32 | 10.08 |
@@ -206,7 +207,7 @@ Reported only, without a limit:
 | select rail VSH (V) | lsel (signoff/am_lsel.toml) | schematic rail, extracted shifters | 2.04 | 1.22 | 2.22 |
 | aging drift with the rotation frozen, both scales (%) | aging | extracted | 1.56 / 3.30 | 3.07 / 5.14 | 1.05 / 1.93 |
 | net charge of a handover into an output, largest (fC) | func | extracted | 0.332 | 0.153 | 0.369 |
-| output time constant, C_O over the diode load's g_m (ns) | .ac of the load with C_O, scratch deck | schematic | 70 | 80 | 62 |
+| output time constant, C_O over the diode load's g_m, at the outputs' currents (ns) | outfilter, iout set | schematic | 70 | 80 | 62 |
 | unit array area, drawn (501.0 x 198.1 um) | layout | layout | 99,256 um2 | | |
 | am_lsel area, drawn (81.8 x 27.1 um), 20 in the block | layout | layout | 2,219 um2 | | |
 | am_lpark area, drawn (109.6 x 22.2 um), 4 in the block | layout | layout | 2,438 um2 | | |
@@ -277,7 +278,9 @@ switch edges; with it, as a ripple of a few nA that settles within the state.
 
 The filter is C_O against the small-signal conductance of your load. With the 2/1 diode load
 (about 43 uS at tt) the output's time constant C_O/g_m is 70 ns at tt, 80 ns at slow and 62 ns
-at fast (an .ac of the load with C_O at the corner's output current, scratch deck), and the
+at fast at the outputs' own currents (outfilter bench, `signoff sim signoff/ankle_mirror.toml
+outfilter --corner slow --at iout=3.7948e-6` and likewise), and at most 138 ns at 2 uA, the least
+output the specification allows (row out_tau), and the
 ripple scales with g_m: a load with twice the conductance, or a cascoded input of low impedance,
 sees about twice the ripple. A load of much higher conductance than C_O can filter (a time
 constant under a few ns) sees the handover's spikes as they are, as the grey trace shows.

@@ -869,6 +869,15 @@ neighbours they couple to. Removing the lines' coupling into the analog nets too
 fC. The row stays unmet after these three attempts on the step; the floor plan's redrawn array,
 with lines under 200 um, sets the lines' loads anew, and the split is read again there.
 
+The same split on the design as it stands (the array's shields, the select rail's changes): a
+scratch run of commit dac89bf with an ammeter in each output cascode's drain, func at tt and
+fast. Up to the switch-off edge every output carries the same charge, 0.03 to 0.06 fC at tt and
+0.18 to 0.21 fC at fast (the step for the overlap); from the switch-off edge to 80 ns after the
+clock edge it carries -0.27 to +0.14 fC at tt and -0.43 to +0.03 fC at fast, and the four sum to
+-0.15 to -0.22 fC and -0.72 to -0.77 fC, about minus the charge before the edge. OUT0 takes the
+most negative share at three handovers of four. The CI run of b493c3b reads the row at 0.341 /
+0.221 / 0.431 fC.
+
 ## vg_swing: the path separated
 Separating runs: func at tt on scratch clones of commit 3aa07cb, with am_array's extracted
 netlist (`signoff extract`) standing for its schematic and its [[cell]] entry removed (the

@@ -138,7 +138,7 @@ unless another run is named.
 | M3 | the select rail does not regulate at two cold crossings | railloop and func at the five crossings (doc/crossings.md); row rail_stability | met: XMNR and XMVN in isolated p-wells and XSGH on a bias of its own; 45 to 60 dB of loop gain and 70 to 73 deg at the crossings, rail_stability 72.3 / 71.7 / 72.0 deg; VC 0.32 to 0.76 mV at the crossings (func on commit 6647582) |
 | M4 | the filter cannot meet the handover charge row | row handover_charge over five output time constants, handover_net_fc beside it; scratch runs with ammeters in the cascodes (doc/failures.md, "Handover charge: the overlap step is the unit drains' charge") | open: the step for the overlap is the unit drains' charge, cut at the source by the compensating devices (step times overlap 0.06 / 0.19 / 0.22 fC per output, scratch runs); the row reads 0.341 / 0.221 / 0.431 fC (net 0.332 / 0.153 / 0.369 fC) after three attempts, the rest being the switch-off edge's charge shared unevenly between neighbouring outputs in the drawn array; its fault is not planted |
 | M5 | am_dumphold stays at the 5 uA setting when the range changes | standby at RANGE 0 and 3, EN = 0001 | open: belongs to the programmable output range, not built yet |
-| M6 | a wake budget of 2 us does not protect the standby row | row wake; row standby_shift with the woken output in the 1010 rotation | met: tau_O 70 / 80 / 62 ns (an .ac of the load with C_O, scratch deck); wake 0.37 / 0.42 / 0.25%, standby_shift 0.165 / 0.177 / 0.113% |
+| M6 | a wake budget of 2 us does not protect the standby row | row wake; row standby_shift with the woken output in the 1010 rotation | met: tau_O 70 / 80 / 62 ns at the outputs' currents and at most 138 ns at 2 uA (outfilter bench, row out_tau); wake 0.37 / 0.42 / 0.25%, standby_shift 0.165 / 0.177 / 0.113% |
 | M7 | the range's CI budget did not close | CPU time of `.ci/run` on a clean clone | CI first cut: 145 CPU-minutes and 26.3 minutes on 8 cores (xtrtol 7 where the figures allow it, doc/failures.md); the range's own runs come with it |
 | M8 | the MIM plates and the area budget could not be drawn as written | the schematics; the macro's extraction and area when drawn | in the schematics: C_O written OUT first and VSS second, C_F and C_P with VDDA second; the drawing and the 140,000 um2 budget are open (K3) |
 
