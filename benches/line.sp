@@ -13,7 +13,7 @@ vddl VDDL 0 {vddl}
 .control
 * a 20 ns print step lets quiet stretches take long steps; the edges are resolved by the truncation-error control
 * rotations measured from 4.5 us (2.4 V) and 10.5 us (3.6 V)
-* rotation averages (line) and power-down means (pd): the sequencer's XSPICE bridges make ngspice
+* rotation averages: the sequencer's XSPICE bridges make ngspice
 * lower trtol from 7 to 1 for the whole circuit, xtrtol gives the transistors back the default 7
 set xtrtol=7
 tran 20n 14.6u 4.4u

@@ -42,33 +42,33 @@ cp1 YB1 YT1 38.6f
 cb2 YB2 0 81.2f
 ct2 YT2 0 102.9f
 cp2 YB2 YT2 38.6f
-* the devices on each pair: four drain switches on YB, eight half-width compensating devices on
-* YT, their channels on a copy of the rail's summing-node replica
+* the devices on each pair: four drain switches on YB, eight compensating devices on YT (0.44u,
+* as in the array), their channels on a copy of the rail's summing-node replica
 esn SN 0 xrail.RD 0 1
 xs10 SN YB1 SN VDDA1 sg13_hv_pmos w=1u l=0.5u ng=1
 xs11 SN YB1 SN VDDA1 sg13_hv_pmos w=1u l=0.5u ng=1
 xs12 SN YB1 SN VDDA1 sg13_hv_pmos w=1u l=0.5u ng=1
 xs13 SN YB1 SN VDDA1 sg13_hv_pmos w=1u l=0.5u ng=1
-xc10 SN YT1 SN VDDA1 sg13_hv_pmos w=0.48u l=0.5u ng=1
-xc11 SN YT1 SN VDDA1 sg13_hv_pmos w=0.48u l=0.5u ng=1
-xc12 SN YT1 SN VDDA1 sg13_hv_pmos w=0.48u l=0.5u ng=1
-xc13 SN YT1 SN VDDA1 sg13_hv_pmos w=0.48u l=0.5u ng=1
-xc14 SN YT1 SN VDDA1 sg13_hv_pmos w=0.48u l=0.5u ng=1
-xc15 SN YT1 SN VDDA1 sg13_hv_pmos w=0.48u l=0.5u ng=1
-xc16 SN YT1 SN VDDA1 sg13_hv_pmos w=0.48u l=0.5u ng=1
-xc17 SN YT1 SN VDDA1 sg13_hv_pmos w=0.48u l=0.5u ng=1
+xc10 SN YT1 SN VDDA1 sg13_hv_pmos w=0.44u l=0.5u ng=1
+xc11 SN YT1 SN VDDA1 sg13_hv_pmos w=0.44u l=0.5u ng=1
+xc12 SN YT1 SN VDDA1 sg13_hv_pmos w=0.44u l=0.5u ng=1
+xc13 SN YT1 SN VDDA1 sg13_hv_pmos w=0.44u l=0.5u ng=1
+xc14 SN YT1 SN VDDA1 sg13_hv_pmos w=0.44u l=0.5u ng=1
+xc15 SN YT1 SN VDDA1 sg13_hv_pmos w=0.44u l=0.5u ng=1
+xc16 SN YT1 SN VDDA1 sg13_hv_pmos w=0.44u l=0.5u ng=1
+xc17 SN YT1 SN VDDA1 sg13_hv_pmos w=0.44u l=0.5u ng=1
 xs20 SN YB2 SN VDDA2 sg13_hv_pmos w=1u l=0.5u ng=1
 xs21 SN YB2 SN VDDA2 sg13_hv_pmos w=1u l=0.5u ng=1
 xs22 SN YB2 SN VDDA2 sg13_hv_pmos w=1u l=0.5u ng=1
 xs23 SN YB2 SN VDDA2 sg13_hv_pmos w=1u l=0.5u ng=1
-xc20 SN YT2 SN VDDA2 sg13_hv_pmos w=0.48u l=0.5u ng=1
-xc21 SN YT2 SN VDDA2 sg13_hv_pmos w=0.48u l=0.5u ng=1
-xc22 SN YT2 SN VDDA2 sg13_hv_pmos w=0.48u l=0.5u ng=1
-xc23 SN YT2 SN VDDA2 sg13_hv_pmos w=0.48u l=0.5u ng=1
-xc24 SN YT2 SN VDDA2 sg13_hv_pmos w=0.48u l=0.5u ng=1
-xc25 SN YT2 SN VDDA2 sg13_hv_pmos w=0.48u l=0.5u ng=1
-xc26 SN YT2 SN VDDA2 sg13_hv_pmos w=0.48u l=0.5u ng=1
-xc27 SN YT2 SN VDDA2 sg13_hv_pmos w=0.48u l=0.5u ng=1
+xc20 SN YT2 SN VDDA2 sg13_hv_pmos w=0.44u l=0.5u ng=1
+xc21 SN YT2 SN VDDA2 sg13_hv_pmos w=0.44u l=0.5u ng=1
+xc22 SN YT2 SN VDDA2 sg13_hv_pmos w=0.44u l=0.5u ng=1
+xc23 SN YT2 SN VDDA2 sg13_hv_pmos w=0.44u l=0.5u ng=1
+xc24 SN YT2 SN VDDA2 sg13_hv_pmos w=0.44u l=0.5u ng=1
+xc25 SN YT2 SN VDDA2 sg13_hv_pmos w=0.44u l=0.5u ng=1
+xc26 SN YT2 SN VDDA2 sg13_hv_pmos w=0.44u l=0.5u ng=1
+xc27 SN YT2 SN VDDA2 sg13_hv_pmos w=0.44u l=0.5u ng=1
 
 .ic v(x1.X)={vdd} v(x1.Y)=0 v(x2.X)=0 v(x2.Y)={vdd}
 .control
