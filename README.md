@@ -116,7 +116,9 @@ commit b493c3b with an empty HOME, took 26.3 minutes on 8 cores and 145 CPU-minu
 system time of `.ci/run`), within the 150 CPU-minutes that keep a two-core machine inside its
 120 minutes; it gives the results below. The run of bbf3ce7, which changes only documents,
 pending reasons and a row's description, took 23.7 minutes and 133 CPU-minutes with the same
-figures. The earlier runs and the cuts that moved their time are in doc/failures.md (CI time).
+figures; the run of 0ee7d5d, which adds the outfilter bench and its row out_tau and gives the
+lsel bench the array's compensating devices, took 24.6 minutes and 141 CPU-minutes, every other
+figure the same. The earlier runs and the cuts that moved their time are in doc/failures.md (CI time).
 
 ## Results
 
@@ -155,7 +157,7 @@ every row with its view.
 | aging_drift_analog: 30 mV on the most stressed current-carrying device | aging | <= 0.3% | 0.144 | 0.168 | 0.114 |
 | standby_shift: worst of EN = 1110, 1100, 1000, 1010 (one pattern of each class) | standby | <= 0.5% | 0.165 | 0.177 | 0.113 |
 | wake: a woken output 1 us after its unpark edge, against its rotation average | standby | <= 1% | 0.37 | 0.42 | 0.25 |
-| out_tau: an output's time constant at 2 uA (`signoff sim` of the outfilter bench, added after that CI run) | outfilter | <= 180 ns | 124 | 119 | 138 |
+| out_tau: an output's time constant at 2 uA (outfilter, CI run of 0ee7d5d) | outfilter | <= 180 ns | 124 | 119 | 138 |
 | gradient_match: threshold gradient over the drawn positions | gradient | <= 0.05% | 0.0026 | 0.0033 | 0.0021 |
 | model_agreement: model against transistors, rotation average | model | <= 3% | 0.009 | 0.027 | 0.007 |
 | seq_bench: sequencer mismatches against its reference | seq | 0 | 0 | | |

@@ -172,7 +172,7 @@ Rows marked unmet are listed with their reasons in signoff/pending.
 | ripple (stretch): peak-to-peak into a diode load (%) | func | <= 0.5 | extracted | 0.135 | (0.257) | (0.122) |
 | standby_shift: worst of EN = 1110, 1100, 1000, 1010 (%) | standby | <= 0.5 | extracted | 0.165 | 0.177 | 0.113 |
 | wake: a woken output 1 us after its unpark edge, against its rotation average (%) | standby | <= 1 | extracted | 0.37 | 0.42 | 0.25 |
-| out_tau: an output's time constant at 2 uA (ns), `signoff sim` on commit 1f3cfdd, not in that CI run | outfilter | <= 180 | schematic | 124 | 119 | 138 |
+| out_tau: an output's time constant at 2 uA (ns), CI run of commit 0ee7d5d | outfilter | <= 180 | schematic | 124 | 119 | 138 |
 | aging_drift_analog: 30 mV on the most stressed current-carrying device (%) | aging | <= 0.3 | extracted | 0.144 | 0.168 | 0.114 |
 | overlap_min: smallest make-before-break overlap (ns) | func | >= 4 | extracted | 8.71 | 11.24 | 9.99 |
 | overlap_max: largest overlap (ns) | func | <= 20 | extracted | 8.80 | 11.32 | 10.08 |
