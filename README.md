@@ -155,7 +155,7 @@ every row with its view.
 | rail_stability: select rail loop, phase margin | railloop | >= 45 deg | 72.3 | 71.7 | 72.0 |
 | aging_drift: 30 mV on the most stressed instance | aging | <= 0.3% | 0.069 | 0.105 | 0.063 |
 | aging_drift_analog: 30 mV on the most stressed current-carrying device | aging | <= 0.3% | 0.144 | 0.168 | 0.114 |
-| standby_shift: worst of EN = 1110, 1100, 1000, 1010 (one pattern of each class) | standby | <= 0.5% | 0.165 | 0.177 | 0.113 |
+| standby_shift: worst of EN = 1110, 1100, 1000, 1010 (one pattern of each class), first whole rotation after each change | standby | <= 0.5% | 0.165 | 0.177 | 0.113 |
 | wake: a woken output 1 us after its unpark edge, against its rotation average | standby | <= 1% | 0.37 | 0.42 | 0.25 |
 | out_tau: an output's time constant at 2 uA (outfilter, CI run of 0ee7d5d) | outfilter | <= 180 ns | 124 | 119 | 138 |
 | gradient_match: threshold gradient over the drawn positions | gradient | <= 0.05% | 0.0026 | 0.0033 | 0.0021 |

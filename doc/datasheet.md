@@ -112,12 +112,18 @@ current into the 2/1 diode load moves by about 0.14% peak-to-peak at tt (Figure 
 is more sensitive, use HOLD during the sensitive interval.
 
 **Enables.** EN[j] low parks the four units assigned to output j in every state, so output j
-sources no current while the others keep theirs. EN changes are synchronised, so you can
-change them at any time. Changing the enable pattern moves the other outputs' rotation
-averages by at most 0.177% over the four pattern classes (one output disabled, two adjacent,
-two alternate, three disabled) and the three corners, against the 0.5% of row standby_shift
-(CI run named under Results, nominal devices). A woken output recharges its C_O within its
-first state: 1 us after its unpark edge it is within 0.42% of its rotation average (row wake).
+sources only a small residual current while the others keep theirs. At tt the standby bench
+reads 18 nA in the EN = 1010 rotation, whose two disabled outputs were parked 6 and 16 us before
+it starts (the larger of the two), and 64 nA averaged over the first whole rotation after a park
+(EN = 1110), against 5 uA enabled (idisabled figures; scratch run `signoff sim
+signoff/ankle_mirror.toml standby --corner tt` of commit ff85b09, view extracted; slow and fast
+not run). EN changes are synchronised, so you can change them at any time. Changing the enable
+pattern moves the other outputs' rotation averages. The standby bench reads up to 0.165 / 0.177
+/ 0.113% (tt / slow / fast, one pattern of each class: one output disabled, two adjacent, two
+alternate, three disabled) in the first whole rotation after each change, before the shift has
+settled (row standby_shift, limit 0.5%, CI run named under Results, nominal devices). A woken
+output recharges its C_O within its first state: 1 us after its unpark edge it is within 0.42%
+of its rotation average (row wake).
 
 **HOLD.** HOLD high stops the rotation in its present state. The block then behaves as a
 plain cascoded mirror: the outputs are matched only as well as the units within one state
@@ -170,7 +176,7 @@ Rows marked unmet are listed with their reasons in signoff/pending.
 | flow_hold: worst hold slack, slow and fast, 5% derate (ns) | flow | >= 0 | routed | 0.264 | | |
 | settle (stretch): within 1% after PD release (us) | start | <= 20 | extracted | 4.93 | 4.23 | 4.23 |
 | ripple (stretch): peak-to-peak into a diode load (%) | func | <= 0.5 | extracted | 0.135 | (0.257) | (0.122) |
-| standby_shift: worst of EN = 1110, 1100, 1000, 1010 (%) | standby | <= 0.5 | extracted | 0.165 | 0.177 | 0.113 |
+| standby_shift: worst of EN = 1110, 1100, 1000, 1010, first whole rotation after each change (%) | standby | <= 0.5 | extracted | 0.165 | 0.177 | 0.113 |
 | wake: a woken output 1 us after its unpark edge, against its rotation average (%) | standby | <= 1 | extracted | 0.37 | 0.42 | 0.25 |
 | out_tau: an output's time constant at 2 uA (ns), CI run of commit 0ee7d5d | outfilter | <= 180 | schematic | 124 | 119 | 138 |
 | aging_drift_analog: 30 mV on the most stressed current-carrying device (%) | aging | <= 0.3 | extracted | 0.144 | 0.168 | 0.114 |

@@ -211,7 +211,7 @@ own am_lpark and am_lsel, as the top does, and subtracts the running leakage int
 ## Aging: C_S trades the aged cascodes' offset between outputs
 With C_S at 1.75 pF (20u x 20u) on each summing node the ripple read 15.5% at tt, but
 aging_drift_analog rose to 0.36% at tt (0.056% for the first cut). Output 0's cascode carries
-no current while output 0 is disabled, so it ages less than the others, and at every overlap
+almost no current while output 0 is disabled, so it ages less than the others, and at every overlap
 two summing nodes at levels that differ by that offset are tied and trade C_S times it as
 charge. At 0.47 pF (10u x 10u) the row reads 0.21% at tt and 0.11% at fast, but 0.305% at slow,
 just over its 0.3%, and the ripple reads 30.3% at tt. The slow figure was listed as unmet; C_S
