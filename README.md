@@ -119,10 +119,11 @@ pending reasons and a row's description, took 23.7 minutes and 133 CPU-minutes w
 figures; the run of 0ee7d5d, which adds the outfilter bench and its row out_tau and gives the
 lsel bench the array's compensating devices, took 24.6 minutes and 141 CPU-minutes, every other
 figure the same. The run of 3d8090e, which changes only documents and a row's description,
-gave every figure the same but took 36.4 minutes and 201 CPU-minutes, over the 150: the same
-day the standby bench alone at tt took 554 s of CPU against the 384 s of the bench table below,
-so the machine ran about 1.4 times slower per CPU-second; the work is that of 0ee7d5d. The
-earlier runs and the cuts that moved their time are in doc/failures.md (CI time).
+gave every figure the same but took 36.4 minutes and 201 CPU-minutes, over the 150. No deck,
+netlist, layout script or measure changed between 0ee7d5d and 3d8090e, so the 60 CPU-minutes
+more are not the work's; what made the machine slower that day was not measured (a standby run
+at tt that day took 554 s, but the bench table's 384 s is of ac9c536, an earlier design, so the
+two do not compare). The earlier runs and the cuts that moved their time are in doc/failures.md (CI time).
 
 ## Results
 

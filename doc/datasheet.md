@@ -118,8 +118,8 @@ it starts (the larger of the two), and 64 nA averaged over the first whole rotat
 (EN = 1110), against 5 uA enabled (idisabled figures; scratch run `signoff sim
 signoff/ankle_mirror.toml standby --corner tt` of commit ff85b09, view extracted; slow and fast
 not run). EN changes are synchronised, so you can change them at any time. Changing the enable
-pattern moves the other outputs' rotation averages. The standby bench reads up to 0.165 / 0.177
-/ 0.113% (tt / slow / fast, one pattern of each class: one output disabled, two adjacent, two
+pattern moves the other outputs' rotation averages. The standby bench reads up to
+0.165 / 0.177 / 0.113% (tt / slow / fast, one pattern of each class: one output disabled, two adjacent, two
 alternate, three disabled) in the first whole rotation after each change, before the shift has
 settled (row standby_shift, limit 0.5%, CI run named under Results, nominal devices). A woken
 output recharges its C_O within its first state: 1 us after its unpark edge it is within 0.42%

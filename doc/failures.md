@@ -296,7 +296,7 @@ moved them; the allowance was 200 CPU-minutes, and is 150 since the output filte
 | b493c3b | 26.3 minutes, nothing beside it | 145 | C_O, the array's shields, the select rail's isolated followers and GH's bias; xtrtol 7 for mc, standby, line, aging and the model's transistor run, lsel at a 5 ns largest step (below); func records from 3.3 us |
 | bbf3ce7 | 23.7 minutes, nothing beside it | 133 | documents, pending reasons and a row's description only; every figure the same as b493c3b's |
 | 0ee7d5d | 24.6 minutes, nothing beside it | 141 | the outfilter bench and its row out_tau (124 / 119 / 138 ns); the lsel bench's compensating devices at 0.44u (its overlaps within 0.002 ns); every other figure the same |
-| 3d8090e | 36.4 minutes, nothing beside it | 201 | documents and a row's description only, every figure the same as 0ee7d5d's; the standby bench alone at tt took 554 s of CPU that day against 384 s in the README's bench table, so the machine ran about 1.4 times slower per CPU-second |
+| 3d8090e | 36.4 minutes, nothing beside it | 201 | documents and a row's description only, every figure the same as 0ee7d5d's; no deck, netlist, layout script or measure changed since 0ee7d5d, so the 60 CPU-minutes more are the machine's that day, for a reason not measured (the standby bench alone at tt took 554 s, but the README's 384 s is of an earlier design, ac9c536, and does not compare) |
 
 Runs side by side on all eight cores each take about 1.3 to 1.4 times the CPU time of a run
 alone, which the sum of the single-run figures of the README's bench table (about 140
